@@ -1,0 +1,57 @@
+# ==============================================================================
+#  Makefile                 SPORA build, tests and sign-off runs
+# ==============================================================================
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG   := signoff/spora.toml
+TYPICAL  := tt_1p20V_27C
+
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+RTL      := $(wildcard rtl/*.sv)
+
+.PHONY: all netlist rtl test signoff loop-typical clean
+
+all: netlist rtl
+
+# ------------------------------------------------------------------------------
+#  Leaf netlists
+# ------------------------------------------------------------------------------
+
+# xschem batch runs that start together need a .xschem folder in HOME and
+# undo kept in memory, or some exit with no netlist.
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(CURDIR)/build/netlist -N $*.spice $*.sch
+	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+#  Logic
+# ------------------------------------------------------------------------------
+
+rtl: build/rtl/spora_ctrl.vvp
+
+build/rtl/spora_ctrl.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s spora_ctrl $(RTL)
+
+# ------------------------------------------------------------------------------
+#  Tests and runs
+# ------------------------------------------------------------------------------
+
+test: all
+	$(PYTHON) -m unittest discover -s tests -t . -v
+
+signoff: all
+	signoff run $(CONFIG)
+
+loop-typical: all
+	signoff sim $(CONFIG) loop cycles --corner $(TYPICAL)
+
+clean:
+	rm -rf build
