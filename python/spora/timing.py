@@ -1,0 +1,52 @@
+# ==============================================================================
+#  timing.py                reference-to-feedback time error and settling
+# ==============================================================================
+
+import numpy as np
+
+from .edges import check_edges
+
+
+def time_error(ref_edges, fb_edges):
+    """Feedback edge time minus reference edge time (s), per reference edge.
+
+    Each reference edge is paired with the nearest feedback edge, which must
+    lie within half the median reference period.
+    """
+    ref = check_edges(ref_edges, 2, "reference edges")
+    fb = check_edges(fb_edges, 1, "feedback edges")
+    half = np.median(np.diff(ref)) / 2
+
+    # nearest feedback edge
+    after = np.searchsorted(fb, ref, side="left")
+    late = np.where(after < fb.size, fb[np.minimum(after, fb.size - 1)] - ref, np.inf)
+    early = np.where(after > 0, ref - fb[np.maximum(after - 1, 0)], np.inf)
+    errors = np.where(late < early, late, -early)
+
+    tied = np.flatnonzero((late == early) & np.isfinite(late))
+    if tied.size:
+        index = tied[0]
+        raise ValueError(f"reference edge {index} ({ref[index]:.9g} s) has two feedback edges "
+                         f"equally near, {late[index]:.3g} s before and after")
+    unpaired = np.flatnonzero(np.abs(errors) >= half)
+    if unpaired.size:
+        index = unpaired[0]
+        raise ValueError(f"reference edge {index} ({ref[index]:.9g} s) has no feedback edge "
+                         f"within half a reference period ({half:.3g} s)")
+    return errors
+
+
+def settled(values, tolerance, count):
+    """Whether the last count values all lie within tolerance of their mean."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ValueError("values must be a 1-D array of finite numbers")
+    if int(count) != count or count < 2:
+        raise ValueError(f"count must be a whole number of two or more, not {count!r}")
+    if values.size < count:
+        raise ValueError(f"{values.size} values given, {count} needed")
+    if not tolerance >= 0 or not np.isfinite(tolerance):
+        raise ValueError(f"tolerance must be a finite number of zero or more, not {tolerance!r}")
+
+    tail = values[-int(count):]
+    return bool(np.all(np.abs(tail - tail.mean()) <= tolerance))

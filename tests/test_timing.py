@@ -1,0 +1,71 @@
+# ==============================================================================
+#  test_timing.py           time error and settling checks
+# ==============================================================================
+
+import unittest
+
+import numpy as np
+
+from spora import timing
+
+NS = 1e-9
+
+
+class TimeError(unittest.TestCase):
+
+    def test_offsets(self):
+        ref = 100 * NS + 20 * NS * np.arange(5)
+        offsets = np.array([30e-12, -50e-12, 0.0, 2 * NS, -7 * NS])
+        np.testing.assert_allclose(timing.time_error(ref, ref + offsets), offsets, rtol=0, atol=1e-20)
+
+    def test_nearest_in_both_orders(self):
+        ref = np.array([0.0, 20.0, 40.0, 60.0]) * NS
+        fb = np.array([-3.0, 5.0, 15.0, 23.0, 37.0, 45.0, 60.0]) * NS
+        np.testing.assert_allclose(timing.time_error(ref, fb), np.array([-3.0, 3.0, -3.0, 0.0]) * NS,
+                                   rtol=0, atol=1e-20)
+
+    def test_unpaired(self):
+        ref = np.array([0.0, 20.0, 40.0]) * NS
+        with self.assertRaisesRegex(ValueError, "reference edge 2 .* no feedback edge"):
+            timing.time_error(ref, np.array([1.0, 21.0]) * NS)
+        with self.assertRaisesRegex(ValueError, "reference edge 0 .* no feedback edge"):
+            timing.time_error(ref, np.array([11.0, 21.0, 41.0]) * NS)
+
+    def test_tie(self):
+        with self.assertRaisesRegex(ValueError, "equally near"):
+            timing.time_error(np.array([0.0, 20.0]) * NS, np.array([-2.0, 2.0, 21.0]) * NS)
+
+    def test_too_few(self):
+        with self.assertRaisesRegex(ValueError, "1 reference edges given"):
+            timing.time_error([0.0], [0.0])
+        with self.assertRaisesRegex(ValueError, "0 feedback edges given"):
+            timing.time_error([0.0, 20 * NS], [])
+
+
+class Settled(unittest.TestCase):
+
+    def test_settling(self):
+        values = [5.0, 3.0, 1.2, 1.05, 0.98, 1.01, 1.0]
+        self.assertTrue(timing.settled(values, 0.05, 4))
+        self.assertFalse(timing.settled(values, 0.05, 5))
+        self.assertFalse(timing.settled(values, 0.03, 4))
+        self.assertTrue(timing.settled([1.0, 1.0, 2.0, 2.0], 0.5, 4))
+
+    def test_outlier_at_either_end(self):
+        self.assertFalse(timing.settled([1.0, 1.0, 1.0, 1.2], 0.1, 4))
+        self.assertFalse(timing.settled([1.2, 1.0, 1.0, 1.0], 0.1, 4))
+        self.assertTrue(timing.settled([1.2, 1.0, 1.0, 1.0], 0.1, 3))
+
+    def test_bad_input(self):
+        for values, tolerance, count in (([1.0, 1.0], 0.1, 3),
+                                         ([1.0, 1.0], 0.1, 1),
+                                         ([1.0, 1.0], -0.1, 2),
+                                         ([1.0, np.nan], 0.1, 2),
+                                         ([1.0, 1.0], 0.1, 1.5)):
+            with self.subTest(values=values, tolerance=tolerance, count=count):
+                with self.assertRaises(ValueError):
+                    timing.settled(values, tolerance, count)
+
+
+if __name__ == "__main__":
+    unittest.main()
