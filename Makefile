@@ -11,7 +11,7 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL      := $(wildcard rtl/*.sv)
 
-.PHONY: all netlist rtl test signoff loop-typical clean
+.PHONY: all netlist rtl test unit-test rtl-test signoff loop-typical clean
 
 all: netlist rtl
 
@@ -44,8 +44,13 @@ build/rtl/spora_ctrl.vvp: $(RTL)
 #  Tests and runs
 # ------------------------------------------------------------------------------
 
-test: all
+test: all unit-test rtl-test
+
+unit-test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
+
+rtl-test:
+	tests/rtl/run.sh
 
 signoff: all
 	signoff run $(CONFIG)

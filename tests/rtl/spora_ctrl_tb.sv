@@ -54,8 +54,9 @@ module spora_ctrl_tb;
     always @(lock, bw_wide, pump_en, preset, level, band, clk) begin
         if (reset_seen && (^{lock, bw_wide, pump_en, preset, level, band}) === 1'bx) begin
             unknown_outputs++;
-            if (unknown_outputs <= 10) $display("FAIL  unknown output at %0.3f ns: lock=%b bw_wide=%b pump_en=%b preset=%b level=%b band=%b",
-                     $realtime, lock, bw_wide, pump_en, preset, level, band);
+            if (unknown_outputs <= 10)
+                $display("FAIL  unknown output at %0.3f ns: lock=%b bw_wide=%b pump_en=%b preset=%b level=%b band=%b",
+                         $realtime, lock, bw_wide, pump_en, preset, level, band);
         end
     end
 
