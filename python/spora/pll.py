@@ -1,0 +1,161 @@
+# ==============================================================================
+#  pll.py                    deck pieces shared by the loop benches
+# ==============================================================================
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from . import edges, ngspice, waves
+
+ROOT            = Path(__file__).resolve().parents[2]
+KIT_CELLS       = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+REFERENCE_HZ    = 50e6
+WINDOW_MARGIN   = 0.35
+EDGE_S          = 60e-12
+SOURCE_OHM      = 1e3
+PHASES          = 8
+
+# Inner filter nodes that hold charge between vctrl and C1 (spora_lpf names)
+FILTER_NODES    = ("r1", "rb1", "rb2", "vc1")
+
+# Start state, as fractions of vdd. The ring stage outputs hold one step of a
+# travelling edge at full swing (the step between stages 2 and 3), so every
+# phase buffer starts at a rail and ph0 is low. The divider starts three clock
+# cycles before fb rises, where every cell clock is low.
+RING_START      = (("a0", 0.70), ("b0", 0.99), ("a1", 0.70), ("b1", 0.99),
+                   ("a2", 0.70), ("b2", 0.99), ("a3", 0.99), ("b3", 0.70))
+DIVIDER_START   = (("xcell0.state_b", 1), ("xcell0.mod_b", 1), ("xcell1.state_b", 1),
+                   ("xcell1.mod_b", 1), ("xcell2.state_b", 0), ("xcell2.mod_b", 1))
+# Each dummy divider input is a first cell dividing by two. Its two latches
+# are set too, because without them the operating point fails to converge.
+DUMMY_START     = (("state_b", 1), ("mod_b", 1))
+DUMMIES         = 7
+
+# PFD flip-flops reset, so it starts idle
+PFD_START       = (("q_up", 0), ("q_dn", 0))
+
+
+def window(vdd):
+    """Control window (V) at this supply."""
+    return WINDOW_MARGIN, vdd - WINDOW_MARGIN
+
+
+def divider_bits(ratio):
+    """p2, p1, p0 for N = 8 + 4 p2 + 2 p1 + p0."""
+    if int(ratio) != ratio or not 8 <= ratio <= 15:
+        raise ValueError(f"the divider counts 8 to 15, not {ratio!r}")
+    code = int(ratio) - 8
+    return (code >> 2) & 1, (code >> 1) & 1, code & 1
+
+
+def includes(corner, *levels):
+    """Models and corner, the leaf netlists, the kit's cells, then the SPICE levels named."""
+    lines = [f'.include "{corner["header"]}"', f'.include "{corner["netlist"]}"',
+             f'.include "{os.path.expandvars(KIT_CELLS)}"']
+    lines += [f'.include "{ROOT / "spice" / level}.spice"' for level in levels]
+    return "\n".join(lines)
+
+
+def supplies(vdd):
+    """PLL supply, and a separate receiver supply for the sampler loads."""
+    return f"vdd vdd 0 {vdd}\nvrx vrx 0 {vdd}"
+
+
+def clock_source(name, vdd, delay, period=1 / REFERENCE_HZ):
+    """A clock with real edges through a source resistance into a kit buffer; delay None holds it low."""
+    if delay is None:
+        source = f"v{name}src {name}src 0 0"
+    else:
+        high = period / 2 - EDGE_S
+        source = f"v{name}src {name}src 0 pulse(0 {vdd} {delay:.9e} {EDGE_S} {EDGE_S} {high:.9e} {period:.9e})"
+    return f"{source}\nr{name}src {name}src {name}in {SOURCE_OHM}\nx{name}buf {name} {name}in vdd 0 sg13g2_buf_2"
+
+
+def step_source(name, vdd, time):
+    """A logic step up at time (s), through a kit buffer. None holds it low and 0 high."""
+    if time is None or time == 0:
+        source = f"v{name}src {name}src 0 {0 if time is None else vdd}"
+    else:
+        source = f"v{name}src {name}src 0 pwl(0 0 {time:.9e} 0 {time + EDGE_S:.9e} {vdd})"
+    return f"{source}\nx{name}buf {name} {name}src vdd 0 sg13g2_buf_1"
+
+
+def sampler_loads():
+    """Each phase drives its four-lane sampler load, fed from the receiver supply."""
+    return "\n".join(f"xload{k} ph{k} vrx 0 spora_sampler_load" for k in range(PHASES))
+
+
+def initial_conditions(path, vctrl, vdd, clock=None):
+    """Filter of the pump path charged to vctrl and its PFD idle, and the ring and divider of clock in their start state."""
+    nodes = [f"v({node})={vctrl:.6f}" for node in ("vctrl", *(f"{path}.xlpf.{inner}" for inner in FILTER_NODES))]
+    nodes += [f"v({path}.xpfd.{node})={share * vdd:.4f}" for node, share in PFD_START]
+    if clock:
+        nodes += [f"v({clock}.xring.{node})={share * vdd:.4f}" for node, share in RING_START]
+        nodes += [f"v({clock}.xdiv.{node})={share * vdd:.4f}" for node, share in DIVIDER_START]
+        nodes += [f"v({clock}.xdum{index}.{node})={share * vdd:.4f}"
+                  for index in range(1, DUMMIES + 1) for node, share in DUMMY_START]
+    return ".ic " + "\n+ ".join(" ".join(nodes[index:index + 4]) for index in range(0, len(nodes), 4))
+
+
+def rising(table, name, vdd, minimum=1):
+    """Rising crossings of vdd/2 of one traced node."""
+    return edges.crossings(table["time"], table[name], vdd / 2, "rise", minimum)
+
+
+def falling(table, name, vdd, minimum=1):
+    """Falling crossings of vdd/2 of one traced node."""
+    return edges.crossings(table["time"], table[name], vdd / 2, "fall", minimum)
+
+
+def run_table(deck, folder, name, vectors):
+    """Run a deck that ends in `wrdata NAME.txt vectors`, and read the table back."""
+    ngspice.run(deck, folder, name)
+    return waves.read_table(Path(folder) / f"{name}.txt", vectors)
+
+
+def frequency(table, name, vdd, start):
+    """Mean frequency (Hz) of a node from its rising edges after start (s)."""
+    times = rising(table, name, vdd, 3)
+    times = times[times >= start]
+    if times.size < 3:
+        raise ValueError(f"{name} has {times.size} rising edges after {start:.3g} s, three or more needed")
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+def core_deck(corner, label, band, ratio, vctrl, stop, step, vectors, ref_delay=None, enable_time=None):
+    """Every block on transistors: the core with its sampler loads, narrow mode, preset off.
+
+    The pumps are enabled at enable_time (None: never, 0: from the start) and the reference
+    is held low when ref_delay is None, so the same deck serves to measure the free ring
+    and to close the loop.
+    """
+    vdd = corner["vdd"]
+    p2, p1, p0 = divider_bits(ratio)
+    rail = {0: "0", 1: "vdd"}
+    return f"""* {label}
+{includes(corner, "spora_sampler_load", "spora_ring", "spora_divider", "spora_clock", "spora_core")}
+
+* supplies and stimulus
+{supplies(vdd)}
+{clock_source("ref", vdd, ref_delay)}
+{step_source("en", vdd, enable_time)}
+
+* core: pd 0, narrow, no preset, window middle, band and divider static
+xcore ref 0 en 0 0 0 vdd {rail[band >> 1]} {rail[band & 1]} {rail[p2]} {rail[p1]} {rail[p0]}
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb up dn quiet wpulse vctrl vdd 0 spora_core
+{sampler_loads()}
+
+{initial_conditions("xcore.xpath", vctrl, vdd, clock="xcore.xclock")}
+.tran {step:.3e} {stop:.9e} 0 {step:.3e}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+wrdata {label}.txt {" ".join(vectors)}
+.endc
+.end
+"""
