@@ -34,11 +34,17 @@ build/netlist/%.spice: xschem/%.sch
 #  Logic
 # ------------------------------------------------------------------------------
 
-rtl: build/rtl/spora_ctrl.vvp
+rtl: build/rtl/spora_ctrl.vvp build/rtl/spora_ctrl_settle.vvp
 
 build/rtl/spora_ctrl.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s spora_ctrl $(RTL)
+
+# The settling run starts with the filter charged by initial condition, so
+# its controller holds the preset for two cycles only.
+build/rtl/spora_ctrl_settle.vvp: $(RTL)
+	@mkdir -p build/rtl
+	iverilog -g2012 -P spora_ctrl.PRESET_CYCLES=2 -o $@ -s spora_ctrl $(RTL)
 
 # ------------------------------------------------------------------------------
 #  Tests and runs

@@ -18,13 +18,13 @@ SETTLE_S        = 8e-9
 FIT_STEP_S      = 10e-12
 START_ERROR_S   = 300e-12
 RESET_S         = 30e-9
-CYCLES          = 400
-STEP_S          = 50e-12
+CYCLES          = 230
+STEP_S          = 1e-9
 SHARPNESS       = 20
 HOLD_CYCLES     = 50
 HOLD_TOLERANCE  = 20e-12
 QUIET_S         = 100e-12
-VVP             = Path("build/rtl/spora_ctrl.vvp")
+VVP             = Path("build/rtl/spora_ctrl_settle.vvp")
 TRACED          = ["v(ref)", "v(fb)", "v(lock)", "v(wide)", "v(vctrl)", "v(en)"]
 
 
@@ -74,7 +74,7 @@ xvcobias vctrl band1 band0 0 ib_vco vbp vbn vdd 0 spora_vco_bias
 * Fitted oscillator and divider. v(phase) is the feedback phase ahead of the
 * reference, in reference cycles. It stands still until the pumps are enabled,
 * so the loop starts from the preset with exactly the phase error meant.
-bfreq 0 phase i = v(en) / {vdd} * (({c0:.9e} + {c1:.9e} * v(vctrl) + {c2:.9e} * v(vctrl) * v(vctrl)) / {RATIO} - {pll.REFERENCE_HZ:.9e})
+bfreq 0 phase i = u(v(en) - {0.9 * vdd}) * (({c0:.9e} + {c1:.9e} * v(vctrl) + {c2:.9e} * v(vctrl) * v(vctrl)) / {RATIO} - {pll.REFERENCE_HZ:.9e})
 cphase phase 0 1
 rphase phase 0 1e15
 bwave wave 0 v = {vdd / 2} * (1 + tanh({SHARPNESS} * sin(2 * pi * ({pll.REFERENCE_HZ:.9e} * time + v(phase)))))
@@ -82,7 +82,7 @@ xfbbuf fb wave vdd 0 sg13g2_buf_2
 
 .ic v(phase)={-START_ERROR_S * pll.REFERENCE_HZ:.9e} 
 {pll.initial_conditions("xpath", middle, vdd)}
-.tran {STEP_S:.3e} {CYCLES / pll.REFERENCE_HZ:.9e} 0 {STEP_S:.3e}
+.tran 20p {CYCLES / pll.REFERENCE_HZ:.9e} 0 {STEP_S:.3e}
 
 .control
 set wr_singlescale
