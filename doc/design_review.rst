@@ -1,0 +1,118 @@
+.. ==============================================================================
+..  design_review.rst        findings of the plan review and their cover
+.. ==============================================================================
+
+=====================
+SPORA design review
+=====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below was shown with a failing case.
+The table gives the case, its severity, the fix now in the design and the test
+or run that covers it. A cover that does not exist yet is named as such and its
+item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The band search compared each band at vctrl = vdd/2. A target between
+       the top of band k and the middle of band k+1 was not reached in the band
+       chosen, and with a 10 to 15 % slow ring band 3 read slow at its middle
+       for N = 12, so cal_fail was set although band 3 reached 638 MHz. A
+       two-flop synchronizer on the feedback flag alone biased the count by 3
+       to 7 %.
+     - high
+     - The search holds vctrl at the top of the window and takes the lowest
+       band that counts 33 or more feedback edges in 32 reference cycles. The
+       window enable crosses into the feedback domain, so both ends see the
+       same latency. cal_fail comes only from the window edges.
+     - Not yet covered: the band search comes with the sequencer. The loop and
+       cycles benches already pick their band by the same rule at each corner.
+   * - 2
+     - In narrow mode a 20 ps error is corrected by about 2.5 ps a cycle, while
+       an oscillator 0.05 % off drifts 10 ps a cycle. A swapped pump and a
+       correct one gave the same sign after ten cycles.
+     - high
+     - vctrl comes from a search of the transistor ring to within 50 ppm,
+       narrow mode is held, two runs start 20 ps early and late from the same
+       state, the sign is judged from the first cycle's net pump charge and from
+       the difference of the two runs, and the spur is read from their mean and
+       voided above 50 ps of standing error.
+     - cycles bench at every corner (rows cycles_typical, cycles_corners), and
+       one recorded run on a copy with the main pump's inputs swapped
+       (section 2).
+   * - 3
+     - With 4 um2 sub-pump mirrors the offset sigma put a third of parts past a
+       100 ps lock window, so they toggled between modes every 0.5 us.
+     - high
+     - Two PWD thresholds (reset delay plus 100 ps for lock, plus 300 ps for
+       loss of lock), sub-pump mirrors sized for 0.6 % imbalance sigma.
+     - pump bench, 20 mismatch samples at every corner (row pump_offset), and
+       the pwd bench for the thresholds. The logic bench case with a 50 ps
+       offset held for 10 us comes with the logic bench.
+   * - 4
+     - The phase-spacing budget was not a worst of 160 spacings. With a 2 ps
+       buffer sigma 19 % of seed sets failed at one corner.
+     - medium
+     - Buffer sigma at most 1.5 ps and stage sigma at most 1 ps, budgeted at
+       ss and 125 C.
+     - Not yet covered: the ring bench (row phase_spacing) is not built.
+   * - 5
+     - The jitter budget closed only at typical. At half the nominal loop gain
+       the row failed.
+     - medium
+     - Ring noise targets of -103 dBc/Hz (typical) and -100 dBc/Hz (worst
+       corner), loop gain kept within 0.75 to 1.5 times nominal, budget made at
+       each corner with its own gain.
+     - Not yet covered: the model bench (row jitter) is not built.
+   * - 6
+     - One loop bench per corner ran 21 to 43 minutes, and the CI run 46 to 93
+       minutes on 8 cores.
+     - medium
+     - Separate vco, bias, pump, loop and cycles benches with their own
+       minutes, the two transistor runs side by side, faults aimed at short
+       benches.
+     - CI prints its run time. The minutes of each bench at typical are in
+       section 3.
+   * - 7
+     - Locked at N = 8 in band 0, a write of N = 12 or a 1 % step at a band top
+       left vctrl at a rail with lock and cal_fail both low for ever.
+     - medium
+     - A write of ndiv or enable, or a loss of lock lasting 200 reference
+       cycles, restarts the sequence from the preset.
+     - Not yet covered: comes with the sequencer and its logic bench.
+   * - 8
+     - The static offset at 1.25 % imbalance and 200 ps reset delay is 42.5 ps,
+       and the 0.44 V window at the slow corner cuts the overlap of bands 0
+       and 1.
+     - low
+     - Offset budget of 50 ps with mismatch. Bands sized for overlap at the
+       slow corner.
+     - Rows pump_offset and band_overlap at every corner.
+   * - 9
+     - At N = 12 with band 3 reaching 603 MHz, the band search counts 32 in
+       most attempts and sets cal_fail, and at N = 8 a band 0 bottom of
+       395 MHz does the same, although both range rows pass.
+     - medium
+     - The oscillator is held to at most 387 MHz at the bottom and at least
+       619 MHz at the top of the window at every corner, so the counts keep
+       their margin.
+     - Rows range_low_search and range_high_search on the vco bench. Cold
+       start at N = 8 and 12 comes with the model bench.
+   * - 10
+     - The spur row could pass with the schematic pump, since no bench took in
+       the extracted layout.
+     - medium
+     - The cycles bench prints spur_dbc only with the extracted pump. With the
+       schematic pump it prints spur_schematic_dbc, and the spur row fails.
+     - Row spur, which stays pending until the pump is drawn.

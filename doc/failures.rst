@@ -1,0 +1,185 @@
+.. ==============================================================================
+..  failures.rst             design failures, their causes and fixes
+.. ==============================================================================
+
+===================
+SPORA failure notes
+===================
+
+Each note gives what failed, why, and what fixed it. Notes are grouped by
+block, in the order the blocks were built.
+
+1. Bias and oscillator
+======================
+
+1.1 Bias netlist with PMOS drain and source swapped
+   The kit's PMOS symbol has its drain at the bottom pin, unlike the NMOS. The
+   first bias schematic connected the PMOS devices upside down. The pins were
+   connected again by the symbol's own pin names.
+
+1.2 Ring read as not oscillating
+   The frequency window demanded more edges than 12 ns could hold below
+   1.6 GHz. The windows now follow the expected period.
+
+1.3 Band top fell as the current rose
+   Loads of 12 um ran in saturation at low current, and loads of 8 um pinned
+   vbp at the replica amplifier's floor at the slow corner, which cut the
+   swing to 0.25 V. The loads were settled at 10 um with a 2.5 um replica
+   load.
+
+1.4 Slow restart after power down
+   Pulling the reference mirror low in power down left 0.2 pF of gate to be
+   charged by 10 uA, which delayed the restart by about 15 ns. That switch was
+   removed.
+
+1.5 Band change settled slowly
+   The replica amplifier slewed at 8 mV/ns (10 uA into 1.2 pF), so a band
+   change took more than 10 ns to settle. Its tail was raised to 40 uA.
+
+1.6 First point after a band change read low
+   In the vco bench the first point after a band change read low at the slow
+   corner (610 MHz against 619 MHz). That point now settles for 8 ns, and a
+   point counter flags any window that runs into the next point.
+
+1.7 Converter headroom at the top of the window
+   At the slow corner the vctrl-to-current converter lost headroom at the top
+   of the window. The band-leg fingers were widened to 3 um.
+
+2. Divider
+==========
+
+2.1 First cell stuck
+   A stage-2 keeper shared its tail with the stage-1 keeper and gave the
+   precharged node a path to ground. That keeper was removed, and a foot
+   device on stage 1 was added.
+
+2.2 Irregular start-up periods
+   Started from the operating point, the chain gave 4 to 18 cycles of wrong
+   periods, and .nodeset had no effect. The benches now start the chain by
+   initial condition in a state where every cell clock is low, three clock
+   cycles before fb rises.
+
+2.3 A failed measure reused the previous case's edge
+   In the divider bench's loop a failed measure kept the previous case's
+   edge. The edges are cleared before each measure, so a miscount shows as a
+   large error.
+
+3. PFD and pulse-width detector
+===============================
+
+3.1 Reset delay above its aim
+   The kit flip-flop takes about 250 ps from reset to output, so the UP and
+   DN pulses are 290 to 310 ps wide at typical with no delay cell at all. No
+   delay cell was added, and the 150 to 200 ps aim is not met.
+
+3.2 Skew between complementary outputs
+   Q_N leads Q by one inverter, and a pass-gate splitter left about 50 ps of
+   skew. Separate first stages, cross-coupled pairs and stronger output
+   drivers brought it to 2 to 6 ps.
+
+3.3 Unequal signs of error
+   A plain two-input NAND in the reset path made the two signs of error differ
+   by 12 ps. The reset gate now has mirrored NMOS stacks.
+
+3.4 Edges placed late by the simulator
+   With ngspice's default truncation tolerance and large steps, edges came
+   out 20 to 30 ps late. The PFD and PWD benches set trtol to 1 and 2, checked
+   against a 5 ps step.
+
+3.5 Replica thresholds spread over corners
+   Delays built from gates and MIM capacitors spread by 25 to 40 % over
+   corners. The replica delays now use an NMOS gate capacitor, whose oxide
+   corner runs opposite to the rppd resistor.
+
+3.6 Late wide flag at the slow corner
+   With flip-flop samplers the wide flag settled 1.9 ns after the reference
+   edge at the slow corner. Latches that follow the pulse replaced them.
+
+4. Charge pump and filter
+=========================
+
+4.1 Sink reference out of saturation when hot
+   The wide-swing NMOS reference could not keep its cascode saturated at
+   125 C. A follower level shift and a boosted cascode fixed it.
+
+4.2 Threshold jump in wide PMOS fingers
+   PMOS fingers wider than 15 um show a step of about 0.1 V in threshold in
+   the kit model. Every finger is now 10 um or less.
+
+4.3 Leakage from vctrl when hot
+   With the switch ahead of the cascode, vctrl leaked at 125 C and recovered
+   slowly after each pulse. The switch is back after the cascode.
+
+4.4 Dump buffer oscillated
+   The unity buffer that holds the dump node at vctrl had 8 degrees of margin.
+   Short mirrors and 0.86 pF give at least 50 degrees at every corner.
+
+4.5 Idle wide leg leaked into the dump node
+   The idle wide-leg cascode leaked 3.7 uA at the slow corner. Idle wide nodes
+   are now parked at the rails.
+
+4.6 Cascode bias deadlock
+   The cascode bias could start in a dead state. It is now fed from an
+   uncascoded copy.
+
+4.7 Ringing sub-sink reference
+   The sub-sink reference loop rang for about 5 us. A zero resistor and a MOS
+   capacitor damp it.
+
+4.8 Charge integration biased by the bench
+   Trap ringing on a stiff vctrl source biased the integrated charge by up to
+   1 fC. The pump bench holds vctrl through 1 kOhm and a copy of C2.
+
+4.9 Static offset above 50 ps with mismatch
+   With spora_pfd driving the pump, the offset reaches 111 ps at typical and
+   129 ps at the slow corner in the mismatch run. The pump converts edge skew
+   between up and upb (and dn and dnb) into offset at 1 to 1.5 ps per ps, and
+   the PFD's skews and pulse-width mismatch are several ps. Not fixed yet.
+
+5. Loop benches
+===============
+
+5.1 Operating point of the whole core did not converge
+   With every block on transistors, gmin stepping failed and source stepping
+   failed at some bands. The dummy divider inputs were the cause: their TSPC
+   latches have no defined state. The benches now start the ring with one
+   step of a travelling edge, the divider three cycles before fb rises, each
+   dummy's two latches set, and the PFD idle.
+
+5.2 Pump enable dumped charge
+   Turning the pumps on in the middle of the transistor runs moved vctrl
+   enough to shift the feedback edge by 80 ps before the first judged cycle.
+   The runs now enable the pumps from the start with the PFD idle, and the
+   first reference edge arrives with the first feedback edge.
+
+5.3 Settling run stopped with a too small time step
+   With a 1 ns step limit the settling run failed with "timestep too small" at
+   the reference buffer. The limit is 0.2 ns.
+
+6. Control logic
+================
+
+6.1 False unknowns in the reset test
+   Icarus 13 returns 1 for ``$isunknown`` of a concatenation even when every
+   bit is known, which gave 976 false failures. The test now reduces the
+   outputs with XOR and compares the result with ``1'bx``.
+
+6.2 Supply fixed at one corner in the co-simulation bench
+   The deck set its own ``.param vdd``. It came after the corner's and would
+   have held 1.2 V at every corner. The line was removed.
+
+6.3 A 15-cycle window passed the loss-of-lock test
+   The case meant to clear lock spanned only 15 cycles, so a detector with a
+   15-cycle window passed. The case now spans exactly 16 cycles.
+
+6.4 Bit order of d_cosim vectors
+   A counter showed that with Icarus 13 the bits land in declared port order,
+   each bus with its MSB first. The wrapper maps them in that order.
+
+7. Measurement code
+===================
+
+7.1 Spur read low over few reference periods
+   Fitting the ramp of the time error first and the sinusoid after it let
+   the sinusoid leak into the ramp, reading up to 1.5 dB low over two
+   reference periods. Offset, ramp and sinusoid are now fitted together.
