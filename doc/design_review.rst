@@ -116,3 +116,53 @@ item stands in ``signoff/pending``.
      - The cycles bench prints spur_dbc only with the extracted pump. With the
        schematic pump it prints spur_schematic_dbc, and the spur row fails.
      - Row spur, which stays pending until the pump is drawn.
+
+2. Cycles bench on a copy with the main pump's inputs swapped
+=============================================================
+
+Finding 2 asks that the cycles bench tell a pump that corrects the wrong way
+from one that corrects the right way. The planted patch
+``tests/faults/swap_main_pump.patch`` swaps the gate labels of the main pump's
+switches in a copy of ``spora_cp``, so that an up pulse sinks charge and a dn
+pulse sources it, and leaves the sub pump as it is. The cycles bench was run on
+that copy at the typical corner:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (cycles bench, typical corner, schematic)
+     - correct pump
+     - main pump's inputs swapped
+   * - time error of the first cycle, early run / late run (ps)
+     - 20.29 / -19.82
+     - 20.27 / -19.85
+   * - time error of the last cycle, early run / late run (ps)
+     - 13.37 / 14.57
+     - 185.59 / -154.39
+   * - net pump charge of the first cycle, early run / late run (fC)
+     - 0.083 / -1.070
+     - -0.920 / 0.613
+   * - feedback edges per reference cycle, both runs
+     - 12
+     - 12
+   * - cycles.ok
+     - 1
+     - 0
+
+Both columns come from ``signoff sim signoff/spora.toml cycles --corner
+tt_1p20V_27C`` on clean clones of commit e0ee773 (2026-12-20); the second
+clone had the patch applied before the build. With the inputs swapped the
+first cycle's charge has the wrong sign in both runs and the two runs move
+apart, by 340 ps after ten cycles, so the bench judges the sign wrong and
+prints ok = 0. CI does not run the patch; this record is the run that finding 2
+asks for, and the patch stays in ``tests/faults/`` to repeat it.
+
+3. Bench run times at the typical corner
+========================================
+
+Each bench sets its own minutes in ``signoff/spora.toml``. The table gives the
+wall time of each bench at the typical corner, read from ``signoff sim`` runs
+of one bench at one corner on this machine (8 cores, one ngspice thread a run).
+
+MINUTES_TABLE

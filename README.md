@@ -22,13 +22,14 @@ RESULTS_TABLE
 
 ## Set-up and use
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Python 3 with NumPy,
-and the sign-off command `signoff` (`signoff help`). On a fresh machine these two commands do all the set-up from
-the project root. The first runs the loop benches at the typical corner and prints their figures, the second
-builds everything and passes the tests:
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog and the sign-off
+command `signoff` (`signoff help`), which the project needs and does not contain. `.ci/setup` installs the
+Debian packages that are missing (make, Python 3 with NumPy, patch) and checks the rest. On a fresh machine these
+two commands, from the project root, do all the set-up. The first runs the loop benches at the typical corner
+and prints their figures; the second builds everything from source and passes the tests:
 
-    make loop-typical
-    make test
+    .ci/setup && make loop-typical
+    .ci/setup && make test
 
 `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. A run of `signoff` is signed off only when
 its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`
