@@ -32,18 +32,18 @@ C {sg13g2_pr/rppd.sym} 780 -170 0 0 {name=RB3 w=1e-6 l=9.4e-6 model=rppd body=vs
 C {lab_pin.sym} 780 -200 0 0 {name=l7 lab=rb2}
 C {lab_pin.sym} 780 -140 0 0 {name=l8 lab=vc1}
 T {1/9.4: 2.5 kOhm unit} 820 -125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -170 0 0 {name=MWN l=0.13u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -170 0 0 {name=MWN l=0.13u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -200 2 0 {name=l9 lab=r1}
 C {lab_pin.sym} 1060 -170 0 0 {name=l10 lab=wide}
 C {lab_pin.sym} 1100 -140 2 0 {name=l11 lab=vc1}
 C {lab_pin.sym} 1100 -170 2 0 {name=l12 lab=vss}
-T {50/0.13: with MWP below 130 Ohm over the window} 1120 -125 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -170 0 0 {name=MWP l=0.13u w=100u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {25/0.13: equal to MWP, so the charges the two release on opening cancel; kick on vctrl under 3 mV} 1120 -125 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1380 -170 0 0 {name=MWP l=0.13u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1400 -140 2 0 {name=l13 lab=r1}
 C {lab_pin.sym} 1360 -170 0 0 {name=l14 lab=wideb}
 C {lab_pin.sym} 1400 -200 2 0 {name=l15 lab=vc1}
 C {lab_pin.sym} 1400 -170 2 0 {name=l16 lab=vdd}
-T {100/0.13: carries the top of the window} 1420 -125 0 0 0.18 0.18 {}
+T {25/0.13: equal to MWN; with it about 200 Ohm over the window} 1420 -125 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} -120 20 0 0 {name=C1A model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -120 -10 0 0 {name=l17 lab=vc1}
 C {lab_pin.sym} -120 50 0 0 {name=l18 lab=vss}
