@@ -2,22 +2,28 @@
 #  Makefile                 SPORA build, tests and sign-off runs
 # ==============================================================================
 
-PYTHON   ?= python3
-XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CONFIG   := signoff/spora.toml
-TYPICAL  := tt_1p20V_27C
+PYTHON     ?= python3
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG     := signoff/spora.toml
+TYPICAL    := tt_1p20V_27C
 
-CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
-NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
-RTL      := $(wildcard rtl/*.sv)
+CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
+RTL        := $(wildcard rtl/*.sv)
+GENERATORS := $(wildcard xschem/gen/spora_*.py)
 
-.PHONY: all netlist rtl test unit-test rtl-test signoff loop-typical clean
+.PHONY: all schematics netlist rtl test unit-test rtl-test signoff loop-typical clean
 
 all: netlist rtl
 
 # ------------------------------------------------------------------------------
-#  Leaf netlists
+#  Leaf schematics and netlists
 # ------------------------------------------------------------------------------
+
+# The leaf schematics are written from the device tables in xschem/gen and
+# committed, so this target is not part of all.
+schematics:
+	@for generator in $(GENERATORS); do echo "$(PYTHON) $$generator"; $(PYTHON) $$generator || exit 1; done
 
 # xschem batch runs that start together need a .xschem folder in HOME and
 # undo kept in memory, or some exit with no netlist.
