@@ -165,4 +165,60 @@ Each bench sets its own minutes in ``signoff/spora.toml``. The table gives the
 wall time of each bench at the typical corner, read from ``signoff sim`` runs
 of one bench at one corner on this machine (8 cores, one ngspice thread a run).
 
-MINUTES_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 18 52
+
+   * - Bench
+     - Minutes set
+     - Wall time at typical
+     - Runs
+   * - bias
+     - 8
+     - 4.3 min
+     - supply ramp and start-up
+   * - lpf
+     - 3
+     - 0.1 min
+     - preset levels and resistances
+   * - divider
+     - 6
+     - 2.8 min
+     - N = 8 to 12 at 300 and 750 MHz
+   * - pfd
+     - 3
+     - 0.4 min
+     - outputs, reset delay, skews
+   * - pwd
+     - 4
+     - 1.5 min
+     - quiet and wide thresholds
+   * - ctrl_cosim
+     - 3
+     - 0.8 min
+     - controller in Icarus through d_cosim
+   * - vco
+     - 15
+     - 7.7 min
+     - four bands across the window
+   * - pump
+     - 8
+     - 29.6 min
+     - 20 mismatch samples of about 1.5 min, one after another
+   * - loop
+     - 90
+     - 42 min
+     - 8.5 min of oscillator fit, then the settling run
+   * - cycles
+     - 75
+     - 35 min
+     - vctrl search, then the early and late runs side by side
+
+The times come from ``signoff sim`` runs of commit e0ee773 on 2026-12-20,
+each bench alone with one core given (``-j 1``, two for cycles). Other runs
+shared the machine at the time, with 7 to 11 ngspice processes on 8 cores, so
+the figures are upper bounds for an idle machine. The minutes in the
+configuration apply to each ngspice run, so a mismatch sample of the pump
+bench has 8 minutes. The loop and cycles benches at three corners set the CI
+time, which is over an hour against the aim of 30 minutes and is listed as
+open.

@@ -156,23 +156,26 @@ block, in the order the blocks were built.
    With a 1 ns step limit the settling run failed with "timestep too small" at
    the reference buffer. The limit is 0.2 ns.
 
-5.4 Mode switch threw the loop out of lock at the slow corner
+5.4 Mode switch threw the loop out of lock
    At ss, 1.14 V and 125 C the settling run locked at 1.51 us, and the switch
    to narrow mode lifted vctrl by 10 mV. The phase error swung to 380 ps, the
    detector saw wide pulses and the loop toggled between modes for the rest
-   of the run (locked = 0). The same kick gave a 230 ps swing at typical. The
-   filter's bypass switch had a PMOS twice the width of its NMOS, so the
-   charge released when it opened did not cancel. Both are now 25 um, which
-   cuts the kick to 2.6 mV in a run of the pump and filter alone at the slow
-   corner, and the wide resistance rises from 2.57 to 2.69 kOhm at typical.
+   of the run (locked = 0). The filter's bypass switch had a PMOS twice the
+   width of its NMOS, so the charge released when it opened did not cancel.
+   Both are now 25 um, which cuts the kick to 2.6 mV in a run of the pump
+   and filter alone at the slow corner. The wide resistance rises from 2.57
+   to 2.69 kOhm at typical.
 
-5.5 Wide leg's cascode switch reached the sub pump
-   Turning the wide leg on connects its cascode gates, parked at the rails,
-   to the shared cascode bias. The sub source's cascode shared that node, so
-   vctrl dropped by 15 mV when the loop went back to wide mode. The sub
-   source now has its own switched copy of the bias, which cuts the drop to
-   9 mV. The rest is not traced yet. It acts only when lock is lost, and is
-   listed as open.
+   With that kick gone the loop failed at typical too, which showed a second
+   cause that the first kick had partly hidden. Turning the wide leg off
+   switched its cascode gates to the rails and parked its inner nodes, and
+   this disturbed the shared mirror and cascode bias for over 500 ns. vctrl
+   then drifted down by about 2 mV in 100 ns, and the narrow loop lost lock
+   at 340 ps of error. The wide leg now stays biased in both modes and sends
+   its current to the dump node between pulses and in narrow mode, so no
+   bias node changes with the mode. In the same run of pump and filter the
+   kicks are +1.8 mV for a few tens of ns going narrow and +0.4 mV going
+   wide, with no drift after them. This costs 0.45 mW.
 
 6. Control logic
 ================
