@@ -56,10 +56,15 @@ item stands in ``signoff/pending``.
        100 ps lock window, so they toggled between modes every 0.5 us.
      - high
      - Two PWD thresholds (reset delay plus 100 ps for lock, plus 300 ps for
-       loss of lock), sub-pump mirrors sized for 0.6 % imbalance sigma.
-     - pump bench, 20 mismatch samples at every corner (row pump_offset), and
-       the pwd bench for the thresholds. The logic bench case with a 50 ps
-       offset held for 10 us comes with the logic bench.
+       loss of lock), sub-pump mirrors sized for 0.6 % imbalance sigma. The
+       mode switch itself must not push the error past the wide threshold,
+       so the filter's bypass switch is balanced and no pump bias node
+       switches with the mode.
+     - pump bench, 20 mismatch samples at every corner (row pump_offset), the
+       pwd bench for the thresholds, and the loop bench, which switches to
+       narrow mode at every corner (rows lock_typical and lock_corners). The
+       logic bench case with a 50 ps offset held for 10 us comes with the
+       logic bench.
    * - 4
      - The phase-spacing budget was not a worst of 160 spacings. With a 2 ps
        buffer sigma 19 % of seed sets failed at one corner.

@@ -4,7 +4,33 @@
 
 from sheet import generated_note
 
+P, N = 'sg13_lv_pmos', 'sg13_lv_nmos'
 PINS_MOS = {'sg13_lv_nmos': {'D': (20, -30), 'S': (20, 30)}, 'sg13_lv_pmos': {'D': (20, 30), 'S': (20, -30)}}
+
+
+class Table:
+    """Devices in titled groups, in the order they are placed."""
+
+    def __init__(self):
+        self.groups = []
+        self.rows = []
+
+    def sec(self, title):
+        self.rows = []
+        self.groups.append((title, self.rows))
+
+    def m(self, name, typ, dr, gt, s, wf, l, ng, note):
+        self.rows.append(dict(kind='mos', name=name, model=typ, d=dr, g=gt, s=s, b='vdd' if typ == P else 'vss',
+                              w=round(wf*ng, 4), l=l, ng=ng, note=note))
+
+    def r(self, name, a, b, w, l, note):
+        self.rows.append(dict(kind='res', name=name, a=a, b=b, w=w, l=l, note=note))
+
+    def c(self, name, a, b, w, l, note):
+        self.rows.append(dict(kind='cap', name=name, a=a, b=b, w=w, l=l, note=note))
+
+    def cw(self, name, a, val, note):
+        self.rows.append(dict(kind='cpara', name=name, a=a, b='vss', c=val, note=note))
 
 
 def fmt(v):

@@ -2,29 +2,15 @@
 #  spora_cp.py              charge pump device table
 # ==============================================================================
 
-from group_sheet import Sheet
+from group_sheet import N, P, Sheet, Table
 from sheet import output_path, write
 
 CELL = 'spora_cp'
-P, N = 'sg13_lv_pmos', 'sg13_lv_nmos'
 
 
 def table():
-    g = []
-    cur = []
-    def sec(title):
-        nonlocal cur
-        cur = []
-        g.append((title, cur))
-    def m(name, typ, dr, gt, s, wf, l, ng, note):
-        cur.append(dict(kind='mos', name=name, model=typ, d=dr, g=gt, s=s, b='vdd' if typ == P else 'vss',
-                        w=round(wf*ng, 4), l=l, ng=ng, note=note))
-    def r(name, a, b, w, l, note):
-        cur.append(dict(kind='res', name=name, a=a, b=b, w=w, l=l, note=note))
-    def c(name, a, b, w, l, note):
-        cur.append(dict(kind='cap', name=name, a=a, b=b, w=w, l=l, note=note))
-    def cw(name, a, val, note):
-        cur.append(dict(kind='cpara', name=name, a=a, b='vss', c=val, note=note))
+    table = Table()
+    sec, m, r, c, cw = table.sec, table.m, table.r, table.c, table.cw
 
     sec('reference and cascode bias')
     m('MPR', P, 'ibias', 'ibias', 'vdd', 8, 8, 20, 'W/L 160/8: 20 fingers of 0.5 uA, ib_cp diode')
@@ -148,7 +134,7 @@ def table():
     cw('CW4', 'upb', '3f', 'input route')
     cw('CW5', 'dn', '3f', 'input route')
     cw('CW6', 'dnb', '3f', 'input route')
-    return g
+    return table.groups
 
 PORTS = [('up', 'ipin'), ('upb', 'ipin'), ('dn', 'ipin'), ('dnb', 'ipin'), ('wide', 'ipin'), ('en', 'ipin'),
          ('ibias', 'ipin'), ('vctrl', 'opin'), ('vdd', 'iopin'), ('vss', 'iopin')]

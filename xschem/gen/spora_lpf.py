@@ -2,29 +2,15 @@
 #  spora_lpf.py             loop filter device table
 # ==============================================================================
 
-from group_sheet import Sheet
+from group_sheet import N, P, Sheet, Table
 from sheet import output_path, write
 
 CELL = 'spora_lpf'
-P, N = 'sg13_lv_pmos', 'sg13_lv_nmos'
 
 
 def table():
-    g = []
-    cur = []
-    def sec(title):
-        nonlocal cur
-        cur = []
-        g.append((title, cur))
-    def m(name, typ, dr, gt, s, wf, l, ng, note):
-        cur.append(dict(kind='mos', name=name, model=typ, d=dr, g=gt, s=s, b='vdd' if typ == P else 'vss',
-                        w=round(wf*ng, 4), l=l, ng=ng, note=note))
-    def r(name, a, b, w, l, note):
-        cur.append(dict(kind='res', name=name, a=a, b=b, w=w, l=l, note=note))
-    def c(name, a, b, w, l, note):
-        cur.append(dict(kind='cap', name=name, a=a, b=b, w=w, l=l, note=note))
-    def cw(name, a, val, note):
-        cur.append(dict(kind='cpara', name=name, a=a, b='vss', c=val, note=note))
+    table = Table()
+    sec, m, r, c, cw = table.sec, table.m, table.r, table.c, table.cw
 
     sec('series R and the two capacitors')
     r('RA', 'vctrl', 'r1', 1, 9.4, '1/9.4: 2.5 kOhm unit, kept in wide mode')
@@ -81,7 +67,7 @@ def table():
     sec('wire estimates')
     cw('CW1', 'vctrl', '20f', 'route from the pumps to the VCO input')
     cw('CW2', 'r1', '5f', 'route to the bypass switch')
-    return g
+    return table.groups
 
 PORTS = [('wide', 'ipin'), ('preset', 'ipin'), ('level[1:0]', 'ipin'), ('vctrl', 'iopin'), ('vdd', 'iopin'), ('vss', 'iopin')]
 
