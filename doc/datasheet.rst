@@ -135,7 +135,52 @@ Every leaf cell is an xschem schematic with the reason for each size beside
 the device. The levels above them are SPICE. The table gives each cell's
 function and its first-cut figures from its own bench.
 
-BLOCK_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - Cell
+     - Function
+     - First-cut figures at typical
+   * - spora_bias
+     - beta multiplier with start-up, pump and oscillator bias
+     - 9.83 uA, start-up 0.044 us after a 100 ns supply ramp (0.065 us at
+       ss)
+   * - spora_vco_bias
+     - replica bias, vctrl to tail current, four band legs
+     - with the ring: 323.9 to 766.4 MHz over four bands, K_VCO 314, 372,
+       416 and 505 MHz/V in bands 0 to 3, 26.2 % overlap
+   * - spora_vco_cell
+     - differential latch-type stage
+     - four in the ring, eight phases
+   * - spora_phase_buffer
+     - differential to CMOS, drives the sampler load
+     - one per phase, identical loads on all eight
+   * - spora_tspc23
+     - TSPC 2/3 prescaler cell
+     - three in the chain, N = 8 to 12 exact at 300 and 750 MHz at every
+       corner
+   * - spora_pfd
+     - tri-state PFD with matched complementary outputs
+     - reset delay 309.6 ps, skew 2.15 ps (up, upb) and 4.71 ps (dn, dnb)
+   * - spora_pwd
+     - pulse-width detector, two replica thresholds
+     - quiet at 106.3 ps and wide at 312.5 ps beyond the reset delay
+   * - spora_cp
+     - main and sub pumps, wide leg, dump buffer
+     - main 30.0 uA, sub 4.0 uA, narrow effective 25.9 uA, wide leg
+       387 uA (means of 20 mismatch samples)
+   * - spora_lpf
+     - R, C1, C2, wide bypass, preset levels
+     - R 9.94 kOhm narrow and 2.69 kOhm wide, C1 60.0 pF, C2 1.55 pF,
+       preset levels 0.351, 0.602 and 0.853 V
+
+The oscillator, bias, divider and pump figures come from the CI run of
+commit 71e68b3 on 2026-12-20. The PFD and PWD figures come from ``signoff
+sim`` runs of their benches at typical on commit e0ee773, and the filter
+figures from a ``signoff sim`` run of the lpf bench on the present filter
+schematic, both on 2026-12-20. The circuits of the PFD and PWD have not
+changed since.
 
 4. Loop parameters
 ==================
@@ -143,14 +188,163 @@ BLOCK_TABLE
 The loop is designed at the typical corner for 500 MHz (N = 10). The table
 compares the plan with the first cut as built.
 
-LOOP_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Plan
+     - First cut
+   * - I_M, I_S and effective, narrow
+     - 29, 4 and 25 uA
+     - 30.0, 4.0 and 25.9 uA
+   * - wide leg
+     - 375 uA
+     - 387 uA
+   * - R narrow and wide
+     - 10 and 2.5 kOhm
+     - 9.94 and 2.69 kOhm
+   * - C1, C2
+     - 60 pF, 1.5 pF
+     - 60.0 pF, 1.55 pF
+   * - K_VCO at the lock point for 500 MHz
+     - 250 MHz/V
+     - 354 MHz/V (tt), 325 (ss), 374 (ff)
+   * - PFD reset delay
+     - 150 to 200 ps
+     - 310 ps
+
+K_VCO is 40 % above the plan at typical, so the loop gain is at the top of
+the 0.75 to 1.5 range that the plan allows. The crossover and phase margin
+of the first cut are not computed yet; they come with the real-number model.
 
 5. Results
 ==========
 
-RESULTS_SECTION
+The table gives the rows of the specification that ran, from the CI run of
+commit 71e68b3 on 2026-12-20 at the three corners, all on schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 14 10 10 10 20
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Status
+   * - band 0 bottom (MHz)
+     - at most 400
+     - 323.9
+     - 278.9
+     - 356.1
+     - met
+   * - band 3 top (MHz)
+     - at least 600
+     - 766.4
+     - 650.2
+     - 909.3
+     - met
+   * - band overlap (%)
+     - at least 5
+     - 26.2
+     - 12.5
+     - 33.6
+     - met
+   * - bias start-up (us)
+     - at most 1
+     - 0.044
+     - 0.065
+     - 0.025
+     - met
+   * - settling run locked
+     - at least 1
+     - 1
+     - 1
+     - 1
+     - met
+   * - lock time after the pumps start (us)
+     - none
+     - 1.46
+     - 1.40
+     - 1.42
+     - reported
+   * - static offset in the settling run (ps)
+     - none
+     - 12.4
+     - 29.4
+     - 6.7
+     - reported
+   * - ten cycles on transistors, count and sign
+     - at least 1
+     - 1
+     - 0
+     - 1
+     - unmet at ss
+   * - power at 600 MHz in narrow-mode lock (mW)
+     - at most 14
+     - 4.83
+     -
+     -
+     - met
+   * - pump offset, worst of 20 samples (ps)
+     - at most 50
+     - 134.5
+     - 256.4
+     - 107.0
+     - unmet
+   * - reference spur, schematic pump (dBc)
+     - at most -33
+     - -74.6
+     - -68.1
+     - -80.6
+     - not signed, the pump is not drawn
+
+At the slow corner the pump's static imbalance gives 1.1 fC a cycle, more
+than a 20 ps start error draws, so the early run's first charge has the sign
+of the lock point. Both runs converge there, and the charge difference of the
+two runs has the right sign. The relock, cold lock, margin, jitter, model
+agreement, phase spacing, logic and flow rows are not measured, because their
+benches are not built.
 
 6. Verification
 ===============
 
-VERIFICATION_SECTION
+Sign-off is the machine's ``signoff`` command, run on ``signoff/spora.toml``
+(kind models) by CI at the typical, slow and fast corners. Each leaf cell is
+simulated from its schematic netlist, since nothing is drawn yet. The benches
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 84
+
+   * - Bench
+     - What it runs
+   * - vco
+     - the ring loaded by its buffers, sampler loads and divider input, four
+       bands at five points of the control window
+   * - bias
+     - start-up of the beta multiplier and the ring from a 100 ns supply ramp
+   * - pump
+     - PFD and pumps with vctrl held through 1 kOhm and a copy of C2, 20
+       mismatch samples at every corner
+   * - lpf, pfd, pwd, divider, ctrl_cosim
+     - each block alone with its next stage as load
+   * - loop
+     - settling run: PFD, PWD, pumps, filter and bias on transistors, the
+       controller RTL in Icarus through d_cosim, and the oscillator and
+       divider as a phase integrator fitted to the transistor ring at that
+       corner; it starts from the preset with a 300 ps phase error in wide
+       mode and must switch to narrow mode and hold lock
+   * - cycles
+     - every block on transistors, vctrl from a search of the ring to within
+       50 ppm of 600 MHz, narrow mode held, two runs of ten reference
+       cycles started 20 ps early and 20 ps late
+
+The settling run and the ten cycles replace a full closed loop on
+transistors, which would take over 30 minutes a corner. The real-number
+model, the jitter budget, the ring bench, the logic bench and the logic's
+OpenROAD flow are not built yet, and their rows stand in ``signoff/pending``
+with every other open item.

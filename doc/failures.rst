@@ -175,7 +175,9 @@ block, in the order the blocks were built.
    its current to the dump node between pulses and in narrow mode, so no
    bias node changes with the mode. In the same run of pump and filter the
    kicks are +1.8 mV for a few tens of ns going narrow and +0.4 mV going
-   wide, with no drift after them. This costs 0.45 mW.
+   wide, with no drift after them. Power in lock rose from 4.37 to 4.83 mW
+   at typical, and the pump bench's worst offset rose from 168 to 256 ps at
+   the slow corner (listed as open).
 
 6. Control logic
 ================

@@ -18,7 +18,38 @@ runs the loop wide (4 MHz) until a pulse-width detector sees the phase detector 
            └──────────── fb ◄── 3 × TSPC 2/3 (N = 8..12) ◄── ph[0] ─────────┘
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 71e68b3 on 2026-12-20, which ran
+`signoff run signoff/spora.toml` at the three corners (tt 1.20 V 27 C, ss 1.14 V 125 C, ff 1.26 V -40 C). Every
+leaf cell was simulated from its schematic, since nothing is drawn yet. The verdict of that run was SIGNOFF FAIL
+for one row (cycles_corners) that was not yet on the pending list; it is now listed in `signoff/pending` with
+every other open row.
+
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| range_low: band 0 bottom (MHz) | at most 400 | 323.9 | 278.9 | 356.1 | met |
+| range_high: band 3 top (MHz) | at least 600 | 766.4 | 650.2 | 909.3 | met |
+| band_overlap (%) | at least 5 | 26.2 | 12.5 | 33.6 | met |
+| range_low_search, project row (MHz) | at most 387 | 323.9 | 278.9 | 356.1 | met |
+| range_high_search, project row (MHz) | at least 619 | 766.4 | 650.2 | 909.3 | met |
+| startup (us) | at most 1 | 0.044 | 0.065 | 0.025 | met |
+| divider_count, project row | at most 0 | 0 | 0 | 0 | met |
+| lock_typical, lock_corners: settling run locked | at least 1 | 1 | 1 | 1 | met |
+| lock time in the settling run after the pumps start (us) | none | 1.46 | 1.40 | 1.42 | reported |
+| static_offset in the settling run (ps) | none (stretch) | 12.4 | 29.4 | 6.7 | reported |
+| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 1 | unmet at ss |
+| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 4.83 | | | met |
+| pump_offset, worst of 20 mismatch samples (ps) | at most 50 | 134.5 | 256.4 | 107.0 | unmet |
+| spur (dBc) | at most -33 | -74.6 | -68.1 | -80.6 | not signed: schematic pump, printed as spur_schematic_dbc |
+
+At the slow corner the pump's static imbalance is larger than the 20 ps start error of the ten-cycle runs, so the
+early run's first charge has the lock point's sign, although both runs converge. The pump offset is worst at the top of
+the window. Part of it is edge skew between the PFD's complementary outputs, which the pump turns into offset at 1
+to 1.5 ps per ps. The change that keeps the wide leg biased in narrow mode raised the worst sample from 168 to
+256 ps, by a path not traced yet. Not yet measured,
+because their benches are not built: relock, cold_lock, margin_narrow, margin_wide, jitter, model_narrow,
+model_wide, phase_spacing, logic_bench, logic_reset, flow_routed, flow_setup and flow_hold.
 
 ## Set-up and use
 
