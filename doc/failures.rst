@@ -206,3 +206,12 @@ block, in the order the blocks were built.
    Fitting the ramp of the time error first and the sinusoid after it let
    the sinusoid leak into the ramp, reading up to 1.5 dB low over two
    reference periods. Offset, ramp and sinusoid are now fitted together.
+
+8. Planted faults
+=================
+
+8.1 Swapped-pump patch no longer applied
+   Regenerating the pump's schematic moved its objects, and the patch with
+   the main pump's inputs swapped failed on every hunk. The patch now edits
+   the device table and the schematic written from it, and a unit test
+   applies every patch in tests/faults to a copy of the files it touches.

@@ -44,12 +44,12 @@ every other open row.
 | spur (dBc) | at most -33 | -74.6 | -68.1 | -80.6 | not signed: schematic pump, printed as spur_schematic_dbc |
 
 At the slow corner the pump's static imbalance is larger than the 20 ps start error of the ten-cycle runs, so the
-early run's first charge has the lock point's sign, although both runs converge. The pump offset is worst at the top of
-the window. Part of it is edge skew between the PFD's complementary outputs, which the pump turns into offset at 1
-to 1.5 ps per ps. The change that keeps the wide leg biased in narrow mode raised the worst sample from 168 to
-256 ps, by a path not traced yet. Not yet measured,
-because their benches are not built: relock, cold_lock, margin_narrow, margin_wide, jitter, model_narrow,
-model_wide, phase_spacing, logic_bench, logic_reset, flow_routed, flow_setup and flow_hold.
+early run's first charge has the lock point's sign, although both runs converge. The pump offset is worst at the
+top of the window. Part of it is edge skew between the PFD's complementary outputs, which the pump turns into
+offset at 1 to 1.5 ps per ps. The change that keeps the wide leg biased in narrow mode raised the worst sample
+from 168 to 256 ps, by a path not traced yet. Not yet measured, because their benches are not built: relock,
+cold_lock, margin_narrow, margin_wide, jitter, model_narrow, model_wide, phase_spacing, logic_bench, logic_reset,
+flow_routed, flow_setup and flow_hold.
 
 ## Set-up and use
 
