@@ -168,14 +168,15 @@ block, in the order the blocks were built.
 
    With that kick gone the loop failed at typical too, which showed a second
    cause that the first kick had partly hidden. Turning the wide leg off
-   switched its cascode gates to the rails and parked its inner nodes, and
-   this disturbed the shared mirror and cascode bias for over 500 ns. vctrl
-   then drifted down by about 2 mV in 100 ns, and the narrow loop lost lock
+   switched its cascode gates to the rails and parked its inner nodes. In a
+   run of the pump alone the shared mirror and cascode bias took over 500 ns
+   to recover, and vctrl drifted down by about 2 mV in 100 ns, and the narrow loop lost lock
    at 340 ps of error. The wide leg now stays biased in both modes and sends
    its current to the dump node between pulses and in narrow mode, so no
-   bias node changes with the mode. In the same run of pump and filter the
-   kicks are +1.8 mV for a few tens of ns going narrow and +0.4 mV going
-   wide, with no drift after them. Power in lock rose from 4.37 to 4.83 mW
+   bias node changes with the mode. In runs of pump and filter alone the
+   kick going narrow now peaks at +2.9 mV at typical and +2.5 mV at the slow
+   corner and is gone within 50 ns, the kick going wide is under 0.5 mV, and
+   no drift follows either. Power in lock rose from 4.37 to 4.83 mW
    at typical, and the pump bench's worst offset rose from 168 to 256 ps at
    the slow corner (listed as open).
 
