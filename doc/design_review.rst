@@ -140,14 +140,14 @@ that copy at the typical corner:
      - correct pump
      - main pump's inputs swapped
    * - time error of the first cycle, early run / late run (ps)
-     - 20.29 / -19.82
-     - 20.27 / -19.85
+     - 20.31 / -19.80
+     - 20.24 / -19.87
    * - time error of the last cycle, early run / late run (ps)
-     - 13.37 / 14.57
-     - 185.59 / -154.39
+     - 4.11 / 5.43
+     - 155.75 / -184.14
    * - net pump charge of the first cycle, early run / late run (fC)
-     - 0.083 / -1.070
-     - -0.920 / 0.613
+     - 0.309 / -0.867
+     - -0.664 / 0.866
    * - feedback edges per reference cycle, both runs
      - 12
      - 12
@@ -155,13 +155,17 @@ that copy at the typical corner:
      - 1
      - 0
 
-Both columns come from ``signoff sim signoff/spora.toml cycles --corner
-tt_1p20V_27C`` on clean clones of commit e0ee773 (2026-12-20); the second
-clone had the patch applied before the build. With the inputs swapped the
-first cycle's charge has the wrong sign in both runs and the two runs move
-apart, by 340 ps after ten cycles, so the bench judges the sign wrong and
-prints ok = 0. CI does not run the patch; this record is the run that finding 2
-asks for, and the patch stays in ``tests/faults/`` to repeat it.
+The first column comes from the CI run of commit 71e68b3 on 2026-12-20. The
+second comes from ``signoff sim signoff/spora.toml cycles --corner
+tt_1p20V_27C`` on a clean clone of commit 9d94268 with the patch applied
+before the build, on the same day. The circuits are the same in both
+commits. With the inputs swapped the first cycle's charge has the wrong sign
+in both runs and the two runs move apart, by 340 ps after ten cycles, so the
+bench judges the sign wrong and prints ok = 0. An earlier pair of runs on
+commit e0ee773, before the pump's wide leg and the filter's bypass switch
+changed, gave the same verdicts (ok = 1 and ok = 0). CI does not run the
+patch; this record is the run that finding 2 asks for, and the patch stays in
+``tests/faults/`` to repeat it.
 
 3. Bench run times at the typical corner
 ========================================
