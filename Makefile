@@ -10,20 +10,14 @@ TYPICAL    := tt_1p20V_27C
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL        := $(wildcard rtl/*.sv)
-GENERATORS := $(wildcard xschem/gen/spora_*.py)
 
-.PHONY: all schematics netlist rtl test unit-test rtl-test signoff loop-typical clean
+.PHONY: all netlist rtl test unit-test rtl-test signoff loop-typical clean
 
 all: netlist rtl
 
 # ------------------------------------------------------------------------------
 #  Leaf schematics and netlists
 # ------------------------------------------------------------------------------
-
-# The leaf schematics are written from the device tables in xschem/gen and
-# committed, so this target is not part of all.
-schematics:
-	@for generator in $(GENERATORS); do echo "$(PYTHON) $$generator"; $(PYTHON) $$generator || exit 1; done
 
 # xschem batch runs that start together need a .xschem folder in HOME and
 # undo kept in memory, or some exit with no netlist.

@@ -70,7 +70,7 @@ with its reason.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells as xschem schematics, written by their generators in xschem/gen/ (`make schematics`) |
+| xschem/ | leaf cells as xschem schematics, the sources of every leaf netlist |
 | spice/ | hand-written SPICE above the leaves: ring, divider, clock, core, controller wrapper |
 | rtl/ | control logic in SystemVerilog |
 | benches/ | ngspice decks and the loop bench scripts |
