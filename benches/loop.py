@@ -51,7 +51,7 @@ def fitted_oscillator(corner):
 
 def settling_deck(corner, band, coeffs, vvp):
     vdd = corner["vdd"]
-    p2, p1, p0 = pll.divider_bits(RATIO)
+    scale1, scale0 = pll.pump_scale(RATIO)
     middle = vdd / 2
     c0, c1, c2 = coeffs
     return f"""* settling run
@@ -68,7 +68,7 @@ xctrl ref rst_n quiet wpulse 0 0 0 {"vdd" if band >> 1 else "0"} {"vdd" if band 
 + lock wide en preset level1 level0 band1 band0 vdd 0 spora_ctrl_cosim
 
 * bias, PFD, PWD, pumps and filter on transistors
-xpath ref fb 0 en wide preset level1 level0 up dn quiet wpulse vctrl ib_vco vdd 0 spora_pump_path
+xpath ref fb 0 en wide preset level1 level0 {"vdd" if scale1 else "0"} {"vdd" if scale0 else "0"} up dn quiet wpulse vctrl ib_vco vdd 0 spora_pump_path
 xvcobias vctrl band1 band0 0 ib_vco vbp vbn vdd 0 spora_vco_bias
 
 * Fitted oscillator and divider. v(phase) is the feedback phase ahead of the

@@ -50,7 +50,7 @@ xpwd_dn    dn      0       cparasitic c=5f
 * trap does not ring on a stiff node and bias the integrated charge. It steps
 * through five points, two cycles each.
 
-xcp        up upb dn dnb wide en ib_cp vctrl vdd 0  spora_cp
+xcp        up upb dn dnb wide en vdd 0 ib_cp vctrl vdd 0  spora_cp
 Vctl       vhold   0       PWL(0 0.35 {tseg} 0.35
 +                              {tseg + 1n} {0.35 + vstep} {2 * tseg} {0.35 + vstep}
 +                              {2 * tseg + 1n} {0.35 + 2 * vstep} {3 * tseg} {0.35 + 2 * vstep}
@@ -69,7 +69,7 @@ Vsub       sub     0       0
 Vsd        sd      0       0
 Vsdb       sdb     0       0
 Vsw        sw      0       0
-xcpd       su sub sd sdb sw en ib_vco vdc vdd 0  spora_cp
+xcpd       su sub sd sdb sw en vdd 0 ib_vco vdc vdd 0  spora_cp
 Vdc        vdc     0       0.6
 
 * ------------------------------------------------------------------------------

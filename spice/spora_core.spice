@@ -9,13 +9,13 @@
 * vprobe is a 0 V ammeter in the pump output, so benches can read the pump
 * charge. It carries no other function.
 
-.subckt spora_pump_path ref fb pd en wide preset level1 level0
+.subckt spora_pump_path ref fb pd en wide preset level1 level0 scale1 scale0
 + up dn quiet wpulse vctrl ib_vco vdd vss
 
 xbias  pd ib_cp ib_vco vdd vss                          spora_bias
 xpfd   ref fb up upb dn dnb vdd vss                     spora_pfd
 xpwd   up dn ref quiet wpulse vdd vss                   spora_pwd
-xcp    up upb dn dnb wide en ib_cp icp vdd vss          spora_cp
+xcp    up upb dn dnb wide en scale1 scale0 ib_cp icp vdd vss  spora_cp
 vprobe icp vctrl 0
 xlpf   wide preset level1 level0 vctrl vdd vss          spora_lpf
 
@@ -25,10 +25,10 @@ xlpf   wide preset level1 level0 vctrl vdd vss          spora_lpf
 *  Core: pump path and clock
 * ------------------------------------------------------------------------------
 
-.subckt spora_core ref pd en wide preset level1 level0 band1 band0 p2 p1 p0
+.subckt spora_core ref pd en wide preset level1 level0 scale1 scale0 band1 band0 p2 p1 p0
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb up dn quiet wpulse vctrl vdd vss
 
-xpath  ref fb pd en wide preset level1 level0 up dn quiet wpulse vctrl ib_vco vdd vss
+xpath  ref fb pd en wide preset level1 level0 scale1 scale0 up dn quiet wpulse vctrl ib_vco vdd vss
 +      spora_pump_path
 xclock vctrl band1 band0 pd ib_vco p2 p1 p0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vdd vss
 +      spora_clock

@@ -13,6 +13,7 @@ C {ipin.sym} -380 -320 0 0 {name=p3 lab=dn}
 C {ipin.sym} -380 -280 0 0 {name=p4 lab=dnb}
 C {ipin.sym} -380 -240 0 0 {name=p5 lab=wide}
 C {ipin.sym} -380 -200 0 0 {name=p6 lab=en}
+C {ipin.sym} -380 -180 0 0 {name=p11 lab=scale[1:0]}
 C {ipin.sym} -380 -160 0 0 {name=p7 lab=ibias}
 C {opin.sym} -380 -120 0 0 {name=p8 lab=vctrl}
 C {iopin.sym} -380 -80 0 0 {name=p9 lab=vdd}

@@ -50,6 +50,13 @@ def divider_bits(ratio):
     return (code >> 2) & 1, (code >> 1) & 1, code & 1
 
 
+def pump_scale(ratio):
+    """scale1, scale0 of the pump current for N: code 0 at N = 8, 1 at 9, 2 at 10 and 11, 3 from 12."""
+    divider_bits(ratio)
+    code = 0 if ratio <= 8 else 1 if ratio == 9 else 2 if ratio <= 11 else 3
+    return code >> 1, code & 1
+
+
 def includes(corner, *levels):
     """Models and corner, the leaf netlists, the kit's cells, then the SPICE levels named."""
     lines = [f'.include "{corner["header"]}"', f'.include "{corner["netlist"]}"',
@@ -133,6 +140,7 @@ def core_deck(corner, label, band, ratio, vctrl, stop, step, vectors, ref_delay=
     """
     vdd = corner["vdd"]
     p2, p1, p0 = divider_bits(ratio)
+    scale1, scale0 = pump_scale(ratio)
     rail = {0: "0", 1: "vdd"}
     return f"""* {label}
 {includes(corner, "spora_sampler_load", "spora_ring", "spora_divider", "spora_clock", "spora_core")}
@@ -143,7 +151,7 @@ def core_deck(corner, label, band, ratio, vctrl, stop, step, vectors, ref_delay=
 {step_source("en", vdd, enable_time)}
 
 * core: pd 0, narrow, no preset, window middle, band and divider static
-xcore ref 0 en 0 0 0 vdd {rail[band >> 1]} {rail[band & 1]} {rail[p2]} {rail[p1]} {rail[p0]}
+xcore ref 0 en 0 0 0 vdd {rail[scale1]} {rail[scale0]} {rail[band >> 1]} {rail[band & 1]} {rail[p2]} {rail[p1]} {rail[p0]}
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb up dn quiet wpulse vctrl vdd 0 spora_core
 {sampler_loads()}
 
