@@ -10,10 +10,12 @@ TYPICAL    := tt_1p20V_27C
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 RTL        := $(wildcard rtl/*.sv)
+MODEL      := model/spora_pll_model.sv
+IVERILOG   := iverilog -g2012 -Wall
 
-.PHONY: all netlist rtl test unit-test rtl-test signoff loop-typical clean
+.PHONY: all netlist rtl model test unit-test rtl-test signoff loop-typical clean
 
-all: netlist rtl
+all: netlist rtl model
 
 # ------------------------------------------------------------------------------
 #  Leaf schematics and netlists
@@ -34,17 +36,22 @@ build/netlist/%.spice: xschem/%.sch
 #  Logic
 # ------------------------------------------------------------------------------
 
-rtl: build/rtl/spora_ctrl.vvp build/rtl/spora_ctrl_settle.vvp
+rtl: build/rtl/spora_ctrl.vvp build/rtl/spora_ctrl_tb.vvp
 
+model: build/model/spora_model_tb.vvp
+
+# the controller alone, for d_cosim
 build/rtl/spora_ctrl.vvp: $(RTL)
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ -s spora_ctrl $(RTL)
+	$(IVERILOG) -o $@ -s spora_ctrl $(RTL)
 
-# The settling run starts with the filter charged by initial condition, so
-# its controller holds the preset for two cycles only.
-build/rtl/spora_ctrl_settle.vvp: $(RTL)
+build/rtl/spora_ctrl_tb.vvp: $(RTL) tests/rtl/spora_ctrl_tb.sv
 	@mkdir -p build/rtl
-	iverilog -g2012 -P spora_ctrl.PRESET_CYCLES=2 -o $@ -s spora_ctrl $(RTL)
+	$(IVERILOG) -o $@ -s spora_ctrl_tb $^
+
+build/model/spora_model_tb.vvp: $(RTL) $(MODEL) model/spora_model_tb.sv
+	@mkdir -p build/model
+	$(IVERILOG) -o $@ -s spora_model_tb $^
 
 # ------------------------------------------------------------------------------
 #  Tests and runs
@@ -55,7 +62,7 @@ test: all unit-test rtl-test
 unit-test:
 	$(PYTHON) -m unittest discover -s tests -t . -v
 
-rtl-test:
+rtl-test: build/rtl/spora_ctrl_tb.vvp
 	tests/rtl/run.sh
 
 signoff: all
