@@ -13,7 +13,7 @@ RTL        := $(wildcard rtl/*.sv)
 MODEL      := model/spora_pll_model.sv
 IVERILOG   := iverilog -g2012 -Wall
 
-.PHONY: all netlist rtl model test unit-test rtl-test signoff loop-typical clean
+.PHONY: all netlist rtl model test unit-test rtl-test logic signoff loop-typical clean
 
 all: netlist rtl model
 
@@ -36,7 +36,7 @@ build/netlist/%.spice: xschem/%.sch
 #  Logic
 # ------------------------------------------------------------------------------
 
-rtl: build/rtl/spora_ctrl.vvp build/rtl/spora_ctrl_tb.vvp
+rtl: build/rtl/spora_ctrl.vvp build/rtl/spora_ctrl_tb.vvp build/rtl/spora_logic_tb.vvp
 
 model: build/model/spora_model_tb.vvp
 
@@ -48,6 +48,10 @@ build/rtl/spora_ctrl.vvp: $(RTL)
 build/rtl/spora_ctrl_tb.vvp: $(RTL) tests/rtl/spora_ctrl_tb.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -o $@ -s spora_ctrl_tb $^
+
+build/rtl/spora_logic_tb.vvp: $(RTL) $(MODEL) tests/rtl/spora_logic_tb.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -o $@ -s spora_logic_tb $^
 
 build/model/spora_model_tb.vvp: $(RTL) $(MODEL) model/spora_model_tb.sv
 	@mkdir -p build/model
@@ -64,6 +68,9 @@ unit-test:
 
 rtl-test: build/rtl/spora_ctrl_tb.vvp
 	tests/rtl/run.sh
+
+logic: build/rtl/spora_logic_tb.vvp
+	$(PYTHON) benches/logic.py
 
 signoff: all
 	signoff run $(CONFIG)

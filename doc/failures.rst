@@ -200,6 +200,27 @@ block, in the order the blocks were built.
    A counter showed that with Icarus 13 the bits land in declared port order,
    each bus with its MSB first. The wrapper maps them in that order.
 
+   The check was repeated with a three-bit counter, a one-bit flag and a
+   two-bit input echoed to the outputs, for the wrapper with the register
+   port. The order is unchanged for inputs and outputs.
+
+6.5 String case in the model testbench
+   A ``case`` statement on a string stopped vvp with an operand width error
+   before the first case ran. The testbench compares the case name with
+   ``if`` and ``else`` instead.
+
+6.6 Reference step stayed in its band
+   In the logic bench a 12 % reference step did not leave band 1, because the
+   model let the pumps drive vctrl to 0.1 V from the rail, where band 1 still
+   reaches 635 MHz. The cascoded pumps lose their current well before that.
+   The model now stops the pumps 0.25 V from each rail (0.1 V outside the
+   control window), and the case steps the reference by 20 %.
+
+6.7 Unknown output counted at the first reset
+   The reset test counted one unknown output in the time step where rst_n
+   fell, because the monitor was armed before the flops had taken their reset
+   values. The monitor is armed 1 ns after rst_n falls.
+
 7. Measurement code
 ===================
 

@@ -26,8 +26,9 @@ module spora_pll_model (
 
     localparam int PARAM_COUNT = 39;
 
-    // Pumps lose their current within this distance of a rail.
-    localparam real HEADROOM = 0.1;
+    // The cascoded pumps lose their current within this distance of a rail,
+    // 0.1 V outside the control window.
+    localparam real HEADROOM = 0.25;
 
     // The PWD latches are read this long after the reference edge.
     localparam real ARM_DELAY = 1.0e-9;
@@ -428,7 +429,7 @@ module spora_pll_model (
         v = vctrl_now();
         if (v < 0.0 || v > vdd) begin
             assertion_failures++;
-            $display("ASSERTION  model: vctrl = %0.4f V outside the rails at %0.3f ns", v, $realtime);
+            $display("ASSERTION  model: vctrl at %0.4f V, outside the rails, at %0.3f ns", v, $realtime);
         end
     endtask
 

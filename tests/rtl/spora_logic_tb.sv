@@ -1,0 +1,605 @@
+// ==============================================================================
+//  spora_logic_tb.sv         controller closed around the loop model
+// ==============================================================================
+
+`timescale 1ns / 1fs
+
+module spora_logic_tb;
+
+    localparam real LOCK_WINDOW  = 20e-12;
+    localparam real COUNT_GUARD  = 0.05;
+    localparam real VCTRL_MARGIN = 0.02;
+    localparam real LOCK_HOLD_NS = 2000.0;
+    localparam real RELOCK_NS    = 3000.0;
+    localparam int  FINAL_PAIRS  = 50;
+    localparam time TIMEOUT      = 5ms;
+
+    // ==========================================================================
+    //  Controller and model
+    // ==========================================================================
+
+    logic       reference = 1'b0;
+    logic       rst_n     = 1'b1;
+    logic       reg_write = 1'b0;
+    logic [1:0] reg_addr  = 2'd0;
+    logic [7:0] reg_wdata = 8'h00;
+    logic [7:0] reg_rdata;
+    logic       fb;
+    logic       model_quiet;
+    logic       model_wide;
+    logic       quiet;
+    logic       wide_pulse;
+    logic       pd;
+    logic       pump_en;
+    logic       bw_wide;
+    logic       preset;
+    logic [1:0] level;
+    logic [1:0] band;
+    logic [2:0] div_code;
+    logic [1:0] cp_scale;
+    logic       lock;
+    logic       cal_fail;
+
+    // The lock-counter case drives the PWD results itself.
+    bit   override   = 1'b0;
+    logic quiet_set  = 1'b0;
+    logic wide_set   = 1'b0;
+
+    assign quiet      = override ? quiet_set : model_quiet;
+    assign wide_pulse = override ? wide_set  : model_wide;
+
+    spora_ctrl ctrl (
+        .clk (reference),
+        .*
+    );
+
+    spora_pll_model model (
+        .quiet      (model_quiet),
+        .wide_pulse (model_wide),
+        .*
+    );
+
+    // ==========================================================================
+    //  Reference
+    // ==========================================================================
+
+    real period_ns = 20.0;
+    real last_rise = 0.0;
+    real rise_period;
+
+    // A new period_ns takes effect at the next rising edge.
+    initial begin
+        #7.0;
+        forever begin
+            reference   = 1'b1;
+            last_rise   = $realtime;
+            rise_period = period_ns;
+            #(rise_period / 2.0);
+            reference = 1'b0;
+            #(rise_period / 2.0);
+        end
+    end
+
+    // ==========================================================================
+    //  Check counts and unknown outputs
+    // ==========================================================================
+
+    int    failures        = 0;
+    int    unknown_outputs = 0;
+    int    case_failures   = 0;
+    bit    reset_seen      = 1'b0;
+    string case_name       = "start";
+
+    task automatic check(input string name, input bit condition);
+        if (!condition) begin
+            failures++;
+            case_failures++;
+            if (case_failures <= 10)
+                $display("FAIL  %s: %s at %0.3f us (state %0d, band %0d, lock %b, wide %b, cal_fail %b)",
+                         case_name, name, $realtime * 1e-3, ctrl.state, band, lock, bw_wide, cal_fail);
+        end
+    endtask
+
+    // Icarus 13 gives $isunknown of a concatenation as 1, so XOR-reduce it.
+    always @(pd, pump_en, bw_wide, preset, level, band, div_code, cp_scale, lock, cal_fail, reg_rdata, reference) begin
+        if (reset_seen && (^{pd, pump_en, bw_wide, preset, level, band, div_code, cp_scale, lock, cal_fail,
+                             reg_rdata}) === 1'bx) begin
+            unknown_outputs++;
+            if (unknown_outputs <= 10) $display("FAIL  %s: unknown output at %0.3f us", case_name, $realtime * 1e-3);
+        end
+    end
+
+    initial begin
+        #TIMEOUT;
+        $fatal(1, "logic bench time-out in case %s", case_name);
+    end
+
+    // ==========================================================================
+    //  Scoreboard
+    // ==========================================================================
+
+    // Rules that every case must keep, checked at every falling edge against
+    // the controller's state before the edge: lock after exactly 32 quiet
+    // cycles, loss after 4 wide pulses within 16 cycles, the bandwidth mode
+    // from lock unless forced, pumps and preset never together, no pumps
+    // after cal_fail, and outputs that change on the falling edge only.
+    int   quiet_run = 0;
+    logic [15:0] wide_history = '0;
+    bit   force_wide_mode = 1'b0;
+    bit   bw_forced       = 1'b0;
+    int   mode_changes    = 0;
+    int   lock_losses     = 0;
+    real  last_fall       = -1.0;
+
+    always @(negedge reference) begin
+        logic       was_locked;
+        logic       was_tracking;
+        logic       sampled_quiet;
+        logic       sampled_wide;
+        logic       wrote_control;
+        logic       was_wide;
+        logic [15:0] window;
+        int         wide_count;
+
+        last_fall     = $realtime;
+        was_locked    = lock;
+        was_tracking  = pump_en;
+        was_wide      = bw_wide;
+        sampled_quiet = quiet;
+        sampled_wide  = wide_pulse;
+        wrote_control = reg_write && reg_addr == 2'd0;
+        #1;
+
+        if (reset_seen && rst_n && ctrl.reset_n) begin
+            if (was_tracking && !was_locked && !wrote_control) quiet_run = sampled_quiet ? quiet_run + 1 : 0;
+            else                                               quiet_run = 0;
+
+            if (lock && !was_locked)
+                check($sformatf("lock set after %0d quiet cycles", quiet_run), quiet_run == 32 && was_tracking);
+            if (!was_locked && was_tracking && !wrote_control && quiet_run == 32)
+                check("lock set at the 32nd quiet cycle", lock === 1'b1);
+            if (lock) quiet_run = 0;
+
+            window     = {wide_history[14:0], sampled_wide};
+            wide_count = $countones(window);
+            if (was_locked && was_tracking && !wrote_control) begin
+                if (wide_count >= 4) check("lock cleared by 4 wide pulses in 16 cycles", lock === 1'b0);
+                else                 check("lock held", lock === 1'b1);
+            end
+            wide_history = (was_locked && wide_count < 4) ? window : '0;
+            if (was_locked && !lock) lock_losses++;
+
+            if (!bw_forced) check("bandwidth mode follows lock", bw_wide === !lock);
+            else            check("forced bandwidth mode", bw_wide === force_wide_mode);
+            if (bw_wide !== was_wide) mode_changes++;
+            check("pumps and preset exclusive", pump_en !== preset);
+            if (cal_fail) check("pumps off after cal_fail", pump_en === 1'b0);
+        end
+    end
+
+    always @(pd, pump_en, bw_wide, preset, level, band, div_code, cp_scale, lock, cal_fail)
+        if (reset_seen && rst_n && ctrl.reset_n && $realtime != last_fall)
+            check("output changed off the falling edge", 1'b0);
+
+    always @(model.assertion_failures)
+        if (model.assertion_failures != 0) check("model assertion", 1'b0);
+
+    // ==========================================================================
+    //  Record of PFD pairs
+    // ==========================================================================
+
+    real pair_times [$];
+    real pair_errors [$];
+
+    always @(model.pair_done) begin
+        pair_times.push_back(model.pair_time);
+        pair_errors.push_back(model.pair_error);
+    end
+
+    function automatic real mean_error(input int pairs);
+        real mean;
+        mean = 0.0;
+        for (int i = pair_errors.size() - pairs; i < pair_errors.size(); i++) mean += pair_errors[i] / pairs;
+        return mean;
+    endfunction
+
+    // time of the first pair after which every error stays within the lock window
+    function automatic real settle_time(input real final_value);
+        int last_outside;
+        last_outside = -1;
+        for (int i = 0; i < pair_errors.size(); i++)
+            if ($abs(pair_errors[i] - final_value) > LOCK_WINDOW) last_outside = i;
+        return last_outside + 1 < pair_errors.size() ? pair_times[last_outside + 1] * 1e9 : $realtime;
+    endfunction
+
+    // ==========================================================================
+    //  Parameters
+    // ==========================================================================
+
+    real nominal_c0 [0:3];
+    real nominal_c1 [0:3];
+    real nominal_c2 [0:3];
+    real nominal_offset;
+
+    task automatic save_params();
+        for (int k = 0; k < 4; k++) begin
+            nominal_c0[k] = model.band_c0[k];
+            nominal_c1[k] = model.band_c1[k];
+            nominal_c2[k] = model.band_c2[k];
+        end
+        nominal_offset = model.t_offset;
+    endtask
+
+    // every band curve scaled by the same factor
+    task automatic set_bands(input real factor);
+        for (int k = 0; k < 4; k++) begin
+            model.band_c0[k] = factor * nominal_c0[k];
+            model.band_c1[k] = factor * nominal_c1[k];
+            model.band_c2[k] = factor * nominal_c2[k];
+        end
+        model.t_offset = nominal_offset;
+    endtask
+
+    // band k moved so that its window top lies at top_hz
+    task automatic set_band_top(input int k, input real top_hz);
+        model.band_c0[k] += top_hz - model.band_freq(k, model.v_top);
+    endtask
+
+    // ==========================================================================
+    //  Band search rule
+    // ==========================================================================
+
+    // A count over 32 cycles reads the floor or the ceiling of 32 f / target.
+    // The preset approaches each level from the middle of the window, so a
+    // count can read a little lower at the top and a little higher at the
+    // bottom than the level itself gives.
+    function automatic real top_count(input int k, input real target);
+        return 32.0 * model.band_freq(k, model.v_top) / target;
+    endfunction
+
+    function automatic bit may_reach(input int k, input real target);
+        return top_count(k, target) > 33.0;
+    endfunction
+
+    function automatic bit may_miss(input int k, input real target);
+        return top_count(k, target) < 34.0 + COUNT_GUARD;
+    endfunction
+
+    function automatic real bottom_count(input real target);
+        return 32.0 * model.band_freq(0, model.v_bottom) / target;
+    endfunction
+
+    // outcomes that the successive approximation can give: band k, or 4 for cal_fail
+    function automatic bit outcome_allowed(input int outcome, input real target);
+        bit zero_path;
+        bit three_path;
+        zero_path  = may_reach(1, target) && may_reach(0, target);
+        three_path = may_miss(1, target) && may_miss(2, target);
+        case (outcome)
+            0:       return zero_path && bottom_count(target) < 33.0;
+            1:       return may_reach(1, target) && may_miss(0, target);
+            2:       return may_miss(1, target) && may_reach(2, target);
+            3:       return three_path && may_reach(3, target);
+            default: return (three_path && may_miss(3, target)) ||
+                            (zero_path && bottom_count(target) > 32.0 - COUNT_GUARD);
+        endcase
+    endfunction
+
+    // vctrl at which band k gives the target, or -1 outside the supply
+    function automatic real lock_point(input int k, input real target);
+        real low;
+        real high;
+        if (model.band_freq(k, 0.0) > target || model.band_freq(k, model.vdd) < target) return -1.0;
+        low  = 0.0;
+        high = model.vdd;
+        repeat (60) begin
+            if (model.band_freq(k, (low + high) / 2.0) < target) low  = (low + high) / 2.0;
+            else                                                 high = (low + high) / 2.0;
+        end
+        return (low + high) / 2.0;
+    endfunction
+
+    // ==========================================================================
+    //  Helpers
+    // ==========================================================================
+
+    // The register port is sampled on the falling edge.
+    task automatic write_register(input logic [1:0] address, input logic [7:0] data);
+        @(posedge reference);
+        #2;
+        reg_write = 1'b1;
+        reg_addr  = address;
+        reg_wdata = data;
+        @(negedge reference);
+        #2;
+        reg_write = 1'b0;
+        if (address == 2'd1) begin
+            bw_forced       = data[3];
+            force_wide_mode = data[4];
+        end
+    endtask
+
+    task automatic check_register(input string name, input logic [1:0] address, input logic [7:0] expected);
+        reg_addr = address;
+        #0.1;
+        check($sformatf("%s (read %h, expected %h)", name, reg_rdata, expected), reg_rdata === expected);
+    endtask
+
+    // Each case starts from a reset of the controller and a model at power-up,
+    // with the ring and the reference at random phases.
+    task automatic begin_case(input string name);
+        case_name     = name;
+        case_failures = 0;
+        override      = 1'b0;
+        period_ns     = 1e9 / model.f_ref;
+        model.check_params();
+        @(posedge reference);
+        #3;
+        rst_n = 1'b0;
+        #1;
+        reset_seen = 1'b1;
+        check("reset: pumps off, preset on, powered down", pump_en === 1'b0 && preset === 1'b1 && pd === 1'b1);
+        check("reset: no lock, no cal_fail, wide", lock === 1'b0 && cal_fail === 1'b0 && bw_wide === 1'b1);
+        bw_forced = 1'b0;
+        #($urandom % 20000 / 1000.0);
+        model.restart(8.0 * ($urandom % 100000) / 1.0e5);
+        repeat (3) @(posedge reference);
+        #($urandom % 20000 / 1000.0);
+        rst_n = 1'b1;
+        repeat (3) @(posedge reference);
+        pair_times.delete();
+        pair_errors.delete();
+        mode_changes = 0;
+        lock_losses  = 0;
+    endtask
+
+    task automatic end_case();
+        if (case_failures == 0) $display("case %s: passed", case_name);
+        else                    $display("case %s: failed, %0d checks", case_name, case_failures);
+    endtask
+
+    task automatic enable(input int ratio);
+        write_register(2'd0, {3'b000, 4'(ratio), 1'b1});
+    endtask
+
+    // Waits until lock and narrow mode have held for LOCK_HOLD_NS, or the
+    // limit has passed; returns the time at which the hold began.
+    task automatic await_lock(input real limit_ns, output real held_since);
+        real start;
+        start      = $realtime;
+        held_since = -1.0;
+        while ($realtime - start < limit_ns) begin
+            @(posedge reference);
+            if (lock === 1'b1 && bw_wide === 1'b0 && pump_en === 1'b1) begin
+                if (held_since < 0.0) held_since = $realtime;
+                if ($realtime - held_since >= LOCK_HOLD_NS) return;
+            end else begin
+                held_since = -1.0;
+            end
+            if (cal_fail === 1'b1) break;
+        end
+        held_since = -1.0;
+    endtask
+
+    // search outcome against the rule, then lock in the chosen band
+    task automatic expect_search(input int ratio, input real limit_ns);
+        real target;
+        real held_since;
+        real vctrl_lock;
+        int  outcome;
+        target = ratio * 1e9 / period_ns;
+        await_lock(limit_ns, held_since);
+        outcome = cal_fail === 1'b1 ? 4 : int'(band);
+        if (outcome == 4) $display("      %s: cal_fail", case_name);
+        else              $display("      %s: band %0d, locked %0d", case_name, outcome, held_since >= 0.0);
+        check($sformatf("outcome %0d allowed by the count rule", outcome), outcome_allowed(outcome, target));
+        if (outcome == 4) begin
+            check("pumps stay off after cal_fail", pump_en === 1'b0 && preset === 1'b1);
+            return;
+        end
+        check("div_code from N", div_code === 3'(ratio - 8));
+        vctrl_lock = lock_point(outcome, target);
+        if (vctrl_lock > model.v_bottom + VCTRL_MARGIN && vctrl_lock < model.v_top - VCTRL_MARGIN) begin
+            check("lock and narrow mode held", held_since >= 0.0);
+            check($sformatf("settled error %0.1f ps", mean_error(FINAL_PAIRS) * 1e12),
+                  $abs(mean_error(FINAL_PAIRS) - model.t_offset) < LOCK_WINDOW);
+        end
+    endtask
+
+    // reference step in lock; the loop must settle within RELOCK_NS in the same band
+    task automatic reference_step(input real percent, output real relock_ns);
+        real  stepped;
+        logic [1:0] band_before;
+        int   leaves;
+        band_before = band;
+        @(negedge reference);
+        period_ns = period_ns / (1.0 + percent / 100.0);
+        @(posedge reference);
+        stepped = $realtime;
+        pair_times.delete();
+        pair_errors.delete();
+        leaves = 0;
+        while ($realtime - stepped < 8000.0) begin
+            @(posedge reference);
+            if (pump_en !== 1'b1) leaves++;
+        end
+        relock_ns = settle_time(mean_error(FINAL_PAIRS)) - stepped;
+        check("no restart after a 1 % step", leaves == 0 && band === band_before);
+        check("locked after the step", lock === 1'b1 && bw_wide === 1'b0);
+        check($sformatf("relock in %0.2f us", relock_ns * 1e-3), relock_ns <= RELOCK_NS);
+    endtask
+
+    // ==========================================================================
+    //  Cases
+    // ==========================================================================
+
+    string params_path;
+    int    ratios [0:2] = '{8, 10, 12};
+    real   factors [0:1] = '{0.85, 1.15};
+    real   margins [0:2] = '{0.5, 1.5, 3.0};
+    real   held_since;
+    real   relock_ns;
+    real   target;
+    int    seed;
+
+    initial begin
+        if (!$value$plusargs("params=%s", params_path)) $fatal(1, "no +params=FILE");
+        if (!$value$plusargs("seed=%d", seed)) seed = 7;
+        void'($urandom(seed));
+        model.load_params(params_path);
+        save_params();
+
+        // band curves 15 % slow and fast
+        foreach (factors[f]) begin
+            foreach (ratios[r]) begin
+                set_bands(factors[f]);
+                begin_case($sformatf("bands_%0d_percent_n%0d", $rtoi(factors[f] * 100.0 + 0.5), ratios[r]));
+                enable(ratios[r]);
+                expect_search(ratios[r], 15000.0);
+                end_case();
+            end
+        end
+
+        // calibration that cannot succeed, from the top and from the bottom
+        set_bands(0.6);
+        begin_case("cal_fail_slow_n12");
+        enable(12);
+        expect_search(12, 8000.0);
+        check("cal_fail set", cal_fail === 1'b1);
+        repeat (100) @(posedge reference);
+        check("cal_fail holds with the pumps off", cal_fail === 1'b1 && pump_en === 1'b0 && preset === 1'b1);
+        check_register("status reads the failed state", 2'd2, {3'd5, band, 1'b0, 1'b1, 1'b0});
+        end_case();
+
+        // a write after cal_fail starts again
+        set_bands(1.25);
+        begin_case("cal_fail_fast_n8");
+        enable(8);
+        expect_search(8, 8000.0);
+        check("cal_fail set", cal_fail === 1'b1);
+        enable(8);
+        check("cal_fail cleared by a write", cal_fail === 1'b0 && ctrl.state == 3'd1);
+        expect_search(8, 8000.0);
+        check("cal_fail set again", cal_fail === 1'b1);
+        end_case();
+
+        // band margins just above the target, random start phases; the search
+        // must pass over the marginal band and the loop must follow a 1 % step
+        foreach (margins[m]) begin
+            for (int trial = 0; trial < 3; trial++) begin
+                set_bands(1.0);
+                set_band_top(1, 500e6 * (1.0 + margins[m] / 100.0));
+                begin_case($sformatf("margin_%0.1f_percent_seed%0d", margins[m], trial));
+                enable(10);
+                expect_search(10, 15000.0);
+                check("band with at least 3 % margin", model.band_freq(band, model.v_top) >= 1.03 * 500e6);
+                reference_step(1.0, relock_ns);
+                $display("      %s: relock %0.2f us", case_name, relock_ns * 1e-3);
+                end_case();
+            end
+        end
+
+        // static offset of 50 ps held in narrow mode for 10 us
+        for (int sign = 0; sign < 2; sign++) begin
+            set_bands(1.0);
+            model.t_offset = sign == 0 ? 50e-12 : -50e-12;
+            begin_case(sign == 0 ? "offset_plus_50_ps" : "offset_minus_50_ps");
+            enable(10);
+            expect_search(10, 15000.0);
+            mode_changes = 0;
+            lock_losses  = 0;
+            #(10000.0);
+            check($sformatf("%0d mode changes in 10 us", mode_changes), mode_changes == 0);
+            check("lock held for 10 us", lock_losses == 0 && lock === 1'b1 && bw_wide === 1'b0);
+            check($sformatf("offset %0.1f ps", mean_error(FINAL_PAIRS) * 1e12),
+                  $abs(mean_error(FINAL_PAIRS) - model.t_offset) < 2e-12);
+            end_case();
+        end
+
+        // ratio changes restart from the search
+        for (int change = 0; change < 2; change++) begin
+            set_bands(1.0);
+            begin_case(change == 0 ? "ratio_8_to_12" : "ratio_12_to_8");
+            enable(change == 0 ? 8 : 12);
+            expect_search(change == 0 ? 8 : 12, 15000.0);
+            enable(change == 0 ? 12 : 8);
+            check("restart on a write of N", ctrl.state == 3'd1 && pump_en === 1'b0 && lock === 1'b0);
+            pair_times.delete();
+            pair_errors.delete();
+            expect_search(change == 0 ? 12 : 8, 15000.0);
+            check("cp_scale from N", cp_scale === (change == 0 ? 2'd3 : 2'd0));
+            end_case();
+        end
+
+        // A reference step that leaves the band restarts after 200 cycles.
+        // Band 1 reaches 585 MHz where the pumps run out of headroom.
+        set_bands(1.0);
+        begin_case("reference_leaves_band");
+        enable(10);
+        expect_search(10, 15000.0);
+        check("band 1 at 500 MHz", band === 2'd1);
+        @(negedge reference);
+        period_ns = period_ns / 1.2;
+        held_since = $realtime;
+        while (lock === 1'b1 && $realtime - held_since < 2000.0) @(negedge reference);
+        check("lock lost", lock === 1'b0);
+        held_since = $realtime;
+        while (pump_en === 1'b1 && $realtime - held_since < 8000.0) @(negedge reference);
+        #1;
+        check_register("lol_sticky in the status", 2'd2, {3'd1, band, 1'b1, 1'b0, 1'b0});
+        check($sformatf("restart %0.1f cycles after the loss", ($realtime - 1.0 - held_since) / period_ns),
+              pump_en === 1'b0 && $abs(($realtime - 1.0 - held_since) / period_ns - 200.0) < 0.01);
+        pair_times.delete();
+        pair_errors.delete();
+        expect_search(10, 15000.0);
+        check("band 3 at 600 MHz", band === 2'd3);
+        end_case();
+
+        // lock counter at exactly 32 cycles, with the PWD results driven here
+        set_bands(1.0);
+        begin_case("lock_counter_32");
+        write_register(2'd1, 8'h03);
+        enable(10);
+        while (pump_en !== 1'b1) @(posedge reference);
+        override = 1'b1;
+        for (int run = 30; run <= 32; run++) begin
+            quiet_set = 1'b0;
+            @(posedge reference);
+            @(negedge reference);
+            check("no lock before the run", lock === 1'b0);
+            quiet_set = 1'b1;
+            repeat (run - 1) @(negedge reference);
+            #1;
+            check($sformatf("no lock after %0d quiet cycles", run - 1), lock === 1'b0);
+            @(negedge reference);
+            #1;
+            check($sformatf("lock after %0d quiet cycles", run), lock === (run >= 32));
+            if (lock === 1'b1) begin
+                quiet_set = 1'b0;
+                wide_set  = 1'b1;
+                repeat (4) @(negedge reference);
+                #1;
+                wide_set = 1'b0;
+                check("lock cleared", lock === 1'b0);
+            end
+        end
+        override = 1'b0;
+        end_case();
+
+        // reset while locked leaves no unknown output
+        set_bands(1.0);
+        begin_case("reset_in_lock");
+        enable(9);
+        expect_search(9, 15000.0);
+        write_register(2'd1, 8'h06);
+        begin_case("reset_in_lock");
+        check_register("control register after reset", 2'd0, 8'h00);
+        check_register("force register after reset", 2'd1, 8'h00);
+        end_case();
+
+        $display("failures = %0d", failures);
+        $display("unknown_outputs = %0d", unknown_outputs);
+        $finish;
+    end
+
+endmodule
