@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from spora import blocks, ngspice, pll  # noqa: E402
+from spora import blocks, jitter, loopgain, model, ngspice, pll  # noqa: E402
 
 JOBS            = 2
 NOMINAL_RATIO   = 10
@@ -74,11 +74,114 @@ def measure_blocks(corner):
             "filtered": filtered, "params": path, "values": values}
 
 
+def scale_code(ratio):
+    scale1, scale0 = pll.pump_scale(ratio)
+    return 2 * scale1 + scale0
+
+
+def run_model(corner, measured):
+    """Cold start and relock at each N on the real-number model; the worst of each."""
+    runs = {}
+    for ratio in RATIOS:
+        runs[f"cold_n{ratio}"] = (measured["params"], "cold", ratio, ())
+        runs[f"relock_n{ratio}"] = (measured["params"], "relock", ratio, ())
+    results = model.run_all(runs, corner["folder"], JOBS)
+
+    for ratio in RATIOS:
+        cold, relock = results[f"cold_n{ratio}"], results[f"relock_n{ratio}"]
+        searched = measured["points"][ratio][0]
+        print(f"model_cold_n{ratio}_band = {cold['band']:.0f}")
+        print(f"model_cold_n{ratio}_cal_fail = {cold['cal_fail']:.0f}")
+        print(f"model_cold_n{ratio}_us = {cold['cold_lock_us']:.3f}")
+        print(f"model_relock_n{ratio}_us = {relock['relock_us']:.3f}")
+        print(f"model_static_offset_n{ratio}_ps = {cold['final_error_ps']:.2f}")
+        if cold["band"] != searched or relock["band"] != searched:
+            print(f"# N = {ratio}: the model's search took band {cold['band']:.0f}, the fitted curves' "
+                  f"rule gives band {searched}")
+    print("# cold_lock_us and relock_us: real-number model in Icarus, worst of N = 8, 10 and 12")
+    print(f"cold_lock_us = {max(results[f'cold_n{ratio}']['cold_lock_us'] for ratio in RATIOS):.3f}")
+    print(f"relock_us = {max(results[f'relock_n{ratio}']['relock_us'] for ratio in RATIOS):.3f}")
+    return {ratio: int(results[f"cold_n{ratio}"]["band"]) for ratio in RATIOS}
+
+
+def loop_margins(corner, measured, bands):
+    """Phase margins at N = 8, 10 and 12 and the loop-gain ratio over N = 8 to 12, both modes."""
+    vdd = corner["vdd"]
+    filtered, currents, curves = measured["filtered"], measured["currents"], measured["curves"]
+    delay = 1 / (2 * pll.REFERENCE_HZ)
+    modes = {"narrow": ("main", filtered["r_narrow"], loopgain.NOMINAL_NARROW),
+             "wide": ("wide", filtered["r_wide"], loopgain.NOMINAL_WIDE)}
+    margins = {mode: {} for mode in modes}
+    ratios = {mode: {} for mode in modes}
+    for ratio in range(8, 13):
+        band = bands.get(ratio, measured["points"][ratio][0])
+        vctrl, kvco = blocks.lock_point(curves, band, ratio, vdd)
+        code = scale_code(ratio)
+        sub = blocks.at_vctrl(currents, "sub", code, vctrl)
+        for mode, (leg, resistance, nominal) in modes.items():
+            i_eff = blocks.at_vctrl(currents, leg, code, vctrl) - sub
+            ratios[mode][ratio] = loopgain.gain_ratio(i_eff, resistance, kvco, ratio, nominal)
+            if ratio in RATIOS:
+                margins[mode][ratio] = loopgain.margin(i_eff, resistance, filtered["c1"], filtered["c2"],
+                                                       kvco, ratio, delay)
+
+    for mode in modes:
+        for ratio, value in ratios[mode].items():
+            print(f"model_gain_ratio_{mode}_n{ratio} = {value:.3f}")
+        print(f"model_gain_ratio_{mode}_min = {min(ratios[mode].values()):.3f}")
+        print(f"model_gain_ratio_{mode}_max = {max(ratios[mode].values()):.3f}")
+        for ratio, (frequency, degrees) in margins[mode].items():
+            print(f"model_crossover_{mode}_n{ratio}_mhz = {frequency / 1e6:.3f}")
+            print(f"model_margin_{mode}_n{ratio}_deg = {degrees:.2f}")
+    print("# pm_narrow_deg and pm_wide_deg: continuous-time loop of the model's parameters with the T/2 "
+          "sampling delay, at the band the model's search took and its lock point, worst of N = 8, 10 and 12")
+    print(f"pm_narrow_deg = {loopgain.worst(margins['narrow'])[1][1]:.2f}")
+    print(f"pm_wide_deg = {loopgain.worst(margins['wide'])[1][1]:.2f}")
+    return margins, ratios
+
+
+def jitter_budget(corner, measured, bands):
+    """Integrated jitter at 500 MHz in narrow mode, by source, at this corner's own loop gain."""
+    vdd = corner["vdd"]
+    ratio = NOMINAL_RATIO
+    band = bands[ratio]
+    vctrl, kvco = blocks.lock_point(measured["curves"], band, ratio, vdd)
+    code = scale_code(ratio)
+    currents, filtered = measured["currents"], measured["filtered"]
+    i_eff = blocks.at_vctrl(currents, "main", code, vctrl) - blocks.at_vctrl(currents, "sub", code, vctrl)
+    loop = {"i_eff": i_eff, "r": filtered["r_narrow"], "c1": filtered["c1"], "c2": filtered["c2"],
+            "kvco": kvco, "ratio": ratio, "delay": 1 / (2 * pll.REFERENCE_HZ)}
+    result = jitter.estimate(corner, band, vctrl, loop, measured["detected"]["t_reset"], jobs=JOBS)
+    jitter.write_table(Path(corner["folder"]) / "phase_noise.txt", result, corner["name"])
+
+    carrier = result["carrier"]
+    print(f"jitter_isf_fit_residual_ps = {result['kick_residual'] * 1e12:.3f}")
+    print(f"jitter_ring_fit_error_pct = {100 * (1 / (result['period'] * carrier) - 1):.3f}")
+    print(f"jitter_gain_vbn_mhz_per_v = {result['gains'][0] / 1e6:.1f}")
+    print(f"jitter_gain_vbp_mhz_per_v = {result['gains'][1] / 1e6:.1f}")
+    print(f"jitter_output_isf_mean_ps_per_fc = {result['anchor'] * 1e-3:.4f}")
+    print("# ring phase noise and jitter: estimates from .noise at the ring's bias points and the ISF of "
+          f"{jitter.KICKS_PER_NODE * (1 + len(result['stage']['internal']))} charge kicks in one transient; ngspice "
+          "has no periodic noise analysis and its devices are silent in transient")
+    print(f"ring_l1mhz_dbc = {result['ring_offset_dbc']:.2f}")
+    total = result["total"]
+    for name, value in result["jitter"].items():
+        print(f"jitter_{name}_ps = {value * 1e12:.3f}")
+        print(f"jitter_{name}_share_pct = {100 * value ** 2 / total ** 2:.1f}")
+    print(f"# jitter_ps: integrated 10 kHz to 25 MHz at {carrier / 1e6:.0f} MHz in narrow mode, every source "
+          f"shaped by this corner's loop (model estimate)")
+    print(f"jitter_ps = {total * 1e12:.3f}")
+    return result
+
+
 def main():
     corner = ngspice.corner()
     print(f"# block measurements on transistors at {corner['name']}; every figure below named model "
           f"comes from the real-number model or the loop analysis fitted to them")
-    measure_blocks(corner)
+    measured = measure_blocks(corner)
+    bands = run_model(corner, measured)
+    loop_margins(corner, measured, bands)
+    jitter_budget(corner, measured, bands)
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"# CPU of the bench and its runs: {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f} min")
 
