@@ -237,3 +237,50 @@ block, in the order the blocks were built.
    the main pump's inputs swapped failed on every hunk. The patch now edits
    the device table and the schematic written from it, and a unit test
    applies every patch in tests/faults to a copy of the files it touches.
+
+9. Model bench and jitter budget
+================================
+
+9.1 Ring frequency read from an unsettled start
+   Started from its operating point, the loaded ring's period alternates by
+   up to 1 % from cycle to cycle for several cycles, so a window of three
+   periods after three cycles was refused as unsettled. Each point now skips
+   two cycles and reads four, and the settling check compares the window's
+   two halves of two cycles each.
+
+9.2 Pump charge a cycle lost in the step size
+   A transient of PFD and pump without phase error gave -0.11, -0.66, -0.13
+   and -0.25 fC in four cycles at a 100 ps step limit, and -0.104 fC in every
+   cycle at 25 ps, which costs 41 s of CPU. The static offset for the model
+   now comes from the DC imbalances of the main and sub pumps and the reset
+   delay, and the bench says so.
+
+9.3 Wide pump leg read at a fifth of its current
+   The DC states first held dn and dnb both low. The wide leg decodes its
+   sink gate from dnb, so its sink stayed on and took most of the wide
+   source's current (78 uA against 415 uA). Every wide state now keeps up and
+   upb, and dn and dnb, complementary, and the opposite sub leg that this
+   turns on is taken off.
+
+9.4 PWD thresholds moved with the load on the PFD
+   With the pump's four switch gates as the only load the thresholds read
+   101 and 285 ps of phase error at typical, and with the whole pump 56 and
+   225 ps. The threshold run now drives the whole pump.
+
+9.5 Kick fit spoiled by the ring's start
+   The crossings of the first four cycles moved by up to 1 ps against the
+   settled ring, and the fit of the kicks missed by 0.18 ps rms. The fit now
+   starts just before the first kick, after five cycles, and misses by
+   0.05 ps rms.
+
+9.6 Kick phases read from crossings that had not seen every kick
+   A kick's phase was taken from the last measured crossing before it, which
+   can precede the kick before. The ISF of a node with a second harmonic came
+   back 2 % wrong in the unit test. Phases now come from the fitted crossing
+   times less the delays of the kicks before.
+
+9.7 Buffer trip point did not converge into the PFD
+   With a kit buffer at its trip point driving the PFD, the operating point
+   failed ("too many iterations"), because the flip-flops have no operating
+   point with the clock half way. At the trip point each buffer now drives a
+   kit inverter, and the edge rate is read from a transient into the PFD.

@@ -103,7 +103,8 @@ def run_all(runs, folder, jobs, vvp=VVP):
             while pending and len(running) < jobs:
                 name, (params, case, ratio, plusargs) = pending.pop(0)
                 running.append(start(params, case, folder, name, ratio, False, plusargs, vvp))
-            results[running[0]["name"]] = finish(running.pop(0))
+            started = running.pop(0)
+            results[started["name"]] = finish(started)
     finally:
         for started in running:
             started["process"].kill()
