@@ -284,3 +284,9 @@ block, in the order the blocks were built.
    failed ("too many iterations"), because the flip-flops have no operating
    point with the clock half way. At the trip point each buffer now drives a
    kit inverter, and the edge rate is read from a transient into the PFD.
+
+9.8 Singular matrix in the pump sweep at the slow corner
+   At ss, 1.14 V and 125 C one state change of the DC sweep left the node
+   between RZ and MCX in the pump without a DC path for a Newton step, and
+   ngspice reported a singular matrix. The pump decks set rshunt to 1 TOhm,
+   which moves the currents by a few pA.

@@ -323,6 +323,11 @@ vstate state 0 0
 xcp up upb dn dnb wide vdd s1 s0 ib_cp icp vdd 0 spora_cp
 vhold icp 0 {(low + high) / 2:.6f}
 
+* At the slow corner a state change leaves a filter node of the pump without
+* a DC path for one Newton step (singular matrix). 1 TOhm from every node
+* removes it and moves the currents by a few pA.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 dc vhold {low:.6f} {high + spacing / 10:.6f} {spacing:.6f} vstate 0 {len(states) - 1} 1

@@ -615,6 +615,7 @@ vdnb dnb 0 {vdd}
 xcp up upb dn dnb 0 vdd {blocks.rail(code >> 1)} {blocks.rail(code & 1)} ib_cp icp vdd 0 spora_cp
 vhold icp 0 dc {vctrl:.6f} ac 0
 hpump pump_a 0 vhold 1
+.options rshunt=1e12
 
 .control
 set num_threads=1
