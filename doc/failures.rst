@@ -221,6 +221,22 @@ block, in the order the blocks were built.
    fell, because the monitor was armed before the flops had taken their reset
    values. The monitor is armed 1 ns after rst_n falls.
 
+6.8 Slow routing in the stock flow
+   The first flow run took 8.4 CPU-minutes, 2.6 of them in pin access,
+   because the platform's tracks miss the cells' grid. The flow script gives
+   Metal1 to Metal5 tracks at 0.48 um in x and 0.42 um in y and a global
+   routing layer adjustment of 0.3. The run now takes about 3.5 CPU-minutes.
+
+6.9 Clock root above the fanout limit
+   With 100 um between clock buffers the tree's root drove 16 leaf buffers,
+   against the Liberty fanout limit of 8. At 50 um the tree has one more
+   level, and no clock buffer drives more than 7 loads.
+
+6.10 Fanout count crashed OpenROAD
+   ``sta::max_fanout_violation_count`` stopped the check session with a
+   segmentation fault once two corners were defined. The script writes
+   ``report_check_types -violators`` to a file and counts the violated lines.
+
 7. Measurement code
 ===================
 

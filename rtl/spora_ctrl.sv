@@ -52,6 +52,10 @@ module spora_ctrl #(
     localparam int WIDE_BITS  = $clog2(LOSS_WINDOW + 1);
     localparam int LOST_BITS  = $clog2(RESTART_CYCLES + 1);
 
+    if (BIAS_CYCLES < 1 || PRESET_CYCLES < 1) begin : bad_parameters
+        $error("spora_ctrl: BIAS_CYCLES and PRESET_CYCLES must be at least 1");
+    end
+
     localparam logic [1:0] LEVEL_BOTTOM = 2'b00;
     localparam logic [1:0] LEVEL_MIDDLE = 2'b01;
     localparam logic [1:0] LEVEL_TOP    = 2'b10;
