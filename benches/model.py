@@ -174,16 +174,24 @@ def jitter_budget(corner, measured, bands):
     return result
 
 
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return sum(usage.ru_utime + usage.ru_stime for usage in used) / 60
+
+
 def main():
     corner = ngspice.corner()
     print(f"# block measurements on transistors at {corner['name']}; every figure below named model "
           f"comes from the real-number model or the loop analysis fitted to them")
     measured = measure_blocks(corner)
+    spent = [cpu_minutes()]
     bands = run_model(corner, measured)
+    spent.append(cpu_minutes())
     loop_margins(corner, measured, bands)
     jitter_budget(corner, measured, bands)
-    used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# CPU of the bench and its runs: {sum(u.ru_utime + u.ru_stime for u in used) / 60:.2f} min")
+    spent.append(cpu_minutes())
+    print(f"# CPU minutes: block runs {spent[0]:.2f}, model runs {spent[1] - spent[0]:.2f}, "
+          f"jitter runs {spent[2] - spent[1]:.2f}, in all {spent[2]:.2f}")
 
 
 if __name__ == "__main__":
