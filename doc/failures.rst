@@ -287,7 +287,8 @@ block, in the order the blocks were built.
    The crossings of the first four cycles moved by up to 1 ps against the
    settled ring, and the fit of the kicks missed by 0.18 ps rms. The fit now
    starts just before the first kick, after five cycles, and misses by
-   0.05 ps rms.
+   0.05 ps rms. At ff, 1.26 V and -40 C the ring rang for longer and the fit
+   missed by 0.22 ps rms, so the kicks now start after eight cycles.
 
 9.6 Kick phases read from crossings that had not seen every kick
    A kick's phase was taken from the last measured crossing before it, which
