@@ -83,6 +83,15 @@ class Kicks(unittest.TestCase):
         self.assertAlmostEqual((PERIOD - fitted) / shift, 1, delta=0.25)
         self.assertLess(residual, 0.05e-12)
 
+    def test_drifting_ring_misses_the_fit(self):
+        # a period that wanders by 0.5 ps a cycle cannot pass the residual limit
+        plan = jitter.kick_plan(["outp", "tail"], PERIOD, kicks_per_node=12)
+        classes, truth = synthetic_crossings(plan, {"outp": outp_isf, "tail": tail_isf}, 0.5e-15, 0.55 * PERIOD)
+        wandering = [(times + 10e-12 * np.sin(times / (6 * PERIOD)), label) for times, label in classes]
+        _, residual, _, _ = jitter.kick_delays(wandering, plan, PERIOD, 0.55 * PERIOD,
+                                               {"outp": float(np.mean(truth[0::2]))})
+        self.assertGreater(residual, jitter.FIT_LIMIT_S)
+
     def test_too_few_points_fail(self):
         with self.assertRaises(ValueError):
             jitter.fourier_fit(np.linspace(0, 1, 6, endpoint=False), np.zeros(6), harmonics=4)
