@@ -307,3 +307,10 @@ block, in the order the blocks were built.
    between RZ and MCX in the pump without a DC path for a Newton step, and
    ngspice reported a singular matrix. The pump decks set rshunt to 1 TOhm,
    which moves the currents by a few pA.
+
+9.9 PWD threshold refused at the slow corner
+   At ss the quiet threshold lies 25 to 50 ps of phase error above the reset
+   pulse. The bisection ended in the bracket's lowest bin and was read as
+   outside the bracket, and the wider bracket ended the same way. A bracket
+   that starts at zero error is now checked by the cycle without error, and
+   the bisection takes four steps (11 and 15 ps of resolution).

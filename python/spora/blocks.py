@@ -397,10 +397,11 @@ def at_vctrl(currents, leg, code, vctrl):
 # PFD, so the whole pump is simulated. The first cycles have no phase error and give the
 # pulse widths; the rest bisect each PWD threshold with the reference leading,
 # one reference cycle a step. A bisection that ends at its bracket's edge is
-# run again over the wider bracket.
+# run again over the wider bracket; a bracket that starts at zero error is
+# checked by the cycle without error instead.
 
 ZERO_CYCLES     = 1
-BISECT_STEPS    = 3
+BISECT_STEPS    = 4
 QUIET_BRACKETS  = ((0e-12, 360e-12), (0e-12, 1200e-12))
 WIDE_BRACKETS   = ((120e-12, 600e-12), (0e-12, 2400e-12))
 CLOCK_DELAY     = 2e-9
@@ -472,6 +473,14 @@ let width_up = up_fall - up_rise
 let width_dn = dn_fall - dn_rise
 echo "width_up = $&width_up"
 echo "width_dn = $&width_dn"
+meas tran clk_fall when v(clk)=$&vh fall=1 td=$&t0
+let tb = clk_fall - 50e-12
+meas tran quiet_zero find v(quiet) at=$&tb
+meas tran wide_zero find v(wpulse) at=$&tb
+let quiet_zero_high = quiet_zero gt vh
+let wide_zero_high = wide_zero gt vh
+echo "quiet_without_error = $&quiet_zero_high"
+echo "wide_without_error = $&wide_zero_high"
 
 * bisection with the reference leading, quiet then wide
 let stage = 0
@@ -510,7 +519,7 @@ end
 let j = 0
 while j lt 2
   let middle = (low[j] + high[j]) / 2
-  let edge = (low[j] eq start_low[j]) + (high[j] eq start_high[j])
+  let edge = ((low[j] eq start_low[j]) and (start_low[j] gt 0)) + (high[j] eq start_high[j])
   echo "threshold_$&j = $&middle"
   echo "at_edge_$&j = $&edge"
   let j = j + 1
@@ -532,7 +541,10 @@ def detector(corner, vctrl, code):
     for attempt in range(2):
         brackets = (QUIET_BRACKETS[attempt], WIDE_BRACKETS[attempt])
         log = ngspice.run(detector_deck(corner, vctrl, code, *brackets), folder, "detector")
-        values = printed(log, ["width_up", "width_dn", "threshold_0", "threshold_1", "at_edge_0", "at_edge_1"])
+        values = printed(log, ["width_up", "width_dn", "threshold_0", "threshold_1", "at_edge_0", "at_edge_1",
+                               "quiet_without_error", "wide_without_error"])
+        if not values["quiet_without_error"] or values["wide_without_error"]:
+            raise ngspice.SimulationError("the PWD flags the PFD's pulse without phase error as long")
         if not values["at_edge_0"] and not values["at_edge_1"]:
             break
     else:
