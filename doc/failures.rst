@@ -313,4 +313,6 @@ block, in the order the blocks were built.
    pulse. The bisection ended in the bracket's lowest bin and was read as
    outside the bracket, and the wider bracket ended the same way. A bracket
    that starts at zero error is now checked by the cycle without error, and
-   the bisection takes four steps (11 and 15 ps of resolution).
+   the bisection takes four steps (11 and 15 ps of resolution). The first
+   cycle after the operating point still shows the PWD's power-up state
+   (quiet low, wide high), so the check reads the second.

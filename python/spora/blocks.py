@@ -400,7 +400,7 @@ def at_vctrl(currents, leg, code, vctrl):
 # run again over the wider bracket; a bracket that starts at zero error is
 # checked by the cycle without error instead.
 
-ZERO_CYCLES     = 1
+ZERO_CYCLES     = 2
 BISECT_STEPS    = 4
 QUIET_BRACKETS  = ((0e-12, 360e-12), (0e-12, 1200e-12))
 WIDE_BRACKETS   = ((120e-12, 600e-12), (0e-12, 2400e-12))
