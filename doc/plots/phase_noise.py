@@ -45,7 +45,7 @@ def main():
     # total of the shaped sources
     shaped = [index for index, name in enumerate(columns) if name not in ("offset_hz", "ring_free")]
     total = 10 * np.log10(np.sum(10 ** (data[:, shaped] / 10), axis=1))
-    axes.semilogx(data[:, 0], total, "k-", label="total, locked", linewidth=1.6)
+    axes.semilogx(data[:, 0], total, "k:", label="total, locked", linewidth=1.8)
 
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("L (dBc/Hz)")
