@@ -13,8 +13,6 @@ import numpy as np
 
 from . import blocks, edges, loopgain, ngspice, pll, waves
 
-BOLTZMANN       = 1.380649e-23
-
 # ------------------------------------------------------------------------------
 #  Settings
 # ------------------------------------------------------------------------------
@@ -497,10 +495,10 @@ def ring_noise_deck(corner, band, vctrl, stage, held, weights, gains):
     for phase in range(len(held[nodes[0]])):
         lines += [f"alter vhold{index} dc = {held[node][phase]:.6f}" for index, node in enumerate(nodes)]
         lines += [f"alter hweight{index} gain = {weights[node][phase]:.6e}" for index, node in enumerate(weighted)]
-        lines += [noise_lines(f"ring{phase}", f"v({previous})", "vctrl", f"ring{phase}.raw"),
+        lines += [noise_line(f"v({previous})", "vctrl"),
                   f"setplot noise{2 * phase + 1}", f"write ring{phase}.raw", "setplot const"]
     lines += [f"alter vhold{index} dc = {held[node][0]:.6f}" for index, node in enumerate(nodes)]
-    lines += [f"noise v(bias_hz) vctrl dec {NOISE_PER_DECADE} {NOISE_LOW:g} {NOISE_HIGH:g} 1",
+    lines += [noise_line("v(bias_hz)", "vctrl"),
               f"setplot noise{2 * len(held[nodes[0]]) + 1}", "write bias.raw"]
     newline = "\n"
     return f"""* ring noise at the cycle's bias points
@@ -530,7 +528,7 @@ set filetype=binary
 """
 
 
-def noise_lines(label, output, source, path):
+def noise_line(output, source):
     return f"noise {output} {source} dec {NOISE_PER_DECADE} {NOISE_LOW:g} {NOISE_HIGH:g} 1"
 
 
@@ -599,7 +597,7 @@ def pump_noise_deck(corner, vctrl, code):
     lines = []
     for plot, state in enumerate((PUMP_IDLE, PUMP_PULSE)):
         lines += [f"alter v{name} dc = {vdd * bit}" for name, bit in zip(("up", "upb", "dn", "dnb"), state)]
-        lines += [f"noise v(pump_a) vhold dec {NOISE_PER_DECADE} {NOISE_LOW:g} {NOISE_HIGH:g} 1",
+        lines += [noise_line("v(pump_a)", "vhold"),
                   f"setplot noise{2 * plot + 1}", f"write pump{plot}.raw", "setplot const"]
     newline = "\n"
     return f"""* pump noise in lock
