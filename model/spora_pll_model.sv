@@ -33,7 +33,6 @@ module spora_pll_model (
     // The PWD latches are read this long after the reference edge.
     localparam real ARM_DELAY = 1.0e-9;
 
-    localparam real GAUSS_STEP = 1.0e-9;
 
     string names [0:PARAM_COUNT-1] = '{
         "f_ref", "vdd", "v_bottom", "v_middle", "v_top", "r_preset",
@@ -230,7 +229,7 @@ module spora_pll_model (
         if (!(v_bottom > 0.0 && v_bottom < v_middle && v_middle < v_top && v_top < vdd))
             $fatal(1, "model: preset levels %g, %g, %g V not ordered inside the supply", v_bottom, v_middle, v_top);
         if (!(r_preset > 0.0 && r_preset < 1e6)) $fatal(1, "model: r_preset = %g Ohm out of range", r_preset);
-        if (!(r_wide > 0.0 && r_wide < r_narrow && r_narrow < 1e6))
+        if (!(r_wide > 0.0 && r_wide <= r_narrow && r_narrow < 1e6))
             $fatal(1, "model: r_wide = %g and r_narrow = %g Ohm", r_wide, r_narrow);
         if (!(c2 > 0.0 && c2 < c1 && c1 < 1e-9)) $fatal(1, "model: c1 = %g and c2 = %g F", c1, c2);
         if (!(t_reset > 0.0 && t_reset < t_quiet && t_quiet < t_wide && t_wide < period / 4))
@@ -282,10 +281,10 @@ module spora_pll_model (
         real charge_part;
         real split_part;
         if (presetting)
-            charge_part = charge_final * h + (charge - charge_final) * tau_charge * (1.0 - $exp(-h / tau_charge));
+            charge_part = charge_final * h + (charge - charge_final) * tau_charge * decay(h / tau_charge);
         else
             charge_part = charge * h + current * h * h / 2.0;
-        split_part = split_final * h + (split - split_final) * tau_split * (1.0 - $exp(-h / tau_split));
+        split_part = split_final * h + (split - split_final) * tau_split * decay(h / tau_split);
         return (charge_part + c1 * split_part) / (c1 + c2);
     endfunction
 
@@ -295,34 +294,57 @@ module spora_pll_model (
         return freq0 + freq1 * v + freq2 * v * v;
     endfunction
 
-    // ring cycles gained over [0, h]; the square term by 3-point Gauss-Legendre
+    // 1 - exp(-x), and 1 - (1 + x) exp(-x), kept accurate for small x
+    function automatic real decay(input real x);
+        if (x < 1e-4) return x * (1.0 - x / 2.0 * (1.0 - x / 3.0));
+        return 1.0 - $exp(-x);
+    endfunction
+
+    function automatic real decay_ramp(input real x);
+        if (x < 1e-3) return x * x * (0.5 - x / 3.0 * (1.0 - x / 4.0));
+        return 1.0 - (1.0 + x) * $exp(-x);
+    endfunction
+
+    // Integral of vctrl squared over [0, h]. Between events vctrl is
+    // a + b t + d exp(-t / tau) + e exp(-t / tau_charge), with b = 0 and e = 0
+    // outside and inside the preset respectively.
+    function automatic real vctrl_square_integral(input real h);
+        real a;
+        real b;
+        real d;
+        real e;
+        real tau_both;
+        real total;
+
+        d = c1 * (split - split_final) / (c1 + c2);
+        if (presetting) begin
+            a = (charge_final + c1 * split_final) / (c1 + c2);
+            b = 0.0;
+            e = (charge - charge_final) / (c1 + c2);
+        end else begin
+            a = (charge + c1 * split_final) / (c1 + c2);
+            b = current / (c1 + c2);
+            e = 0.0;
+        end
+
+        total = a * a * h + a * b * h * h + b * b * h * h * h / 3.0
+              + 2.0 * a * d * tau_split * decay(h / tau_split)
+              + 2.0 * b * d * tau_split * tau_split * decay_ramp(h / tau_split)
+              + d * d * tau_split / 2.0 * decay(2.0 * h / tau_split);
+        if (presetting) begin
+            tau_both = 1.0 / (1.0 / tau_split + 1.0 / tau_charge);
+            total += 2.0 * a * e * tau_charge * decay(h / tau_charge)
+                   + e * e * tau_charge / 2.0 * decay(2.0 * h / tau_charge)
+                   + 2.0 * d * e * tau_both * decay(h / tau_both);
+        end
+        return total;
+    endfunction
+
+    // ring cycles gained over [0, h]
     function automatic real phase_gain(input real h);
         real gain;
-        real square;
-        real piece;
-        real middle;
-        real offset;
-        real va;
-        real vb;
-        real vc;
-        int  pieces;
-
         gain = freq0 * h + freq1 * vctrl_integral(h);
-        if (freq2 != 0.0 && h > 0.0) begin
-            pieces = int'($ceil(h / GAUSS_STEP));
-            if (pieces < 1) pieces = 1;
-            piece  = h / pieces;
-            offset = piece / 2.0 * 0.7745966692414834;
-            square = 0.0;
-            for (int i = 0; i < pieces; i++) begin
-                middle = (i + 0.5) * piece;
-                va = vctrl_at(middle - offset);
-                vb = vctrl_at(middle);
-                vc = vctrl_at(middle + offset);
-                square += piece / 2.0 * (5.0 * va * va + 8.0 * vb * vb + 5.0 * vc * vc) / 9.0;
-            end
-            gain += freq2 * square;
-        end
+        if (freq2 != 0.0 && h > 0.0) gain += freq2 * vctrl_square_integral(h);
         return gain;
     endfunction
 
