@@ -69,8 +69,22 @@ block, in the order the blocks were built.
 
 3.1 Reset delay above its aim
    The kit flip-flop takes about 250 ps from reset to output, so the UP and
-   DN pulses are 290 to 310 ps wide at typical with no delay cell at all. No
-   delay cell was added, and the 150 to 200 ps aim is not met.
+   DN pulses were 290 to 310 ps wide at typical and 436 ps at the slow corner.
+   A gate delay spreads by about 1.4 to 0.7 over the corners, which cannot fit
+   150 to 200 ps. The pulse now ends on a reset ramp of rppd and gate oxide
+   and starts on a replica of the same ramp with a short resistor, so the gate
+   delays cancel. The width is 178, 180 and 165 ps at tt, ss and ff.
+
+3.2a Flip-flop mismatch made up to dn skew
+   In a 20-sample mismatch run the kit flip-flops gave 7 ps sigma between the
+   up and dn rising edges, enough for 8 ps of pump offset sigma on its own.
+   Custom edge latches with 0.26 um set devices replaced them.
+
+3.2b PFD gain above 1 near lock
+   The reset nand loads each latch output with a capacitance that depends on
+   the other input, so a 20 ps phase error gave 25 ps of net pulse width. Each
+   latch output now drives the reset ramp and its replica through separate
+   buffers, which brings the net width to 20.7 ps at typical.
 
 3.2 Skew between complementary outputs
    Q_N leads Q by one inverter, and a pass-gate splitter left about 50 ps of
