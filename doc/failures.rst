@@ -109,6 +109,18 @@ block, in the order the blocks were built.
    With flip-flop samplers the wide flag settled 1.9 ns after the reference
    edge at the slow corner. Latches that follow the pulse replaced them.
 
+3.7 Detector replica no longer matched the PFD
+   The detector replicated the flip-flop reset of the first PFD, which the new
+   reset ramp replaced. The lagging pulse now serves as the replica: each
+   rising edge is stretched to the falling edge of ref, delayed by a ramp, and
+   an arbiter decides which edge came first. With flip-flop samplers in place
+   of the arbiters, their setup time moved the wide threshold from 220 to
+   310 ps over the corners.
+
+3.8 Short lagging pulse lost at the slow corner
+   At ss a lagging pulse of 150 ps did not set the stretch latch, and the wide
+   threshold fell to 113 ps. The latch's set devices are now 4 um wide.
+
 4. Charge pump and filter
 =========================
 
