@@ -34,6 +34,26 @@ def quadratic(points):
     return check_coefficients(solution)
 
 
+def evaluate(coeffs, vctrl):
+    """Frequency (Hz) of the curve at vctrl (V)."""
+    c0, c1, c2 = check_coefficients(coeffs)
+    vctrl = np.asarray(vctrl, dtype=float)
+    if not np.all(np.isfinite(vctrl)):
+        raise ValueError("vctrl is not finite")
+    value = c0 + c1 * vctrl + c2 * vctrl ** 2
+    return float(value) if value.ndim == 0 else value
+
+
+def residual(coeffs, points):
+    """Largest distance (Hz) of a (vctrl V, frequency Hz) point from the curve."""
+    array = np.asarray(points, dtype=float)
+    if array.ndim != 2 or array.shape[1] != 2 or array.shape[0] < 1:
+        raise ValueError(f"points must be (vctrl, frequency) pairs, got shape {array.shape}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError("points hold a value that is not finite")
+    return float(np.max(np.abs(array[:, 1] - evaluate(coeffs, array[:, 0]))))
+
+
 def solve(coeffs, frequency, low, high):
     """The vctrl (V) between low and high at which the curve gives frequency (Hz)."""
     c0, c1, c2 = check_coefficients(coeffs)

@@ -16,6 +16,7 @@ WINDOW_MARGIN   = 0.35
 EDGE_S          = 60e-12
 SOURCE_OHM      = 1e3
 PHASES          = 8
+RING_STEPS      = 60
 
 # Inner filter nodes that hold charge between vctrl and C1 (spora_lpf names)
 FILTER_NODES    = ("r1", "rb1", "rb2", "vc1")
@@ -94,16 +95,28 @@ def sampler_loads():
     return "\n".join(f"xload{k} ph{k} vrx 0 spora_sampler_load" for k in range(PHASES))
 
 
+def pump_start(path, vctrl, vdd):
+    """Filter of a pump path charged to vctrl and its PFD idle, as .ic node settings."""
+    nodes = [f"v({node})={vctrl:.6f}" for node in ("vctrl", *(f"{path}.xlpf.{inner}" for inner in FILTER_NODES))]
+    return nodes + [f"v({path}.xpfd.{node})={share * vdd:.4f}" for node, share in PFD_START]
+
+
+def clock_start(clock, vdd):
+    """Ring, divider and dummy divider inputs of a clock instance in their start state."""
+    nodes = [f"v({clock}.xring.{node})={share * vdd:.4f}" for node, share in RING_START]
+    nodes += [f"v({clock}.xdiv.{node})={share * vdd:.4f}" for node, share in DIVIDER_START]
+    return nodes + [f"v({clock}.xdum{index}.{node})={share * vdd:.4f}"
+                    for index in range(1, DUMMIES + 1) for node, share in DUMMY_START]
+
+
+def ic_card(nodes):
+    """One .ic card, four settings a line."""
+    return ".ic " + "\n+ ".join(" ".join(nodes[index:index + 4]) for index in range(0, len(nodes), 4))
+
+
 def initial_conditions(path, vctrl, vdd, clock=None):
     """Filter of the pump path charged to vctrl and its PFD idle, and the ring and divider of clock in their start state."""
-    nodes = [f"v({node})={vctrl:.6f}" for node in ("vctrl", *(f"{path}.xlpf.{inner}" for inner in FILTER_NODES))]
-    nodes += [f"v({path}.xpfd.{node})={share * vdd:.4f}" for node, share in PFD_START]
-    if clock:
-        nodes += [f"v({clock}.xring.{node})={share * vdd:.4f}" for node, share in RING_START]
-        nodes += [f"v({clock}.xdiv.{node})={share * vdd:.4f}" for node, share in DIVIDER_START]
-        nodes += [f"v({clock}.xdum{index}.{node})={share * vdd:.4f}"
-                  for index in range(1, DUMMIES + 1) for node, share in DUMMY_START]
-    return ".ic " + "\n+ ".join(" ".join(nodes[index:index + 4]) for index in range(0, len(nodes), 4))
+    return ic_card(pump_start(path, vctrl, vdd) + (clock_start(clock, vdd) if clock else []))
 
 
 def rising(table, name, vdd, minimum=1):
@@ -129,6 +142,61 @@ def frequency(table, name, vdd, start):
     if times.size < 3:
         raise ValueError(f"{name} has {times.size} rising edges after {start:.3g} s, three or more needed")
     return (times.size - 1) / (times[-1] - times[0])
+
+
+def divider_delay(table, vdd, start):
+    """Mean delay (s) from a ph0 rising edge to the fb rising edge that follows it, after start (s)."""
+    clock = rising(table, "v(ph0)", vdd, 2)
+    divided = rising(table, "v(fb)", vdd, 1)
+    divided = divided[(divided >= start) & (divided > clock[0])]
+    if divided.size < 1:
+        raise ValueError(f"v(fb) has no rising edge after {start:.3g} s with a ph0 edge before it")
+    before = clock[np.searchsorted(clock, divided, side="left") - 1]
+    return float(np.mean(divided - before))
+
+
+def ring_step(hertz):
+    """Largest time step (s) for a ring run: 60 steps a cycle at hertz."""
+    if not hertz > 0:
+        raise ValueError(f"frequency must be positive, not {hertz!r}")
+    return 1 / (RING_STEPS * hertz)
+
+
+def clock_deck(corner, label, band, ratio, vctrl, stop, step, vectors):
+    """Bias, ring, phase buffers and divider with their loads, vctrl from a source: the free ring.
+
+    ib_cp is tied to vdd, where the pump's input mirror would hold it, so that the bias
+    runs at its own operating point.
+    """
+    vdd = corner["vdd"]
+    p2, p1, p0 = divider_bits(ratio)
+    rail = {0: "0", 1: "vdd"}
+    return f"""* {label}
+{includes(corner, "spora_sampler_load", "spora_ring", "spora_divider", "spora_clock")}
+
+* supplies and control voltage
+{supplies(vdd)}
+vctrl vctrl 0 {vctrl:.6f}
+
+* bias, ring, buffers and divider
+xbias 0 vdd ib_vco vdd 0 spora_bias
+xclock vctrl {rail[band >> 1]} {rail[band & 1]} 0 ib_vco {rail[p2]} {rail[p1]} {rail[p0]}
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vdd 0 spora_clock
+{sampler_loads()}
+
+{ic_card(clock_start("xclock", vdd))}
+.tran {step:.3e} {stop:.9e} 0 {step:.3e}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+run
+wrdata {label}.txt {" ".join(vectors)}
+.endc
+.end
+"""
 
 
 def core_deck(corner, label, band, ratio, vctrl, stop, step, vectors, ref_delay=None, enable_time=None):
@@ -159,6 +227,7 @@ xcore ref 0 en 0 0 0 vdd {rail[scale1]} {rail[scale0]} {rail[band >> 1]} {rail[b
 .tran {step:.3e} {stop:.9e} 0 {step:.3e}
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
