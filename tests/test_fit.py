@@ -78,5 +78,33 @@ class Gain(unittest.TestCase):
             fit.gain((1.0, 2.0, "steep"), 0.5)
 
 
+class Residual(unittest.TestCase):
+
+    def test_evaluate(self):
+        self.assertAlmostEqual(fit.evaluate(CONCAVE, 0.6), curve(CONCAVE, 0.6))
+        np.testing.assert_allclose(fit.evaluate(CONVEX, np.array([0.35, 0.85])),
+                                   [curve(CONVEX, 0.35), curve(CONVEX, 0.85)])
+
+    def test_worst_point_in_either_order(self):
+        vctrl = np.linspace(0.35, 0.85, 5)
+        for pattern in ([1, -4, 6, -4, 1], [6, -4, 1, -4, 1]):
+            with self.subTest(pattern=pattern):
+                frequency = curve(CONCAVE, vctrl) + np.array(pattern) * MHZ
+                points = np.column_stack((vctrl, frequency))
+                coeffs = fit.quadratic(points)
+                expected = np.max(np.abs(frequency - curve(coeffs, vctrl)))
+                self.assertAlmostEqual(fit.residual(coeffs, points) / MHZ, expected / MHZ, places=6)
+                self.assertGreater(fit.residual(coeffs, points), 0.5 * MHZ)
+
+    def test_exact_points_leave_none(self):
+        points = [(v, curve(CONVEX, v)) for v in (0.35, 0.5, 0.7, 0.85)]
+        self.assertLess(fit.residual(fit.quadratic(points), points), 1.0)
+
+    def test_bad_input(self):
+        for points in ([], [(0.35, np.nan)], [(0.35,)]):
+            with self.subTest(points=points), self.assertRaises(ValueError):
+                fit.residual(CONCAVE, points)
+
+
 if __name__ == "__main__":
     unittest.main()

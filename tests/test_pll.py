@@ -47,6 +47,16 @@ class Edges(unittest.TestCase):
         with self.assertRaisesRegex(ValueError, "three or more"):
             pll.frequency(table, "v(ph0)", VDD, 36 * NS)
 
+    def test_fitted_frequency(self):
+        for period in (2 * NS, 1.6 * NS):
+            with self.subTest(period=period):
+                table = square(period, 0.3 * NS, stop=21 * NS)
+                self.assertAlmostEqual(pll.fitted_frequency(table, "v(ph0)", VDD, 0) * period, 1.0, places=6)
+        table = square(2 * NS, 0.3 * NS)
+        table["v(ph0)"][:] = 0.0
+        with self.assertRaises(ValueError):
+            pll.fitted_frequency(table, "v(ph0)", VDD, 0)
+
     def test_frequency_of_a_low_swing_node_fails(self):
         table = square(2 * NS, 0.3 * NS, high=0.5)
         with self.assertRaises(ValueError):

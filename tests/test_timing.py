@@ -67,5 +67,31 @@ class Settled(unittest.TestCase):
                     timing.settled(values, tolerance, count)
 
 
+class Converges(unittest.TestCase):
+
+    def test_fall_by_the_factor(self):
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                values = sign * np.array([40.0, 35.0, 28.0, 22.0, 19.0])
+                self.assertTrue(timing.converges(values, 2))
+                self.assertFalse(timing.converges(values, 2.5))
+
+    def test_growth_fails(self):
+        self.assertFalse(timing.converges([-40.0, -45.0, -52.0], 2))
+        self.assertFalse(timing.converges([40.0, 10.0, 50.0], 2))
+
+    def test_overshoot_of_the_same_size_fails(self):
+        self.assertFalse(timing.converges([40.0, 10.0, -40.0], 2))
+        self.assertFalse(timing.converges([40.0, -5.0, 3.0], 2))
+        self.assertFalse(timing.converges([-40.0, 10.0, -3.0], 2))
+
+    def test_bad_input(self):
+        for values, factor in (([40.0], 2), ([0.0, 1.0], 2), ([40.0, np.nan], 2), ([40.0, 10.0], 1),
+                               ([40.0, 10.0], np.inf), ([[40.0, 10.0]], 2)):
+            with self.subTest(values=values, factor=factor):
+                with self.assertRaises(ValueError):
+                    timing.converges(values, factor)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edges, ngspice, waves
+from . import edges, ngspice, spur, waves
 
 ROOT            = Path(__file__).resolve().parents[2]
 KIT_CELLS       = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -17,6 +17,7 @@ EDGE_S          = 60e-12
 SOURCE_OHM      = 1e3
 PHASES          = 8
 RING_STEPS      = 60
+REACH           = 34 / 32
 
 # Inner filter nodes that hold charge between vctrl and C1 (spora_lpf names)
 FILTER_NODES    = ("r1", "rb1", "rb2", "vc1")
@@ -155,6 +156,15 @@ def divider_delay(table, vdd, start):
     return float(np.mean(divided - before))
 
 
+def fitted_frequency(table, name, vdd, start):
+    """Frequency (Hz) of a node from a least-squares line through its rising edges after start (s)."""
+    times = rising(table, name, vdd, 3)
+    times = times[times >= start]
+    if times.size < 3:
+        raise ValueError(f"{name} has {times.size} rising edges after {start:.3g} s, three or more needed")
+    return 1 / spur.ideal_clock(times)[1]
+
+
 def ring_step(hertz):
     """Largest time step (s) for a ring run: 60 steps a cycle at hertz."""
     if not hertz > 0:
@@ -165,8 +175,7 @@ def ring_step(hertz):
 def clock_deck(corner, label, band, ratio, vctrl, stop, step, vectors):
     """Bias, ring, phase buffers and divider with their loads, vctrl from a source: the free ring.
 
-    ib_cp is tied to vdd, where the pump's input mirror would hold it, so that the bias
-    runs at its own operating point.
+    ib_cp feeds a diode-connected PMOS, as the pump's input mirror would.
     """
     vdd = corner["vdd"]
     p2, p1, p0 = divider_bits(ratio)
@@ -179,7 +188,8 @@ def clock_deck(corner, label, band, ratio, vctrl, stop, step, vectors):
 vctrl vctrl 0 {vctrl:.6f}
 
 * bias, ring, buffers and divider
-xbias 0 vdd ib_vco vdd 0 spora_bias
+xbias 0 ib_cp ib_vco vdd 0 spora_bias
+xcpload ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 xclock vctrl {rail[band >> 1]} {rail[band & 1]} 0 ib_vco {rail[p2]} {rail[p1]} {rail[p0]}
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vdd 0 spora_clock
 {sampler_loads()}
@@ -197,6 +207,37 @@ wrdata {label}.txt {" ".join(vectors)}
 .endc
 .end
 """
+
+
+def ring_runs(corner, cases, ratio, stop, step, vectors=("v(ph0)", "v(fb)"), parallel=2):
+    """Free ring on clock decks for each (name, band, vctrl), parallel at a time: {name: table}."""
+    tables = {}
+    for first in range(0, len(cases), parallel):
+        started = [(name, ngspice.start(clock_deck(corner, name, band, ratio, vctrl, stop, step, list(vectors)),
+                                        corner["folder"], name))
+                   for name, band, vctrl in cases[first:first + parallel]]
+        for name, handle in started:
+            ngspice.finish(handle)
+            tables[name] = waves.read_table(Path(corner["folder"]) / f"{name}.txt", list(vectors))
+    return tables
+
+
+def reaching_band(corner, ratio, stop, step, settle, prefix="top"):
+    """Lowest band that runs REACH times the target at the top of the window, as the band search
+    takes it, and the tops run on the way: (band, {band: (hertz, table)}). Bands are run in pairs."""
+    target = ratio * REFERENCE_HZ
+    high = window(corner["vdd"])[1]
+    tops = {}
+    for first in (0, 2):
+        tables = ring_runs(corner, [(f"{prefix}_b{band}", band, high) for band in (first, first + 1)],
+                           ratio, stop, step)
+        for band in (first, first + 1):
+            table = tables[f"{prefix}_b{band}"]
+            tops[band] = (frequency(table, "v(ph0)", corner["vdd"], settle), table)
+        for band in (first, first + 1):
+            if tops[band][0] >= REACH * target:
+                return band, tops
+    raise ngspice.SimulationError(f"no band reaches {REACH * target / 1e6:.1f} MHz at the top of the window")
 
 
 def core_deck(corner, label, band, ratio, vctrl, stop, step, vectors, ref_delay=None, enable_time=None):

@@ -50,3 +50,22 @@ def settled(values, tolerance, count):
 
     tail = values[-int(count):]
     return bool(np.all(np.abs(tail - tail.mean()) <= tolerance))
+
+
+def converges(values, factor):
+    """Whether values fall to 1/factor of their first magnitude by the last, never changing sign.
+
+    Used on the difference of two runs started with opposite errors, which a loop that
+    corrects with the right sign shrinks steadily, while one with the wrong sign or too
+    much gain lets it grow or overshoot through zero.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("values must be a 1-D array of two or more finite numbers")
+    if not np.isfinite(factor) or factor <= 1:
+        raise ValueError(f"factor must be a number above 1, not {factor!r}")
+    if values[0] == 0:
+        raise ValueError("the first value is zero, so no fall can be judged")
+
+    same_sign = bool(np.all(np.sign(values) == np.sign(values[0])))
+    return same_sign and abs(values[-1]) * factor <= abs(values[0])
