@@ -200,6 +200,43 @@ block, in the order the blocks were built.
    A counter showed that with Icarus 13 the bits land in declared port order,
    each bus with its MSB first. The wrapper maps them in that order.
 
+   The check was repeated with a three-bit counter, a one-bit flag and a
+   two-bit input echoed to the outputs, for the wrapper with the register
+   port. The order is unchanged for inputs and outputs.
+
+6.5 String case in the model testbench
+   A ``case`` statement on a string stopped vvp with an operand width error
+   before the first case ran. The testbench compares the case name with
+   ``if`` and ``else`` instead.
+
+6.6 Reference step stayed in its band
+   In the logic bench a 12 % reference step did not leave band 1, because the
+   model let the pumps drive vctrl to 0.1 V from the rail, where band 1 still
+   reaches 635 MHz. The cascoded pumps lose their current well before that.
+   The model now stops the pumps 0.25 V from each rail (0.1 V outside the
+   control window), and the case steps the reference by 20 %.
+
+6.7 Unknown output counted at the first reset
+   The reset test counted one unknown output in the time step where rst_n
+   fell, because the monitor was armed before the flops had taken their reset
+   values. The monitor is armed 1 ns after rst_n falls.
+
+6.8 Slow routing in the stock flow
+   The first flow run took 8.4 CPU-minutes, 2.6 of them in pin access,
+   because the platform's tracks miss the cells' grid. The flow script gives
+   Metal1 to Metal5 tracks at 0.48 um in x and 0.42 um in y and a global
+   routing layer adjustment of 0.3. The run now takes about 3.5 CPU-minutes.
+
+6.9 Clock root above the fanout limit
+   With 100 um between clock buffers the tree's root drove 16 leaf buffers,
+   against the Liberty fanout limit of 8. At 50 um the tree has one more
+   level, and no clock buffer drives more than 7 loads.
+
+6.10 Fanout count crashed OpenROAD
+   ``sta::max_fanout_violation_count`` stopped the check session with a
+   segmentation fault once two corners were defined. The script writes
+   ``report_check_types -violators`` to a file and counts the violated lines.
+
 7. Measurement code
 ===================
 
