@@ -15,77 +15,80 @@ RATIO           = 12
 TARGET_HZ       = RATIO * pll.REFERENCE_HZ
 PERIOD_S        = 1 / pll.REFERENCE_HZ
 OFFSET_S        = 20e-12
+SHRINK_FACTOR   = 3
+SEED_STOP_S     = 14e-9
+SEED_SETTLE_S   = 5e-9
+SEED_TOP_HZ     = 800e6
 SEARCH_PPM      = 50
-SEARCH_RUNS     = 4
-CLOSE_V         = 0.01
+SEARCH_RUNS     = 3
+SEARCH_STOP_S   = 28e-9
+SEARCH_SETTLE_S = 8e-9
 REF_START_S     = 3e-9
-SHORT_STOP_S    = 15e-9
-LONG_STOP_S     = 45e-9
-START_STOP_S    = 12e-9
-SETTLE_S        = 6e-9
+START_STOP_S    = 8e-9
 CYCLES          = 10
-STEP_S          = 10e-12
+STEP_S          = 1 / (50 * TARGET_HZ)
 STANDING_MAX_S  = 50e-12
 PROBE           = "i(v.xcore.xpath.vprobe)"
 TRACED          = ["v(ref)", "v(fb)", "v(ph0)", "v(vctrl)", PROBE, "i(vdd)"]
 
 
-def free_runs(corner, cases, stop):
-    """The core with pumps off, one run for each (name, band, vctrl), side by side.
+# ------------------------------------------------------------------------------
+#  vctrl search
+# ------------------------------------------------------------------------------
 
-    The reference runs too, so that the last run can serve as the start of the
-    loop runs, but with the pumps off it acts on nothing.
-    """
-    started = [(name, ngspice.start(pll.core_deck(corner, name, band, RATIO, vctrl, stop, STEP_S, TRACED,
-                                                  ref_delay=REF_START_S), corner["folder"], name))
-               for name, band, vctrl in cases]
-    tables = {}
-    for name, handle in started:
-        ngspice.finish(handle)
-        tables[name] = pll.waves.read_table(Path(corner["folder"]) / f"{name}.txt", TRACED)
-    return {name: (table, pll.frequency(table, "v(ph0)", corner["vdd"], SETTLE_S)) for name, table in tables.items()}
+def seed(corner):
+    """Band by the band-search rule and a tuning curve of the free ring across that band."""
+    vdd = corner["vdd"]
+    low, high = pll.window(vdd)
+    step = pll.ring_step(SEED_TOP_HZ)
+    band, tops = pll.reaching_band(corner, RATIO, SEED_STOP_S, step, SEED_SETTLE_S, prefix="seed")
+    voltages = (low, (low + high) / 2)
+    tables = pll.ring_runs(corner, [(f"seed_{index}", band, vctrl) for index, vctrl in enumerate(voltages)],
+                           RATIO, SEED_STOP_S, step)
+    points = [(high, tops[band][0])] + [(vctrl, pll.frequency(tables[f"seed_{index}"], "v(ph0)", vdd, SEED_SETTLE_S))
+                                        for index, vctrl in enumerate(voltages)]
+    return band, fit.quadratic(points)
+
+
+def core_run(corner, name, band, vctrl, stop, **options):
+    deck = pll.core_deck(corner, name, band, RATIO, vctrl, stop, STEP_S, TRACED, **options)
+    return pll.run_table(deck, corner["folder"], name, TRACED)
 
 
 def search(corner):
-    """Band by the band-search rule, then vctrl to within SEARCH_PPM of the target on the transistor ring.
+    """vctrl within SEARCH_PPM of the target on the whole core, pumps off, from the seed's estimate.
 
-    Rounds of short runs side by side bracket the target (every band at the top of
-    the window, then the chosen band across it, then three points close round the
-    estimate); long runs then refine it by the secant rule.
+    The second run steps by the seed curve's slope and the third by the secant of the
+    first two, so two or three runs settle it.
     """
-    low, high = pll.window(corner["vdd"])
-    tops = free_runs(corner, [(f"band{band}", band, high) for band in range(4)], SHORT_STOP_S)
-    reaching = [band for band in range(4) if tops[f"band{band}"][1] >= 1.03 * TARGET_HZ]
-    if not reaching:
-        raise ngspice.SimulationError(f"no band reaches {1.03 * TARGET_HZ / 1e6:.1f} MHz at the top of the window")
-    band = reaching[0]
-    points = [(high, tops[f"band{band}"][1])]
+    vdd = corner["vdd"]
+    low, high = pll.window(vdd)
+    band, coeffs = seed(corner)
+    vctrl = fit.solve(coeffs, TARGET_HZ, low, high)
+    slope = fit.gain(coeffs, vctrl)
 
-    # tuning curve across the window, then close round the estimate
-    for round_name, spread in (("curve", None), ("close", CLOSE_V)):
-        estimate = fit.solve(fit.quadratic(points), TARGET_HZ, low, high) if spread else None
-        voltages = [low, (low + high) / 2] if spread is None else \
-            [min(high, max(low, estimate + offset)) for offset in (-spread, 0.0, spread)]
-        found = free_runs(corner, [(f"{round_name}{index}", band, vctrl) for index, vctrl in enumerate(voltages)],
-                          SHORT_STOP_S)
-        points += [(vctrl, found[f"{round_name}{index}"][1]) for index, vctrl in enumerate(voltages)]
-
-    # long runs, secant on the two nearest points
-    slope = np.sign(fit.gain(fit.quadratic(points), high))
+    tried = []
     for attempt in range(SEARCH_RUNS):
-        near = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
-        (v0, f0), (v1, f1) = near
-        vctrl = v1 + (TARGET_HZ - f1) * (v1 - v0) / (f1 - f0) if f1 != f0 else v1
         if not low <= vctrl <= high:
             raise ngspice.SimulationError(f"the target needs vctrl = {vctrl:.4f} V, outside the window")
-        name = f"long{attempt}"
-        table, hertz = free_runs(corner, [(name, band, vctrl)], LONG_STOP_S)[name]
+        table = core_run(corner, f"search{attempt}", band, vctrl, SEARCH_STOP_S, ref_delay=REF_START_S)
+        hertz = pll.fitted_frequency(table, "v(ph0)", vdd, SEARCH_SETTLE_S)
+        print(f"search{attempt}_vctrl_v = {vctrl:.6f}")
+        print(f"search{attempt}_ppm = {(hertz / TARGET_HZ - 1) * 1e6:.1f}")
         if abs(hertz / TARGET_HZ - 1) * 1e6 < SEARCH_PPM:
-            return band, vctrl, hertz, slope, table
-        points.append((vctrl, hertz))
+            return band, vctrl, hertz, np.sign(slope), table
+        tried.append((vctrl, hertz))
+        if len(tried) > 1:
+            (v0, f0), (v1, f1) = tried[-2:]
+            slope = (f1 - f0) / (v1 - v0)
+        vctrl += (TARGET_HZ - hertz) / slope
     raise ngspice.SimulationError(f"vctrl search left {(hertz / TARGET_HZ - 1) * 1e6:.0f} ppm "
-                                  f"after {SEARCH_RUNS} long runs")
+                                  f"after {SEARCH_RUNS} runs")
 
+
+# ------------------------------------------------------------------------------
+#  Two runs started 20 ps early and late
+# ------------------------------------------------------------------------------
 
 def main():
     corner = ngspice.corner()
@@ -98,17 +101,16 @@ def main():
 
     # First feedback edge with the pumps enabled from the start and the PFD idle. Until the
     # first reference edge the loop runs exactly as in the two runs below.
-    deck = pll.core_deck(corner, "start", band, RATIO, vctrl, START_STOP_S, STEP_S, TRACED, enable_time=0)
-    judged = pll.rising(pll.run_table(deck, folder, "start", TRACED), "v(fb)", vdd, 1)[0]
+    judged = pll.rising(core_run(corner, "start", band, vctrl, START_STOP_S, enable_time=0), "v(fb)", vdd, 1)[0]
 
-    # two runs, reference 20 ps early and late at the PFD
-    stop = judged + CYCLES * PERIOD_S + 2e-9
-    runs = {}
+    # two runs side by side, reference 20 ps early and late at the PFD
+    stop = judged + CYCLES * PERIOD_S + 1e-9
     started = []
     for name, offset in (("early", -OFFSET_S), ("late", OFFSET_S)):
         delay = judged + offset - path_delay - pll.EDGE_S / 2
         deck = pll.core_deck(corner, name, band, RATIO, vctrl, stop, STEP_S, TRACED, ref_delay=delay, enable_time=0)
         started.append((name, ngspice.start(deck, folder, name)))
+    runs = {}
     for name, handle in started:
         ngspice.finish(handle)
         runs[name] = pll.waves.read_table(Path(folder) / f"{name}.txt", TRACED)
@@ -118,7 +120,7 @@ def main():
     for name, table in runs.items():
         ref_edges = pll.rising(table, "v(ref)", vdd, 2)
         fb_edges = pll.rising(table, "v(fb)", vdd, 2)
-        ref_edges = ref_edges[(ref_edges > judged - PERIOD_S / 2) & (ref_edges < stop - 1e-9)][:CYCLES + 1]
+        ref_edges = ref_edges[(ref_edges > judged - PERIOD_S / 2) & (ref_edges < stop - 0.5e-9)][:CYCLES + 1]
         errors = timing.time_error(ref_edges, fb_edges)
         frames = fb_edges[(fb_edges > judged - PERIOD_S / 2)][:CYCLES + 1]
         counts = edges.counts_between(pll.rising(table, "v(ph0)", vdd, 2), frames)
@@ -130,9 +132,11 @@ def main():
 
     # A late feedback edge needs a faster ring: charge of the tuning slope's sign
     early, late = results["early"], results["late"]
+    if early["errors"].size != late["errors"].size:
+        raise ngspice.SimulationError("the two runs differ in judged reference cycles")
     right_sign = all(slope * result["charge"] * result["errors"][0] > 0 for result in results.values())
     difference = early["errors"] - late["errors"]
-    shrinks = abs(difference[-1]) < abs(difference[0])
+    shrinks = timing.converges(difference, SHRINK_FACTOR)
     counted = all(np.all(result["counts"] == RATIO) for result in results.values())
     ok = right_sign and shrinks and counted
 
@@ -146,6 +150,8 @@ def main():
         print(f"charge_first_{name}_fc = {result['charge'] * 1e15:.4f}")
         print(f"count_min_{name} = {int(result['counts'].min())}")
         print(f"count_max_{name} = {int(result['counts'].max())}")
+    print(f"difference_first_ps = {difference[0] * 1e12:.3f}")
+    print(f"difference_last_ps = {difference[-1] * 1e12:.3f}")
     print(f"standing_error_ps = {standing * 1e12:.3f}")
     print(f"power_mw = {(early['watts'] + late['watts']) / 2 * 1e3:.4f}")
 

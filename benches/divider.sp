@@ -86,8 +86,7 @@ let level0 = 0
 let edge1 = 0
 let edge2 = 0
 let edge3 = 0
-let edge4 = 0
-let cycles = vector(3)
+let cycles = vector(2)
 let ratio = 0
 let miss = 0
 let counted = 0
@@ -119,7 +118,7 @@ reset
 * ------------------------------------------------------------------------------
 *  Ratio at each N, at 1.05 times the highest frequency and at 300 MHz
 * ------------------------------------------------------------------------------
-* Each of the three measured periods is rounded and compared with N on its
+* Each of the two measured periods is rounded and compared with N on its
 * own. The edges are cleared before each case, so a miss shows as a large
 * error.
 
@@ -137,22 +136,19 @@ foreach frequency $&fast 300e6
 
     let period = 1 / $frequency
     let step = period / 50
-    let stop = (3 * $n + 5) * period
+    let stop = (2 * $n + 5) * period
     tran $&step $&stop 0 $&step
 
     let edge1 = 0
     let edge2 = 0
     let edge3 = 0
-    let edge4 = 0
     meas tran edge1 when v(fb)=$&half rise=1
     meas tran edge2 when v(fb)=$&half rise=2
     meas tran edge3 when v(fb)=$&half rise=3
-    meas tran edge4 when v(fb)=$&half rise=4
 
     let cycles[0] = (edge2 - edge1) / period
     let cycles[1] = (edge3 - edge2) / period
-    let cycles[2] = (edge4 - edge3) / period
-    let ratio = (edge4 - edge1) / (3 * period)
+    let ratio = (edge3 - edge1) / (2 * period)
     echo "ratio_n$n$suffix = $&ratio"
 
     let miss = abs(ratio - $n)

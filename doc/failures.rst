@@ -180,6 +180,47 @@ block, in the order the blocks were built.
    at typical, and the pump bench's worst offset rose from 168 to 256 ps at
    the slow corner (listed as open).
 
+5.5 Settling run did not start from the stated phase error
+   The phase integrator was released when the pumps were enabled, about
+   10 ns before the first judged reference edge, and ran meanwhile at the
+   preset's frequency, 5 % off at typical, so the first judged error was 680
+   to 870 ps instead of 300 ps. A kit flip-flop clocked by the reference now
+   releases the integrator at the first reference edge after the pumps are
+   enabled. The phase stands still before that, and the reference and
+   feedback path delays come from a short run at the corner, so the cycle
+   before release reads the stated error.
+
+5.6 Phase integrator limited by the relative tolerance
+   With the whole start phase on the integrator node (0.24 cycles), reltol
+   allowed 5 ps of phase error per Newton solve and the time error scattered
+   by +-30 ps in lock. The node now starts at zero and holds only the phase
+   gained since release, and the integrator runs in picofarads, so its
+   charge stays below chgtol and never sets the time step.
+
+5.7 Any XSPICE instance doubles the time points
+   A pump-path run with one adc_bridge on a static node took 190 time points
+   a cycle against 80 without it, at a 1 ns step limit, and neither trtol
+   nor itl4 changed the count (reltol did). The controller runs through
+   d_cosim, so the settling run carries this cost. The step runs for the
+   model comparison force band and mode and skip the preset, so no logic
+   acts in them, and they hold the controller's outputs as sources.
+
+5.8 Settling run failed with a too small time step at 0.5 and 1 ns
+   With the new controller a 1 ns limit failed at 288 ns (node pd) and a
+   0.5 ns limit failed at 328 ns at typical. The limit stays at 0.2 ns.
+
+5.9 Pumps enabled in mid-run disturbed a step run
+   A step run that enabled the pumps 30 ns after the start drifted to
+   -1.2 ns of error within 30 cycles, because the pump's bias needs hundreds
+   of ns to settle after an enable (see 5.4). The step runs enable the pumps
+   from the start and release the phase at the first reference edge.
+
+5.10 Powered-down ring doubled the divider runs
+   The divider bench measures the ring at the top of band 3 first. Kept in
+   the circuit with pd high, the ring still doubled the time of every
+   divider run (19 s against 8 s at typical). A netlist parameter now leaves
+   it out after its own run, at the cost of one reload.
+
 6. Control logic
 ================
 

@@ -93,5 +93,32 @@ class Converges(unittest.TestCase):
                     timing.converges(values, factor)
 
 
+class StepDifference(unittest.TestCase):
+
+    def test_largest_cycle_in_either_order(self):
+        step = 200e-12
+        measured = np.array([200.0, 150.0, 90.0, 40.0, 10.0]) * 1e-12
+        for worst in (1, 3):
+            with self.subTest(worst=worst):
+                modelled = measured.copy()
+                modelled[worst] += 30e-12
+                modelled[4 - worst] -= 10e-12
+                self.assertAlmostEqual(timing.step_difference(measured, modelled, step), 0.15)
+                self.assertAlmostEqual(timing.step_difference(measured, modelled, -step), 0.15)
+
+    def test_longer_model_is_cut(self):
+        measured = np.array([200.0, 100.0, 50.0]) * 1e-12
+        modelled = np.array([200.0, 110.0, 50.0, 900.0]) * 1e-12
+        self.assertAlmostEqual(timing.step_difference(measured, modelled, 200e-12), 0.05)
+
+    def test_bad_input(self):
+        good = np.array([200.0, 100.0]) * 1e-12
+        for measured, modelled, step in ((good, good[:1], 2e-10), (good, good, 0.0), (good[:1], good, 2e-10),
+                                         (good, np.array([np.nan, 1e-10]), 2e-10), (good, good, np.nan)):
+            with self.subTest(measured=measured, modelled=modelled, step=step):
+                with self.assertRaises(ValueError):
+                    timing.step_difference(measured, modelled, step)
+
+
 if __name__ == "__main__":
     unittest.main()

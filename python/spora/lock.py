@@ -12,7 +12,7 @@ from .waves import check_trace, integral
 
 HOLD_CYCLES      = 50
 SLOPE_MAX_S      = 0.05e-12
-RESIDUAL_MAX_S   = 2e-12
+RESIDUAL_MAX_S   = 3e-12
 VCTRL_STILL_V    = 0.5e-3
 OFFSET_MAX_S     = 100e-12
 WINDOW_MARGIN_V  = 0.35

@@ -69,3 +69,21 @@ def converges(values, factor):
 
     same_sign = bool(np.all(np.sign(values) == np.sign(values[0])))
     return same_sign and abs(values[-1]) * factor <= abs(values[0])
+
+
+def step_difference(measured, modelled, step):
+    """Largest difference of two step responses, cycle by cycle, as a share of the step.
+
+    Both hold the time error (s) of the same reference cycles from the first one after
+    the step on. The modelled response may run longer; the measured one sets the cycles.
+    """
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    for name, values in (("measured", measured), ("modelled", modelled)):
+        if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+            raise ValueError(f"the {name} response must be a 1-D array of two or more finite errors")
+    if modelled.size < measured.size:
+        raise ValueError(f"the modelled response has {modelled.size} cycles, {measured.size} needed")
+    if not np.isfinite(step) or step == 0:
+        raise ValueError(f"step must be a nonzero number, not {step!r}")
+    return float(np.max(np.abs(measured - modelled[:measured.size])) / abs(step))
