@@ -27,12 +27,15 @@ CYCLES           = 190
 PHASE_STEP_S     = 200e-12
 STEP_CYCLES      = {"narrow": 50, "wide": 25}
 MODEL_CYCLES     = 200
-STEP_LIMIT_S     = 0.2e-9
+STEP_LIMIT_S     = {"settle": 0.2e-9, "narrow": 0.2e-9, "wide": 0.05e-9}
 SHARPNESS        = 5
 EDGE_STEP_S      = 50e-12
 BIAS_CYCLES      = 5
 PRESET_CYCLES    = 2
 TRACED           = ["v(refsrc)", "v(wave)", "v(lock)", "v(wide)", "v(vctrl)", "v(release)"]
+
+# The wide step run takes 0.05 ns steps, because at 0.2 ns the 16 times larger pump current turns
+# the pulse-width error of a step into glitches of 3 mV on C2 and 40 ps in the time error.
 
 
 # ------------------------------------------------------------------------------
@@ -196,7 +199,7 @@ rphase phase 0 1e15
 
 .ic v(phase)=0 v(release)=0
 {pll.initial_conditions("xpath", vdd / 2 if vctrl is None else vctrl, vdd)}
-.tran 20p {cycles * PERIOD_S:.9e} 0 {STEP_LIMIT_S:.3e}
+.tran 20p {cycles * PERIOD_S:.9e} 0 {STEP_LIMIT_S[mode or 'settle']:.3e}
 
 .control
 set num_threads=1
@@ -240,8 +243,9 @@ def model_parameters(corner, band, coeffs, tops, lock_vctrl, divider_delay):
     high = pll.window(vdd)[1]
     missing = [other for other in range(blocks.BANDS) if other not in tops]
     if missing:
+        # one at a time, beside the settling run
         tables = pll.ring_runs(corner, [(f"top_b{other}", other, high) for other in missing], RATIO, FIT_STOP_S,
-                               pll.ring_step(FIT_TOP_HZ))
+                               pll.ring_step(FIT_TOP_HZ), parallel=1)
         tops = {**tops, **{other: pll.frequency(tables[f"top_b{other}"], "v(ph0)", vdd, FIT_SETTLE_S)
                            for other in missing}}
     c0, c1, c2 = coeffs
