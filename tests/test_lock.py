@@ -52,6 +52,23 @@ class Records(unittest.TestCase):
         self.assertRegex(verdict.failures[0], "before its stop time")
 
 
+class SettlingRun(unittest.TestCase):
+
+    def test_typical_run_passes(self):
+        record = lock.read_record(CASES / "lock_settling_tt.txt")
+        verdict = lock.judge(record, VDD)
+        self.assertTrue(verdict.locked, verdict.failures)
+        self.assertAlmostEqual(verdict.offset / PS, 12.95, delta=0.01)
+
+    def test_typical_run_stopped_early_fails(self):
+        record = lock.read_record(CASES / "lock_settling_tt.txt")
+        short = lock.Record(record.time[:-20], record.error[:-20], record.vctrl[:-20], record.wide[:-20],
+                            record.lock[:-20], record.stop, record.time[-20])
+        verdict = lock.judge(short, VDD)
+        self.assertFalse(verdict.locked)
+        self.assertRegex(" ".join(verdict.failures), "before its stop time")
+
+
 class Conditions(unittest.TestCase):
 
     def test_drift_of_either_sign(self):
