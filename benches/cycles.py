@@ -152,6 +152,7 @@ def main():
         print(f"charge_first_{name}_fc = {result['charge'] * 1e15:.4f}")
         print(f"count_min_{name} = {int(result['counts'].min())}")
         print(f"count_max_{name} = {int(result['counts'].max())}")
+    print(f"charge_difference_fc = {(early['charge'] - late['charge']) * 1e15:.4f}")
     print(f"difference_first_ps = {difference[0] * 1e12:.3f}")
     print(f"difference_last_ps = {difference[-1] * 1e12:.3f}")
     print(f"standing_error_ps = {standing * 1e12:.3f}")

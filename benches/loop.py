@@ -293,7 +293,13 @@ def main():
         deck = loop_deck(corner, name, band, coeffs, delays, PHASE_STEP_S, cycles + 1, mode=mode,
                          vctrl=lock_vctrl)
         steps[mode] = pll.run_table(deck, folder, name, TRACED), cycles + 1
-    params, values = model_parameters(corner, band, coeffs, tops, lock_vctrl, divider_delay)
+    # A block run that cannot give a model parameter leaves the model rows without figures,
+    # so they fail, while the settling run is still judged.
+    try:
+        params, values = model_parameters(corner, band, coeffs, tops, lock_vctrl, divider_delay)
+    except (ngspice.SimulationError, ValueError) as error:
+        params, values = None, None
+        print(f"model comparison not made: {error}", file=sys.stderr)
     ngspice.finish(started)
     table = pll.waves.read_table(folder / "settle.txt", TRACED)
 
@@ -323,18 +329,25 @@ def main():
     print(f"locked = {int(verdict.locked)}")
 
     # the same steps on transistors and on the model
-    print(f"model_t_offset_ps = {values['t_offset'] * 1e12:.2f}")
-    print(f"model_t_reset_ps = {values['t_reset'] * 1e12:.1f}")
     for mode, (steps_table, cycles) in steps.items():
         _, step_record, _ = released_record(steps_table, vdd, cycles * PERIOD_S, delays)
         lock.write_record(folder / f"step_{mode}.cycles", step_record, f"{mode} step run at {corner['name']}")
-        plusargs = (f"band={band}", f"mode={mode}", f"phase_ps={PHASE_STEP_S * 1e12:g}", f"cycles={MODEL_CYCLES}")
-        modelled = model.run(params, "step", folder, f"model_{mode}", ratio=RATIO, trace=True, plusargs=plusargs)
-        difference = timing.step_difference(step_record.error, modelled["trace"]["error"], PHASE_STEP_S)
         print(f"step_{mode}_start_ps = {step_record.error[0] * 1e12:.2f}")
         print(f"step_{mode}_last_ps = {step_record.error[-1] * 1e12:.2f}")
+        if params is None:
+            continue
+        plusargs = (f"band={band}", f"mode={mode}", f"phase_ps={PHASE_STEP_S * 1e12:g}", f"cycles={MODEL_CYCLES}")
+        try:
+            modelled = model.run(params, "step", folder, f"model_{mode}", ratio=RATIO, trace=True, plusargs=plusargs)
+        except model.ModelError as error:
+            print(f"model comparison in {mode} mode not made: {error}", file=sys.stderr)
+            continue
+        difference = timing.step_difference(step_record.error, modelled["trace"]["error"], PHASE_STEP_S)
         print(f"model_{mode}_last_ps = {modelled['trace']['error'][cycles - 1] * 1e12:.2f}")
         print(f"model_error_{mode}_pct = {difference * 100:.2f}")
+    if values is not None:
+        print(f"model_t_offset_ps = {values['t_offset'] * 1e12:.2f}")
+        print(f"model_t_reset_ps = {values['t_reset'] * 1e12:.1f}")
 
 
 if __name__ == "__main__":

@@ -221,6 +221,21 @@ block, in the order the blocks were built.
    divider run (19 s against 8 s at typical). A netlist parameter now leaves
    it out after its own run, at the cost of one reload.
 
+5.11 Time error read at the PFD inputs scattered by 7 ps
+   At typical the settling run's last 50 errors, read at the outputs of the
+   kit buffers that drive the PFD, scattered by up to 6.8 ps about their
+   trend (locked = 0), while the integrated phase moved by 1.4 ps. The
+   buffers' edges are faster than the run's time step. The errors are now
+   read at the reference source and the divider's wave, each moved by its
+   buffer path from a short run at 50 ps steps.
+
+5.12 Glitches in the wide step run
+   At 0.2 ns steps the wide step run showed one-cycle jumps of 3 mV in vctrl
+   and up to 40 ps in the time error, and the model comparison read 23 %.
+   The pump current in wide mode is 16 times larger, so a small error in a
+   pulse width moves C2 visibly. The wide run takes 0.05 ns steps, which
+   leaves a smooth response.
+
 6. Control logic
 ================
 
