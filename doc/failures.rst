@@ -236,6 +236,13 @@ block, in the order the blocks were built.
    pulse width moves C2 visibly. The wide run takes 0.05 ns steps, which
    leaves a smooth response.
 
+5.13 Settling run at ss still drifting after 190 cycles
+   At ss, 1.14 V and 125 C the loop locked at 1.34 us, but over the last 50
+   of 190 cycles the time error still fell 0.1 ps a cycle with vctrl still
+   (locked = 0). The narrow-mode offset settles from 41 to 27.5 ps over
+   about 2.5 us at that corner. With 260 cycles the last 50 move 0.004 ps a
+   cycle and the run is judged locked.
+
 6. Control logic
 ================
 
