@@ -50,8 +50,8 @@ def seed(corner):
     return band, fit.quadratic(points)
 
 
-def core_run(corner, name, band, vctrl, stop, step=STEP_S, **options):
-    deck = pll.core_deck(corner, name, band, RATIO, vctrl, stop, step, TRACED, **options)
+def core_run(corner, name, band, vctrl, stop, **options):
+    deck = pll.core_deck(corner, name, band, RATIO, vctrl, stop, STEP_S, TRACED, **options)
     return pll.run_table(deck, corner["folder"], name, TRACED)
 
 
@@ -100,10 +100,9 @@ def main():
     path_delay = ref[0] - REF_START_S - pll.EDGE_S / 2
 
     # First feedback edge with the pumps enabled from the start and the PFD idle. Until the
-    # first reference edge the loop runs exactly as in the two runs below. The finer step
-    # places this edge as well as the reference's breakpoints place it in those runs.
-    start = core_run(corner, "start", band, vctrl, START_STOP_S, step=STEP_S / 4, enable_time=0)
-    judged = pll.rising(start, "v(fb)", vdd, 1)[0]
+    # first reference edge the loop runs exactly as in the two runs below. It takes the same
+    # step, because the ring's phase at this edge moves with the step by more than 10 ps.
+    judged = pll.rising(core_run(corner, "start", band, vctrl, START_STOP_S, enable_time=0), "v(fb)", vdd, 1)[0]
 
     # two runs side by side, reference 20 ps early and late at the PFD
     stop = judged + CYCLES * PERIOD_S + 1e-9

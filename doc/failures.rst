@@ -243,6 +243,13 @@ block, in the order the blocks were built.
    about 2.5 us at that corner. With 260 cycles the last 50 move 0.004 ps a
    cycle and the run is judged locked.
 
+5.14 Cycles runs did not start 20 ps early and late
+   A start run at a quarter of the step placed the first feedback edge 19 ps
+   away from where the two runs at the full step placed it, so they started
+   at +35 and -8 ps. The ring's phase at that edge depends on the step. The
+   start run takes the runs' own step again, which leaves them at about +18
+   and -26 ps at typical.
+
 6. Control logic
 ================
 
