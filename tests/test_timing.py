@@ -76,12 +76,20 @@ class Converges(unittest.TestCase):
                 self.assertTrue(timing.converges(values, 2))
                 self.assertFalse(timing.converges(values, 2.5))
 
+    def test_small_undershoot_after_the_fall(self):
+        # the two runs at ss, 1.14 V, 125 C (ps)
+        values = [43.5, 38.4, 28.2, 19.4, 13.4, 8.7, 4.7, 1.1, -1.9, -4.1, -5.3]
+        self.assertTrue(timing.converges(values, 3))
+        self.assertTrue(timing.converges([-v for v in values], 3))
+        self.assertFalse(timing.converges(values, 10))
+
     def test_growth_fails(self):
         self.assertFalse(timing.converges([-40.0, -45.0, -52.0], 2))
         self.assertFalse(timing.converges([40.0, 10.0, 50.0], 2))
 
-    def test_overshoot_of_the_same_size_fails(self):
+    def test_overshoot_fails(self):
         self.assertFalse(timing.converges([40.0, 10.0, -40.0], 2))
+        self.assertFalse(timing.converges([40.0, 12.0, 3.0, -4.0, -20.0], 3))
         self.assertFalse(timing.converges([40.0, -5.0, 3.0], 2))
         self.assertFalse(timing.converges([-40.0, 10.0, -3.0], 2))
 

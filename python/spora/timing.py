@@ -53,11 +53,13 @@ def settled(values, tolerance, count):
 
 
 def converges(values, factor):
-    """Whether values fall to 1/factor of their first magnitude by the last, never changing sign.
+    """Whether values fall to 1/factor of their first magnitude without a change of sign, and stay
+    within that band after.
 
-    Used on the difference of two runs started with opposite errors, which a loop that
-    corrects with the right sign shrinks steadily, while one with the wrong sign or too
-    much gain lets it grow or overshoot through zero.
+    Used on the difference of two runs started with opposite errors. A loop that corrects with
+    the right sign shrinks it on its own side of zero first. Its type-2 response may then cross
+    zero by a little, but a wrong sign lets the difference grow, and too much gain carries it
+    through zero, or back out of the band.
     """
     values = np.asarray(values, dtype=float)
     if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
@@ -67,8 +69,13 @@ def converges(values, factor):
     if values[0] == 0:
         raise ValueError("the first value is zero, so no fall can be judged")
 
-    same_sign = bool(np.all(np.sign(values) == np.sign(values[0])))
-    return same_sign and abs(values[-1]) * factor <= abs(values[0])
+    band = abs(values[0]) / factor
+    inside = np.flatnonzero(np.abs(values) <= band)
+    if inside.size == 0:
+        return False
+    fall = inside[0]
+    same_side = bool(np.all(np.sign(values[:fall + 1]) == np.sign(values[0])))
+    return same_side and bool(np.all(np.abs(values[fall:]) <= band))
 
 
 def step_difference(measured, modelled, step):
