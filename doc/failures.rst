@@ -180,6 +180,76 @@ block, in the order the blocks were built.
    at typical, and the pump bench's worst offset rose from 168 to 256 ps at
    the slow corner (listed as open).
 
+5.5 Settling run did not start from the stated phase error
+   The phase integrator was released when the pumps were enabled, about
+   10 ns before the first judged reference edge, and ran meanwhile at the
+   preset's frequency, 5 % off at typical, so the first judged error was 680
+   to 870 ps instead of 300 ps. A kit flip-flop clocked by the reference now
+   releases the integrator at the first reference edge after the pumps are
+   enabled. The phase stands still before that, and the reference and
+   feedback path delays come from a short run at the corner, so the cycle
+   before release reads the stated error.
+
+5.6 Phase integrator limited by the relative tolerance
+   With the whole start phase on the integrator node (0.24 cycles), reltol
+   allowed 5 ps of phase error per Newton solve and the time error scattered
+   by +-30 ps in lock. The node now starts at zero and holds only the phase
+   gained since release, and the integrator runs in picofarads, so its
+   charge stays below chgtol and never sets the time step.
+
+5.7 Any XSPICE instance doubles the time points
+   A pump-path run with one adc_bridge on a static node took 190 time points
+   a cycle against 80 without it, at a 1 ns step limit, and neither trtol
+   nor itl4 changed the count (reltol did). The controller runs through
+   d_cosim, so the settling run carries this cost. The step runs for the
+   model comparison force band and mode and skip the preset, so no logic
+   acts in them, and they hold the controller's outputs as sources.
+
+5.8 Settling run failed with a too small time step at 0.5 and 1 ns
+   With the new controller a 1 ns limit failed at 288 ns (node pd) and a
+   0.5 ns limit failed at 328 ns at typical. The limit stays at 0.2 ns.
+
+5.9 Pumps enabled in mid-run disturbed a step run
+   A step run that enabled the pumps 30 ns after the start drifted to
+   -1.2 ns of error within 30 cycles, because the pump's bias needs hundreds
+   of ns to settle after an enable (see 5.4). The step runs enable the pumps
+   from the start and release the phase at the first reference edge.
+
+5.10 Powered-down ring doubled the divider runs
+   The divider bench measures the ring at the top of band 3 first. Kept in
+   the circuit with pd high, the ring still doubled the time of every
+   divider run (19 s against 8 s at typical). A netlist parameter now leaves
+   it out after its own run, at the cost of one reload.
+
+5.11 Time error read at the PFD inputs scattered by 7 ps
+   At typical the settling run's last 50 errors, read at the outputs of the
+   kit buffers that drive the PFD, scattered by up to 6.8 ps about their
+   trend (locked = 0), while the integrated phase moved by 1.4 ps. The
+   buffers' edges are faster than the run's time step. The errors are now
+   read at the reference source and the divider's wave, each moved by its
+   buffer path from a short run at 50 ps steps.
+
+5.12 Glitches in the wide step run
+   At 0.2 ns steps the wide step run showed one-cycle jumps of 3 mV in vctrl
+   and up to 40 ps in the time error, and the model comparison read 23 %.
+   The pump current in wide mode is 16 times larger, so a small error in a
+   pulse width moves C2 visibly. The wide run takes 0.05 ns steps, which
+   leaves a smooth response.
+
+5.13 Settling run at ss still drifting after 190 cycles
+   At ss, 1.14 V and 125 C the loop locked at 1.34 us, but over the last 50
+   of 190 cycles the time error still fell 0.1 ps a cycle with vctrl still
+   (locked = 0). The narrow-mode offset settles from 41 to 27.5 ps over
+   about 2.5 us at that corner. With 260 cycles the last 50 move 0.004 ps a
+   cycle and the run is judged locked.
+
+5.14 Cycles runs did not start 20 ps early and late
+   A start run at a quarter of the step placed the first feedback edge 19 ps
+   away from where the two runs at the full step placed it, so they started
+   at +35 and -8 ps. The ring's phase at that edge depends on the step. The
+   start run takes the runs' own step again, which leaves them at about +18
+   and -26 ps at typical.
+
 6. Control logic
 ================
 
