@@ -67,5 +67,66 @@ class Settled(unittest.TestCase):
                     timing.settled(values, tolerance, count)
 
 
+class Converges(unittest.TestCase):
+
+    def test_fall_by_the_factor(self):
+        for sign in (1, -1):
+            with self.subTest(sign=sign):
+                values = sign * np.array([40.0, 35.0, 28.0, 22.0, 19.0])
+                self.assertTrue(timing.converges(values, 2))
+                self.assertFalse(timing.converges(values, 2.5))
+
+    def test_small_undershoot_after_the_fall(self):
+        # the two runs at ss, 1.14 V, 125 C (ps)
+        values = [43.5, 38.4, 28.2, 19.4, 13.4, 8.7, 4.7, 1.1, -1.9, -4.1, -5.3]
+        self.assertTrue(timing.converges(values, 3))
+        self.assertTrue(timing.converges([-v for v in values], 3))
+        self.assertFalse(timing.converges(values, 10))
+
+    def test_growth_fails(self):
+        self.assertFalse(timing.converges([-40.0, -45.0, -52.0], 2))
+        self.assertFalse(timing.converges([40.0, 10.0, 50.0], 2))
+
+    def test_overshoot_fails(self):
+        self.assertFalse(timing.converges([40.0, 10.0, -40.0], 2))
+        self.assertFalse(timing.converges([40.0, 12.0, 3.0, -4.0, -20.0], 3))
+        self.assertFalse(timing.converges([40.0, -5.0, 3.0], 2))
+        self.assertFalse(timing.converges([-40.0, 10.0, -3.0], 2))
+
+    def test_bad_input(self):
+        for values, factor in (([40.0], 2), ([0.0, 1.0], 2), ([40.0, np.nan], 2), ([40.0, 10.0], 1),
+                               ([40.0, 10.0], np.inf), ([[40.0, 10.0]], 2)):
+            with self.subTest(values=values, factor=factor):
+                with self.assertRaises(ValueError):
+                    timing.converges(values, factor)
+
+
+class StepDifference(unittest.TestCase):
+
+    def test_largest_cycle_in_either_order(self):
+        step = 200e-12
+        measured = np.array([200.0, 150.0, 90.0, 40.0, 10.0]) * 1e-12
+        for worst in (1, 3):
+            with self.subTest(worst=worst):
+                modelled = measured.copy()
+                modelled[worst] += 30e-12
+                modelled[4 - worst] -= 10e-12
+                self.assertAlmostEqual(timing.step_difference(measured, modelled, step), 0.15)
+                self.assertAlmostEqual(timing.step_difference(measured, modelled, -step), 0.15)
+
+    def test_longer_model_is_cut(self):
+        measured = np.array([200.0, 100.0, 50.0]) * 1e-12
+        modelled = np.array([200.0, 110.0, 50.0, 900.0]) * 1e-12
+        self.assertAlmostEqual(timing.step_difference(measured, modelled, 200e-12), 0.05)
+
+    def test_bad_input(self):
+        good = np.array([200.0, 100.0]) * 1e-12
+        for measured, modelled, step in ((good, good[:1], 2e-10), (good, good, 0.0), (good[:1], good, 2e-10),
+                                         (good, np.array([np.nan, 1e-10]), 2e-10), (good, good, np.nan)):
+            with self.subTest(measured=measured, modelled=modelled, step=step):
+                with self.assertRaises(ValueError):
+                    timing.step_difference(measured, modelled, step)
+
+
 if __name__ == "__main__":
     unittest.main()
