@@ -16,22 +16,22 @@ C {iopin.sym} -380 -200 0 0 {name=p6 lab=vss}
 T {------------------------------------------------------------
  series R and the two capacitors
 ------------------------------------------------------------} -160 -280 0 0 0.25 0.25 {font=monospace}
-C {sg13g2_pr/rppd.sym} -120 -170 0 0 {name=RA w=1e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -120 -170 0 0 {name=RA w=1e-6 l=8.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 -200 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} -120 -140 0 0 {name=l2 lab=r1}
-T {1/9.4: 2.5 kOhm unit, kept in wide mode} -80 -125 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 180 -170 0 0 {name=RB1 w=1e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1/8.7: 2.3 kOhm, with the bypass switches 2.5 kOhm in wide mode} -80 -125 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 180 -170 0 0 {name=RB1 w=1e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 180 -200 0 0 {name=l3 lab=r1}
 C {lab_pin.sym} 180 -140 0 0 {name=l4 lab=rb1}
-T {1/9.4: 2.5 kOhm unit} 220 -125 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=RB2 w=1e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1/9.7: 2.57 kOhm, three make 7.7 kOhm} 220 -125 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 480 -170 0 0 {name=RB2 w=1e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 480 -200 0 0 {name=l5 lab=rb1}
 C {lab_pin.sym} 480 -140 0 0 {name=l6 lab=rb2}
-T {1/9.4: 2.5 kOhm unit} 520 -125 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 780 -170 0 0 {name=RB3 w=1e-6 l=9.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1/9.7: 2.57 kOhm} 520 -125 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 780 -170 0 0 {name=RB3 w=1e-6 l=9.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 -200 0 0 {name=l7 lab=rb2}
 C {lab_pin.sym} 780 -140 0 0 {name=l8 lab=vc1}
-T {1/9.4: 2.5 kOhm unit} 820 -125 0 0 0.18 0.18 {}
+T {1/9.7: 2.57 kOhm} 820 -125 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 -170 0 0 {name=MWN l=0.13u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -200 2 0 {name=l9 lab=r1}
 C {lab_pin.sym} 1060 -170 0 0 {name=l10 lab=wide}

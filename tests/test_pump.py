@@ -1,0 +1,120 @@
+# ==============================================================================
+#  test_pump.py             pump bench offset from held-vctrl records
+# ==============================================================================
+
+import unittest
+
+import numpy as np
+
+from spora import pump
+
+PS = 1e-12
+UA = 1e-6
+STEP = 10e-12
+SUPPLY = 0.6
+
+
+def record(offset=12 * PS, current=15 * UA, drift=0.0, stop=82e-9, leak=3e-9, dump_shift=0.0):
+    """A held-vctrl record with a known offset, from a pulse at every reference edge.
+
+    Every cycle's pulse carries -current * offset, the last one current *
+    ERROR more, and drift adds that much offset in each further cycle. A
+    steady leak current flows in as well and leaves through the hold resistor,
+    which moves the offset by -leak * PERIOD / current (-4 ps by default).
+    """
+    time = np.arange(0, stop + STEP / 2, STEP)
+    injected = np.full_like(time, leak)
+    for index in range(pump.CYCLES):
+        charge = -current * (offset + drift * index)
+        if index == pump.CYCLES - 1:
+            charge += current * pump.ERROR
+        edge = pump.FIRST_EDGE + index * pump.PERIOD
+        width = 200e-12
+        injected[(time >= edge) & (time < edge + width)] += charge / width
+
+    vctrl = np.empty_like(time)
+    vctrl[0] = SUPPLY + leak * pump.HOLD_RESISTANCE
+    for sample in range(1, time.size):
+        returned = (vctrl[sample - 1] - SUPPLY) / pump.HOLD_RESISTANCE
+        vctrl[sample] = vctrl[sample - 1] + STEP * (injected[sample - 1] - returned) / pump.HOLD_CAPACITANCE
+    returned = (vctrl - SUPPLY) / pump.HOLD_RESISTANCE
+    return time, vctrl, returned, vctrl + dump_shift
+
+
+def measure(time, vctrl, returned):
+    return pump.offset(pump.cycle_charges(time, vctrl, returned))
+
+
+class Offset(unittest.TestCase):
+
+    def test_known_offset_and_current(self):
+        offset, current = measure(*record()[:3])
+        self.assertAlmostEqual(offset / PS, 8.0, delta=0.2)
+        self.assertAlmostEqual(current / UA, 15.0, delta=0.15)
+
+    def test_sign_follows_the_charge(self):
+        offset, _ = measure(*record(offset=-12 * PS, leak=-3e-9)[:3])
+        self.assertAlmostEqual(offset / PS, -8.0, delta=0.2)
+
+    def test_leak_is_counted(self):
+        offset, _ = measure(*record(leak=0.0)[:3])
+        self.assertAlmostEqual(offset / PS, 12.0, delta=0.2)
+
+    def test_drifting_record_fails(self):
+        with self.assertRaisesRegex(ValueError, "not settled"):
+            measure(*record(drift=3 * PS)[:3])
+
+    def test_small_drift_passes(self):
+        offset, _ = measure(*record(drift=0.5 * PS)[:3])
+        self.assertAlmostEqual(offset / PS, 9.0, delta=0.2)
+
+    def test_cut_short_record_fails(self):
+        with self.assertRaisesRegex(ValueError, "before cycle 3"):
+            measure(*record(stop=70e-9)[:3])
+
+    def test_pump_that_does_not_correct_fails(self):
+        time, vctrl, returned, _ = record(current=-15 * UA)
+        with self.assertRaisesRegex(ValueError, "does not correct"):
+            measure(time, vctrl, returned)
+
+    def test_garbled_input_fails(self):
+        time, vctrl, returned, _ = record()
+        vctrl[100] = np.nan
+        with self.assertRaises(ValueError):
+            measure(time, vctrl, returned)
+        with self.assertRaises(ValueError):
+            pump.offset([1e-16, 2e-16, 3e-16])
+
+
+class Worst(unittest.TestCase):
+
+    def test_worst_in_both_orders(self):
+        self.assertEqual(pump.worst([3.0, -7.0, 5.0]), -7.0)
+        self.assertEqual(pump.worst([5.0, -7.0, 3.0]), -7.0)
+        self.assertEqual(pump.worst([-2.0, 9.0]), 9.0)
+        self.assertEqual(pump.worst([9.0, -2.0]), 9.0)
+
+    def test_empty_or_garbled_fails(self):
+        with self.assertRaises(ValueError):
+            pump.worst([])
+        with self.assertRaises(ValueError):
+            pump.worst([1.0, np.inf])
+
+
+class DumpError(unittest.TestCase):
+
+    def test_known_shift(self):
+        time, vctrl, _, dump = record(dump_shift=-0.4e-3)
+        self.assertAlmostEqual(pump.dump_error(time, vctrl, dump) * 1e3, 0.4, delta=1e-6)
+
+    def test_worst_instant_in_both_orders(self):
+        time, vctrl, _, _ = record()
+        late = time > pump.FIRST_EDGE + 1.5 * pump.PERIOD
+        for first, second in ((0.2e-3, 0.9e-3), (0.9e-3, 0.2e-3)):
+            dump = vctrl + np.where(late, second, first)
+            self.assertAlmostEqual(pump.dump_error(time, vctrl, dump) * 1e3, 0.9, delta=1e-6)
+
+    def test_cut_short_record_fails(self):
+        time, vctrl, _, dump = record(stop=30e-9)
+        with self.assertRaises(ValueError):
+            pump.dump_error(time, vctrl, dump)
