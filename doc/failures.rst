@@ -160,7 +160,51 @@ block, in the order the blocks were built.
    With spora_pfd driving the pump, the offset reaches 111 ps at typical and
    129 ps at the slow corner in the mismatch run. The pump converts edge skew
    between up and upb (and dn and dnb) into offset at 1 to 1.5 ps per ps, and
-   the PFD's skews and pulse-width mismatch are several ps. Not fixed yet.
+   the PFD's skews and pulse-width mismatch are several ps. The redesign in
+   notes 4.10 to 4.15 replaced this pump.
+
+4.10 Pump bench read its points before they had settled
+   Each vctrl point was read 19 to 39 ns after the bench's own 125 mV step,
+   while the dump node follows vctrl with a time constant near 100 ns. Every
+   point now starts from its own operating point. The charge of each cycle is
+   read from an ideal hold capacitor and from the current that the hold
+   resistor returns. After two cycles that leave the operating point, two
+   in-phase cycles must agree within 2 ps, and a cycle with the feedback edge
+   200 ps late gives the net pump current.
+
+4.11 Cycle charge depended on the time step
+   With ngspice's default truncation tolerance the charge of identical cycles
+   moved by up to 0.1 fC (about 8 ps) between step limits of 20 and 100 ps.
+   The pump bench sets trtol to 1, which brings repeated cycles within about
+   0.01 fC.
+
+4.12 Sub-pump imbalance sigma above 0.4 %
+   With 256 um2 sub mirrors and replicas the static sub imbalance of the
+   20-sample run at typical spread from -20 to +17 nA (sigma 10.5 nA of
+   2.45 uA at scale code 0, 0.43 %), and one sample reached 48 ps. The
+   mirrors and their replicas now take 784 um2 each, which gives a sigma of
+   about 5.5 nA (0.22 %).
+
+4.13 Steering switches near threshold at the window ends
+   The 2/0.13 main switches run near threshold at the ends of the window (the
+   PMOS at the bottom, the NMOS at the top), where their drop follows their
+   threshold. Threshold mismatch between the vctrl and dump switches then
+   moves pma or nma between the two states, by an estimated 0.3 fC a pulse,
+   and in the mismatch run at typical the offset of one sample changed by up
+   to 27 ps across the window. The main switches are now 8/0.13.
+
+4.14 Sub-pump balance loop moved with the bench's vctrl
+   Held through 100 kOhm, vctrl drifted by 0.7 mV over 15 cycles. The balance
+   loop followed it with a lag, moved vnsub by 0.3 mV and the offset by
+   25 ps. The hold is now 10 kOhm and 2 pF, which stands for the filter with
+   C1 held, as in lock.
+
+4.15 Complementary switch partners failed at the slow corner
+   A partner switch of the other type beside every steering switch kept one
+   of each pair well on at both window ends and cut the offset spread at
+   typical. At ss, 1.14 V and 125 C their injection left about 3 fC a cycle
+   in vctrl at the top of the window (-300 ps) and cut the net current to
+   9.5 uA. The partners were removed.
 
 5. Loop benches
 ===============

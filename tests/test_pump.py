@@ -14,7 +14,7 @@ STEP = 10e-12
 SUPPLY = 0.6
 
 
-def record(offset=12 * PS, current=15 * UA, drift=0.0, stop=82e-9, leak=3e-9, dump_shift=0.0):
+def record(offset=12 * PS, current=15 * UA, drift=0.0, stop=None, leak=3e-9, dump_shift=0.0):
     """A held-vctrl record with a known offset, from a pulse at every reference edge.
 
     Every cycle's pulse carries -current * offset, the last one current *
@@ -22,6 +22,8 @@ def record(offset=12 * PS, current=15 * UA, drift=0.0, stop=82e-9, leak=3e-9, du
     steady leak current flows in as well and leaves through the hold resistor,
     which moves the offset by -leak * PERIOD / current (-4 ps by default).
     """
+    if stop is None:
+        stop = pump.FIRST_EDGE + pump.CYCLES * pump.PERIOD
     time = np.arange(0, stop + STEP / 2, STEP)
     injected = np.full_like(time, leak)
     for index in range(pump.CYCLES):
@@ -66,11 +68,11 @@ class Offset(unittest.TestCase):
 
     def test_small_drift_passes(self):
         offset, _ = measure(*record(drift=0.5 * PS)[:3])
-        self.assertAlmostEqual(offset / PS, 9.0, delta=0.2)
+        self.assertAlmostEqual(offset / PS, 9.5, delta=0.2)
 
     def test_cut_short_record_fails(self):
-        with self.assertRaisesRegex(ValueError, "before cycle 3"):
-            measure(*record(stop=70e-9)[:3])
+        with self.assertRaisesRegex(ValueError, "before cycle 4"):
+            measure(*record(stop=90e-9)[:3])
 
     def test_pump_that_does_not_correct_fails(self):
         time, vctrl, returned, _ = record(current=-15 * UA)

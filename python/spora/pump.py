@@ -15,7 +15,7 @@ FIRST_EDGE = 2e-9
 ERROR = 200e-12
 HOLD_CAPACITANCE = 2e-12
 HOLD_RESISTANCE = 10e3
-CYCLES = 4
+CYCLES = 5
 GUARD = 1e-9
 
 # Two in-phase cycles are settled when their offsets differ by less than this.
@@ -52,20 +52,20 @@ def cycle_charges(time, vctrl, current, cycles=CYCLES, period=PERIOD, first_edge
 def offset(charges, error=ERROR, settled=SETTLED):
     """Static phase offset (s) and net pump current (A) from the cycle charges of one point.
 
-    charges[0] leaves the operating point and is not used, charges[1] and
-    charges[2] are in-phase cycles, and charges[3] has the feedback edge
-    error seconds late. The offset is the phase error at which the net
+    The first cycles leave the operating point and are not used, the two
+    before the last run in phase, and the last has the feedback edge error
+    seconds late. The offset is the phase error at which the net
     charge is zero, positive for a feedback edge after the reference edge.
     A point whose in-phase cycles differ by settled or more has not settled.
     """
     charges = np.asarray(charges, dtype=float)
     if charges.shape != (CYCLES,) or not np.all(np.isfinite(charges)):
         raise ValueError(f"{CYCLES} finite cycle charges needed, got {charges!r}")
-    current = (charges[3] - charges[2]) / error
+    current = (charges[-1] - charges[-2]) / error
     if current <= 0:
         raise ValueError(f"a late feedback edge gave {current * 1e6:.3f} uA of net pump current, "
                          "so the pump does not correct the error")
-    first, last = -charges[1] / current, -charges[2] / current
+    first, last = -charges[-3] / current, -charges[-2] / current
     if abs(last - first) >= settled:
         raise ValueError(f"offset moved {(last - first) * 1e12:.2f} ps between the in-phase cycles, "
                          f"{settled * 1e12:.2f} ps allowed: not settled")
