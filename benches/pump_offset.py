@@ -17,7 +17,7 @@ COLUMNS = ["v(vctrl)", "v(xcp.dump)", "v(xcp.wdump)", "i(vhold)"]
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    offsets, currents, dumps, statics = {}, {}, [], {}
+    offsets, currents, dumps, wide_dumps, statics = {}, {}, [], [], {}
     for index, name in enumerate(POINTS):
         record = waves.read_table(folder / f"pump_point{index}.txt", COLUMNS)
         time, vctrl = record["time"], record["v(vctrl)"]
@@ -29,13 +29,14 @@ def main():
         charges = pump.cycle_charges(time, vctrl, record["i(vhold)"])
         offsets[name], currents[name] = pump.offset(charges)
         dumps.append(pump.dump_error(time, vctrl, record["v(xcp.dump)"]))
-        dumps.append(pump.dump_error(time, vctrl, record["v(xcp.wdump)"]))
+        wide_dumps.append(pump.dump_error(time, vctrl, record["v(xcp.wdump)"]))
 
     for name in POINTS:
         print(f"offset_{name}_ps = {offsets[name] * 1e12:.3f}")
     print(f"static_offset_ps = {abs(pump.worst(list(offsets.values()))) * 1e12:.3f}")
     print(f"i_eff_ua = {min(currents.values()) * 1e6:.3f}")
     print(f"dump_error_mv = {max(dumps) * 1e3:.4f}")
+    print(f"wide_dump_error_mv = {max(wide_dumps) * 1e3:.4f}")
     print(f"sub_imbalance_na = {statics['mid'] * 1e9:.3f}")
 
 

@@ -66,6 +66,14 @@ class Offset(unittest.TestCase):
         with self.assertRaisesRegex(ValueError, "not settled"):
             measure(*record(drift=3 * PS)[:3])
 
+    def test_drift_allowed_in_share_of_a_large_offset(self):
+        # The drift runs on into the late cycle, so the net current reads
+        # 197.6 / 200 of its value and the offset -82.8 ps reads -83.8 ps.
+        offset, _ = measure(*record(offset=-90 * PS, leak=0.0, drift=2.4 * PS)[:3])
+        self.assertAlmostEqual(offset / PS, -83.8, delta=0.2)
+        with self.assertRaisesRegex(ValueError, "not settled"):
+            measure(*record(offset=-20 * PS, leak=0.0, drift=2.4 * PS)[:3])
+
     def test_small_drift_passes(self):
         offset, _ = measure(*record(drift=0.5 * PS)[:3])
         self.assertAlmostEqual(offset / PS, 9.5, delta=0.2)

@@ -18,8 +18,11 @@ HOLD_RESISTANCE = 10e3
 CYCLES = 5
 GUARD = 1e-9
 
-# Two in-phase cycles are settled when their offsets differ by less than this.
+# Two in-phase cycles are settled when their offsets differ by less than the
+# larger of these, so a large offset is not failed for a move that cannot
+# change its verdict.
 SETTLED = 2e-12
+SETTLED_SHARE = 0.03
 
 
 def cycle_window(index, period=PERIOD, first_edge=FIRST_EDGE):
@@ -49,14 +52,15 @@ def cycle_charges(time, vctrl, current, cycles=CYCLES, period=PERIOD, first_edge
     return np.array(charges)
 
 
-def offset(charges, error=ERROR, settled=SETTLED):
+def offset(charges, error=ERROR, settled=SETTLED, share=SETTLED_SHARE):
     """Static phase offset (s) and net pump current (A) from the cycle charges of one point.
 
     The first cycles leave the operating point and are not used, the two
     before the last run in phase, and the last has the feedback edge error
     seconds late. The offset is the phase error at which the net
     charge is zero, positive for a feedback edge after the reference edge.
-    A point whose in-phase cycles differ by settled or more has not settled.
+    A point whose in-phase cycles differ by settled or share of the offset,
+    whichever is larger, has not settled.
     """
     charges = np.asarray(charges, dtype=float)
     if charges.shape != (CYCLES,) or not np.all(np.isfinite(charges)):
@@ -66,9 +70,10 @@ def offset(charges, error=ERROR, settled=SETTLED):
         raise ValueError(f"a late feedback edge gave {current * 1e6:.3f} uA of net pump current, "
                          "so the pump does not correct the error")
     first, last = -charges[-3] / current, -charges[-2] / current
-    if abs(last - first) >= settled:
+    allowed = max(settled, share * abs(last))
+    if abs(last - first) >= allowed:
         raise ValueError(f"offset moved {(last - first) * 1e12:.2f} ps between the in-phase cycles, "
-                         f"{settled * 1e12:.2f} ps allowed: not settled")
+                         f"{allowed * 1e12:.2f} ps allowed: not settled")
     return last, current
 
 
