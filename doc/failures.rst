@@ -206,6 +206,17 @@ block, in the order the blocks were built.
    in vctrl at the top of the window (-300 ps) and cut the net current to
    9.5 uA. The partners were removed.
 
+4.16 Wider main switches made the slow corner worse
+   With 8/0.13 main switches the offset at ss stays within 50 ps at the
+   bottom of the window but reaches 80 to 100 ps at the middle and top in
+   the mismatch run, while the nominal run gives 13 and -15 ps there. Main
+   switches of 16/0.13 and a six-finger sink cascode, meant to cut the drop
+   and the capacitance on pma and nma, raised the worst of the first 12
+   samples to about 260 ps. The error grows with switch size at the slow
+   corner, so it comes from the switches' own charge rather than from their
+   drop, and the 8/0.13 switches were kept. The pump_offset row is unmet at
+   ss.
+
 5. Loop benches
 ===============
 
