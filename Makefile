@@ -6,6 +6,9 @@ PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/spora.toml
 TYPICAL    := tt_1p20V_27C
+CROSSING   := signoff/crossings/spora_crossings.toml
+CROSSINGS  := ss_1p14V_m40C ff_1p14V_125C ss_1p14V_125C_bcs ff_1p26V_m40C_wcs
+SHORT      := bias vco pfd pwd lpf pump divider
 
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
@@ -13,7 +16,7 @@ RTL        := $(wildcard rtl/*.sv)
 MODEL      := model/spora_pll_model.sv
 IVERILOG   := iverilog -g2012 -Wall
 
-.PHONY: all netlist rtl model test unit-test rtl-test logic signoff loop-typical clean
+.PHONY: all netlist rtl model test unit-test rtl-test logic signoff loop-typical crossings clean
 
 all: netlist rtl model
 
@@ -77,6 +80,17 @@ signoff: all
 
 loop-typical: all
 	signoff sim $(CONFIG) loop cycles --corner $(TYPICAL)
+
+# Each block's shortest bench at the crossing corners, nominal devices, outside CI
+crossings: all
+	status=0; \
+	for corner in $(CROSSINGS); do \
+	    for bench in $(SHORT); do \
+	        signoff sim $(CROSSING) $$bench --corner $$corner --samples 0 \
+	            --out build/signoff/crossings/$$corner-$$bench || status=1; \
+	    done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -11,10 +11,10 @@ runs the loop wide (4 MHz) until a pulse-width detector sees the phase detector 
  (50 MHz)  ▲    ├─ upb, dnb ─────► sub CP ──┼─► vctrl ─► LPF (R + C1 ∥ C2, R switched)
            │    └─ up, dn ─► PWD ─► quiet,  │            │
            │                   wide │       │            ▼
-           │                        ▼       │   bias ─► replica bias ─► 4-stage latch ring ─► 8 phase buffers ─► ph[7:0]
-           │                    spora_ctrl ─┘  (beta      (band[1:0])        │                      │
-           │             (lock detect, bandwidth switch,  multiplier)        │                      ▼
-           │              force bits)                                        │               sampler load, 4 lanes
+           │                        ▼       │   bias ─► vco bias ───► 4-stage latch ring ─► 8 phase buffers ─► ph[7:0]
+           │                    spora_ctrl ─┘  (beta      (band[1:0],        │                      │
+           │          (sequencer, band search, lock,  multiplier) vctrl leg) │                      ▼
+           │           bandwidth, pump scale, registers)                     │               sampler load, 4 lanes
            └──────────── fb ◄── 3 × TSPC 2/3 (N = 8..12) ◄── ph[0] ─────────┘
 ```
 
