@@ -586,6 +586,22 @@ module spora_logic_tb;
         override = 1'b0;
         end_case();
 
+        // ratios outside 8 to 12: below 8 the divider stays at 8, and 15 asks
+        // 750 MHz, which no band reaches, so the search must end in cal_fail
+        set_bands(1.0);
+        begin_case("ratio_3_runs_at_8");
+        enable(3);
+        expect_search(8, 15000.0);
+        check("cp_scale of N = 8", cp_scale === 2'd0);
+        end_case();
+
+        set_bands(1.0);
+        begin_case("ratio_15_cal_fail");
+        enable(15);
+        expect_search(15, 15000.0);
+        check("cal_fail set", cal_fail === 1'b1 && pump_en === 1'b0);
+        end_case();
+
         // reset while locked leaves no unknown output
         set_bands(1.0);
         begin_case("reset_in_lock");
