@@ -36,8 +36,10 @@ item stands in ``signoff/pending``.
        band that counts 33 or more feedback edges in 32 reference cycles. The
        window enable crosses into the feedback domain, so both ends see the
        same latency. cal_fail comes only from the window edges.
-     - Not yet covered: the band search comes with the sequencer. The loop and
-       cycles benches already pick their band by the same rule at each corner.
+     - Logic bench cases with band curves 15 % slow and fast at N = 8, 10 and
+       12, with bands 0.5, 1.5 and 3 % above the target, and with a
+       calibration that cannot succeed (row logic_bench). The rule is now 34
+       counts (finding 24).
    * - 2
      - In narrow mode a 20 ps error is corrected by about 2.5 ps a cycle, while
        an oscillator 0.05 % off drifts 10 ps a cycle. A swapped pump and a
@@ -61,17 +63,17 @@ item stands in ``signoff/pending``.
        so the filter's bypass switch is balanced and no pump bias node
        switches with the mode.
      - pump bench, 20 mismatch samples at every corner (row pump_offset), the
-       pwd bench for the thresholds, and the loop bench, which switches to
-       narrow mode at every corner (rows lock_typical and lock_corners). The
-       logic bench case with a 50 ps offset held for 10 us comes with the
-       logic bench.
+       pwd bench for the thresholds, the loop bench, which switches to
+       narrow mode at every corner (rows lock_typical and lock_corners), and
+       the logic bench cases with a static offset of +50 and -50 ps held for
+       10 us in narrow mode (row logic_bench).
    * - 4
      - The phase-spacing budget was not a worst of 160 spacings. With a 2 ps
        buffer sigma 19 % of seed sets failed at one corner.
      - medium
      - Buffer sigma at most 1.5 ps and stage sigma at most 1 ps, budgeted at
        ss and 125 C.
-     - Not yet covered: the ring bench (row phase_spacing) is not built.
+     - Ring bench, 20 mismatch samples at every corner (row phase_spacing).
    * - 5
      - The jitter budget closed only at typical. At half the nominal loop gain
        the row failed.
@@ -79,7 +81,9 @@ item stands in ``signoff/pending``.
      - Ring noise targets of -103 dBc/Hz (typical) and -100 dBc/Hz (worst
        corner), loop gain kept within 0.75 to 1.5 times nominal, budget made at
        each corner with its own gain.
-     - Not yet covered: the model bench (row jitter) is not built.
+     - Model bench at every corner with its own fitted loop (rows jitter,
+       margin_narrow, margin_wide, and the loop-gain ratio's range that it
+       prints).
    * - 6
      - One loop bench per corner ran 21 to 43 minutes, and the CI run 46 to 93
        minutes on 8 cores.
@@ -95,7 +99,8 @@ item stands in ``signoff/pending``.
      - medium
      - A write of ndiv or enable, or a loss of lock lasting 200 reference
        cycles, restarts the sequence from the preset.
-     - Not yet covered: comes with the sequencer and its logic bench.
+     - Logic bench cases ratio_8_to_12, ratio_12_to_8 and
+       reference_leaves_band (row logic_bench).
    * - 8
      - The static offset at 1.25 % imbalance and 200 ps reset delay is 42.5 ps,
        and the 0.44 V window at the slow corner cuts the overlap of bands 0
@@ -112,8 +117,9 @@ item stands in ``signoff/pending``.
      - The oscillator is held to at most 387 MHz at the bottom and at least
        619 MHz at the top of the window at every corner, so the counts keep
        their margin.
-     - Rows range_low_search and range_high_search on the vco bench. Cold
-       start at N = 8 and 12 comes with the model bench.
+     - Rows range_low_search and range_high_search on the vco bench, now at
+       387 and 638 MHz for the 34-count rule (finding 24), and the model
+       bench's cold start at N = 8, 10 and 12 (row cold_lock).
    * - 10
      - The spur row could pass with the schematic pump, since no bench took in
        the extracted layout.

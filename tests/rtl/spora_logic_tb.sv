@@ -577,10 +577,13 @@ module spora_logic_tb;
             if (lock === 1'b1) begin
                 quiet_set = 1'b0;
                 wide_set  = 1'b1;
-                repeat (4) @(negedge reference);
+                repeat (3) @(negedge reference);
+                #1;
+                check("lock held after three wide pulses", lock === 1'b1 && bw_wide === 1'b0);
+                @(negedge reference);
                 #1;
                 wide_set = 1'b0;
-                check("lock cleared", lock === 1'b0);
+                check("lock cleared by the fourth wide pulse", lock === 1'b0);
             end
         end
         override = 1'b0;
