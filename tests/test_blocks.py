@@ -100,8 +100,9 @@ class Pumps(unittest.TestCase):
     VCTRL = np.array([0.35, 0.6, 0.85])
 
     def rows(self, main=30e-6, sub=4e-6, wide=400e-6, sub_source_extra=0.0):
-        # main source, main sink, sub source, sub sink, wide source, wide sink
-        states = [main, -main, sub + sub_source_extra, -sub, wide - sub, sub + sub_source_extra - wide]
+        # up, down, idle, up in wide mode, down in wide mode; wide is main and wide legs together
+        sub_source = sub + sub_source_extra
+        states = [main - sub, sub_source - main, sub_source - sub, wide - sub, sub_source - wide]
         table = []
         for code in range(blocks.SCALE_CODES):
             scale = (0.8, 0.9, 1.05, 1.2)[code]
@@ -110,21 +111,30 @@ class Pumps(unittest.TestCase):
         return np.array(table)
 
     def test_legs_and_codes(self):
+        # 26 uA net, of which the sub pump's design share is 4/25
         result = blocks.pump_table(self.rows(), self.VCTRL)
-        np.testing.assert_allclose(result["main"][:, 1], [24e-6, 27e-6, 31.5e-6, 36e-6])
-        np.testing.assert_allclose(result["sub"][3], 4.8e-6)
-        np.testing.assert_allclose(result["wide"][2], 420e-6)
+        np.testing.assert_allclose(result["main_net"][:, 1], [20.8e-6, 23.4e-6, 27.3e-6, 31.2e-6])
+        np.testing.assert_allclose(result["main"][0] - result["sub"][0], 20.8e-6)
+        np.testing.assert_allclose(result["sub"][3], 1.2 * 26e-6 * 4 / 25)
+        np.testing.assert_allclose(result["wide"][2] - result["sub"][2], 1.05 * 396e-6)
         np.testing.assert_allclose(result["sub_imbalance"], 0, atol=1e-18)
+        np.testing.assert_allclose(result["main_imbalance"], 0, atol=1e-18)
 
     def test_imbalance_sign(self):
         result = blocks.pump_table(self.rows(sub_source_extra=0.1e-6), self.VCTRL)
         np.testing.assert_allclose(result["sub_imbalance"][0], 0.08e-6)
-        # the wide leg's source and sink are unchanged by the sub imbalance
-        np.testing.assert_allclose(result["wide_imbalance"][0], 0, atol=1e-15)
+        np.testing.assert_allclose(result["main_imbalance"][0], 0, atol=1e-15)
+        # a main source 0.1 uA above its sink shows in the main imbalance, not in the sub's
+        rows = self.rows()
+        up = np.arange(self.VCTRL.size)
+        rows[up, 1] += 0.1e-6
+        result = blocks.pump_table(rows, self.VCTRL)
+        np.testing.assert_allclose(result["main_imbalance"][0], 0.1e-6)
+        np.testing.assert_allclose(result["sub_imbalance"][0], 0, atol=1e-15)
 
     def test_dead_leg_and_garbled_table_fail(self):
         with self.assertRaisesRegex(ngspice.SimulationError, "main pump"):
-            blocks.pump_table(self.rows(main=-1e-6), self.VCTRL)
+            blocks.pump_table(self.rows(main=3e-6), self.VCTRL)
         with self.assertRaises(ngspice.SimulationError):
             blocks.pump_table(self.rows()[:-1], self.VCTRL)
         with self.assertRaises(ngspice.SimulationError):
@@ -138,8 +148,8 @@ class Pumps(unittest.TestCase):
             blocks.at_vctrl(result, "main", 2, 0.9)
 
     def test_static_offset(self):
-        # sub source 0.1 uA above its sink: 0.1 uA x 19.8 ns = 1.98 fC a cycle,
-        # cancelled by the feedback edge 1.98 fC / 26 uA = 76.15 ps early
+        # sub source 0.12 uA above its sink at code 3: 0.12 uA x 19.8 ns = 2.38 fC a
+        # cycle, cancelled by the feedback edge 2.38 fC / 31.14 uA = 76.3 ps early
         result = blocks.pump_table(self.rows(sub_source_extra=0.1e-6), self.VCTRL)
         offset = blocks.static_offset(result, 3, 0.6, 200e-12)
         self.assertAlmostEqual(offset, -0.12e-6 * 19.8e-9 / (36e-6 - 4.86e-6), delta=1e-15)

@@ -38,9 +38,9 @@ PUMP_INPUT      = "xcpload ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=2u ng=2"
 # NMOS gate dn, sub PMOS gate up, sub NMOS gate dnb. The wide leg's gates are
 # decoded from up and upb, and from dn and dnb, so its states must keep each
 # pair complementary, and the opposite sub leg then conducts as well.
-PUMP_STATES     = {"main_source": (1, 0, 0, 0, 0), "main_sink": (1, 1, 1, 0, 0),
-                   "sub_source":  (0, 1, 0, 0, 0), "sub_sink":  (1, 1, 0, 1, 0),
-                   "wide_source": (1, 0, 0, 1, 1), "wide_sink": (0, 1, 1, 0, 1)}
+PUMP_STATES     = {"up": (1, 0, 0, 1, 0), "down": (0, 1, 1, 0, 0), "idle": (0, 1, 0, 1, 0),
+                   "up_wide": (1, 0, 0, 1, 1), "down_wide": (0, 1, 1, 0, 1)}
+SUB_SHARE       = 4 / 25
 SCALE_CODES     = 4
 PUMP_POINTS     = 5
 
@@ -344,7 +344,7 @@ def pump_currents(corner, vctrls=None):
 
     Returns {"vctrl": array, "main": [code][point], "sub": ..., "wide": ...},
     each the mean of the source and sink of that leg in narrow mode, and for
-    wide the main and wide legs together in wide mode.
+    wide the main and wide legs together in wide mode (see pump_table).
     """
     vdd, folder = corner["vdd"], Path(corner["folder"])
     vctrls = np.asarray(vctrls if vctrls is not None else np.linspace(*pll.window(vdd), PUMP_POINTS))
@@ -353,7 +353,15 @@ def pump_currents(corner, vctrls=None):
 
 
 def pump_table(rows, vctrls):
-    """Legs from the sweep's rows of (vctrl, current into vctrl), state by state and code by code."""
+    """Legs from the sweep's rows of (vctrl, current into vctrl), state by state and code by code.
+
+    The pump's steering latches take only complementary inputs, so every
+    state has a main and a sub leg on and only their differences are seen at
+    vctrl: up gives I_M,src - I_S,snk, down I_S,src - I_M,snk and idle
+    I_S,src - I_S,snk. The net current on each side follows exactly, and the
+    sub pump's share of it is the design's finger ratio (SUB_SHARE), not a
+    measurement.
+    """
     vctrls = np.asarray(vctrls, dtype=float)
     rows = np.asarray(rows, dtype=float)
     expected = SCALE_CODES * len(PUMP_STATES) * vctrls.size
@@ -364,19 +372,26 @@ def pump_table(rows, vctrls):
     current = rows[:, 1].reshape(SCALE_CODES, len(PUMP_STATES), vctrls.size)
     state = {name: current[:, index, :] for index, name in enumerate(PUMP_STATES)}
 
-    # the wide states carry the opposite sub leg as well
-    legs = {"main": (state["main_source"], -state["main_sink"]),
-            "sub": (state["sub_source"], -state["sub_sink"])}
-    legs["wide"] = (state["wide_source"] + legs["sub"][1], legs["sub"][0] - state["wide_sink"])
+    # net source and sink of each mode, the idle sub legs taken out
+    idle = state["idle"]
+    nets = {"main": (state["up"] - idle, idle - state["down"]),
+            "wide": (state["up_wide"] - idle, idle - state["down_wide"])}
     result = {"vctrl": vctrls}
-    for leg, (source, sink) in legs.items():
+    for leg, (source, sink) in nets.items():
         bad = np.argwhere((source <= 0) | (sink <= 0))
         if bad.size:
             code, index = bad[0]
-            raise ngspice.SimulationError(f"{leg} pump at code {code}, {vctrls[index]:.3f} V: source "
-                                          f"{source[code, index] * 1e6:.2f} uA, sink {sink[code, index] * 1e6:.2f} uA")
-        result[leg] = (source + sink) / 2
+            raise ngspice.SimulationError(f"{leg} pump at code {code}, {vctrls[index]:.3f} V: net source "
+                                          f"{source[code, index] * 1e6:.2f} uA, net sink {sink[code, index] * 1e6:.2f} uA")
+        result[f"{leg}_net"] = (source + sink) / 2
         result[f"{leg}_imbalance"] = source - sink
+    result["sub"] = SUB_SHARE * result["main_net"]
+    result["main"] = result["main_net"] + result["sub"]
+    result["wide"] = result["wide_net"] + result["sub"]
+
+    # DC imbalance of each pump: the sub legs' from idle, the main legs' from the reset state
+    result["sub_imbalance"] = idle
+    result["main_imbalance"] = state["up"] + state["down"] - idle
     return result
 
 
