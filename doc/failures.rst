@@ -259,7 +259,7 @@ block, in the order the blocks were built.
    corner and is gone within 50 ns, the kick going wide is under 0.5 mV, and
    no drift follows either. Power in lock rose from 4.37 to 4.83 mW
    at typical, and the pump bench's worst offset rose from 168 to 256 ps at
-   the slow corner (listed as open).
+   the slow corner. That pump was replaced later (notes 4.10 to 4.16).
 
 5.5 Settling run did not start from the stated phase error
    The phase integrator was released when the pumps were enabled, about
