@@ -6,6 +6,7 @@ PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/spora.toml
 TYPICAL    := tt_1p20V_27C
+QUICK      := signoff/typical/spora_typical.toml
 CROSSING   := signoff/crossings/spora_crossings.toml
 CROSSINGS  := ss_1p14V_m40C ff_1p14V_125C ss_1p14V_125C_bcs ff_1p26V_m40C_wcs
 SHORT      := bias vco pfd pwd lpf pump divider
@@ -78,8 +79,9 @@ logic: build/rtl/spora_logic_tb.vvp
 signoff: all
 	signoff run $(CONFIG)
 
+# The whole loop in the model and ten cycles on transistors, figures only
 loop-typical: all
-	signoff sim $(CONFIG) loop cycles --corner $(TYPICAL)
+	signoff sim $(QUICK) model cycles --corner $(TYPICAL) -j 4 --out build/signoff/typical
 
 # Each block's shortest bench at the crossing corners, nominal devices, outside CI
 crossings: all
