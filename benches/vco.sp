@@ -20,120 +20,69 @@ SPORA oscillator tuning curves
 Vdd     vdd 0 {vdd}
 
 * ------------------------------------------------------------------------------
-*  Sweep timing
+*  Point schedule
 * ------------------------------------------------------------------------------
-* One transient visits the 20 points, because an operating point of the
-* running ring costs more than a whole point. Bands 0 and 2 climb the window
-* and bands 1 and 3 descend it, so a band change never moves vctrl as well.
-* Point i holds from t(i) to t(i+1), which is 4 ns of settling and 3
-* periods at 90 % of the slow corner's frequency. The first point of a
-* band settles for 8 ns, because the swing amplifier slews after a band
-* change.
+* One transient visits three vctrl points (bottom, middle and top of the
+* window) in each band. Bands 0 and 2 descend the window and bands 1 and 3
+* climb it, so a band change never moves vctrl as well. The run starts at
+* the top of band 0, where the ring starts fastest. vctrl moves between
+* points in a 3 ns ramp, because a step sets the ring's amplitude ringing
+* for 10 ns and a ramp settles within 2 ns of its end. A band change is a
+* step and gets 6 ns. Each point then has room for three periods at the slow
+* corner, and two of them are measured. A point whose two periods differ by
+* more than 1 % counts as unsettled.
 
-.param start = 18n
-.param span  = {(vdd - 0.7) / 4}
-.param t0  = {start}
-.param t1  = {t0 + 16n}
-.param t2  = {t1 + 15n}
-.param t3  = {t2 + 14n}
-.param t4  = {t3 + 13.5n}
-.param t5  = {t4 + 12.5n}
-.param t6  = {t5 + 15.5n}
-.param t7  = {t6 + 12n}
-.param t8  = {t7 + 12.5n}
-.param t9  = {t8 + 13.5n}
-.param t10 = {t9 + 14n}
-.param t11 = {t10 + 16.5n}
-.param t12 = {t11 + 12n}
-.param t13 = {t12 + 11.5n}
-.param t14 = {t13 + 11n}
-.param t15 = {t14 + 10.5n}
-.param t16 = {t15 + 13.5n}
-.param t17 = {t16 + 10n}
-.param t18 = {t17 + 10n}
-.param t19 = {t18 + 10.5n}
-.param t20 = {t19 + 11n}
-
-* Point counter for the measurements, loaded by 1 MOhm only
-Vpoint  point 0 PWL(0 0
-+ {t1}          0   {t1 + 10p}      1
-+ {t2}          1   {t2 + 10p}      2
-+ {t3}          2   {t3 + 10p}      3
-+ {t4}          3   {t4 + 10p}      4
-+ {t5}          4   {t5 + 10p}      5
-+ {t6}          5   {t6 + 10p}      6
-+ {t7}          6   {t7 + 10p}      7
-+ {t8}          7   {t8 + 10p}      8
-+ {t9}          8   {t9 + 10p}      9
-+ {t10}         9   {t10 + 10p}     10
-+ {t11}         10  {t11 + 10p}     11
-+ {t12}         11  {t12 + 10p}     12
-+ {t13}         12  {t13 + 10p}     13
-+ {t14}         13  {t14 + 10p}     14
-+ {t15}         14  {t15 + 10p}     15
-+ {t16}         15  {t16 + 10p}     16
-+ {t17}         16  {t17 + 10p}     17
-+ {t18}         17  {t18 + 10p}     18
-+ {t19}         18  {t19 + 10p}     19 )
-Rpoint  point 0 1meg
+.param span = {(vdd - 0.7) / 2}
+.param t0  = 2n
+.param t1  = {t0 + 20n}
+.param t2  = {t1 + 12.5n}
+.param t3  = {t2 + 15n}
+.param t4  = {t3 + 13.2n}
+.param t5  = {t4 + 11.2n}
+.param t6  = {t5 + 10.5n}
+.param t7  = {t6 + 11.2n}
+.param t8  = {t7 + 10.8n}
+.param t9  = {t8 + 11.6n}
+.param t10 = {t9 + 11.7n}
+.param t11 = {t10 + 10.2n}
+.param t12 = {t11 + 9.7n}
 
 * ------------------------------------------------------------------------------
 *  Controls
 * ------------------------------------------------------------------------------
-* N = 10 (p2 p1 p0 = 0 1 0). The ring is held in power-down for the operating
-* point and released at 1 ns. Its bias stays on.
+* N = 10 (p2 p1 p0 = 0 1 0). pd stays low, because the reference filter
+* floats in power-down and would start from an arbitrary voltage. The ring
+* starts from a differential kick on stage 0.
 
 Vctrl   vctrl 0 PWL(
-+ 0             0.35
-+ {t1}          0.35
-+ {t1 + 0.1n}   {0.35 + 1 * span}
-+ {t2}          {0.35 + 1 * span}
-+ {t2 + 0.1n}   {0.35 + 2 * span}
-+ {t3}          {0.35 + 2 * span}
-+ {t3 + 0.1n}   {0.35 + 3 * span}
-+ {t4}          {0.35 + 3 * span}
-+ {t4 + 0.1n}   {0.35 + 4 * span}
-+ {t5}          {0.35 + 4 * span}
-+ {t5 + 0.1n}   {0.35 + 4 * span}
-+ {t6}          {0.35 + 4 * span}
-+ {t6 + 0.1n}   {0.35 + 3 * span}
-+ {t7}          {0.35 + 3 * span}
-+ {t7 + 0.1n}   {0.35 + 2 * span}
-+ {t8}          {0.35 + 2 * span}
-+ {t8 + 0.1n}   {0.35 + 1 * span}
-+ {t9}          {0.35 + 1 * span}
-+ {t9 + 0.1n}   0.35
++ 0             {0.35 + 2 * span}
++ {t1}          {0.35 + 2 * span}
++ {t1 + 3n}     {0.35 + span}
++ {t2}          {0.35 + span}
++ {t2 + 3n}     0.35
++ {t4}          0.35
++ {t4 + 3n}     {0.35 + span}
++ {t5}          {0.35 + span}
++ {t5 + 3n}     {0.35 + 2 * span}
++ {t7}          {0.35 + 2 * span}
++ {t7 + 3n}     {0.35 + span}
++ {t8}          {0.35 + span}
++ {t8 + 3n}     0.35
 + {t10}         0.35
-+ {t10 + 0.1n}  0.35
-+ {t11}         0.35
-+ {t11 + 0.1n}  {0.35 + 1 * span}
-+ {t12}         {0.35 + 1 * span}
-+ {t12 + 0.1n}  {0.35 + 2 * span}
-+ {t13}         {0.35 + 2 * span}
-+ {t13 + 0.1n}  {0.35 + 3 * span}
-+ {t14}         {0.35 + 3 * span}
-+ {t14 + 0.1n}  {0.35 + 4 * span}
-+ {t15}         {0.35 + 4 * span}
-+ {t15 + 0.1n}  {0.35 + 4 * span}
-+ {t16}         {0.35 + 4 * span}
-+ {t16 + 0.1n}  {0.35 + 3 * span}
-+ {t17}         {0.35 + 3 * span}
-+ {t17 + 0.1n}  {0.35 + 2 * span}
-+ {t18}         {0.35 + 2 * span}
-+ {t18 + 0.1n}  {0.35 + 1 * span}
-+ {t19}         {0.35 + 1 * span}
-+ {t19 + 0.1n}  0.35
-+ {t20}         0.35 )
++ {t10 + 3n}    {0.35 + span}
++ {t11}         {0.35 + span}
++ {t11 + 3n}    {0.35 + 2 * span}
++ {t12}         {0.35 + 2 * span} )
 
-Vband1  band1_src 0 PWL(0 0  {t10} 0  {t10 + 50p} {vdd})
+Vband1  band1_src 0 PWL(0 0  {t6} 0  {t6 + 50p} {vdd})
 Rband1  band1_src band1_in 1k
 xband1  band1 band1_in vdd 0 sg13g2_buf_2
-Vband0  band0_src 0 PWL(0 0  {t5} 0  {t5 + 50p} {vdd}  {t10} {vdd}  {t10 + 50p} 0
-+                       {t15} 0  {t15 + 50p} {vdd})
+Vband0  band0_src 0 PWL(0 0  {t3} 0  {t3 + 50p} {vdd}  {t6} {vdd}  {t6 + 50p} 0
++                       {t9} 0  {t9 + 50p} {vdd})
 Rband0  band0_src band0_in 1k
 xband0  band0 band0_in vdd 0 sg13g2_buf_2
 
-Vpd     pd_src 0 PWL(0 {vdd}  1n {vdd}  1.05n 0)
+Vpd     pd_src 0 0
 Rpd     pd_src pd_in 1k
 xpd     pd pd_in vdd 0 sg13g2_buf_2
 Vbpd    bias_pd_src 0 0
@@ -173,68 +122,92 @@ xload7  ph7 vdd 0  spora_sampler_load
 * ------------------------------------------------------------------------------
 *  Tuning curves
 * ------------------------------------------------------------------------------
-* The 20 ps step limit keeps 50 steps a cycle up to 1 GHz.
+* The 18 ps step limit keeps 50 steps a cycle up to 1.1 GHz.
 
-.tran 5p {t20} 0 20p
+.ic v(xclock.xring.a0)={vdd} v(xclock.xring.b0)={vdd - 0.5}
+.tran 5p {t12} 0 18p
 
 .control
 set num_threads=1
 run
 let half = v(vdd)[0] / 2
-let freq = vector(20)
+let freq = vector(12)
+let unsettled_points = 0
 let overrun_points = 0
 
-* 2 periods of ph0 in each point, after the settling time
+* point boundaries, as in the schedule above
+let starts = vector(13)
+let starts[0]  = 2e-9
+let starts[1]  = starts[0] + 20e-9
+let starts[2]  = starts[1] + 12.5e-9
+let starts[3]  = starts[2] + 15e-9
+let starts[4]  = starts[3] + 13.2e-9
+let starts[5]  = starts[4] + 11.2e-9
+let starts[6]  = starts[5] + 10.5e-9
+let starts[7]  = starts[6] + 11.2e-9
+let starts[8]  = starts[7] + 10.8e-9
+let starts[9]  = starts[8] + 11.6e-9
+let starts[10] = starts[9] + 11.7e-9
+let starts[11] = starts[10] + 10.2e-9
+let starts[12] = starts[11] + 9.7e-9
+
+* two periods of ph0 after 5 ns (6 ns at a band change, 14 ns at the start)
 foreach band 0 1 2 3
-  foreach rank 0 1 2 3 4
-    let odd   = $band - 2 * floor($band / 2)
-    let step  = $rank + odd * (4 - 2 * $rank)
-    let index = $band * 5 + step
-    let order = $band * 5 + $rank
-    let level = order - 0.5
+  foreach rank 0 1 2
+    let order = $band * 3 + $rank
+    let even  = 1 - ($band - 2 * floor($band / 2))
+    let step  = $rank + even * (2 - 2 * $rank)
+    let index = $band * 3 + step
+    let from  = starts[order] + 5e-9
+    if $rank = 0
+      let from = from + 1e-9
+    end
     if order = 0
-      let point_start = 18e-9
-    else
-      meas tran point_start when v(point)=$&level rise=1
+      let from = starts[0] + 14e-9
     end
-    let from = point_start + 4e-9
-    if order = 5 or order = 10 or order = 15
-      let from = point_start + 8e-9
+    let edge_a = 0
+    let edge_b = 0
+    let edge_c = 1
+    meas tran edge_a when v(ph0)=$&half rise=1 td=$&from
+    meas tran edge_b when v(ph0)=$&half rise=2 td=$&from
+    meas tran edge_c when v(ph0)=$&half rise=3 td=$&from
+    let period_1 = edge_b - edge_a
+    let period_2 = edge_c - edge_b
+    let freq[index] = 2 / (edge_c - edge_a) / 1e6
+    if abs(period_1 - period_2) > 0.01 * period_2
+      let unsettled_points = unsettled_points + 1
     end
-    meas tran edge_first when v(ph0)=$&half rise=1 td=$&from
-    meas tran edge_last  when v(ph0)=$&half rise=3 td=$&from
-    let freq[index] = 2 / (edge_last - edge_first) / 1e6
-    if order < 19
-      let level = order + 0.5
-      meas tran point_end when v(point)=$&level rise=1
-      if edge_last > point_end
-        let overrun_points = overrun_points + 1
-      end
+    if edge_c > starts[order + 1]
+      let overrun_points = overrun_points + 1
     end
   end
 end
 
 * tuning curves
 foreach band 0 1 2 3
-  foreach step 0 1 2 3 4
-    let value = freq[$band * 5 + $step]
+  foreach step 0 1 2
+    let value = freq[$band * 3 + $step]
     echo f_b{$band}_v{$step} = $&value
   end
 end
 
-* oscillator gain at mid-window, from points 1 and 3
-let span = (v(vdd)[0] - 0.7) / 4
+* oscillator gain per band, over the window and over each half of it
+let span = (v(vdd)[0] - 0.7) / 2
 foreach band 0 1 2 3
-  let kvco = (freq[$band * 5 + 3] - freq[$band * 5 + 1]) / (2 * span)
-  echo kvco_b{$band}_mhz_per_v = $&kvco
+  let k_mid  = (freq[$band * 3 + 2] - freq[$band * 3]) / (2 * span)
+  echo kvco_b{$band}_mhz_per_v = $&k_mid
+  let k_low  = (freq[$band * 3 + 1] - freq[$band * 3]) / span
+  let k_high = (freq[$band * 3 + 2] - freq[$band * 3 + 1]) / span
+  echo kvco_b{$band}_low_mhz_per_v = $&k_low
+  echo kvco_b{$band}_high_mhz_per_v = $&k_high
 end
 
 * range and overlap
 let fmin_mhz = freq[0]
-let fmax_mhz = freq[19]
+let fmax_mhz = freq[11]
 let overlap = 1e3
 foreach band 0 1 2
-  let share = 100 * (freq[$band * 5 + 4] - freq[$band * 5 + 5]) / freq[$band * 5 + 5]
+  let share = 100 * (freq[$band * 3 + 2] - freq[$band * 3 + 3]) / freq[$band * 3 + 3]
   if share < overlap
     let overlap = share
   end
@@ -242,6 +215,7 @@ end
 echo "fmin_mhz = $&fmin_mhz"
 echo "fmax_mhz = $&fmax_mhz"
 echo "overlap_pct = $&overlap"
+echo "unsettled_points = $&unsettled_points"
 echo "overrun_points = $&overrun_points"
 .endc
 

@@ -20,14 +20,14 @@ xs3    a3 b3 b0 a0 vbp vbn vdd vss  spora_vco_cell
 * ------------------------------------------------------------------------------
 *  Phase buffers
 * ------------------------------------------------------------------------------
-xb0    a1 b1 ph0 vdd vss  spora_phase_buffer
-xb1    a2 b2 ph1 vdd vss  spora_phase_buffer
-xb2    a3 b3 ph2 vdd vss  spora_phase_buffer
-xb3    b0 a0 ph3 vdd vss  spora_phase_buffer
-xb4    b1 a1 ph4 vdd vss  spora_phase_buffer
-xb5    b2 a2 ph5 vdd vss  spora_phase_buffer
-xb6    b3 a3 ph6 vdd vss  spora_phase_buffer
-xb7    a0 b0 ph7 vdd vss  spora_phase_buffer
+xb0    a1 b1 ph0 vbn vdd vss  spora_phase_buffer
+xb1    a2 b2 ph1 vbn vdd vss  spora_phase_buffer
+xb2    a3 b3 ph2 vbn vdd vss  spora_phase_buffer
+xb3    b0 a0 ph3 vbn vdd vss  spora_phase_buffer
+xb4    b1 a1 ph4 vbn vdd vss  spora_phase_buffer
+xb5    b2 a2 ph5 vbn vdd vss  spora_phase_buffer
+xb6    b3 a3 ph6 vbn vdd vss  spora_phase_buffer
+xb7    a0 b0 ph7 vbn vdd vss  spora_phase_buffer
 
 * ------------------------------------------------------------------------------
 *  Estimated wire loads

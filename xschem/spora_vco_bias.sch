@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {==============================================================================
- spora_vco_bias.sch        replica bias and banded vctrl-to-current converter
+ spora_vco_bias.sch        filtered band legs, vctrl leg and replica bias
 ==============================================================================} -420 -560 0 0 0.3 0.3 {font=monospace}
 C {ipin.sym} -380 -400 0 0 {name=p1 lab=vctrl}
 C {ipin.sym} -380 -360 0 0 {name=p2 lab=band[1:0]}
@@ -15,253 +15,416 @@ C {opin.sym} -380 -240 0 0 {name=p5 lab=vbp}
 C {opin.sym} -380 -200 0 0 {name=p6 lab=vbn}
 C {iopin.sym} -380 -160 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -380 -120 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -360 0 0 {name=MB0 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 -330 2 0 {name=l1 lab=ibias}
-C {lab_pin.sym} -120 -360 0 0 {name=l2 lab=ibias}
-C {lab_pin.sym} -80 -390 2 0 {name=l3 lab=vdd}
-C {lab_pin.sym} -80 -360 2 0 {name=l4 lab=vdd}
-T {W/L 8/2: diode for the 10 uA from spora_bias} -60 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -360 0 0 {name=MB1 l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 -330 2 0 {name=l5 lab=nref}
-C {lab_pin.sym} 140 -360 0 0 {name=l6 lab=ibias}
-C {lab_pin.sym} 180 -390 2 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 180 -360 2 0 {name=l8 lab=vdd}
-T {W/L 8/2: 1:1 copy of ibias} 200 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -360 0 0 {name=MN0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -390 2 0 {name=l9 lab=nref}
-C {lab_pin.sym} 400 -360 0 0 {name=l10 lab=nref}
-C {lab_pin.sym} 440 -330 2 0 {name=l11 lab=vss}
-C {lab_pin.sym} 440 -360 2 0 {name=l12 lab=vss}
-T {W/L 2/2: 10 uA reference diode} 460 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -360 0 0 {name=MN1 l=2u w=2.8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 -390 2 0 {name=l13 lab=nsum}
-C {lab_pin.sym} 660 -360 0 0 {name=l14 lab=nref}
-C {lab_pin.sym} 700 -330 2 0 {name=l15 lab=vss}
-C {lab_pin.sym} 700 -360 2 0 {name=l16 lab=vss}
-T {1.4 x MN0: 14 uA floor, sets the bottom of each band} 720 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 -360 0 0 {name=MN2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 -390 2 0 {name=l17 lab=vref}
-C {lab_pin.sym} 920 -360 0 0 {name=l18 lab=nref}
-C {lab_pin.sym} 960 -330 2 0 {name=l19 lab=vss}
-C {lab_pin.sym} 960 -360 2 0 {name=l20 lab=vss}
-T {W/L 2/2: 10 uA through RREF} 980 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1200 -360 0 0 {name=RREF w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1200 -390 0 0 {name=l21 lab=vdd}
-C {lab_pin.sym} 1200 -330 0 0 {name=l22 lab=vref}
-T {rppd 0.5/97: 50 kOhm, vref 0.5 V below vdd} 1240 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -160 0 0 {name=MN3 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 -190 2 0 {name=l23 lab=otail}
-C {lab_pin.sym} -120 -160 0 0 {name=l24 lab=nref}
-C {lab_pin.sym} -80 -130 2 0 {name=l25 lab=vss}
-C {lab_pin.sym} -80 -160 2 0 {name=l26 lab=vss}
-T {4 x MN0: 40 uA tail, slews vbp at 30 mV/ns} -60 -115 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -160 0 0 {name=MV l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 -190 2 0 {name=l27 lab=nsum}
-C {lab_pin.sym} 140 -160 0 0 {name=l28 lab=vctrl}
-C {lab_pin.sym} 180 -130 2 0 {name=l29 lab=nvs}
-C {lab_pin.sym} 180 -160 2 0 {name=l30 lab=vss}
-T {W/L 20/1: wide so vgs stays near 0.3 V, RV sets the slope} 200 -115 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -160 0 0 {name=MVS l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 -190 2 0 {name=l31 lab=nvs}
-C {lab_pin.sym} 400 -160 0 0 {name=l32 lab=pdb}
-C {lab_pin.sym} 440 -130 2 0 {name=l33 lab=nvr}
-C {lab_pin.sym} 440 -160 2 0 {name=l34 lab=vss}
-T {W/L 4/0.13: power-down switch, about 100 Ohm} 460 -115 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 680 -160 0 0 {name=RV w=1e-6 l=77e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 680 -190 0 0 {name=l35 lab=nvr}
-C {lab_pin.sym} 680 -130 0 0 {name=l36 lab=vss}
-T {rppd 1/77: 20 kOhm, 50 uA/V converter gain} 720 -115 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 -160 0 0 {name=MPS l=0.5u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 -130 2 0 {name=l37 lab=nsum}
-C {lab_pin.sym} 920 -160 0 0 {name=l38 lab=nsum}
-C {lab_pin.sym} 960 -190 2 0 {name=l39 lab=vdd}
-C {lab_pin.sym} 960 -160 2 0 {name=l40 lab=vdd}
-T {8 fingers 3/0.5: low vsg keeps MV saturated at the window top} 980 -115 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -160 0 0 {name=ML0 l=0.5u w=30u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -130 2 0 {name=l41 lab=vbn}
-C {lab_pin.sym} 1180 -160 0 0 {name=l42 lab=nsum}
-C {lab_pin.sym} 1220 -190 2 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1220 -160 2 0 {name=l44 lab=vdd}
-T {10 fingers: base leg, always on} 1240 -115 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 40 0 0 {name=ML1 l=0.5u w=9u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 70 2 0 {name=l45 lab=s1}
-C {lab_pin.sym} -120 40 0 0 {name=l46 lab=nsum}
-C {lab_pin.sym} -80 10 2 0 {name=l47 lab=vdd}
-C {lab_pin.sym} -80 40 2 0 {name=l48 lab=vdd}
-T {3 fingers: band 1 and up, x1.3} -60 85 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 40 0 0 {name=MW1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 70 2 0 {name=l49 lab=vbn}
-C {lab_pin.sym} 140 40 0 0 {name=l50 lab=t1b}
-C {lab_pin.sym} 180 10 2 0 {name=l51 lab=s1}
-C {lab_pin.sym} 180 40 2 0 {name=l52 lab=vdd}
-T {W/L 2/0.13: leg switch} 200 85 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 40 0 0 {name=ML2 l=0.5u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 70 2 0 {name=l53 lab=s2}
-C {lab_pin.sym} 400 40 0 0 {name=l54 lab=nsum}
-C {lab_pin.sym} 440 10 2 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 440 40 2 0 {name=l56 lab=vdd}
-T {4 fingers: band 2 and up, x1.7} 460 85 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 40 0 0 {name=MW2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 70 2 0 {name=l57 lab=vbn}
-C {lab_pin.sym} 660 40 0 0 {name=l58 lab=t2b}
-C {lab_pin.sym} 700 10 2 0 {name=l59 lab=s2}
-C {lab_pin.sym} 700 40 2 0 {name=l60 lab=vdd}
-T {W/L 2/0.13: leg switch} 720 85 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 40 0 0 {name=ML3 l=0.5u w=15u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 70 2 0 {name=l61 lab=s3}
-C {lab_pin.sym} 920 40 0 0 {name=l62 lab=nsum}
-C {lab_pin.sym} 960 10 2 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 960 40 2 0 {name=l64 lab=vdd}
-T {5 fingers: band 3, x2.2} 980 85 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 40 0 0 {name=MW3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 70 2 0 {name=l65 lab=vbn}
-C {lab_pin.sym} 1180 40 0 0 {name=l66 lab=t3b}
-C {lab_pin.sym} 1220 10 2 0 {name=l67 lab=s3}
-C {lab_pin.sym} 1220 40 2 0 {name=l68 lab=vdd}
-T {W/L 2/0.13: leg switch} 1240 85 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 240 0 0 {name=MND l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 210 2 0 {name=l69 lab=vbn}
-C {lab_pin.sym} -120 240 0 0 {name=l70 lab=vbn}
-C {lab_pin.sym} -80 270 2 0 {name=l71 lab=vss}
-C {lab_pin.sym} -80 240 2 0 {name=l72 lab=vss}
-T {1/4 of a stage tail: tail current is 4 x leg sum} -60 285 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 160 240 0 0 {name=CVN model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 160 210 0 0 {name=l73 lab=vbn}
-C {lab_pin.sym} 160 270 0 0 {name=l74 lab=vss}
-T {14 x 14 um, 0.3 pF: filters ring kicks on the tail gates} 200 285 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 240 0 0 {name=MRT l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 210 2 0 {name=l75 lab=rtail}
-C {lab_pin.sym} 400 240 0 0 {name=l76 lab=vbn}
-C {lab_pin.sym} 440 270 2 0 {name=l77 lab=vss}
-C {lab_pin.sym} 440 240 2 0 {name=l78 lab=vss}
-T {W/L 4/0.26: 1/4 of a stage tail} 460 285 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 240 0 0 {name=MR1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 700 210 2 0 {name=l79 lab=rep}
-C {lab_pin.sym} 660 240 0 0 {name=l80 lab=vdd}
-C {lab_pin.sym} 700 270 2 0 {name=l81 lab=rtail}
-C {lab_pin.sym} 700 240 2 0 {name=l82 lab=vss}
-T {W/L 2/0.13: 1/4 of an input device, fully on} 720 285 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 240 0 0 {name=MR3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 210 2 0 {name=l83 lab=rep}
-C {lab_pin.sym} 920 240 0 0 {name=l84 lab=vdd}
-C {lab_pin.sym} 960 270 2 0 {name=l85 lab=rtail}
-C {lab_pin.sym} 960 240 2 0 {name=l86 lab=vss}
-T {W/L 2/0.13: 1/4 of a latch device, fully on} 980 285 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 240 0 0 {name=MRP l=0.26u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 2 0 {name=l87 lab=rep}
-C {lab_pin.sym} 1180 240 0 0 {name=l88 lab=vbp}
-C {lab_pin.sym} 1220 210 2 0 {name=l89 lab=vdd}
-C {lab_pin.sym} 1220 240 2 0 {name=l90 lab=vdd}
-T {W/L 2.5/0.26: 1/4 of a stage load} 1240 285 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 440 0 0 {name=MO1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 410 2 0 {name=l91 lab=oa}
-C {lab_pin.sym} -120 440 0 0 {name=l92 lab=rep}
-C {lab_pin.sym} -80 470 2 0 {name=l93 lab=otail}
-C {lab_pin.sym} -80 440 2 0 {name=l94 lab=vss}
-T {W/L 4/0.5: low offset, low tail headroom} -60 485 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 440 0 0 {name=MO2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 410 2 0 {name=l95 lab=vbp}
-C {lab_pin.sym} 140 440 0 0 {name=l96 lab=vref}
-C {lab_pin.sym} 180 470 2 0 {name=l97 lab=otail}
-C {lab_pin.sym} 180 440 2 0 {name=l98 lab=vss}
-T {W/L 4/0.5: matches MO1} 200 485 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 440 0 0 {name=MO3 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 470 2 0 {name=l99 lab=oa}
-C {lab_pin.sym} 400 440 0 0 {name=l100 lab=oa}
-C {lab_pin.sym} 440 410 2 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 440 440 2 0 {name=l102 lab=vdd}
-T {W/L 4/0.5: mirror load} 460 485 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 440 0 0 {name=MO4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 470 2 0 {name=l103 lab=vbp}
-C {lab_pin.sym} 660 440 0 0 {name=l104 lab=oa}
-C {lab_pin.sym} 700 410 2 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 700 440 2 0 {name=l106 lab=vdd}
-T {W/L 4/0.5: mirror load} 720 485 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 940 440 0 0 {name=CVP model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 940 410 0 0 {name=l107 lab=vdd}
-C {lab_pin.sym} 940 470 0 0 {name=l108 lab=vbp}
-T {28 x 28 um, 1.2 pF to vdd: dominant pole, vbp follows vdd} 980 485 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 440 0 0 {name=MD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 410 2 0 {name=l109 lab=vbn}
-C {lab_pin.sym} 1180 440 0 0 {name=l110 lab=pd}
-C {lab_pin.sym} 1220 470 2 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1220 440 2 0 {name=l112 lab=vss}
-T {W/L 2/0.13: stops the tails} 1240 485 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 640 0 0 {name=MD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 610 2 0 {name=l113 lab=vbp}
-C {lab_pin.sym} -120 640 0 0 {name=l114 lab=pd}
-C {lab_pin.sym} -80 670 2 0 {name=l115 lab=vss}
-C {lab_pin.sym} -80 640 2 0 {name=l116 lab=vss}
-T {W/L 1/0.13: loads fully on, outputs high} -60 685 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 640 0 0 {name=MI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 670 2 0 {name=l117 lab=pdb}
-C {lab_pin.sym} 140 640 0 0 {name=l118 lab=pd}
-C {lab_pin.sym} 180 610 2 0 {name=l119 lab=vdd}
-C {lab_pin.sym} 180 640 2 0 {name=l120 lab=vdd}
-T {W/L 0.6/0.13: static logic, minimum size} 200 685 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 640 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 610 2 0 {name=l121 lab=pdb}
-C {lab_pin.sym} 400 640 0 0 {name=l122 lab=pd}
-C {lab_pin.sym} 440 670 2 0 {name=l123 lab=vss}
-C {lab_pin.sym} 440 640 2 0 {name=l124 lab=vss}
-T {W/L 0.3/0.13: static logic, minimum size} 460 685 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 640 0 0 {name=MI3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 670 2 0 {name=l125 lab=t2b}
-C {lab_pin.sym} 660 640 0 0 {name=l126 lab=band[1]}
-C {lab_pin.sym} 700 610 2 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 700 640 2 0 {name=l128 lab=vdd}
-T {W/L 0.6/0.13: static logic, minimum size} 720 685 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 640 0 0 {name=MI4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 960 610 2 0 {name=l129 lab=t2b}
-C {lab_pin.sym} 920 640 0 0 {name=l130 lab=band[1]}
-C {lab_pin.sym} 960 670 2 0 {name=l131 lab=vss}
-C {lab_pin.sym} 960 640 2 0 {name=l132 lab=vss}
-T {W/L 0.3/0.13: static logic, minimum size} 980 685 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=MI5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 670 2 0 {name=l133 lab=nor}
-C {lab_pin.sym} 1180 640 0 0 {name=l134 lab=band[1]}
-C {lab_pin.sym} 1220 610 2 0 {name=l135 lab=vdd}
-C {lab_pin.sym} 1220 640 2 0 {name=l136 lab=vdd}
-T {W/L 0.6/0.13: static logic, minimum size} 1240 685 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 840 0 0 {name=MI6 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} -80 870 2 0 {name=l137 lab=t1b}
-C {lab_pin.sym} -120 840 0 0 {name=l138 lab=band[0]}
-C {lab_pin.sym} -80 810 2 0 {name=l139 lab=nor}
-C {lab_pin.sym} -80 840 2 0 {name=l140 lab=vdd}
-T {W/L 0.6/0.13: static logic, minimum size} -60 885 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 840 0 0 {name=MI7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 180 810 2 0 {name=l141 lab=t1b}
-C {lab_pin.sym} 140 840 0 0 {name=l142 lab=band[1]}
-C {lab_pin.sym} 180 870 2 0 {name=l143 lab=vss}
-C {lab_pin.sym} 180 840 2 0 {name=l144 lab=vss}
-T {W/L 0.3/0.13: static logic, minimum size} 200 885 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 840 0 0 {name=MI8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 810 2 0 {name=l145 lab=t1b}
-C {lab_pin.sym} 400 840 0 0 {name=l146 lab=band[0]}
-C {lab_pin.sym} 440 870 2 0 {name=l147 lab=vss}
-C {lab_pin.sym} 440 840 2 0 {name=l148 lab=vss}
-T {W/L 0.3/0.13: static logic, minimum size} 460 885 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 680 840 0 0 {name=MI9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 700 870 2 0 {name=l149 lab=t3b}
-C {lab_pin.sym} 660 840 0 0 {name=l150 lab=band[1]}
-C {lab_pin.sym} 700 810 2 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 700 840 2 0 {name=l152 lab=vdd}
-T {W/L 0.6/0.13: static logic, minimum size} 720 885 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 840 0 0 {name=MI10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 960 870 2 0 {name=l153 lab=t3b}
-C {lab_pin.sym} 920 840 0 0 {name=l154 lab=band[0]}
-C {lab_pin.sym} 960 810 2 0 {name=l155 lab=vdd}
-C {lab_pin.sym} 960 840 2 0 {name=l156 lab=vdd}
-T {W/L 0.6/0.13: static logic, minimum size} 980 885 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 840 0 0 {name=MI11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 810 2 0 {name=l157 lab=t3b}
-C {lab_pin.sym} 1180 840 0 0 {name=l158 lab=band[1]}
-C {lab_pin.sym} 1220 870 2 0 {name=l159 lab=nand}
-C {lab_pin.sym} 1220 840 2 0 {name=l160 lab=vss}
-T {W/L 0.3/0.13: static logic, minimum size} 1240 885 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1040 0 0 {name=MI12 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 1010 2 0 {name=l161 lab=nand}
-C {lab_pin.sym} -120 1040 0 0 {name=l162 lab=band[0]}
-C {lab_pin.sym} -80 1070 2 0 {name=l163 lab=vss}
-C {lab_pin.sym} -80 1040 2 0 {name=l164 lab=vss}
-T {W/L 0.3/0.13: static logic, minimum size} -60 1085 0 0 0.18 0.18 {}
+T {------------------------------------------------------------------------------
+ Reference and its filter
+------------------------------------------------------------------------------} -420 -80 0 0 0.25 0.25 {font=monospace}
+C {sg13g2_pr/rppd.sym} -100 40 0 0 {name=RB0 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 10 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -100 70 0 0 {name=l2 lab=sb0}
+T {rppd 0.5/29: 15 kOhm unit, 0.15 V at 10 uA} -60 85 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 40 0 0 {name=MB0 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 70 2 0 {name=l3 lab=ibias}
+C {lab_pin.sym} 140 40 0 0 {name=l4 lab=ibias}
+C {lab_pin.sym} 180 10 2 0 {name=l5 lab=sb0}
+C {lab_pin.sym} 180 40 2 0 {name=l6 lab=vdd}
+T {W/L 4/0.5: unit diode for the 10 uA from spora_bias} 200 85 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 40 0 0 {name=MFI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 70 2 0 {name=l7 lab=fi}
+C {lab_pin.sym} 400 40 0 0 {name=l8 lab=pd}
+C {lab_pin.sym} 440 10 2 0 {name=l9 lab=ibias}
+C {lab_pin.sym} 440 40 2 0 {name=l10 lab=vdd}
+T {W/L 1/0.13: opens in power-down so that CF keeps its charge} 460 85 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 680 40 0 0 {name=RF w=0.5e-6 l=155e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 10 0 0 {name=l11 lab=fi}
+C {lab_pin.sym} 680 70 0 0 {name=l12 lab=pf}
+T {rppd 0.5/155: 80 kOhm, with CF a corner near 100 kHz} 720 85 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 940 40 0 0 {name=CF model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 940 10 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 940 70 0 0 {name=l14 lab=pf}
+T {115 x 115 um, 20 pF to vdd: the legs keep their bias when vdd moves} 980 85 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 40 0 0 {name=MSU l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 70 2 0 {name=l15 lab=pf}
+C {lab_pin.sym} 1180 40 0 0 {name=l16 lab=sub}
+C {lab_pin.sym} 1220 10 2 0 {name=l17 lab=fi}
+C {lab_pin.sym} 1220 40 2 0 {name=l18 lab=vdd}
+T {W/L 4/0.13: shorts RF until the start-up timer ends} 1240 85 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1460 40 0 0 {name=CWF model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1460 10 0 0 {name=l19 lab=pf}
+C {lab_pin.sym} 1460 70 0 0 {name=l20 lab=vdd}
+T {pf over the leg array} 1500 85 0 0 0.18 0.18 {}
+T {------------------------------------------------------------------------------
+ Start-up timer and kick
+------------------------------------------------------------------------------} -420 160 0 0 0.25 0.25 {font=monospace}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 280 0 0 {name=MTP l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 310 2 0 {name=l21 lab=nt}
+C {lab_pin.sym} -120 280 0 0 {name=l22 lab=pd}
+C {lab_pin.sym} -80 250 2 0 {name=l23 lab=vdd}
+C {lab_pin.sym} -80 280 2 0 {name=l24 lab=vdd}
+T {W/L 0.3/10: about 1 uA, the timer runs 0.3 to 0.6 us} -60 325 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 280 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 250 2 0 {name=l25 lab=nt}
+C {lab_pin.sym} 140 280 0 0 {name=l26 lab=pd}
+C {lab_pin.sym} 180 310 2 0 {name=l27 lab=vss}
+C {lab_pin.sym} 180 280 2 0 {name=l28 lab=vss}
+T {W/L 1/0.13: restarts the timer in power-down} 200 325 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 420 280 0 0 {name=CT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 420 250 0 0 {name=l29 lab=nt}
+C {lab_pin.sym} 420 310 0 0 {name=l30 lab=vss}
+T {20 x 20 um, 0.6 pF} 460 325 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 280 0 0 {name=MRP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 310 2 0 {name=l31 lab=nrdy}
+C {lab_pin.sym} 660 280 0 0 {name=l32 lab=nt}
+C {lab_pin.sym} 700 250 2 0 {name=l33 lab=vdd}
+C {lab_pin.sym} 700 280 2 0 {name=l34 lab=vdd}
+T {W/L 0.6/0.13: static logic, minimum size} 720 325 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 280 0 0 {name=MRN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 250 2 0 {name=l35 lab=nrdy}
+C {lab_pin.sym} 920 280 0 0 {name=l36 lab=nt}
+C {lab_pin.sym} 960 310 2 0 {name=l37 lab=vss}
+C {lab_pin.sym} 960 280 2 0 {name=l38 lab=vss}
+T {W/L 0.3/0.13: static logic, minimum size} 980 325 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 280 0 0 {name=MSP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 310 2 0 {name=l39 lab=sub}
+C {lab_pin.sym} 1180 280 0 0 {name=l40 lab=pdb}
+C {lab_pin.sym} 1220 250 2 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 1220 280 2 0 {name=l42 lab=vdd}
+T {W/L 0.6/0.13: static logic, minimum size} 1240 325 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 480 0 0 {name=MSP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 510 2 0 {name=l43 lab=sub}
+C {lab_pin.sym} -120 480 0 0 {name=l44 lab=nrdy}
+C {lab_pin.sym} -80 450 2 0 {name=l45 lab=vdd}
+C {lab_pin.sym} -80 480 2 0 {name=l46 lab=vdd}
+T {W/L 0.6/0.13: static logic, minimum size} -60 525 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 480 0 0 {name=MSN1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 450 2 0 {name=l47 lab=sub}
+C {lab_pin.sym} 140 480 0 0 {name=l48 lab=pdb}
+C {lab_pin.sym} 180 510 2 0 {name=l49 lab=sm}
+C {lab_pin.sym} 180 480 2 0 {name=l50 lab=vss}
+T {W/L 0.6/0.13: static logic, minimum size} 200 525 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 480 0 0 {name=MSN2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 450 2 0 {name=l51 lab=sm}
+C {lab_pin.sym} 400 480 0 0 {name=l52 lab=nrdy}
+C {lab_pin.sym} 440 510 2 0 {name=l53 lab=vss}
+C {lab_pin.sym} 440 480 2 0 {name=l54 lab=vss}
+T {W/L 0.6/0.13: static logic, minimum size} 460 525 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 680 480 0 0 {name=RSS w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 450 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 680 510 0 0 {name=l56 lab=ssn}
+T {rppd 0.5/29: one unit} 720 525 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 480 0 0 {name=MSS l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 510 2 0 {name=l57 lab=sd}
+C {lab_pin.sym} 920 480 0 0 {name=l58 lab=pf}
+C {lab_pin.sym} 960 450 2 0 {name=l59 lab=ssn}
+C {lab_pin.sym} 960 480 2 0 {name=l60 lab=vdd}
+T {W/L 4/0.5: sense leg, one unit} 980 525 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 480 0 0 {name=MSW l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 510 2 0 {name=l61 lab=sn}
+C {lab_pin.sym} 1180 480 0 0 {name=l62 lab=pd}
+C {lab_pin.sym} 1220 450 2 0 {name=l63 lab=sd}
+C {lab_pin.sym} 1220 480 2 0 {name=l64 lab=vdd}
+T {W/L 1/0.13: sense leg off in power-down} 1240 525 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} -100 680 0 0 {name=RSN w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 650 0 0 {name=l65 lab=sn}
+C {lab_pin.sym} -100 710 0 0 {name=l66 lab=vss}
+T {rppd 0.5/194: 100 kOhm, sn passes 0.6 V at 60 % of the unit current} -60 725 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 680 0 0 {name=MDP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 710 2 0 {name=l67 lab=det}
+C {lab_pin.sym} 140 680 0 0 {name=l68 lab=sn}
+C {lab_pin.sym} 180 650 2 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 180 680 2 0 {name=l70 lab=vdd}
+T {W/L 0.6/0.13: static logic, minimum size} 200 725 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 680 0 0 {name=MDN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 650 2 0 {name=l71 lab=det}
+C {lab_pin.sym} 400 680 0 0 {name=l72 lab=sn}
+C {lab_pin.sym} 440 710 2 0 {name=l73 lab=vss}
+C {lab_pin.sym} 440 680 2 0 {name=l74 lab=vss}
+T {W/L 0.3/0.13: static logic, minimum size} 460 725 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 680 0 0 {name=MK1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 650 2 0 {name=l75 lab=pf}
+C {lab_pin.sym} 660 680 0 0 {name=l76 lab=det}
+C {lab_pin.sym} 700 710 2 0 {name=l77 lab=km}
+C {lab_pin.sym} 700 680 2 0 {name=l78 lab=vss}
+T {W/L 1/1: pulls CF down at about 100 uA while the legs are off} 720 725 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 680 0 0 {name=MK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 650 2 0 {name=l79 lab=km}
+C {lab_pin.sym} 920 680 0 0 {name=l80 lab=pdb}
+C {lab_pin.sym} 960 710 2 0 {name=l81 lab=vss}
+C {lab_pin.sym} 960 680 2 0 {name=l82 lab=vss}
+T {W/L 1/0.13: no kick in power-down} 980 725 0 0 0.18 0.18 {}
+T {------------------------------------------------------------------------------
+ Band legs, switched at their drains
+------------------------------------------------------------------------------} -420 800 0 0 0.25 0.25 {font=monospace}
+C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RL0 w=6e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 890 0 0 {name=l83 lab=vdd}
+C {lab_pin.sym} -100 950 0 0 {name=l84 lab=sl0}
+T {12 units in parallel} -60 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 920 0 0 {name=ML0 l=0.5u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 950 2 0 {name=l85 lab=d0}
+C {lab_pin.sym} 140 920 0 0 {name=l86 lab=pf}
+C {lab_pin.sym} 180 890 2 0 {name=l87 lab=sl0}
+C {lab_pin.sym} 180 920 2 0 {name=l88 lab=vdd}
+T {12 units: base leg, 120 uA, sets the bottom of band 0} 200 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 920 0 0 {name=MW0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 950 2 0 {name=l89 lab=vbn}
+C {lab_pin.sym} 400 920 0 0 {name=l90 lab=pd}
+C {lab_pin.sym} 440 890 2 0 {name=l91 lab=d0}
+C {lab_pin.sym} 440 920 2 0 {name=l92 lab=vdd}
+T {W/L 8/0.13: drain switch, 20 mV at 400 uA} 460 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 680 920 0 0 {name=RL1 w=4e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 890 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 680 950 0 0 {name=l94 lab=sl1}
+T {8 units in parallel} 720 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 920 0 0 {name=ML1 l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 950 2 0 {name=l95 lab=d1}
+C {lab_pin.sym} 920 920 0 0 {name=l96 lab=pf}
+C {lab_pin.sym} 960 890 2 0 {name=l97 lab=sl1}
+C {lab_pin.sym} 960 920 2 0 {name=l98 lab=vdd}
+T {8 units: band[0] step} 980 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 920 0 0 {name=MW1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 950 2 0 {name=l99 lab=vbn}
+C {lab_pin.sym} 1180 920 0 0 {name=l100 lab=g0b}
+C {lab_pin.sym} 1220 890 2 0 {name=l101 lab=d1}
+C {lab_pin.sym} 1220 920 2 0 {name=l102 lab=vdd}
+T {W/L 8/0.13: drain switch} 1240 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} -100 1120 0 0 {name=RL2 w=8e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 1090 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} -100 1150 0 0 {name=l104 lab=sl2}
+T {16 units in parallel} -60 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1120 0 0 {name=ML2 l=0.5u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 1150 2 0 {name=l105 lab=d2}
+C {lab_pin.sym} 140 1120 0 0 {name=l106 lab=pf}
+C {lab_pin.sym} 180 1090 2 0 {name=l107 lab=sl2}
+C {lab_pin.sym} 180 1120 2 0 {name=l108 lab=vdd}
+T {16 units: band[1] step, twice ML1} 200 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1120 0 0 {name=MW2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1150 2 0 {name=l109 lab=vbn}
+C {lab_pin.sym} 400 1120 0 0 {name=l110 lab=g1b}
+C {lab_pin.sym} 440 1090 2 0 {name=l111 lab=d2}
+C {lab_pin.sym} 440 1120 2 0 {name=l112 lab=vdd}
+T {W/L 8/0.13: drain switch} 460 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 1120 0 0 {name=MG0P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 1150 2 0 {name=l113 lab=g0b}
+C {lab_pin.sym} 660 1120 0 0 {name=l114 lab=band[0]}
+C {lab_pin.sym} 700 1090 2 0 {name=l115 lab=vdd}
+C {lab_pin.sym} 700 1120 2 0 {name=l116 lab=vdd}
+T {W/L 0.6/0.13: static logic, minimum size} 720 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1120 0 0 {name=MG0P2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1150 2 0 {name=l117 lab=g0b}
+C {lab_pin.sym} 920 1120 0 0 {name=l118 lab=pdb}
+C {lab_pin.sym} 960 1090 2 0 {name=l119 lab=vdd}
+C {lab_pin.sym} 960 1120 2 0 {name=l120 lab=vdd}
+T {W/L 0.6/0.13: static logic, minimum size} 980 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1120 0 0 {name=MG0N1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1090 2 0 {name=l121 lab=g0b}
+C {lab_pin.sym} 1180 1120 0 0 {name=l122 lab=band[0]}
+C {lab_pin.sym} 1220 1150 2 0 {name=l123 lab=g0m}
+C {lab_pin.sym} 1220 1120 2 0 {name=l124 lab=vss}
+T {W/L 0.6/0.13: static logic, minimum size} 1240 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1320 0 0 {name=MG0N2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 1290 2 0 {name=l125 lab=g0m}
+C {lab_pin.sym} -120 1320 0 0 {name=l126 lab=pdb}
+C {lab_pin.sym} -80 1350 2 0 {name=l127 lab=vss}
+C {lab_pin.sym} -80 1320 2 0 {name=l128 lab=vss}
+T {W/L 0.6/0.13: static logic, minimum size} -60 1365 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1320 0 0 {name=MG1P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 1350 2 0 {name=l129 lab=g1b}
+C {lab_pin.sym} 140 1320 0 0 {name=l130 lab=band[1]}
+C {lab_pin.sym} 180 1290 2 0 {name=l131 lab=vdd}
+C {lab_pin.sym} 180 1320 2 0 {name=l132 lab=vdd}
+T {W/L 0.6/0.13: static logic, minimum size} 200 1365 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1320 0 0 {name=MG1P2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 1350 2 0 {name=l133 lab=g1b}
+C {lab_pin.sym} 400 1320 0 0 {name=l134 lab=pdb}
+C {lab_pin.sym} 440 1290 2 0 {name=l135 lab=vdd}
+C {lab_pin.sym} 440 1320 2 0 {name=l136 lab=vdd}
+T {W/L 0.6/0.13: static logic, minimum size} 460 1365 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 1320 0 0 {name=MG1N1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 1290 2 0 {name=l137 lab=g1b}
+C {lab_pin.sym} 660 1320 0 0 {name=l138 lab=band[1]}
+C {lab_pin.sym} 700 1350 2 0 {name=l139 lab=g1m}
+C {lab_pin.sym} 700 1320 2 0 {name=l140 lab=vss}
+T {W/L 0.6/0.13: static logic, minimum size} 720 1365 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 1320 0 0 {name=MG1N2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 1290 2 0 {name=l141 lab=g1m}
+C {lab_pin.sym} 920 1320 0 0 {name=l142 lab=pdb}
+C {lab_pin.sym} 960 1350 2 0 {name=l143 lab=vss}
+C {lab_pin.sym} 960 1320 2 0 {name=l144 lab=vss}
+T {W/L 0.6/0.13: static logic, minimum size} 980 1365 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1320 0 0 {name=MI1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1350 2 0 {name=l145 lab=pdb}
+C {lab_pin.sym} 1180 1320 0 0 {name=l146 lab=pd}
+C {lab_pin.sym} 1220 1290 2 0 {name=l147 lab=vdd}
+C {lab_pin.sym} 1220 1320 2 0 {name=l148 lab=vdd}
+T {W/L 0.6/0.13: static logic, minimum size} 1240 1365 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1520 0 0 {name=MI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 1490 2 0 {name=l149 lab=pdb}
+C {lab_pin.sym} -120 1520 0 0 {name=l150 lab=pd}
+C {lab_pin.sym} -80 1550 2 0 {name=l151 lab=vss}
+C {lab_pin.sym} -80 1520 2 0 {name=l152 lab=vss}
+T {W/L 0.3/0.13: static logic, minimum size} -60 1565 0 0 0.18 0.18 {}
+T {------------------------------------------------------------------------------
+ vctrl leg
+------------------------------------------------------------------------------} -420 1640 0 0 0.25 0.25 {font=monospace}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1760 0 0 {name=MV l=0.26u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 1730 2 0 {name=l153 lab=nv}
+C {lab_pin.sym} -120 1760 0 0 {name=l154 lab=vctrl}
+C {lab_pin.sym} -80 1790 2 0 {name=l155 lab=sv}
+C {lab_pin.sym} -80 1760 2 0 {name=l156 lab=vss}
+T {W/L 20/0.26: conducts from the window bottom, its gm bends the V-I up} -60 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1760 0 0 {name=MVS l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1730 2 0 {name=l157 lab=sv}
+C {lab_pin.sym} 140 1760 0 0 {name=l158 lab=pdb}
+C {lab_pin.sym} 180 1790 2 0 {name=l159 lab=rv}
+C {lab_pin.sym} 180 1760 2 0 {name=l160 lab=vss}
+T {W/L 8/0.13: power-down switch, about 40 Ohm} 200 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 420 1760 0 0 {name=RV w=4e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 420 1730 0 0 {name=l161 lab=rv}
+C {lab_pin.sym} 420 1790 0 0 {name=l162 lab=vss}
+T {rppd 4/16: 1 kOhm degeneration} 460 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 680 1760 0 0 {name=RPV w=8e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 1730 0 0 {name=l163 lab=vdd}
+C {lab_pin.sym} 680 1790 0 0 {name=l164 lab=spv}
+T {rppd 8/13: 420 Ohm, 0.1 V at 240 uA} 720 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1760 0 0 {name=MPV l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 1790 2 0 {name=l165 lab=nv}
+C {lab_pin.sym} 920 1760 0 0 {name=l166 lab=nv}
+C {lab_pin.sym} 960 1730 2 0 {name=l167 lab=spv}
+C {lab_pin.sym} 960 1760 2 0 {name=l168 lab=vdd}
+T {W/L 96/1: wide, so MV stays saturated at the window top, long for flicker} 980 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1200 1760 0 0 {name=RLV w=8e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 1730 0 0 {name=l169 lab=vdd}
+C {lab_pin.sym} 1200 1790 0 0 {name=l170 lab=slv}
+T {rppd 8/13: matches RPV} 1240 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1960 0 0 {name=MLV l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 1990 2 0 {name=l171 lab=vbn}
+C {lab_pin.sym} -120 1960 0 0 {name=l172 lab=nv}
+C {lab_pin.sym} -80 1930 2 0 {name=l173 lab=slv}
+C {lab_pin.sym} -80 1960 2 0 {name=l174 lab=vdd}
+T {W/L 96/1: 1:1 copy of the vctrl current into MND} -60 2005 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1960 0 0 {name=MPVD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 1990 2 0 {name=l175 lab=nv}
+C {lab_pin.sym} 140 1960 0 0 {name=l176 lab=pdb}
+C {lab_pin.sym} 180 1930 2 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 180 1960 2 0 {name=l178 lab=vdd}
+T {W/L 1/0.13: holds MLV off in power-down} 200 2005 0 0 0.18 0.18 {}
+T {------------------------------------------------------------------------------
+ Tail diode and replica bias
+------------------------------------------------------------------------------} -420 2080 0 0 0.25 0.25 {font=monospace}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 2200 0 0 {name=MND l=1u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 2170 2 0 {name=l179 lab=vbn}
+C {lab_pin.sym} -120 2200 0 0 {name=l180 lab=vbn}
+C {lab_pin.sym} -80 2230 2 0 {name=l181 lab=vss}
+C {lab_pin.sym} -80 2200 2 0 {name=l182 lab=vss}
+T {W/L 48/1: equal to a stage tail, 1:1 into every tail, long for flicker noise} -60 2245 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 160 2200 0 0 {name=CVN model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 160 2170 0 0 {name=l183 lab=vbn}
+C {lab_pin.sym} 160 2230 0 0 {name=l184 lab=vss}
+T {14 x 14 um, 0.3 pF: filters ring kicks on the tail gates} 200 2245 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2200 0 0 {name=MD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2170 2 0 {name=l185 lab=vbn}
+C {lab_pin.sym} 400 2200 0 0 {name=l186 lab=pd}
+C {lab_pin.sym} 440 2230 2 0 {name=l187 lab=vss}
+C {lab_pin.sym} 440 2200 2 0 {name=l188 lab=vss}
+T {W/L 2/0.13: stops the tails} 460 2245 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 680 2200 0 0 {name=RB1 w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 2170 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 680 2230 0 0 {name=l190 lab=sb1}
+T {rppd 0.5/29: one unit} 720 2245 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2200 0 0 {name=MB1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2230 2 0 {name=l191 lab=nref}
+C {lab_pin.sym} 920 2200 0 0 {name=l192 lab=ibias}
+C {lab_pin.sym} 960 2170 2 0 {name=l193 lab=sb1}
+C {lab_pin.sym} 960 2200 2 0 {name=l194 lab=vdd}
+T {W/L 4/0.5: unfiltered 10 uA copy for the swing reference} 980 2245 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MN0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2170 2 0 {name=l195 lab=nref}
+C {lab_pin.sym} 1180 2200 0 0 {name=l196 lab=nref}
+C {lab_pin.sym} 1220 2230 2 0 {name=l197 lab=vss}
+C {lab_pin.sym} 1220 2200 2 0 {name=l198 lab=vss}
+T {W/L 2/2: 10 uA reference diode} 1240 2245 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 2400 0 0 {name=MN2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 2370 2 0 {name=l199 lab=vref}
+C {lab_pin.sym} -120 2400 0 0 {name=l200 lab=nref}
+C {lab_pin.sym} -80 2430 2 0 {name=l201 lab=vss}
+C {lab_pin.sym} -80 2400 2 0 {name=l202 lab=vss}
+T {W/L 2/2: 10 uA through RREF} -60 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 160 2400 0 0 {name=RREF w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 2370 0 0 {name=l203 lab=vdd}
+C {lab_pin.sym} 160 2430 0 0 {name=l204 lab=vref}
+T {rppd 0.5/97: 50 kOhm, vref 0.5 V below vdd} 200 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=MN3 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2370 2 0 {name=l205 lab=otail}
+C {lab_pin.sym} 400 2400 0 0 {name=l206 lab=nref}
+C {lab_pin.sym} 440 2430 2 0 {name=l207 lab=vss}
+C {lab_pin.sym} 440 2400 2 0 {name=l208 lab=vss}
+T {8 x MN0: 80 uA tail, slews vbp at 60 mV/ns} 460 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 2400 0 0 {name=MRT l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 2370 2 0 {name=l209 lab=rtail}
+C {lab_pin.sym} 660 2400 0 0 {name=l210 lab=vbn}
+C {lab_pin.sym} 700 2430 2 0 {name=l211 lab=vss}
+C {lab_pin.sym} 700 2400 2 0 {name=l212 lab=vss}
+T {W/L 12/1: 1/4 of a stage tail} 720 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2400 0 0 {name=MR1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 2370 2 0 {name=l213 lab=rep}
+C {lab_pin.sym} 920 2400 0 0 {name=l214 lab=vdd}
+C {lab_pin.sym} 960 2430 2 0 {name=l215 lab=rtail}
+C {lab_pin.sym} 960 2400 2 0 {name=l216 lab=vss}
+T {W/L 3/0.13: 1/4 of an input device, fully on} 980 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MR3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2370 2 0 {name=l217 lab=rep}
+C {lab_pin.sym} 1180 2400 0 0 {name=l218 lab=vdd}
+C {lab_pin.sym} 1220 2430 2 0 {name=l219 lab=rtail}
+C {lab_pin.sym} 1220 2400 2 0 {name=l220 lab=vss}
+T {W/L 3/0.13: 1/4 of a latch device, fully on} 1240 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2600 0 0 {name=MRP l=0.26u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 2630 2 0 {name=l221 lab=rep}
+C {lab_pin.sym} -120 2600 0 0 {name=l222 lab=vbp}
+C {lab_pin.sym} -80 2570 2 0 {name=l223 lab=vdd}
+C {lab_pin.sym} -80 2600 2 0 {name=l224 lab=vdd}
+T {W/L 4.5/0.26: 1/4 of a stage load} -60 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 2600 0 0 {name=MO1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 2570 2 0 {name=l225 lab=oa}
+C {lab_pin.sym} 140 2600 0 0 {name=l226 lab=rep}
+C {lab_pin.sym} 180 2630 2 0 {name=l227 lab=otail}
+C {lab_pin.sym} 180 2600 2 0 {name=l228 lab=vss}
+T {W/L 4/0.5: low offset, low tail headroom} 200 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2600 0 0 {name=MO2 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 2570 2 0 {name=l229 lab=vbp}
+C {lab_pin.sym} 400 2600 0 0 {name=l230 lab=vref}
+C {lab_pin.sym} 440 2630 2 0 {name=l231 lab=otail}
+C {lab_pin.sym} 440 2600 2 0 {name=l232 lab=vss}
+T {W/L 4/0.5: matches MO1} 460 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 2600 0 0 {name=MO3 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 2630 2 0 {name=l233 lab=oa}
+C {lab_pin.sym} 660 2600 0 0 {name=l234 lab=oa}
+C {lab_pin.sym} 700 2570 2 0 {name=l235 lab=vdd}
+C {lab_pin.sym} 700 2600 2 0 {name=l236 lab=vdd}
+T {W/L 4/0.5: mirror load} 720 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2600 0 0 {name=MO4 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2630 2 0 {name=l237 lab=vbp}
+C {lab_pin.sym} 920 2600 0 0 {name=l238 lab=oa}
+C {lab_pin.sym} 960 2570 2 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 960 2600 2 0 {name=l240 lab=vdd}
+T {W/L 4/0.5: mirror load} 980 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2600 0 0 {name=CVP model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 2570 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 1200 2630 0 0 {name=l242 lab=vbpz}
+T {28 x 28 um, 1.2 pF to vdd: dominant pole, vbp follows vdd} 1240 2645 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 680 2800 0 0 {name=RZ w=0.5e-6 l=15.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 2770 0 0 {name=l251 lab=vbpz}
+C {lab_pin.sym} 680 2830 0 0 {name=l252 lab=vbp}
+T {rppd 0.5/15.5: 8 kOhm zero, without it the ring's frequency rings for 10 ns after a step} 720 2845 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 2800 0 0 {name=MD3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 2770 2 0 {name=l243 lab=vbp}
+C {lab_pin.sym} -120 2800 0 0 {name=l244 lab=pd}
+C {lab_pin.sym} -80 2830 2 0 {name=l245 lab=vss}
+C {lab_pin.sym} -80 2800 2 0 {name=l246 lab=vss}
+T {W/L 1/0.13: loads fully on, outputs high} -60 2845 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 160 2800 0 0 {name=CWN model=cparasitic C=50f spiceprefix=X}
+C {lab_pin.sym} 160 2770 0 0 {name=l247 lab=vbn}
+C {lab_pin.sym} 160 2830 0 0 {name=l248 lab=vss}
+T {vbn to four stages and eight buffers, 300 um} 200 2845 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 420 2800 0 0 {name=CWP model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 420 2770 0 0 {name=l249 lab=vbp}
+C {lab_pin.sym} 420 2830 0 0 {name=l250 lab=vss}
+T {vbp to the eight loads, 250 um} 460 2845 0 0 0.18 0.18 {}
