@@ -125,7 +125,7 @@ xload7  ph7 vdd 0  spora_sampler_load
 * The 18 ps step limit keeps 50 steps a cycle up to 1.1 GHz.
 
 .ic v(xclock.xring.a0)={vdd} v(xclock.xring.b0)={vdd - 0.5}
-.tran 5p {t12} 0 18p
+.tran 5p {t12 + 1.5n} 0 18p
 
 .control
 set num_threads=1

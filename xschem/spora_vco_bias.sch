@@ -28,25 +28,25 @@ C {lab_pin.sym} 140 40 0 0 {name=l4 lab=ibias}
 C {lab_pin.sym} 180 10 2 0 {name=l5 lab=sb0}
 C {lab_pin.sym} 180 40 2 0 {name=l6 lab=vdd}
 T {W/L 4/0.5: unit diode for the 10 uA from spora_bias} 200 85 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 40 0 0 {name=MFI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 440 70 2 0 {name=l7 lab=fi}
-C {lab_pin.sym} 400 40 0 0 {name=l8 lab=pd}
-C {lab_pin.sym} 440 10 2 0 {name=l9 lab=ibias}
-C {lab_pin.sym} 440 40 2 0 {name=l10 lab=vdd}
-T {W/L 1/0.13: opens in power-down so that CF keeps its charge} 460 85 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 680 40 0 0 {name=RF w=0.5e-6 l=155e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 40 0 0 {name=MFI l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 10 2 0 {name=l7 lab=fi}
+C {lab_pin.sym} 400 40 0 0 {name=l8 lab=pdb}
+C {lab_pin.sym} 440 70 2 0 {name=l9 lab=ibias}
+C {lab_pin.sym} 440 40 2 0 {name=l10 lab=vss}
+T {W/L 2/0.13: NMOS, since ibias sits near 0.5 V; opens in power-down so that CF keeps its charge} 460 85 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 680 40 0 0 {name=RF w=0.5e-6 l=620e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 10 0 0 {name=l11 lab=fi}
 C {lab_pin.sym} 680 70 0 0 {name=l12 lab=pf}
-T {rppd 0.5/155: 80 kOhm, with CF a corner near 100 kHz} 720 85 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 940 40 0 0 {name=CF model=cap_cmim w=115e-6 l=115e-6 m=1 spiceprefix=X}
+T {rppd 0.5/620: 320 kOhm, with CF a corner near 100 kHz} 720 85 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 940 40 0 0 {name=CF model=cap_cmim w=57.5e-6 l=57.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 940 10 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 940 70 0 0 {name=l14 lab=pf}
-T {115 x 115 um, 20 pF to vdd: the legs keep their bias when vdd moves} 980 85 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 40 0 0 {name=MSU l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 70 2 0 {name=l15 lab=pf}
-C {lab_pin.sym} 1180 40 0 0 {name=l16 lab=sub}
-C {lab_pin.sym} 1220 10 2 0 {name=l17 lab=fi}
-C {lab_pin.sym} 1220 40 2 0 {name=l18 lab=vdd}
+T {57.5 x 57.5 um, 5 pF to vdd: the legs keep their bias when vdd moves, small enough for start-up} 980 85 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 0 {name=MSU l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 10 2 0 {name=l15 lab=pf}
+C {lab_pin.sym} 1180 40 0 0 {name=l16 lab=su}
+C {lab_pin.sym} 1220 70 2 0 {name=l17 lab=fi}
+C {lab_pin.sym} 1220 40 2 0 {name=l18 lab=vss}
 T {W/L 4/0.13: shorts RF until the start-up timer ends} 1240 85 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cpara.sym} 1460 40 0 0 {name=CWF model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1460 10 0 0 {name=l19 lab=pf}
@@ -123,10 +123,12 @@ C {lab_pin.sym} 1180 480 0 0 {name=l62 lab=pd}
 C {lab_pin.sym} 1220 450 2 0 {name=l63 lab=sd}
 C {lab_pin.sym} 1220 480 2 0 {name=l64 lab=vdd}
 T {W/L 1/0.13: sense leg off in power-down} 1240 525 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} -100 680 0 0 {name=RSN w=0.5e-6 l=194e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -100 650 0 0 {name=l65 lab=sn}
-C {lab_pin.sym} -100 710 0 0 {name=l66 lab=vss}
-T {rppd 0.5/194: 100 kOhm, sn passes 0.6 V at 60 % of the unit current} -60 725 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 680 0 0 {name=MSN l=2u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 650 2 0 {name=l65 lab=sn}
+C {lab_pin.sym} -120 680 0 0 {name=l66 lab=nref}
+C {lab_pin.sym} -80 710 2 0 {name=l261 lab=vss}
+C {lab_pin.sym} -80 680 2 0 {name=l262 lab=vss}
+T {W/L 1.8/2: 0.9 of the reference, sn rises once the sense leg carries more, so the kick never overshoots} -60 725 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 680 0 0 {name=MDP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 710 2 0 {name=l67 lab=det}
 C {lab_pin.sym} 140 680 0 0 {name=l68 lab=sn}
@@ -144,58 +146,70 @@ C {lab_pin.sym} 700 650 2 0 {name=l75 lab=pf}
 C {lab_pin.sym} 660 680 0 0 {name=l76 lab=det}
 C {lab_pin.sym} 700 710 2 0 {name=l77 lab=km}
 C {lab_pin.sym} 700 680 2 0 {name=l78 lab=vss}
-T {W/L 1/1: pulls CF down at about 100 uA while the legs are off} 720 725 0 0 0.18 0.18 {}
+T {W/L 1/1: pulls CF down at about 100 uA while the sense leg is short of the reference} 720 725 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 680 0 0 {name=MK2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 650 2 0 {name=l79 lab=km}
-C {lab_pin.sym} 920 680 0 0 {name=l80 lab=pdb}
+C {lab_pin.sym} 920 680 0 0 {name=l80 lab=su}
 C {lab_pin.sym} 960 710 2 0 {name=l81 lab=vss}
 C {lab_pin.sym} 960 680 2 0 {name=l82 lab=vss}
-T {W/L 1/0.13: no kick in power-down} 980 725 0 0 0.18 0.18 {}
+T {W/L 1/0.13: kick only inside the start-up window} 980 725 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 680 0 0 {name=MUP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 710 2 0 {name=l253 lab=su}
+C {lab_pin.sym} 1180 680 0 0 {name=l254 lab=sub}
+C {lab_pin.sym} 1220 650 2 0 {name=l255 lab=vdd}
+C {lab_pin.sym} 1220 680 2 0 {name=l256 lab=vdd}
+T {W/L 0.6/0.13: static logic, minimum size} 1240 725 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 680 0 0 {name=MUN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 650 2 0 {name=l257 lab=su}
+C {lab_pin.sym} 1440 680 0 0 {name=l258 lab=sub}
+C {lab_pin.sym} 1480 710 2 0 {name=l259 lab=vss}
+C {lab_pin.sym} 1480 680 2 0 {name=l260 lab=vss}
+T {W/L 0.3/0.13: static logic, minimum size} 1500 725 0 0 0.18 0.18 {}
 T {------------------------------------------------------------------------------
  Band legs, switched at their drains
 ------------------------------------------------------------------------------} -420 800 0 0 0.25 0.25 {font=monospace}
-C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RL0 w=6e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RL0 w=6.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 890 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} -100 950 0 0 {name=l84 lab=sl0}
-T {12 units in parallel} -60 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 920 0 0 {name=ML0 l=0.5u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {13 units in parallel} -60 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 920 0 0 {name=ML0 l=0.5u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 950 2 0 {name=l85 lab=d0}
 C {lab_pin.sym} 140 920 0 0 {name=l86 lab=pf}
 C {lab_pin.sym} 180 890 2 0 {name=l87 lab=sl0}
 C {lab_pin.sym} 180 920 2 0 {name=l88 lab=vdd}
-T {12 units: base leg, 120 uA, sets the bottom of band 0} 200 965 0 0 0.18 0.18 {}
+T {13 units: base leg, 130 uA, sets the bottom of band 0} 200 965 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 920 0 0 {name=MW0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 950 2 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 400 920 0 0 {name=l90 lab=pd}
 C {lab_pin.sym} 440 890 2 0 {name=l91 lab=d0}
 C {lab_pin.sym} 440 920 2 0 {name=l92 lab=vdd}
 T {W/L 8/0.13: drain switch, 20 mV at 400 uA} 460 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 680 920 0 0 {name=RL1 w=4e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 920 0 0 {name=RL1 w=4.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 890 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 680 950 0 0 {name=l94 lab=sl1}
-T {8 units in parallel} 720 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 920 0 0 {name=ML1 l=0.5u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {9 units in parallel} 720 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 920 0 0 {name=ML1 l=0.5u w=36u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 950 2 0 {name=l95 lab=d1}
 C {lab_pin.sym} 920 920 0 0 {name=l96 lab=pf}
 C {lab_pin.sym} 960 890 2 0 {name=l97 lab=sl1}
 C {lab_pin.sym} 960 920 2 0 {name=l98 lab=vdd}
-T {8 units: band[0] step} 980 965 0 0 0.18 0.18 {}
+T {9 units: band[0] step} 980 965 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 920 0 0 {name=MW1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 950 2 0 {name=l99 lab=vbn}
 C {lab_pin.sym} 1180 920 0 0 {name=l100 lab=g0b}
 C {lab_pin.sym} 1220 890 2 0 {name=l101 lab=d1}
 C {lab_pin.sym} 1220 920 2 0 {name=l102 lab=vdd}
 T {W/L 8/0.13: drain switch} 1240 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} -100 1120 0 0 {name=RL2 w=8e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 1120 0 0 {name=RL2 w=9e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 1090 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} -100 1150 0 0 {name=l104 lab=sl2}
-T {16 units in parallel} -60 1165 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1120 0 0 {name=ML2 l=0.5u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {18 units in parallel} -60 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1120 0 0 {name=ML2 l=0.5u w=72u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1150 2 0 {name=l105 lab=d2}
 C {lab_pin.sym} 140 1120 0 0 {name=l106 lab=pf}
 C {lab_pin.sym} 180 1090 2 0 {name=l107 lab=sl2}
 C {lab_pin.sym} 180 1120 2 0 {name=l108 lab=vdd}
-T {16 units: band[1] step, twice ML1} 200 1165 0 0 0.18 0.18 {}
+T {18 units: band[1] step, twice ML1} 200 1165 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1120 0 0 {name=MW2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1150 2 0 {name=l109 lab=vbn}
 C {lab_pin.sym} 400 1120 0 0 {name=l110 lab=g1b}
@@ -277,10 +291,10 @@ C {lab_pin.sym} 140 1760 0 0 {name=l158 lab=pdb}
 C {lab_pin.sym} 180 1790 2 0 {name=l159 lab=rv}
 C {lab_pin.sym} 180 1760 2 0 {name=l160 lab=vss}
 T {W/L 8/0.13: power-down switch, about 40 Ohm} 200 1805 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 420 1760 0 0 {name=RV w=4e-6 l=16e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 420 1760 0 0 {name=RV w=4e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1730 0 0 {name=l161 lab=rv}
 C {lab_pin.sym} 420 1790 0 0 {name=l162 lab=vss}
-T {rppd 4/16: 1 kOhm degeneration} 460 1805 0 0 0.18 0.18 {}
+T {rppd 4/14.5: 0.94 kOhm degeneration} 460 1805 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 680 1760 0 0 {name=RPV w=8e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 1730 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 680 1790 0 0 {name=l164 lab=spv}
