@@ -28,24 +28,26 @@ Vdd     vdd 0 {vdd}
 * the top of band 0, where the ring starts fastest. vctrl moves between
 * points in a 3 ns ramp, because a step sets the ring's amplitude ringing
 * for 10 ns and a ramp settles within 2 ns of its end. A band change is a
-* step and gets 6 ns. Each point then has room for three periods at the slow
-* corner, and two of them are measured. A point whose two periods differ by
-* more than 1 % counts as unsettled.
+* step and gets 8 ns. Each point then has room for three periods at the slow
+* corner, and two of them are measured. The dummy dividers switch every
+* other cycle, and their kick makes alternate periods differ by up to 2 %
+* at the slow corner, so the frequency is taken over both periods and a
+* point whose two periods differ by more than 3 % counts as unsettled.
 
 .param span = {(vdd - 0.7) / 2}
 .param t0  = 2n
 .param t1  = {t0 + 20n}
 .param t2  = {t1 + 12.5n}
 .param t3  = {t2 + 15n}
-.param t4  = {t3 + 13.2n}
+.param t4  = {t3 + 15.2n}
 .param t5  = {t4 + 11.2n}
 .param t6  = {t5 + 10.5n}
-.param t7  = {t6 + 11.2n}
+.param t7  = {t6 + 13.2n}
 .param t8  = {t7 + 10.8n}
 .param t9  = {t8 + 11.6n}
-.param t10 = {t9 + 11.7n}
+.param t10 = {t9 + 13.7n}
 .param t11 = {t10 + 10.2n}
-.param t12 = {t11 + 9.7n}
+.param t12 = {t11 + 10.7n}
 
 * ------------------------------------------------------------------------------
 *  Controls
@@ -141,17 +143,17 @@ let starts[0]  = 2e-9
 let starts[1]  = starts[0] + 20e-9
 let starts[2]  = starts[1] + 12.5e-9
 let starts[3]  = starts[2] + 15e-9
-let starts[4]  = starts[3] + 13.2e-9
+let starts[4]  = starts[3] + 15.2e-9
 let starts[5]  = starts[4] + 11.2e-9
 let starts[6]  = starts[5] + 10.5e-9
-let starts[7]  = starts[6] + 11.2e-9
+let starts[7]  = starts[6] + 13.2e-9
 let starts[8]  = starts[7] + 10.8e-9
 let starts[9]  = starts[8] + 11.6e-9
-let starts[10] = starts[9] + 11.7e-9
+let starts[10] = starts[9] + 13.7e-9
 let starts[11] = starts[10] + 10.2e-9
-let starts[12] = starts[11] + 9.7e-9
+let starts[12] = starts[11] + 10.7e-9
 
-* two periods of ph0 after 5 ns (6 ns at a band change, 14 ns at the start)
+* two periods of ph0 after 5 ns (8 ns at a band change, 14 ns at the start)
 foreach band 0 1 2 3
   foreach rank 0 1 2
     let order = $band * 3 + $rank
@@ -160,7 +162,7 @@ foreach band 0 1 2 3
     let index = $band * 3 + step
     let from  = starts[order] + 5e-9
     if $rank = 0
-      let from = from + 1e-9
+      let from = from + 3e-9
     end
     if order = 0
       let from = starts[0] + 14e-9
@@ -174,7 +176,7 @@ foreach band 0 1 2 3
     let period_1 = edge_b - edge_a
     let period_2 = edge_c - edge_b
     let freq[index] = 2 / (edge_c - edge_a) / 1e6
-    if abs(period_1 - period_2) > 0.01 * period_2
+    if abs(period_1 - period_2) > 0.03 * period_2
       let unsettled_points = unsettled_points + 1
     end
     if edge_c > starts[order + 1]
@@ -193,9 +195,17 @@ end
 
 * oscillator gain per band, over the window and over each half of it
 let span = (v(vdd)[0] - 0.7) / 2
+let k_most = 0
+let k_least = 1e9
 foreach band 0 1 2 3
   let k_mid  = (freq[$band * 3 + 2] - freq[$band * 3]) / (2 * span)
   echo kvco_b{$band}_mhz_per_v = $&k_mid
+  if k_mid > k_most
+    let k_most = k_mid
+  end
+  if k_mid < k_least
+    let k_least = k_mid
+  end
   let k_low  = (freq[$band * 3 + 1] - freq[$band * 3]) / span
   let k_high = (freq[$band * 3 + 2] - freq[$band * 3 + 1]) / span
   echo kvco_b{$band}_low_mhz_per_v = $&k_low
@@ -212,6 +222,8 @@ foreach band 0 1 2
     let overlap = share
   end
 end
+let kvco_ratio = k_most / k_least
+echo "kvco_ratio = $&kvco_ratio"
 echo "fmin_mhz = $&fmin_mhz"
 echo "fmax_mhz = $&fmax_mhz"
 echo "overlap_pct = $&overlap"

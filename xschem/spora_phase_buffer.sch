@@ -55,12 +55,12 @@ C {lab_pin.sym} 140 -160 0 0 {name=l26 lab=y}
 C {lab_pin.sym} 180 -130 2 0 {name=l27 lab=vss}
 C {lab_pin.sym} 180 -160 2 0 {name=l28 lab=vss}
 T {W/L 2/0.2: weak, only resets za} 200 -115 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -160 0 0 {name=MPB l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -160 0 0 {name=MPB l=0.13u w=5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -130 2 0 {name=l29 lab=zb}
 C {lab_pin.sym} 400 -160 0 0 {name=l30 lab=za}
 C {lab_pin.sym} 440 -190 2 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 440 -160 2 0 {name=l32 lab=vdd}
-T {W/L 2/0.13: weak, only resets zb} 460 -115 0 0 0.18 0.18 {}
+T {W/L 5/0.13: resets zb within a half period at 1 GHz} 460 -115 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 -160 0 0 {name=MNB l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -190 2 0 {name=l33 lab=zb}
 C {lab_pin.sym} 660 -160 0 0 {name=l34 lab=za}

@@ -168,48 +168,48 @@ T {W/L 0.3/0.13: static logic, minimum size} 1500 725 0 0 0.18 0.18 {}
 T {------------------------------------------------------------------------------
  Band legs, switched at their drains
 ------------------------------------------------------------------------------} -420 800 0 0 0.25 0.25 {font=monospace}
-C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RL0 w=6.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RL0 w=7.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 890 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} -100 950 0 0 {name=l84 lab=sl0}
-T {13 units in parallel} -60 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 920 0 0 {name=ML0 l=0.5u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {15 units in parallel} -60 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 920 0 0 {name=ML0 l=0.5u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 950 2 0 {name=l85 lab=d0}
 C {lab_pin.sym} 140 920 0 0 {name=l86 lab=pf}
 C {lab_pin.sym} 180 890 2 0 {name=l87 lab=sl0}
 C {lab_pin.sym} 180 920 2 0 {name=l88 lab=vdd}
-T {13 units: base leg, 130 uA, sets the bottom of band 0} 200 965 0 0 0.18 0.18 {}
+T {15 units: base leg, 150 uA, sets the bottom of band 0} 200 965 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 920 0 0 {name=MW0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 950 2 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 400 920 0 0 {name=l90 lab=pd}
 C {lab_pin.sym} 440 890 2 0 {name=l91 lab=d0}
 C {lab_pin.sym} 440 920 2 0 {name=l92 lab=vdd}
 T {W/L 8/0.13: drain switch, 20 mV at 400 uA} 460 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 680 920 0 0 {name=RL1 w=4.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 920 0 0 {name=RL1 w=3.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 890 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 680 950 0 0 {name=l94 lab=sl1}
-T {9 units in parallel} 720 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 920 0 0 {name=ML1 l=0.5u w=36u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {7 units in parallel} 720 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 920 0 0 {name=ML1 l=0.5u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 950 2 0 {name=l95 lab=d1}
 C {lab_pin.sym} 920 920 0 0 {name=l96 lab=pf}
 C {lab_pin.sym} 960 890 2 0 {name=l97 lab=sl1}
 C {lab_pin.sym} 960 920 2 0 {name=l98 lab=vdd}
-T {9 units: band[0] step} 980 965 0 0 0.18 0.18 {}
+T {7 units: band[0] step} 980 965 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 920 0 0 {name=MW1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 950 2 0 {name=l99 lab=vbn}
 C {lab_pin.sym} 1180 920 0 0 {name=l100 lab=g0b}
 C {lab_pin.sym} 1220 890 2 0 {name=l101 lab=d1}
 C {lab_pin.sym} 1220 920 2 0 {name=l102 lab=vdd}
 T {W/L 8/0.13: drain switch} 1240 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} -100 1120 0 0 {name=RL2 w=9e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 1120 0 0 {name=RL2 w=6.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 1090 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} -100 1150 0 0 {name=l104 lab=sl2}
-T {18 units in parallel} -60 1165 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1120 0 0 {name=ML2 l=0.5u w=72u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {13 units in parallel} -60 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1120 0 0 {name=ML2 l=0.5u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1150 2 0 {name=l105 lab=d2}
 C {lab_pin.sym} 140 1120 0 0 {name=l106 lab=pf}
 C {lab_pin.sym} 180 1090 2 0 {name=l107 lab=sl2}
 C {lab_pin.sym} 180 1120 2 0 {name=l108 lab=vdd}
-T {18 units: band[1] step, twice ML1} 200 1165 0 0 0.18 0.18 {}
+T {13 units: band[1] step, one short of twice ML1 for the band 1 to 2 overlap at the slow corner} 200 1165 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1120 0 0 {name=MW2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1150 2 0 {name=l109 lab=vbn}
 C {lab_pin.sym} 400 1120 0 0 {name=l110 lab=g1b}
