@@ -180,6 +180,76 @@ block, in the order the blocks were built.
    at typical, and the pump bench's worst offset rose from 168 to 256 ps at
    the slow corner (listed as open).
 
+5.5 Settling run did not start from the stated phase error
+   The phase integrator was released when the pumps were enabled, about
+   10 ns before the first judged reference edge, and ran meanwhile at the
+   preset's frequency, 5 % off at typical, so the first judged error was 680
+   to 870 ps instead of 300 ps. A kit flip-flop clocked by the reference now
+   releases the integrator at the first reference edge after the pumps are
+   enabled. The phase stands still before that, and the reference and
+   feedback path delays come from a short run at the corner, so the cycle
+   before release reads the stated error.
+
+5.6 Phase integrator limited by the relative tolerance
+   With the whole start phase on the integrator node (0.24 cycles), reltol
+   allowed 5 ps of phase error per Newton solve and the time error scattered
+   by +-30 ps in lock. The node now starts at zero and holds only the phase
+   gained since release, and the integrator runs in picofarads, so its
+   charge stays below chgtol and never sets the time step.
+
+5.7 Any XSPICE instance doubles the time points
+   A pump-path run with one adc_bridge on a static node took 190 time points
+   a cycle against 80 without it, at a 1 ns step limit, and neither trtol
+   nor itl4 changed the count (reltol did). The controller runs through
+   d_cosim, so the settling run carries this cost. The step runs for the
+   model comparison force band and mode and skip the preset, so no logic
+   acts in them, and they hold the controller's outputs as sources.
+
+5.8 Settling run failed with a too small time step at 0.5 and 1 ns
+   With the new controller a 1 ns limit failed at 288 ns (node pd) and a
+   0.5 ns limit failed at 328 ns at typical. The limit stays at 0.2 ns.
+
+5.9 Pumps enabled in mid-run disturbed a step run
+   A step run that enabled the pumps 30 ns after the start drifted to
+   -1.2 ns of error within 30 cycles, because the pump's bias needs hundreds
+   of ns to settle after an enable (see 5.4). The step runs enable the pumps
+   from the start and release the phase at the first reference edge.
+
+5.10 Powered-down ring doubled the divider runs
+   The divider bench measures the ring at the top of band 3 first. Kept in
+   the circuit with pd high, the ring still doubled the time of every
+   divider run (19 s against 8 s at typical). A netlist parameter now leaves
+   it out after its own run, at the cost of one reload.
+
+5.11 Time error read at the PFD inputs scattered by 7 ps
+   At typical the settling run's last 50 errors, read at the outputs of the
+   kit buffers that drive the PFD, scattered by up to 6.8 ps about their
+   trend (locked = 0), while the integrated phase moved by 1.4 ps. The
+   buffers' edges are faster than the run's time step. The errors are now
+   read at the reference source and the divider's wave, each moved by its
+   buffer path from a short run at 50 ps steps.
+
+5.12 Glitches in the wide step run
+   At 0.2 ns steps the wide step run showed one-cycle jumps of 3 mV in vctrl
+   and up to 40 ps in the time error, and the model comparison read 23 %.
+   The pump current in wide mode is 16 times larger, so a small error in a
+   pulse width moves C2 visibly. The wide run takes 0.05 ns steps, which
+   leaves a smooth response.
+
+5.13 Settling run at ss still drifting after 190 cycles
+   At ss, 1.14 V and 125 C the loop locked at 1.34 us, but over the last 50
+   of 190 cycles the time error still fell 0.1 ps a cycle with vctrl still
+   (locked = 0). The narrow-mode offset settles from 41 to 27.5 ps over
+   about 2.5 us at that corner. With 260 cycles the last 50 move 0.004 ps a
+   cycle and the run is judged locked.
+
+5.14 Cycles runs did not start 20 ps early and late
+   A start run at a quarter of the step placed the first feedback edge 19 ps
+   away from where the two runs at the full step placed it, so they started
+   at +35 and -8 ps. The ring's phase at that edge depends on the step. The
+   start run takes the runs' own step again, which leaves them at about +18
+   and -26 ps at typical.
+
 6. Control logic
 ================
 
@@ -200,6 +270,43 @@ block, in the order the blocks were built.
    A counter showed that with Icarus 13 the bits land in declared port order,
    each bus with its MSB first. The wrapper maps them in that order.
 
+   The check was repeated with a three-bit counter, a one-bit flag and a
+   two-bit input echoed to the outputs, for the wrapper with the register
+   port. The order is unchanged for inputs and outputs.
+
+6.5 String case in the model testbench
+   A ``case`` statement on a string stopped vvp with an operand width error
+   before the first case ran. The testbench compares the case name with
+   ``if`` and ``else`` instead.
+
+6.6 Reference step stayed in its band
+   In the logic bench a 12 % reference step did not leave band 1, because the
+   model let the pumps drive vctrl to 0.1 V from the rail, where band 1 still
+   reaches 635 MHz. The cascoded pumps lose their current well before that.
+   The model now stops the pumps 0.25 V from each rail (0.1 V outside the
+   control window), and the case steps the reference by 20 %.
+
+6.7 Unknown output counted at the first reset
+   The reset test counted one unknown output in the time step where rst_n
+   fell, because the monitor was armed before the flops had taken their reset
+   values. The monitor is armed 1 ns after rst_n falls.
+
+6.8 Slow routing in the stock flow
+   The first flow run took 8.4 CPU-minutes, 2.6 of them in pin access,
+   because the platform's tracks miss the cells' grid. The flow script gives
+   Metal1 to Metal5 tracks at 0.48 um in x and 0.42 um in y and a global
+   routing layer adjustment of 0.3. The run now takes about 3.5 CPU-minutes.
+
+6.9 Clock root above the fanout limit
+   With 100 um between clock buffers the tree's root drove 16 leaf buffers,
+   against the Liberty fanout limit of 8. At 50 um the tree has one more
+   level, and no clock buffer drives more than 7 loads.
+
+6.10 Fanout count crashed OpenROAD
+   ``sta::max_fanout_violation_count`` stopped the check session with a
+   segmentation fault once two corners were defined. The script writes
+   ``report_check_types -violators`` to a file and counts the violated lines.
+
 7. Measurement code
 ===================
 
@@ -216,3 +323,66 @@ block, in the order the blocks were built.
    the main pump's inputs swapped failed on every hunk. The patch now edits
    the device table and the schematic written from it, and a unit test
    applies every patch in tests/faults to a copy of the files it touches.
+
+9. Model bench and jitter budget
+================================
+
+9.1 Ring frequency read from an unsettled start
+   Started from its operating point, the loaded ring's period alternates by
+   up to 1 % from cycle to cycle for several cycles, so a window of three
+   periods after three cycles was refused as unsettled. Each point now skips
+   two cycles and reads four, and the settling check compares the window's
+   two halves of two cycles each.
+
+9.2 Pump charge a cycle lost in the step size
+   A transient of PFD and pump without phase error gave -0.11, -0.66, -0.13
+   and -0.25 fC in four cycles at a 100 ps step limit, and -0.104 fC in every
+   cycle at 25 ps, which costs 41 s of CPU. The static offset for the model
+   now comes from the DC imbalances of the main and sub pumps and the reset
+   delay, and the bench says so.
+
+9.3 Wide pump leg read at a fifth of its current
+   The DC states first held dn and dnb both low. The wide leg decodes its
+   sink gate from dnb, so its sink stayed on and took most of the wide
+   source's current (78 uA against 415 uA). Every wide state now keeps up and
+   upb, and dn and dnb, complementary, and the opposite sub leg that this
+   turns on is taken off.
+
+9.4 PWD thresholds moved with the load on the PFD
+   With the pump's four switch gates as the only load the thresholds read
+   101 and 285 ps of phase error at typical, and with the whole pump 56 and
+   225 ps. The threshold run now drives the whole pump.
+
+9.5 Kick fit spoiled by the ring's start
+   The crossings of the first four cycles moved by up to 1 ps against the
+   settled ring, and the fit of the kicks missed by 0.18 ps rms. The fit now
+   starts just before the first kick, after five cycles, and misses by
+   0.05 ps rms. At ff, 1.26 V and -40 C the ring rang for longer and the fit
+   missed by 0.22 ps rms, so the kicks now start after eight cycles.
+
+9.6 Kick phases read from crossings that had not seen every kick
+   A kick's phase was taken from the last measured crossing before it, which
+   can precede the kick before. The ISF of a node with a second harmonic came
+   back 2 % wrong in the unit test. Phases now come from the fitted crossing
+   times less the delays of the kicks before.
+
+9.7 Buffer trip point did not converge into the PFD
+   With a kit buffer at its trip point driving the PFD, the operating point
+   failed ("too many iterations"), because the flip-flops have no operating
+   point with the clock half way. At the trip point each buffer now drives a
+   kit inverter, and the edge rate is read from a transient into the PFD.
+
+9.8 Singular matrix in the pump sweep at the slow corner
+   At ss, 1.14 V and 125 C one state change of the DC sweep left the node
+   between RZ and MCX in the pump without a DC path for a Newton step, and
+   ngspice reported a singular matrix. The pump decks set rshunt to 1 TOhm,
+   which moves the currents by a few pA.
+
+9.9 PWD threshold refused at the slow corner
+   At ss the quiet threshold lies 25 to 50 ps of phase error above the reset
+   pulse. The bisection ended in the bracket's lowest bin and was read as
+   outside the bracket, and the wider bracket ended the same way. A bracket
+   that starts at zero error is now checked by the cycle without error, and
+   the bisection takes four steps (11 and 15 ps of resolution). The first
+   cycle after the operating point still shows the PWD's power-up state
+   (quiet low, wide high), so the check reads the second.
