@@ -15,21 +15,21 @@ SPORA bias and ring start-up
 .lib cornerCAP.lib cap_typ
 
 .param ramp = 100n
-.param tend = 900n
+.param tend = 450n
 
 * ------------------------------------------------------------------------------
 *  Supply ramp and controls
 * ------------------------------------------------------------------------------
-* Every control follows the supply. Band 1, vctrl at mid-window, pd low.
+* Every control follows the supply. Band 0 at the window bottom, where the
+* tails carry the least current and the ring starts slowest, pd low.
 
 Vdd     vdd 0 PWL(0 0  {ramp} {vdd})
-Vctrl   vctrl 0 PWL(0 0  {ramp} {vdd / 2})
+Vctrl   vctrl 0 PWL(0 0  {ramp} 0.35)
 
-Vhigh   high_src 0 PWL(0 0  {ramp} {vdd})
 Vlow    vss_src 0 0
 Rband1  vss_src band1_in 1k
 xband1  band1 band1_in vdd 0 sg13g2_buf_2
-Rband0  high_src band0_in 1k
+Rband0  vss_src band0_in 1k
 xband0  band0 band0_in vdd 0 sg13g2_buf_2
 Rpd     vss_src pd_in 1k
 xpd     pd pd_in vdd 0 sg13g2_buf_2
@@ -57,31 +57,41 @@ xload6  ph6 vdd 0  spora_sampler_load
 xload7  ph7 vdd 0  spora_sampler_load
 
 * tail current sense: a fifth stage tail held at the ring's tail voltage
-xtail   tail_probe xring.vbn 0 0 sg13_lv_nmos w=48u l=1u ng=12
+xtail   tail_probe xring.vbn 0 0 sg13_lv_nmos w=120u l=1u ng=30
 vtail   tail_drain tail_probe 0
 etail   tail_drain 0 xring.xs0.tail 0 1
 
 * ------------------------------------------------------------------------------
 *  Start-up time
 * ------------------------------------------------------------------------------
-* Final values are taken over the last 100 ns. The bias is settled after the
-* last sample more than 5 % from its final current, which is read on a copy
-* of a ring tail, since the filtered legs settle after the reference does.
-* The ring counts once its differential swing at stage 0 reaches 80 % of
-* the final peak. The 50 ps step limit keeps 30 steps a cycle, which is
-* enough to see the swing.
+* Final values are the mean over the last 30 ns. The bias is settled after
+* the last sample more than 5 % from its final current, read on a copy of a
+* ring tail, since the filtered legs settle after the reference does. The
+* ring counts once its differential swing at stage 0 reaches 80 % of the
+* final peak. The record is void if the start-up window is still open
+* 80 ns before the end, or if the tail current of the last 30 ns differs by
+* more than 1 % from that of the 30 ns ending 60 ns earlier, which a filter
+* still drifting after the window would show. The 60 ps step limit keeps
+* 40 steps a cycle at the band 0 bottom, which is enough to see the swing.
 
-.tran 20p {tend} 0 50p
+.tran 20p {tend} 0 60p
 
 .control
 set num_threads=1
 run
+let settled = 1
 let t_end   = time[length(time) - 1]
-let t_final = t_end - 100e-9
+let t_final = t_end - 30e-9
+let t_early = t_end - 90e-9
+let t_early_end = t_end - 60e-9
 let supply  = 0.999 * v(vdd)[length(time) - 1]
 meas tran t_ramp when v(vdd)=$&supply rise=1
 
 meas tran bias_final_a avg i(vtail) from=$&t_final to=$&t_end
+meas tran bias_early_a avg i(vtail) from=$&t_early to=$&t_early_end
+if abs(bias_final_a - bias_early_a) > 0.01 * abs(bias_final_a)
+  let settled = 0
+end
 let offset = abs(i(vtail) - bias_final_a) gt 0.05 * abs(bias_final_a)
 let t_bias = vecmax(time * offset)
 
@@ -90,6 +100,13 @@ let ref_offset = abs(i(vprobe) - ref_final_a) gt 0.05 * abs(ref_final_a)
 let t_ref = vecmax(time * ref_offset)
 if t_ref > t_bias
   let t_bias = t_ref
+end
+
+let half = 0.5 * v(vdd)[length(time) - 1]
+let window_open = v(xring.xbias.su) gt half
+let t_window = vecmax(time * window_open)
+if t_window > t_end - 80e-9
+  let settled = 0
 end
 
 let swing = v(xring.a1) - v(xring.b1)
@@ -103,8 +120,19 @@ if t_ring > t_ready
 end
 let startup_us = (t_ready - t_ramp) * 1e6
 let bias_settle_us = (t_bias - t_ramp) * 1e6
+let ring_start_us = (t_ring - t_ramp) * 1e6
+let window_us = (t_window - t_ramp) * 1e6
+let tail_ua = abs(bias_final_a) * 1e6
+echo "tail_ua = $&tail_ua"
+echo "window_us = $&window_us"
 echo "bias_settle_us = $&bias_settle_us"
-echo "startup_us = $&startup_us"
+echo "ring_start_us = $&ring_start_us"
+echo "settled = $&settled"
+if settled > 0
+  echo "startup_us = $&startup_us"
+else
+  echo "unsettled record: startup_us not given"
+end
 .endc
 
 .end

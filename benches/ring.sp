@@ -9,8 +9,6 @@ SPORA ring and phase buffer spacing at 600 MHz
 .include ../build/netlist/spora_phase_buffer.spice
 .include ../build/netlist/spora_tspc23.spice
 .include ../spice/spora_ring.spice
-.include ../spice/spora_divider.spice
-.include ../spice/spora_clock.spice
 .include ../spice/spora_sampler_load.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
@@ -22,17 +20,19 @@ Vdd     vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 *  Controls
 * ------------------------------------------------------------------------------
-* N = 12 (p2 p1 p0 = 1 0 0), so the divider on ph0 runs as it does at
-* 600 MHz. The control section moves vctrl and the band bits between stops
-* of one transient, which keeps the sample's mismatch and saves an
-* operating point per step.
+* Band 2 holds 600 MHz inside the control window at every corner. vctrl for
+* 600 MHz is read off the vco bench's band 2 curve at each corner, which
+* the supply names, and a sample that lands more than 5 % from 600 MHz gives
+* no figure. A search inside the deck would cost two more settling runs for
+* every sample.
 
-Vctrl   vctrl 0 {vdd - 0.35}
+.param vset = {vdd < 1.17 ? 0.60 : (vdd > 1.23 ? 0.52 : 0.57)}
+Vctrl   vctrl 0 {vset}
 
-Vband1  band1_src 0 0
+Vband1  band1_src 0 {vdd}
 Rband1  band1_src band1_in 1k
 xband1  band1 band1_in vdd 0 sg13g2_buf_2
-Vband0  band0_src 0 {vdd}
+Vband0  band0_src 0 0
 Rband0  band0_src band0_in 1k
 xband0  band0 band0_in vdd 0 sg13g2_buf_2
 
@@ -40,27 +40,26 @@ Vpd     pd_src 0 0
 Rpd     pd_src pd_in 1k
 xpd     pd pd_in vdd 0 sg13g2_buf_2
 
-Vp2     p2_src 0 {vdd}
-Rp2     p2_src p2_in 1k
-xp2     p2 p2_in vdd 0 sg13g2_buf_2
-Vp1     p1_src 0 0
-Rp1     p1_src p1_in 1k
-xp1     p1 p1_in vdd 0 sg13g2_buf_2
-Vp0     p0_src 0 0
-Rp0     p0_src p0_in 1k
-xp0     p0 p0_in vdd 0 sg13g2_buf_2
-
 * ------------------------------------------------------------------------------
 *  Bias, ring, buffers and their loads
 * ------------------------------------------------------------------------------
-* ph0 drives the divider and ph1 to ph7 drive dummy divider inputs inside
-* spora_clock. Every phase drives its own sampler load.
+* Every phase drives its sampler load and a first divider cell. ph0 drives
+* the divider's own first cell, whose clock input is the same, so each phase
+* here carries a cell that divides by two.
 
 xbias   pd ib_cp ib_vco vdd 0  spora_bias
 xcpload ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
-xclock  vctrl band1 band0 pd ib_vco p2 p1 p0
-+       ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vdd 0  spora_clock
+xring   vctrl band1 band0 pd ib_vco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0  spora_ring
+
+xdiv0   ph0 0 0 dmod0 dout0 vdd 0  spora_tspc23
+xdiv1   ph1 0 0 dmod1 dout1 vdd 0  spora_tspc23
+xdiv2   ph2 0 0 dmod2 dout2 vdd 0  spora_tspc23
+xdiv3   ph3 0 0 dmod3 dout3 vdd 0  spora_tspc23
+xdiv4   ph4 0 0 dmod4 dout4 vdd 0  spora_tspc23
+xdiv5   ph5 0 0 dmod5 dout5 vdd 0  spora_tspc23
+xdiv6   ph6 0 0 dmod6 dout6 vdd 0  spora_tspc23
+xdiv7   ph7 0 0 dmod7 dout7 vdd 0  spora_tspc23
 
 xload0  ph0 vdd 0  spora_sampler_load
 xload1  ph1 vdd 0  spora_sampler_load
@@ -72,101 +71,26 @@ xload6  ph6 vdd 0  spora_sampler_load
 xload7  ph7 vdd 0  spora_sampler_load
 
 * ------------------------------------------------------------------------------
-*  Band search, vctrl search and spacing
+*  Spacing
 * ------------------------------------------------------------------------------
-* The band search takes the lowest band whose frequency at the top of the
-* window counts 34 feedback edges in 32 reference cycles at N = 12, that is
-* 637.5 MHz. Two probes find it, as the controller's successive
-* approximation does. One vctrl step from the band's top by a nominal gain
-* then lands within 5 % of 600 MHz. After the step the ring's amplitude
-* rings for about 9 ns, and then the spacing is read over two periods
-* against their own length. The 33 ps step limit keeps 50 steps a
-* cycle at 600 MHz.
+* The ring starts from a kick on stage 0 and reaches its swing within 4 ns.
+* The spacing is read over the two periods of ph0 that follow 6.5 ns, each
+* against its own period. The 33 ps step limit keeps 50 steps a cycle at
+* 600 MHz.
 
-.ic v(xclock.xring.a0)={vdd} v(xclock.xring.b0)={vdd - 0.5}
-.tran 5p 80n 0 33p
+.ic v(xring.a0)={vdd} v(xring.b0)={vdd - 0.5}
+.tran 5p 10.5n 0 33p
 
 .control
 set num_threads=1
-let target = 600e6
-let reach  = 637.5e6
-let settled = 1
-
-* probe 1: band 1 at the top, after the ring's start
-stop when time > 11e-9
 run
-let full = v(vdd)[0]
-let top  = full - 0.35
-let half = full / 2
-let edge_a = 0
-let edge_b = 1
-meas tran edge_a when v(ph0)=$&half rise=1 td=8e-9
-meas tran edge_b when v(ph0)=$&half rise=2 td=8e-9
-let f_probe1 = 1 / (edge_b - edge_a)
-let now = 11e-9
+let settled = 1
+let target  = 600e6
+let half    = v(vdd)[0] / 2
+let t_end   = time[length(time) - 1]
+let from    = 6.5e-9
 
-* probe 2: band 0 if band 1 reaches, band 2 if it does not
-if f_probe1 >= reach
-  alter vband0 dc = 0
-  alter vband1 dc = 0
-else
-  alter vband0 dc = 0
-  alter vband1 dc = $&full
-end
-let from = now + 4e-9
-let stop_at = now + 7e-9
-delete all
-stop when time > $&stop_at
-resume
-let edge_a = 0
-let edge_b = 1
-meas tran edge_a when v(ph0)=$&half rise=1 td=$&from
-meas tran edge_b when v(ph0)=$&half rise=2 td=$&from
-let f_probe2 = 1 / (edge_b - edge_a)
-let now = stop_at
-
-* chosen band and its top frequency; band 3 is never probed, so its top
-* is taken as 12 % above that of band 2
-if f_probe1 >= reach
-  if f_probe2 >= reach
-    let band = 0
-    let f_top = f_probe2
-  else
-    let band = 1
-    let f_top = f_probe1
-  end
-else
-  if f_probe2 >= reach
-    let band = 2
-    let f_top = f_probe2
-  else
-    let band = 3
-    let f_top = 1.12 * f_probe2
-  end
-end
-let bit0 = band - 2 * floor(band / 2)
-let bit1 = floor(band / 2)
-let level0 = bit0 * full
-let level1 = bit1 * full
-alter vband0 dc = $&level0
-alter vband1 dc = $&level1
-
-* vctrl for 600 MHz from the band top and a nominal gain of 450 MHz/V
-let v_final = top - (f_top - target) / 450e6
-if v_final > top
-  let v_final = top
-end
-if v_final < 0.35
-  let v_final = 0.35
-end
-alter vctrl dc = $&v_final
-let from = now + 9e-9
-let stop_at = now + 14.3e-9
-delete all
-stop when time > $&stop_at
-resume
-
-* spacing over two periods of ph0
+* rising edges of every phase over two periods of ph0
 let times = vector(17)
 let period_guess = 1 / target
 let edge = 0
@@ -203,14 +127,16 @@ foreach cycle 0 1
   end
 end
 
-* settled and not cut short: both periods agree within the divider's
-* alternation, every edge lies inside the record, and the frequency hit
+* The dummy cells kick alternate cycles, so the two periods may differ by
+* up to 3 %. A record that drifts more, runs past its end or misses 600 MHz
+* by more than 5 % gives no figure.
 let period_1 = times[8] - times[0]
 let period_2 = times[16] - times[8]
-if abs(period_1 - period_2) > 0.01 * period_2
+let drift_pct = 100 * (period_1 - period_2) / period_2
+if abs(drift_pct) > 3
   let settled = 0
 end
-if times[16] >= stop_at
+if times[16] >= t_end
   let settled = 0
 end
 let freq_mhz = 2 / (times[16] - times[0]) / 1e6
@@ -218,9 +144,8 @@ if abs(freq_mhz - 600) > 30
   let settled = 0
 end
 let spacing_error_ps = worst * 1e12
-echo "band = $&band"
-echo "vctrl_v = $&v_final"
 echo "freq_mhz = $&freq_mhz"
+echo "drift_pct = $&drift_pct"
 echo "settled = $&settled"
 if settled > 0
   echo "spacing_error_ps = $&spacing_error_ps"

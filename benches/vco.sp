@@ -9,8 +9,6 @@ SPORA oscillator tuning curves
 .include ../build/netlist/spora_phase_buffer.spice
 .include ../build/netlist/spora_tspc23.spice
 .include ../spice/spora_ring.spice
-.include ../spice/spora_divider.spice
-.include ../spice/spora_clock.spice
 .include ../spice/spora_sampler_load.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
@@ -29,22 +27,26 @@ Vdd     vdd 0 {vdd}
 * points in a 3 ns ramp, because a step sets the ring's amplitude ringing
 * for 10 ns and a ramp settles within 2 ns of its end. A band change is a
 * step and gets 8 ns. Each point then has room for three periods at the slow
-* corner, and two of them are measured. The dummy dividers switch every
-* other cycle, and their kick makes alternate periods differ by up to 2 %
-* at the slow corner, so the frequency is taken over both periods and a
-* point whose two periods differ by more than 3 % counts as unsettled.
+* corner. A first reading after 5 ns gives the period, and the two periods
+* that end just before the next point are measured. The dummy divider
+* cells switch every other cycle, and their kick makes alternate periods differ by
+* up to 2 % at the slow corner, so the frequency is taken over both periods
+* and a point whose two periods differ by more than 3 % counts as unsettled.
+* The middle of band 0 and the bottom of band 2 follow a falling ramp and
+* get 2 ns more, since the replica's zero (RZ with CVP) leaves a tail of
+* about 10 ns there at the slow corner.
 
 .param span = {(vdd - 0.7) / 2}
 .param t0  = 2n
-.param t1  = {t0 + 20n}
-.param t2  = {t1 + 12.5n}
+.param t1  = {t0 + 16n}
+.param t2  = {t1 + 14.5n}
 .param t3  = {t2 + 15n}
 .param t4  = {t3 + 15.2n}
 .param t5  = {t4 + 11.2n}
 .param t6  = {t5 + 10.5n}
 .param t7  = {t6 + 13.2n}
 .param t8  = {t7 + 10.8n}
-.param t9  = {t8 + 11.6n}
+.param t9  = {t8 + 13.6n}
 .param t10 = {t9 + 13.7n}
 .param t11 = {t10 + 10.2n}
 .param t12 = {t11 + 10.7n}
@@ -52,11 +54,11 @@ Vdd     vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 *  Controls
 * ------------------------------------------------------------------------------
-* N = 10 (p2 p1 p0 = 0 1 0). pd stays low, because the reference filter
+* pd stays low, because the reference filter
 * floats in power-down and would start from an arbitrary voltage. The ring
 * starts from a differential kick on stage 0.
 
-Vctrl   vctrl 0 PWL(
+Vctrl   vctrl 0 DC 0.6 AC 1 PWL(
 + 0             {0.35 + 2 * span}
 + {t1}          {0.35 + 2 * span}
 + {t1 + 3n}     {0.35 + span}
@@ -76,10 +78,10 @@ Vctrl   vctrl 0 PWL(
 + {t11 + 3n}    {0.35 + 2 * span}
 + {t12}         {0.35 + 2 * span} )
 
-Vband1  band1_src 0 PWL(0 0  {t6} 0  {t6 + 50p} {vdd})
+Vband1  band1_src 0 DC 0 PWL(0 0  {t6} 0  {t6 + 50p} {vdd})
 Rband1  band1_src band1_in 1k
 xband1  band1 band1_in vdd 0 sg13g2_buf_2
-Vband0  band0_src 0 PWL(0 0  {t3} 0  {t3 + 50p} {vdd}  {t6} {vdd}  {t6 + 50p} 0
+Vband0  band0_src 0 DC 0 PWL(0 0  {t3} 0  {t3 + 50p} {vdd}  {t6} {vdd}  {t6 + 50p} 0
 +                       {t9} 0  {t9 + 50p} {vdd})
 Rband0  band0_src band0_in 1k
 xband0  band0 band0_in vdd 0 sg13g2_buf_2
@@ -91,26 +93,27 @@ Vbpd    bias_pd_src 0 0
 Rbpd    bias_pd_src bias_pd_in 1k
 xbpd    bias_pd bias_pd_in vdd 0 sg13g2_buf_2
 
-Vp2     p2_src 0 0
-Rp2     p2_src p2_in 1k
-xp2     p2 p2_in vdd 0 sg13g2_buf_2
-Vp1     p1_src 0 {vdd}
-Rp1     p1_src p1_in 1k
-xp1     p1 p1_in vdd 0 sg13g2_buf_2
-Vp0     p0_src 0 0
-Rp0     p0_src p0_in 1k
-xp0     p0 p0_in vdd 0 sg13g2_buf_2
-
 * ------------------------------------------------------------------------------
-*  Bias, clock and sampler loads
+*  Bias, ring, buffers and their loads
 * ------------------------------------------------------------------------------
-* The pump input that ib_cp feeds is a diode-connected PMOS.
+* The pump input that ib_cp feeds is a diode-connected PMOS. Every phase
+* drives its sampler load and a first divider cell. ph0 drives the divider's
+* own first cell, whose clock input is the same, so each phase here carries
+* a cell that divides by two.
 
 xbias   bias_pd ib_cp ib_vco vdd 0  spora_bias
 xcpload ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
-xclock  vctrl band1 band0 pd ib_vco p2 p1 p0
-+       ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vdd 0  spora_clock
+xring   vctrl band1 band0 pd ib_vco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0  spora_ring
+
+xdiv0   ph0 0 0 dmod0 dout0 vdd 0  spora_tspc23
+xdiv1   ph1 0 0 dmod1 dout1 vdd 0  spora_tspc23
+xdiv2   ph2 0 0 dmod2 dout2 vdd 0  spora_tspc23
+xdiv3   ph3 0 0 dmod3 dout3 vdd 0  spora_tspc23
+xdiv4   ph4 0 0 dmod4 dout4 vdd 0  spora_tspc23
+xdiv5   ph5 0 0 dmod5 dout5 vdd 0  spora_tspc23
+xdiv6   ph6 0 0 dmod6 dout6 vdd 0  spora_tspc23
+xdiv7   ph7 0 0 dmod7 dout7 vdd 0  spora_tspc23
 
 xload0  ph0 vdd 0  spora_sampler_load
 xload1  ph1 vdd 0  spora_sampler_load
@@ -124,10 +127,10 @@ xload7  ph7 vdd 0  spora_sampler_load
 * ------------------------------------------------------------------------------
 *  Tuning curves
 * ------------------------------------------------------------------------------
-* The 18 ps step limit keeps 50 steps a cycle up to 1.1 GHz.
+* The 22 ps step limit keeps 50 steps a cycle up to 900 MHz.
 
-.ic v(xclock.xring.a0)={vdd} v(xclock.xring.b0)={vdd - 0.5}
-.tran 5p {t12 + 1.5n} 0 18p
+.ic v(xring.a0)={vdd} v(xring.b0)={vdd - 0.5}
+.tran 5p {t12 + 1.5n} 0 22p
 
 .control
 set num_threads=1
@@ -140,20 +143,20 @@ let overrun_points = 0
 * point boundaries, as in the schedule above
 let starts = vector(13)
 let starts[0]  = 2e-9
-let starts[1]  = starts[0] + 20e-9
-let starts[2]  = starts[1] + 12.5e-9
+let starts[1]  = starts[0] + 16e-9
+let starts[2]  = starts[1] + 14.5e-9
 let starts[3]  = starts[2] + 15e-9
 let starts[4]  = starts[3] + 15.2e-9
 let starts[5]  = starts[4] + 11.2e-9
 let starts[6]  = starts[5] + 10.5e-9
 let starts[7]  = starts[6] + 13.2e-9
 let starts[8]  = starts[7] + 10.8e-9
-let starts[9]  = starts[8] + 11.6e-9
+let starts[9]  = starts[8] + 13.6e-9
 let starts[10] = starts[9] + 13.7e-9
 let starts[11] = starts[10] + 10.2e-9
 let starts[12] = starts[11] + 10.7e-9
 
-* two periods of ph0 after 5 ns (8 ns at a band change, 14 ns at the start)
+* two periods of ph0 after 5 ns (8 ns at a band change, 10 ns at the start)
 foreach band 0 1 2 3
   foreach rank 0 1 2
     let order = $band * 3 + $rank
@@ -165,17 +168,25 @@ foreach band 0 1 2 3
       let from = from + 3e-9
     end
     if order = 0
-      let from = starts[0] + 14e-9
+      let from = starts[0] + 10e-9
     end
     let edge_a = 0
     let edge_b = 0
     let edge_c = 1
     meas tran edge_a when v(ph0)=$&half rise=1 td=$&from
+    meas tran edge_c when v(ph0)=$&half rise=3 td=$&from
+    let late = starts[order + 1] - 1.6 * (edge_c - edge_a)
+    if late > from
+      let from = late
+      meas tran edge_a when v(ph0)=$&half rise=1 td=$&from
+    end
     meas tran edge_b when v(ph0)=$&half rise=2 td=$&from
     meas tran edge_c when v(ph0)=$&half rise=3 td=$&from
     let period_1 = edge_b - edge_a
     let period_2 = edge_c - edge_b
     let freq[index] = 2 / (edge_c - edge_a) / 1e6
+    let settle_pct = 100 * (period_1 - period_2) / period_2
+    echo "settle_b{$band}_r{$rank}_pct = $&settle_pct"
     if abs(period_1 - period_2) > 0.03 * period_2
       let unsettled_points = unsettled_points + 1
     end
@@ -229,6 +240,58 @@ echo "fmax_mhz = $&fmax_mhz"
 echo "overlap_pct = $&overlap"
 echo "unsettled_points = $&unsettled_points"
 echo "overrun_points = $&overrun_points"
+
+* ------------------------------------------------------------------------------
+*  Bias-chain noise at the lock point
+* ------------------------------------------------------------------------------
+* The band is the one the search takes for 500 MHz at N = 10, the lowest
+* whose top counts 34 in 32 reference cycles (531.25 MHz). The lock point
+* and its gain come from a parabola through the band's three points.
+* .noise then runs from a DC operating point of the stopped ring at that
+* vctrl, with the output at vbn, which every tail copies. Each source is
+* referred to vctrl through the transfer that .noise also gives, and the
+* post script turns it into frequency noise through that gain.
+
+let reach = 500 * 34 / 32
+let lock_band = -1
+foreach band 3 2 1 0
+  if freq[$band * 3 + 2] >= reach
+    let lock_band = $band
+  end
+end
+if lock_band < 0
+  echo "no band reaches 531.25 MHz: lock point not found"
+  let lock_band = 3
+end
+let f_low  = freq[lock_band * 3]
+let f_mid  = freq[lock_band * 3 + 1]
+let f_high = freq[lock_band * 3 + 2]
+let slope  = (f_high - f_low) / 2
+let bend   = (f_high + f_low) / 2 - f_mid
+let need   = 500 - f_mid
+let root   = sqrt(slope * slope + 4 * bend * need)
+let place  = 2 * need / (slope + root)
+let lock_vctrl = 0.35 + span * (1 + place)
+let kvco_lock = (slope + 2 * bend * place) / span
+echo "lock_band = $&lock_band"
+echo "lock_vctrl_v = $&lock_vctrl"
+echo "kvco_lock_mhz_per_v = $&kvco_lock"
+if abs(place) > 1
+  echo "500 MHz lies outside the chosen band: lock point not found"
+  let kvco_lock = 0
+end
+
+let level1 = floor(lock_band / 2) * v(vdd)[0]
+let level0 = (lock_band - 2 * floor(lock_band / 2)) * v(vdd)[0]
+alter vctrl dc = $&lock_vctrl
+alter vband1 dc = $&level1
+alter vband0 dc = $&level0
+let kvco_hz = kvco_lock * 1e6
+set kvco_text = "$&kvco_hz"
+noise v(xring.vbn) vctrl dec 5 1k 100meg 1
+setplot noise1
+let kvco_hz_per_v = 0 * frequency + $kvco_text
+write noise.raw
 .endc
 
 .end

@@ -45,6 +45,44 @@ block, in the order the blocks were built.
    At the slow corner the vctrl-to-current converter lost headroom at the top
    of the window. The band-leg fingers were widened to 3 um.
 
+1.8 Ring halved in frequency by the larger buffer pairs
+   With buffer input pairs of 8 um2 a device (16/0.5) the ring ran at
+   296 MHz in place of 559 MHz (typical, band 1, mid-window, hand deck),
+   because each ring node carries two of these gates. The stage devices,
+   the tail diode, the vctrl leg and the replica were scaled by 2.5, so the
+   buffers load the ring in the same proportion as before.
+
+1.9 Buffer output stuck at high frequency
+   At 660 MHz (typical) the buffer output stayed high. The 4/0.26 mirror
+   diode needed 0.74 V at the buffer current, which left x below the tail
+   node plus a saturation voltage, so the input pair ran in triode and y
+   swung only 0.43 to 0.53 V. A 12/0.26 mirror cured it at typical, but at
+   ss, 1.14 V and the top of band 3 (726 MHz) y still stopped at 0.88 V. The
+   mirror is now 24/0.26.
+
+1.10 Buffer output stuck at the bottom of the window
+   At the window bottom the ring's swing falls to 0.2 V a side and its
+   common mode rises, which lifts the buffer's tail node and the low level
+   of y to 0.58 V. The first inverter, with its reset device at 2.5/0.4, no
+   longer tripped, and ph0 stayed low. At ff and -40 C the low level of y
+   reached 0.65 V. The reset device is now 1.2/0.8 and the pull-up MPA
+   12/0.2, which keeps the trip point above the low level of y.
+
+1.11 Band 0 too fast at the fast corner
+   With the scaled ring, band 0 started at 441 MHz at ff, 1.26 V and -40 C
+   against 351 MHz at ss, so range_low_search (387 MHz) failed there. The
+   swing was set by the reference current through RREF, and that product
+   follows 1/(mu R), so the ring's frequency for a given current varied by
+   1.4 times between the corners. The replica now takes its swing from an
+   rppd divider on vdd (RREF and RRB), which holds the swing at 0.42 vdd,
+   and the base leg was cut from 31 to 24 units.
+
+1.12 Points below mid-window still moving at the slow corner
+   At ss the points reached by a falling vctrl ramp near the window bottom
+   moved by up to 10 % between their two periods. The vctrl mirror (MPV,
+   MLV, 240/1) had a gate time constant near 5 ns at 95 uA. It is now
+   160/0.65.
+
 2. Divider
 ==========
 

@@ -60,17 +60,17 @@ C {lab_pin.sym} -80 310 2 0 {name=l21 lab=nt}
 C {lab_pin.sym} -120 280 0 0 {name=l22 lab=pd}
 C {lab_pin.sym} -80 250 2 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -80 280 2 0 {name=l24 lab=vdd}
-T {W/L 0.3/10: about 1 uA, the timer runs 0.3 to 0.6 us} -60 325 0 0 0.18 0.18 {}
+T {W/L 0.3/10: about 1 uA, the window closes 0.1 to 0.3 us after power-up} -60 325 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 280 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 250 2 0 {name=l25 lab=nt}
 C {lab_pin.sym} 140 280 0 0 {name=l26 lab=pd}
 C {lab_pin.sym} 180 310 2 0 {name=l27 lab=vss}
 C {lab_pin.sym} 180 280 2 0 {name=l28 lab=vss}
 T {W/L 1/0.13: restarts the timer in power-down} 200 325 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 420 280 0 0 {name=CT model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 280 0 0 {name=CT model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 250 0 0 {name=l29 lab=nt}
 C {lab_pin.sym} 420 310 0 0 {name=l30 lab=vss}
-T {20 x 20 um, 0.6 pF} 460 325 0 0 0.18 0.18 {}
+T {13 x 13 um, 0.25 pF} 460 325 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 280 0 0 {name=MRP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 310 2 0 {name=l31 lab=nrdy}
 C {lab_pin.sym} 660 280 0 0 {name=l32 lab=nt}
@@ -168,49 +168,49 @@ T {W/L 0.3/0.13: static logic, minimum size} 1500 725 0 0 0.18 0.18 {}
 T {------------------------------------------------------------------------------
  Band legs, switched at their drains
 ------------------------------------------------------------------------------} -420 800 0 0 0.25 0.25 {font=monospace}
-C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RL0 w=7.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RL0 w=12e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 890 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} -100 950 0 0 {name=l84 lab=sl0}
-T {15 units in parallel} -60 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 920 0 0 {name=ML0 l=0.5u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {24 units in parallel} -60 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 920 0 0 {name=ML0 l=0.5u w=96u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 950 2 0 {name=l85 lab=d0}
 C {lab_pin.sym} 140 920 0 0 {name=l86 lab=pf}
 C {lab_pin.sym} 180 890 2 0 {name=l87 lab=sl0}
 C {lab_pin.sym} 180 920 2 0 {name=l88 lab=vdd}
-T {15 units: base leg, 150 uA, sets the bottom of band 0} 200 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 920 0 0 {name=MW0 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {24 units: base leg, 240 uA, sets the bottom of band 0} 200 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 920 0 0 {name=MW0 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 950 2 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 400 920 0 0 {name=l90 lab=pd}
 C {lab_pin.sym} 440 890 2 0 {name=l91 lab=d0}
 C {lab_pin.sym} 440 920 2 0 {name=l92 lab=vdd}
-T {W/L 8/0.13: drain switch, 20 mV at 400 uA} 460 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 680 920 0 0 {name=RL1 w=3.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {W/L 20/0.13: drain switch, 20 mV at 1 mA} 460 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 680 920 0 0 {name=RL1 w=7e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 890 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 680 950 0 0 {name=l94 lab=sl1}
-T {7 units in parallel} 720 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 920 0 0 {name=ML1 l=0.5u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {14 units in parallel} 720 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 920 0 0 {name=ML1 l=0.5u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 950 2 0 {name=l95 lab=d1}
 C {lab_pin.sym} 920 920 0 0 {name=l96 lab=pf}
 C {lab_pin.sym} 960 890 2 0 {name=l97 lab=sl1}
 C {lab_pin.sym} 960 920 2 0 {name=l98 lab=vdd}
-T {7 units: band[0] step} 980 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 920 0 0 {name=MW1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {14 units: band[0] step} 980 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 920 0 0 {name=MW1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 950 2 0 {name=l99 lab=vbn}
 C {lab_pin.sym} 1180 920 0 0 {name=l100 lab=g0b}
 C {lab_pin.sym} 1220 890 2 0 {name=l101 lab=d1}
 C {lab_pin.sym} 1220 920 2 0 {name=l102 lab=vdd}
 T {W/L 8/0.13: drain switch} 1240 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} -100 1120 0 0 {name=RL2 w=6.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 1120 0 0 {name=RL2 w=13e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 1090 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} -100 1150 0 0 {name=l104 lab=sl2}
-T {13 units in parallel} -60 1165 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1120 0 0 {name=ML2 l=0.5u w=52u ng=26 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {26 units in parallel} -60 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1120 0 0 {name=ML2 l=0.5u w=104u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1150 2 0 {name=l105 lab=d2}
 C {lab_pin.sym} 140 1120 0 0 {name=l106 lab=pf}
 C {lab_pin.sym} 180 1090 2 0 {name=l107 lab=sl2}
 C {lab_pin.sym} 180 1120 2 0 {name=l108 lab=vdd}
-T {13 units: band[1] step, one short of twice ML1 for the band 1 to 2 overlap at the slow corner} 200 1165 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 1120 0 0 {name=MW2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {26 units: band[1] step, short of twice ML1 for the band 1 to 2 overlap at the slow corner} 200 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 1120 0 0 {name=MW2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1150 2 0 {name=l109 lab=vbn}
 C {lab_pin.sym} 400 1120 0 0 {name=l110 lab=g1b}
 C {lab_pin.sym} 440 1090 2 0 {name=l111 lab=d2}
@@ -279,42 +279,42 @@ T {W/L 0.3/0.13: static logic, minimum size} -60 1565 0 0 0.18 0.18 {}
 T {------------------------------------------------------------------------------
  vctrl leg
 ------------------------------------------------------------------------------} -420 1640 0 0 0.25 0.25 {font=monospace}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 1760 0 0 {name=MV l=0.26u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 1760 0 0 {name=MV l=0.26u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 1730 2 0 {name=l153 lab=nv}
 C {lab_pin.sym} -120 1760 0 0 {name=l154 lab=vctrl}
 C {lab_pin.sym} -80 1790 2 0 {name=l155 lab=sv}
 C {lab_pin.sym} -80 1760 2 0 {name=l156 lab=vss}
-T {W/L 20/0.26: conducts from the window bottom, its gm bends the V-I up} -60 1805 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 1760 0 0 {name=MVS l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 50/0.26: conducts from the window bottom, its gm bends the V-I up} -60 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1760 0 0 {name=MVS l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1730 2 0 {name=l157 lab=sv}
 C {lab_pin.sym} 140 1760 0 0 {name=l158 lab=pdb}
 C {lab_pin.sym} 180 1790 2 0 {name=l159 lab=rv}
 C {lab_pin.sym} 180 1760 2 0 {name=l160 lab=vss}
-T {W/L 8/0.13: power-down switch, about 40 Ohm} 200 1805 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 420 1760 0 0 {name=RV w=4e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {W/L 20/0.13: power-down switch, about 16 Ohm} 200 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 420 1760 0 0 {name=RV w=10e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 420 1730 0 0 {name=l161 lab=rv}
 C {lab_pin.sym} 420 1790 0 0 {name=l162 lab=vss}
-T {rppd 4/14.5: 0.94 kOhm degeneration} 460 1805 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 680 1760 0 0 {name=RPV w=8e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {rppd 10/14.5: 370 Ohm degeneration, sets K_VCO} 460 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 680 1760 0 0 {name=RPV w=20e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 1730 0 0 {name=l163 lab=vdd}
 C {lab_pin.sym} 680 1790 0 0 {name=l164 lab=spv}
-T {rppd 8/13: 420 Ohm, 0.1 V at 240 uA} 720 1805 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 1760 0 0 {name=MPV l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {rppd 20/13: 170 Ohm, 0.1 V at 600 uA} 720 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 1760 0 0 {name=MPV l=0.65u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 1790 2 0 {name=l165 lab=nv}
 C {lab_pin.sym} 920 1760 0 0 {name=l166 lab=nv}
 C {lab_pin.sym} 960 1730 2 0 {name=l167 lab=spv}
 C {lab_pin.sym} 960 1760 2 0 {name=l168 lab=vdd}
-T {W/L 96/1: wide, so MV stays saturated at the window top, long for flicker} 980 1805 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1200 1760 0 0 {name=RLV w=8e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {W/L 160/0.65: wide, so MV stays saturated at the window top, short enough that nv settles within 2 ns at the window bottom} 980 1805 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1200 1760 0 0 {name=RLV w=20e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1730 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 1200 1790 0 0 {name=l170 lab=slv}
 T {rppd 8/13: matches RPV} 1240 1805 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 1960 0 0 {name=MLV l=1u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 1960 0 0 {name=MLV l=0.65u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1990 2 0 {name=l171 lab=vbn}
 C {lab_pin.sym} -120 1960 0 0 {name=l172 lab=nv}
 C {lab_pin.sym} -80 1930 2 0 {name=l173 lab=slv}
 C {lab_pin.sym} -80 1960 2 0 {name=l174 lab=vdd}
-T {W/L 96/1: 1:1 copy of the vctrl current into MND} -60 2005 0 0 0.18 0.18 {}
+T {W/L 160/0.65: 1:1 copy of the vctrl current into MND} -60 2005 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 1960 0 0 {name=MPVD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1990 2 0 {name=l175 lab=nv}
 C {lab_pin.sym} 140 1960 0 0 {name=l176 lab=pdb}
@@ -324,16 +324,16 @@ T {W/L 1/0.13: holds MLV off in power-down} 200 2005 0 0 0.18 0.18 {}
 T {------------------------------------------------------------------------------
  Tail diode and replica bias
 ------------------------------------------------------------------------------} -420 2080 0 0 0.25 0.25 {font=monospace}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 2200 0 0 {name=MND l=1u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 2200 0 0 {name=MND l=1u w=120u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 2170 2 0 {name=l179 lab=vbn}
 C {lab_pin.sym} -120 2200 0 0 {name=l180 lab=vbn}
 C {lab_pin.sym} -80 2230 2 0 {name=l181 lab=vss}
 C {lab_pin.sym} -80 2200 2 0 {name=l182 lab=vss}
-T {W/L 48/1: equal to a stage tail, 1:1 into every tail, long for flicker noise} -60 2245 0 0 0.18 0.18 {}
-C {sg13g2_pr/cap_cmim.sym} 160 2200 0 0 {name=CVN model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+T {W/L 120/1: equal to a stage tail, 1:1 into every tail, long for flicker noise} -60 2245 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 160 2200 0 0 {name=CVN model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 2170 0 0 {name=l183 lab=vbn}
 C {lab_pin.sym} 160 2230 0 0 {name=l184 lab=vss}
-T {14 x 14 um, 0.3 pF: filters ring kicks on the tail gates} 200 2245 0 0 0.18 0.18 {}
+T {22 x 22 um, 0.7 pF: filters ring kicks on the tail gates} 200 2245 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 2200 0 0 {name=MD2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2170 2 0 {name=l185 lab=vbn}
 C {lab_pin.sym} 400 2200 0 0 {name=l186 lab=pd}
@@ -356,46 +356,44 @@ C {lab_pin.sym} 1180 2200 0 0 {name=l196 lab=nref}
 C {lab_pin.sym} 1220 2230 2 0 {name=l197 lab=vss}
 C {lab_pin.sym} 1220 2200 2 0 {name=l198 lab=vss}
 T {W/L 2/2: 10 uA reference diode} 1240 2245 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 2400 0 0 {name=MN2 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 2370 2 0 {name=l199 lab=vref}
-C {lab_pin.sym} -120 2400 0 0 {name=l200 lab=nref}
-C {lab_pin.sym} -80 2430 2 0 {name=l201 lab=vss}
-C {lab_pin.sym} -80 2400 2 0 {name=l202 lab=vss}
-T {W/L 2/2: 10 uA through RREF} -60 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} -100 2400 0 0 {name=RRB w=0.5e-6 l=135.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 2370 0 0 {name=l199 lab=vref}
+C {lab_pin.sym} -100 2430 0 0 {name=l201 lab=vss}
+T {rppd 0.5/135.5: 70 kOhm, with RREF a divider, so the swing is 0.42 vdd at every corner} -60 2445 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 160 2400 0 0 {name=RREF w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 2370 0 0 {name=l203 lab=vdd}
 C {lab_pin.sym} 160 2430 0 0 {name=l204 lab=vref}
-T {rppd 0.5/97: 50 kOhm, vref 0.5 V below vdd} 200 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=MN3 l=2u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {rppd 0.5/97: 50 kOhm, top of the swing divider} 200 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=MN3 l=2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2370 2 0 {name=l205 lab=otail}
 C {lab_pin.sym} 400 2400 0 0 {name=l206 lab=nref}
 C {lab_pin.sym} 440 2430 2 0 {name=l207 lab=vss}
 C {lab_pin.sym} 440 2400 2 0 {name=l208 lab=vss}
-T {8 x MN0: 80 uA tail, slews vbp at 60 mV/ns} 460 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 2400 0 0 {name=MRT l=1u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 x MN0: 160 uA tail, slews vbp at 50 mV/ns into the larger loads} 460 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 2400 0 0 {name=MRT l=1u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 2370 2 0 {name=l209 lab=rtail}
 C {lab_pin.sym} 660 2400 0 0 {name=l210 lab=vbn}
 C {lab_pin.sym} 700 2430 2 0 {name=l211 lab=vss}
 C {lab_pin.sym} 700 2400 2 0 {name=l212 lab=vss}
-T {W/L 12/1: 1/4 of a stage tail} 720 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2400 0 0 {name=MR1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 30/1: 1/4 of a stage tail} 720 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2400 0 0 {name=MR1 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 2370 2 0 {name=l213 lab=rep}
 C {lab_pin.sym} 920 2400 0 0 {name=l214 lab=vdd}
 C {lab_pin.sym} 960 2430 2 0 {name=l215 lab=rtail}
 C {lab_pin.sym} 960 2400 2 0 {name=l216 lab=vss}
-T {W/L 3/0.13: 1/4 of an input device, fully on} 980 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MR3 l=0.13u w=3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 7.5/0.13: 1/4 of an input device, fully on} 980 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MR3 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 2 0 {name=l217 lab=rep}
 C {lab_pin.sym} 1180 2400 0 0 {name=l218 lab=vdd}
 C {lab_pin.sym} 1220 2430 2 0 {name=l219 lab=rtail}
 C {lab_pin.sym} 1220 2400 2 0 {name=l220 lab=vss}
-T {W/L 3/0.13: 1/4 of a latch device, fully on} 1240 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 2600 0 0 {name=MRP l=0.26u w=4.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 7.5/0.13: 1/4 of a latch device, fully on} 1240 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2600 0 0 {name=MRP l=0.26u w=11.25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 2630 2 0 {name=l221 lab=rep}
 C {lab_pin.sym} -120 2600 0 0 {name=l222 lab=vbp}
 C {lab_pin.sym} -80 2570 2 0 {name=l223 lab=vdd}
 C {lab_pin.sym} -80 2600 2 0 {name=l224 lab=vdd}
-T {W/L 4.5/0.26: 1/4 of a stage load} -60 2645 0 0 0.18 0.18 {}
+T {W/L 11.25/0.26: 1/4 of a stage load} -60 2645 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 2600 0 0 {name=MO1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2570 2 0 {name=l225 lab=oa}
 C {lab_pin.sym} 140 2600 0 0 {name=l226 lab=rep}

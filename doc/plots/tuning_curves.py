@@ -50,8 +50,8 @@ def collect(folders):
     return curves
 
 
-def draw(curves, output):
-    figure, axes = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+def draw(curves, output, title="", source=""):
+    figure, axes = plt.subplots(figsize=(6.0, 4.0), dpi=80)
     colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
     for name, (process, vdd, bands) in sorted(curves.items()):
         window = [0.35, vdd / 2, vdd - 0.35]
@@ -65,13 +65,18 @@ def draw(curves, output):
     axes.set_ylabel("ring frequency (MHz)")
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=7, ncol=2, loc="upper left")
+    if title:
+        axes.set_title(title, fontsize=9)
     figure.tight_layout()
-    figure.savefig(output, dpi=100)
+    note = "Made by doc/plots/tuning_curves.py" + (f" from {source}" if source else "")
+    figure.savefig(output, metadata={"Description": note})
 
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the vco bench's tuning curves.")
     parser.add_argument("folders", nargs="+", help="signoff output folders holding spec/vco/<corner>/run.log")
+    parser.add_argument("--title", default="", help="commit of the runs")
+    parser.add_argument("--source", default="", help="runs that wrote the logs, kept in the PNG")
     parser.add_argument("--output", default="doc/img/tuning_curves.png")
     args = parser.parse_args()
     try:
@@ -79,7 +84,7 @@ def main():
     except (OSError, ValueError) as error:
         print(f"tuning_curves: {error}", file=sys.stderr)
         return 1
-    draw(curves, args.output)
+    draw(curves, args.output, args.title, args.source)
     print(f"tuning_curves: {len(curves)} corners drawn into {args.output}")
     return 0
 
