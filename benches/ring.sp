@@ -74,12 +74,12 @@ xload7  ph7 vdd 0  spora_sampler_load
 *  Spacing
 * ------------------------------------------------------------------------------
 * The ring starts from a kick on stage 0 and reaches its swing within 4 ns.
-* The spacing is read over the two periods of ph0 that follow 6.5 ns, each
+* The spacing is read over the two periods of ph0 that follow 6 ns, each
 * against its own period. The 33 ps step limit keeps 50 steps a cycle at
 * 600 MHz.
 
 .ic v(xring.a0)={vdd} v(xring.b0)={vdd - 0.5}
-.tran 5p 10.5n 0 33p
+.tran 5p 11.6n 0 33p
 
 .control
 set num_threads=1
@@ -88,7 +88,7 @@ let settled = 1
 let target  = 600e6
 let half    = v(vdd)[0] / 2
 let t_end   = time[length(time) - 1]
-let from    = 6.5e-9
+let from    = 6e-9
 
 * rising edges of every phase over two periods of ph0
 let times = vector(17)
@@ -118,6 +118,8 @@ foreach cycle 0 1
   foreach phase 0 1 2 3 4 5 6 7
     let spacing = times[$cycle * 8 + $phase + 1] - times[$cycle * 8 + $phase]
     let error = abs(spacing - period / 8)
+    let spacing_ps = spacing * 1e12
+    echo "spacing_c{$cycle}_p{$phase}_ps = $&spacing_ps"
     if error > worst
       let worst = error
     end
