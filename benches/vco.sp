@@ -32,15 +32,15 @@ Vdd     vdd 0 {vdd}
 * cells switch every other cycle, and their kick makes alternate periods differ by
 * up to 2 % at the slow corner, so the frequency is taken over both periods
 * and a point whose two periods differ by more than 3 % counts as unsettled.
-* The middle of band 0 and the bottom of band 2 follow a falling ramp and
-* get 2 ns more, since the replica's zero (RZ with CVP) leaves a tail of
-* about 10 ns there at the slow corner.
+* The points that follow a falling ramp get 2 to 4 ns more, because at the
+* slow corner vbn, which carries the tails' gates, settles for about 7 ns
+* after the ramp at the bottom of band 0.
 
 .param span = {(vdd - 0.7) / 2}
 .param t0  = 2n
 .param t1  = {t0 + 16n}
 .param t2  = {t1 + 14.5n}
-.param t3  = {t2 + 15n}
+.param t3  = {t2 + 19n}
 .param t4  = {t3 + 15.2n}
 .param t5  = {t4 + 11.2n}
 .param t6  = {t5 + 10.5n}
@@ -145,7 +145,7 @@ let starts = vector(13)
 let starts[0]  = 2e-9
 let starts[1]  = starts[0] + 16e-9
 let starts[2]  = starts[1] + 14.5e-9
-let starts[3]  = starts[2] + 15e-9
+let starts[3]  = starts[2] + 19e-9
 let starts[4]  = starts[3] + 15.2e-9
 let starts[5]  = starts[4] + 11.2e-9
 let starts[6]  = starts[5] + 10.5e-9
