@@ -21,12 +21,13 @@ Vdd     vdd 0 {vdd}
 *  Controls
 * ------------------------------------------------------------------------------
 * Band 2 holds 600 MHz inside the control window at every corner. vctrl for
-* 600 MHz is read off the vco bench's band 2 curve at each corner, which
-* the supply names, and a sample that lands more than 5 % from 600 MHz gives
-* no figure. A search inside the deck would cost two more settling runs for
-* every sample.
+* 600 MHz comes from the vco bench's band 2 curve at each corner, which the
+* supply names, moved to the median of 20 mismatch samples. Mismatch spreads
+* the frequency by about 4 %, so a sample that lands more than 7 % from
+* 600 MHz gives no figure. A search inside the deck would cost two more
+* settling runs for every sample.
 
-.param vset = {vdd < 1.17 ? 0.60 : (vdd > 1.23 ? 0.52 : 0.57)}
+.param vset = {vdd < 1.17 ? 0.64 : (vdd > 1.23 ? 0.545 : 0.60)}
 Vctrl   vctrl 0 {vset}
 
 Vband1  band1_src 0 {vdd}
@@ -131,7 +132,7 @@ end
 
 * The dummy cells kick alternate cycles, so the two periods may differ by
 * up to 3 %. A record that drifts more, runs past its end or misses 600 MHz
-* by more than 5 % gives no figure.
+* by more than 7 % gives no figure.
 let period_1 = times[8] - times[0]
 let period_2 = times[16] - times[8]
 let drift_pct = 100 * (period_1 - period_2) / period_2
@@ -142,7 +143,7 @@ if times[16] >= t_end
   let settled = 0
 end
 let freq_mhz = 2 / (times[16] - times[0]) / 1e6
-if abs(freq_mhz - 600) > 30
+if abs(freq_mhz - 600) > 42
   let settled = 0
 end
 let spacing_error_ps = worst * 1e12

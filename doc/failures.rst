@@ -83,6 +83,23 @@ block, in the order the blocks were built.
    MLV, 240/1) had a gate time constant near 5 ns at 95 uA. It is now
    160/0.65.
 
+1.13 Bottom of band 0 unsettled at the slow corner
+   With the points read as late as possible, the bottom of band 0 at ss
+   still differed by 6.8 % between its two periods. A hand run showed the
+   frequency falling for about 7 ns after the ramp while vbn, which drives
+   the tail gates (about 5.5 pF), settled at the low current there. The
+   bench holds that point for 19 ns.
+
+1.14 Phase spacing far above its limit with mismatch (unmet)
+   The ring bench gave 21.8 ps of worst spacing error in one of two samples
+   at typical, against 10 ps, while the nominal run gave 2.5 ps. With
+   mismatch left only in the ring stages the same seed gave 18.7 ps, and
+   with mismatch only in the buffers 19.3 ps, so both parts are about twice
+   over. The kit also varies the length of every device by 2 nm (sigma),
+   which is 1.5 % of a 0.13 um device, but drawing the buffer's driver
+   stages at 0.26 um made the same seed worse (32.4 ps), so the cause is
+   not found yet. The row stays open.
+
 2. Divider
 ==========
 

@@ -60,7 +60,7 @@ C {lab_pin.sym} -80 310 2 0 {name=l21 lab=nt}
 C {lab_pin.sym} -120 280 0 0 {name=l22 lab=pd}
 C {lab_pin.sym} -80 250 2 0 {name=l23 lab=vdd}
 C {lab_pin.sym} -80 280 2 0 {name=l24 lab=vdd}
-T {W/L 0.3/10: about 1 uA, the window closes 0.1 to 0.3 us after power-up} -60 325 0 0 0.18 0.18 {}
+T {W/L 0.3/10: about 1 uA, the window closes 0.07 to 0.24 us after the supply ramp} -60 325 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 280 0 0 {name=MTN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 250 2 0 {name=l25 lab=nt}
 C {lab_pin.sym} 140 280 0 0 {name=l26 lab=pd}
@@ -183,7 +183,7 @@ C {lab_pin.sym} 440 950 2 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 400 920 0 0 {name=l90 lab=pd}
 C {lab_pin.sym} 440 890 2 0 {name=l91 lab=d0}
 C {lab_pin.sym} 440 920 2 0 {name=l92 lab=vdd}
-T {W/L 20/0.13: drain switch, 20 mV at 1 mA} 460 965 0 0 0.18 0.18 {}
+T {W/L 20/0.13: drain switch, scaled with the legs} 460 965 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 680 920 0 0 {name=RL1 w=7e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 890 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 680 950 0 0 {name=l94 lab=sl1}
@@ -199,7 +199,7 @@ C {lab_pin.sym} 1220 950 2 0 {name=l99 lab=vbn}
 C {lab_pin.sym} 1180 920 0 0 {name=l100 lab=g0b}
 C {lab_pin.sym} 1220 890 2 0 {name=l101 lab=d1}
 C {lab_pin.sym} 1220 920 2 0 {name=l102 lab=vdd}
-T {W/L 8/0.13: drain switch} 1240 965 0 0 0.18 0.18 {}
+T {W/L 20/0.13: drain switch} 1240 965 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} -100 1120 0 0 {name=RL2 w=13e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 1090 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} -100 1150 0 0 {name=l104 lab=sl2}
@@ -215,7 +215,7 @@ C {lab_pin.sym} 440 1150 2 0 {name=l109 lab=vbn}
 C {lab_pin.sym} 400 1120 0 0 {name=l110 lab=g1b}
 C {lab_pin.sym} 440 1090 2 0 {name=l111 lab=d2}
 C {lab_pin.sym} 440 1120 2 0 {name=l112 lab=vdd}
-T {W/L 8/0.13: drain switch} 460 1165 0 0 0.18 0.18 {}
+T {W/L 20/0.13: drain switch} 460 1165 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 1120 0 0 {name=MG0P1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 1150 2 0 {name=l113 lab=g0b}
 C {lab_pin.sym} 660 1120 0 0 {name=l114 lab=band[0]}
@@ -304,11 +304,11 @@ C {lab_pin.sym} 960 1790 2 0 {name=l165 lab=nv}
 C {lab_pin.sym} 920 1760 0 0 {name=l166 lab=nv}
 C {lab_pin.sym} 960 1730 2 0 {name=l167 lab=spv}
 C {lab_pin.sym} 960 1760 2 0 {name=l168 lab=vdd}
-T {W/L 160/0.65: wide, so MV stays saturated at the window top, short enough that nv settles within 2 ns at the window bottom} 980 1805 0 0 0.18 0.18 {}
+T {W/L 160/0.65: wide, so MV stays saturated at the window top, shorter than 1 um so that nv settles faster at the window bottom} 980 1805 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1200 1760 0 0 {name=RLV w=20e-6 l=13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1730 0 0 {name=l169 lab=vdd}
 C {lab_pin.sym} 1200 1790 0 0 {name=l170 lab=slv}
-T {rppd 8/13: matches RPV} 1240 1805 0 0 0.18 0.18 {}
+T {rppd 20/13: matches RPV} 1240 1805 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 1960 0 0 {name=MLV l=0.65u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 1990 2 0 {name=l171 lab=vbn}
 C {lab_pin.sym} -120 1960 0 0 {name=l172 lab=nv}
@@ -349,7 +349,7 @@ C {lab_pin.sym} 960 2230 2 0 {name=l191 lab=nref}
 C {lab_pin.sym} 920 2200 0 0 {name=l192 lab=ibias}
 C {lab_pin.sym} 960 2170 2 0 {name=l193 lab=sb1}
 C {lab_pin.sym} 960 2200 2 0 {name=l194 lab=vdd}
-T {W/L 4/0.5: unfiltered 10 uA copy for the swing reference} 980 2245 0 0 0.18 0.18 {}
+T {W/L 4/0.5: unfiltered 10 uA copy for the replica tail and the start-up sense} 980 2245 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2200 0 0 {name=MN0 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2170 2 0 {name=l195 lab=nref}
 C {lab_pin.sym} 1180 2200 0 0 {name=l196 lab=nref}
@@ -369,7 +369,7 @@ C {lab_pin.sym} 440 2370 2 0 {name=l205 lab=otail}
 C {lab_pin.sym} 400 2400 0 0 {name=l206 lab=nref}
 C {lab_pin.sym} 440 2430 2 0 {name=l207 lab=vss}
 C {lab_pin.sym} 440 2400 2 0 {name=l208 lab=vss}
-T {16 x MN0: 160 uA tail, slews vbp at 50 mV/ns into the larger loads} 460 2445 0 0 0.18 0.18 {}
+T {16 x MN0: 160 uA tail for the larger loads on vbp} 460 2445 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 680 2400 0 0 {name=MRT l=1u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 2370 2 0 {name=l209 lab=rtail}
 C {lab_pin.sym} 660 2400 0 0 {name=l210 lab=vbn}

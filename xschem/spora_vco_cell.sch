@@ -50,7 +50,7 @@ C {lab_pin.sym} 180 -130 2 0 {name=l21 lab=outn}
 C {lab_pin.sym} 140 -160 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 180 -190 2 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 180 -160 2 0 {name=l24 lab=vdd}
-T {W/L 45/0.26: load, 4 x MRP, vbp stays above the amplifier floor up to 2.5 mA} 200 -115 0 0 0.18 0.18 {}
+T {W/L 45/0.26: load, 4 x MRP} 200 -115 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 -160 0 0 {name=MP2 l=0.26u w=45u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -130 2 0 {name=l25 lab=outp}
 C {lab_pin.sym} 400 -160 0 0 {name=l26 lab=vbp}
