@@ -103,9 +103,9 @@ block, in the order the blocks were built.
 1.15 Short tail diode fault aimed at the wrong row
    The planted fault with MND at 0.13 um was first written to fail
    range_high, on the expectation of a slower ring. At typical the ring ran
-   from 599 to 878 MHz instead, because the short diode set a higher vbn
-   for its current and the 1 um tails carried more. The fault now names
-   range_low.
+   from 599 to 878 MHz instead, which points to a higher vbn from the short
+   diode, so that the 1 um tails carry more than it does. The fault now
+   names range_low.
 
 2. Divider
 ==========
