@@ -75,11 +75,13 @@ xload7  ph7 vdd 0  spora_sampler_load
 *  Spacing
 * ------------------------------------------------------------------------------
 * The ring starts from a kick on stage 0 and reaches its swing within 4 ns.
+* The kick is 0.3 V and not a full swing, because with mismatch at ff the
+* operating point failed to converge under the full one.
 * The spacing is read over the two periods of ph0 that follow 6 ns, each
 * against its own period. The 33 ps step limit keeps 50 steps a cycle at
 * 600 MHz.
 
-.ic v(xring.a0)={vdd} v(xring.b0)={vdd - 0.5}
+.ic v(xring.a0)={vdd - 0.1} v(xring.b0)={vdd - 0.4}
 .tran 5p 11.6n 0 33p
 
 .control

@@ -107,6 +107,12 @@ block, in the order the blocks were built.
    diode, so that the 1 um tails carry more than it does. The fault now
    names range_low.
 
+1.16 Ring bench without an operating point at the fast corner
+   At ff, 1.26 V and -40 C six of 20 mismatch samples stopped in the
+   operating point ("timestep too small"), with stage 0 forced to a full
+   0.5 V split. More iterations and a shunt resistance did not help. A
+   0.3 V split converges and still starts the ring.
+
 2. Divider
 ==========
 
