@@ -75,13 +75,16 @@ xload7  ph7 vdd 0  spora_sampler_load
 *  Spacing
 * ------------------------------------------------------------------------------
 * The ring starts from a kick on stage 0 and reaches its swing within 4 ns.
-* The kick is 0.3 V and not a full swing, because with mismatch at ff the
-* operating point failed to converge under the full one.
+* The kick is 0.3 V and not a full swing, and every node has 1 GOhm to
+* ground, because with mismatch at ff the operating point failed to
+* converge in a quarter of the samples without them. The shunts draw about
+* 1 nA a node.
 * The spacing is read over the two periods of ph0 that follow 6 ns, each
 * against its own period. The 33 ps step limit keeps 50 steps a cycle at
 * 600 MHz.
 
 .ic v(xring.a0)={vdd - 0.1} v(xring.b0)={vdd - 0.4}
+.options rshunt=1e9
 .tran 5p 11.6n 0 33p
 
 .control

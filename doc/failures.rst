@@ -110,8 +110,9 @@ block, in the order the blocks were built.
 1.16 Ring bench without an operating point at the fast corner
    At ff, 1.26 V and -40 C six of 20 mismatch samples stopped in the
    operating point ("timestep too small"), with stage 0 forced to a full
-   0.5 V split. More iterations and a shunt resistance did not help. A
-   0.3 V split converges and still starts the ring.
+   0.5 V split. A 0.3 V split still left five samples without one. More
+   gmin and source steps did not help, and 1 GOhm from every node to ground
+   (rshunt) did, so the ring bench sets it.
 
 2. Divider
 ==========
