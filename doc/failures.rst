@@ -81,7 +81,7 @@ block, in the order the blocks were built.
    At ss the points reached by a falling vctrl ramp near the window bottom
    moved by up to 10 % between their two periods. The vctrl mirror (MPV,
    MLV, 240/1) had a gate time constant near 5 ns at 95 uA. It is now
-   160/0.65.
+   160/0.65, and the drift that remained is note 1.13.
 
 1.13 Bottom of band 0 unsettled at the slow corner
    With the points read as late as possible, the bottom of band 0 at ss
@@ -98,7 +98,8 @@ block, in the order the blocks were built.
    over. The kit also varies the length of every device by 2 nm (sigma),
    which is 1.5 % of a 0.13 um device, but drawing the buffer's driver
    stages at 0.26 um made the same seed worse (32.4 ps), so the cause is
-   not found yet. The row stays open.
+   not found yet. Over 20 samples the worst errors are 34.6 ps (typical),
+   37.7 ps (ss) and 30.1 ps (ff, 19 samples), and the row stays open.
 
 1.15 Short tail diode fault aimed at the wrong row
    The planted fault with MND at 0.13 um was first written to fail
