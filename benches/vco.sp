@@ -9,8 +9,6 @@ SPORA oscillator tuning curves
 .include ../build/netlist/spora_phase_buffer.spice
 .include ../build/netlist/spora_tspc23.spice
 .include ../spice/spora_ring.spice
-.include ../spice/spora_divider.spice
-.include ../spice/spora_clock.spice
 .include ../spice/spora_sampler_load.spice
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
@@ -20,146 +18,102 @@ SPORA oscillator tuning curves
 Vdd     vdd 0 {vdd}
 
 * ------------------------------------------------------------------------------
-*  Sweep timing
+*  Point schedule
 * ------------------------------------------------------------------------------
-* One transient visits the 20 points, because an operating point of the
-* running ring costs more than a whole point. Bands 0 and 2 climb the window
-* and bands 1 and 3 descend it, so a band change never moves vctrl as well.
-* Point i holds from t(i) to t(i+1), which is 4 ns of settling and 3
-* periods at 90 % of the slow corner's frequency. The first point of a
-* band settles for 8 ns, because the swing amplifier slews after a band
-* change.
+* One transient visits three vctrl points (bottom, middle and top of the
+* window) in each band. Bands 0 and 2 descend the window and bands 1 and 3
+* climb it, so a band change never moves vctrl as well. The run starts at
+* the top of band 0, where the ring starts fastest. vctrl moves between
+* points in a 3 ns ramp, because a step sets the ring's amplitude ringing
+* for 10 ns and a ramp settles within 2 ns of its end. A band change is a
+* step and gets 8 ns. Each point then has room for three periods at the slow
+* corner. A first reading after 5 ns gives the period, and the two periods
+* that end just before the next point are measured. The dummy divider
+* cells switch every other cycle, and their kick makes alternate periods differ by
+* up to 2 % at the slow corner, so the frequency is taken over both periods
+* and a point whose two periods differ by more than 3 % counts as unsettled.
+* The points that follow a falling ramp get 2 to 4 ns more, because at the
+* slow corner vbn, which carries the tails' gates, settles for about 7 ns
+* after the ramp at the bottom of band 0.
 
-.param start = 18n
-.param span  = {(vdd - 0.7) / 4}
-.param t0  = {start}
+.param span = {(vdd - 0.7) / 2}
+.param t0  = 2n
 .param t1  = {t0 + 16n}
-.param t2  = {t1 + 15n}
-.param t3  = {t2 + 14n}
-.param t4  = {t3 + 13.5n}
-.param t5  = {t4 + 12.5n}
-.param t6  = {t5 + 15.5n}
-.param t7  = {t6 + 12n}
-.param t8  = {t7 + 12.5n}
-.param t9  = {t8 + 13.5n}
-.param t10 = {t9 + 14n}
-.param t11 = {t10 + 16.5n}
-.param t12 = {t11 + 12n}
-.param t13 = {t12 + 11.5n}
-.param t14 = {t13 + 11n}
-.param t15 = {t14 + 10.5n}
-.param t16 = {t15 + 13.5n}
-.param t17 = {t16 + 10n}
-.param t18 = {t17 + 10n}
-.param t19 = {t18 + 10.5n}
-.param t20 = {t19 + 11n}
-
-* Point counter for the measurements, loaded by 1 MOhm only
-Vpoint  point 0 PWL(0 0
-+ {t1}          0   {t1 + 10p}      1
-+ {t2}          1   {t2 + 10p}      2
-+ {t3}          2   {t3 + 10p}      3
-+ {t4}          3   {t4 + 10p}      4
-+ {t5}          4   {t5 + 10p}      5
-+ {t6}          5   {t6 + 10p}      6
-+ {t7}          6   {t7 + 10p}      7
-+ {t8}          7   {t8 + 10p}      8
-+ {t9}          8   {t9 + 10p}      9
-+ {t10}         9   {t10 + 10p}     10
-+ {t11}         10  {t11 + 10p}     11
-+ {t12}         11  {t12 + 10p}     12
-+ {t13}         12  {t13 + 10p}     13
-+ {t14}         13  {t14 + 10p}     14
-+ {t15}         14  {t15 + 10p}     15
-+ {t16}         15  {t16 + 10p}     16
-+ {t17}         16  {t17 + 10p}     17
-+ {t18}         17  {t18 + 10p}     18
-+ {t19}         18  {t19 + 10p}     19 )
-Rpoint  point 0 1meg
+.param t2  = {t1 + 14.5n}
+.param t3  = {t2 + 19n}
+.param t4  = {t3 + 15.2n}
+.param t5  = {t4 + 11.2n}
+.param t6  = {t5 + 10.5n}
+.param t7  = {t6 + 13.2n}
+.param t8  = {t7 + 10.8n}
+.param t9  = {t8 + 13.6n}
+.param t10 = {t9 + 13.7n}
+.param t11 = {t10 + 10.2n}
+.param t12 = {t11 + 10.7n}
 
 * ------------------------------------------------------------------------------
 *  Controls
 * ------------------------------------------------------------------------------
-* N = 10 (p2 p1 p0 = 0 1 0). The ring is held in power-down for the operating
-* point and released at 1 ns. Its bias stays on.
+* pd stays low, because the reference filter
+* floats in power-down and would start from an arbitrary voltage. The ring
+* starts from a differential kick on stage 0.
 
-Vctrl   vctrl 0 PWL(
-+ 0             0.35
-+ {t1}          0.35
-+ {t1 + 0.1n}   {0.35 + 1 * span}
-+ {t2}          {0.35 + 1 * span}
-+ {t2 + 0.1n}   {0.35 + 2 * span}
-+ {t3}          {0.35 + 2 * span}
-+ {t3 + 0.1n}   {0.35 + 3 * span}
-+ {t4}          {0.35 + 3 * span}
-+ {t4 + 0.1n}   {0.35 + 4 * span}
-+ {t5}          {0.35 + 4 * span}
-+ {t5 + 0.1n}   {0.35 + 4 * span}
-+ {t6}          {0.35 + 4 * span}
-+ {t6 + 0.1n}   {0.35 + 3 * span}
-+ {t7}          {0.35 + 3 * span}
-+ {t7 + 0.1n}   {0.35 + 2 * span}
-+ {t8}          {0.35 + 2 * span}
-+ {t8 + 0.1n}   {0.35 + 1 * span}
-+ {t9}          {0.35 + 1 * span}
-+ {t9 + 0.1n}   0.35
+Vctrl   vctrl 0 DC 0.6 AC 1 PWL(
++ 0             {0.35 + 2 * span}
++ {t1}          {0.35 + 2 * span}
++ {t1 + 3n}     {0.35 + span}
++ {t2}          {0.35 + span}
++ {t2 + 3n}     0.35
++ {t4}          0.35
++ {t4 + 3n}     {0.35 + span}
++ {t5}          {0.35 + span}
++ {t5 + 3n}     {0.35 + 2 * span}
++ {t7}          {0.35 + 2 * span}
++ {t7 + 3n}     {0.35 + span}
++ {t8}          {0.35 + span}
++ {t8 + 3n}     0.35
 + {t10}         0.35
-+ {t10 + 0.1n}  0.35
-+ {t11}         0.35
-+ {t11 + 0.1n}  {0.35 + 1 * span}
-+ {t12}         {0.35 + 1 * span}
-+ {t12 + 0.1n}  {0.35 + 2 * span}
-+ {t13}         {0.35 + 2 * span}
-+ {t13 + 0.1n}  {0.35 + 3 * span}
-+ {t14}         {0.35 + 3 * span}
-+ {t14 + 0.1n}  {0.35 + 4 * span}
-+ {t15}         {0.35 + 4 * span}
-+ {t15 + 0.1n}  {0.35 + 4 * span}
-+ {t16}         {0.35 + 4 * span}
-+ {t16 + 0.1n}  {0.35 + 3 * span}
-+ {t17}         {0.35 + 3 * span}
-+ {t17 + 0.1n}  {0.35 + 2 * span}
-+ {t18}         {0.35 + 2 * span}
-+ {t18 + 0.1n}  {0.35 + 1 * span}
-+ {t19}         {0.35 + 1 * span}
-+ {t19 + 0.1n}  0.35
-+ {t20}         0.35 )
++ {t10 + 3n}    {0.35 + span}
++ {t11}         {0.35 + span}
++ {t11 + 3n}    {0.35 + 2 * span}
++ {t12}         {0.35 + 2 * span} )
 
-Vband1  band1_src 0 PWL(0 0  {t10} 0  {t10 + 50p} {vdd})
+Vband1  band1_src 0 DC 0 PWL(0 0  {t6} 0  {t6 + 50p} {vdd})
 Rband1  band1_src band1_in 1k
 xband1  band1 band1_in vdd 0 sg13g2_buf_2
-Vband0  band0_src 0 PWL(0 0  {t5} 0  {t5 + 50p} {vdd}  {t10} {vdd}  {t10 + 50p} 0
-+                       {t15} 0  {t15 + 50p} {vdd})
+Vband0  band0_src 0 DC 0 PWL(0 0  {t3} 0  {t3 + 50p} {vdd}  {t6} {vdd}  {t6 + 50p} 0
++                       {t9} 0  {t9 + 50p} {vdd})
 Rband0  band0_src band0_in 1k
 xband0  band0 band0_in vdd 0 sg13g2_buf_2
 
-Vpd     pd_src 0 PWL(0 {vdd}  1n {vdd}  1.05n 0)
+Vpd     pd_src 0 0
 Rpd     pd_src pd_in 1k
 xpd     pd pd_in vdd 0 sg13g2_buf_2
 Vbpd    bias_pd_src 0 0
 Rbpd    bias_pd_src bias_pd_in 1k
 xbpd    bias_pd bias_pd_in vdd 0 sg13g2_buf_2
 
-Vp2     p2_src 0 0
-Rp2     p2_src p2_in 1k
-xp2     p2 p2_in vdd 0 sg13g2_buf_2
-Vp1     p1_src 0 {vdd}
-Rp1     p1_src p1_in 1k
-xp1     p1 p1_in vdd 0 sg13g2_buf_2
-Vp0     p0_src 0 0
-Rp0     p0_src p0_in 1k
-xp0     p0 p0_in vdd 0 sg13g2_buf_2
-
 * ------------------------------------------------------------------------------
-*  Bias, clock and sampler loads
+*  Bias, ring, buffers and their loads
 * ------------------------------------------------------------------------------
-* The pump input that ib_cp feeds is a diode-connected PMOS.
+* The pump input that ib_cp feeds is a diode-connected PMOS. Every phase
+* drives its sampler load and a first divider cell. ph0 drives the divider's
+* own first cell, whose clock input is the same, so each phase here carries
+* a cell that divides by two.
 
 xbias   bias_pd ib_cp ib_vco vdd 0  spora_bias
 xcpload ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 
-xclock  vctrl band1 band0 pd ib_vco p2 p1 p0
-+       ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb vdd 0  spora_clock
+xring   vctrl band1 band0 pd ib_vco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0  spora_ring
+
+xdiv0   ph0 0 0 dmod0 dout0 vdd 0  spora_tspc23
+xdiv1   ph1 0 0 dmod1 dout1 vdd 0  spora_tspc23
+xdiv2   ph2 0 0 dmod2 dout2 vdd 0  spora_tspc23
+xdiv3   ph3 0 0 dmod3 dout3 vdd 0  spora_tspc23
+xdiv4   ph4 0 0 dmod4 dout4 vdd 0  spora_tspc23
+xdiv5   ph5 0 0 dmod5 dout5 vdd 0  spora_tspc23
+xdiv6   ph6 0 0 dmod6 dout6 vdd 0  spora_tspc23
+xdiv7   ph7 0 0 dmod7 dout7 vdd 0  spora_tspc23
 
 xload0  ph0 vdd 0  spora_sampler_load
 xload1  ph1 vdd 0  spora_sampler_load
@@ -173,76 +127,171 @@ xload7  ph7 vdd 0  spora_sampler_load
 * ------------------------------------------------------------------------------
 *  Tuning curves
 * ------------------------------------------------------------------------------
-* The 20 ps step limit keeps 50 steps a cycle up to 1 GHz.
+* The 22 ps step limit keeps 50 steps a cycle up to 900 MHz.
 
-.tran 5p {t20} 0 20p
+.ic v(xring.a0)={vdd} v(xring.b0)={vdd - 0.5}
+.tran 5p {t12 + 1.5n} 0 22p
 
 .control
 set num_threads=1
 run
 let half = v(vdd)[0] / 2
-let freq = vector(20)
+let freq = vector(12)
+let unsettled_points = 0
 let overrun_points = 0
 
-* 2 periods of ph0 in each point, after the settling time
+* point boundaries, as in the schedule above
+let starts = vector(13)
+let starts[0]  = 2e-9
+let starts[1]  = starts[0] + 16e-9
+let starts[2]  = starts[1] + 14.5e-9
+let starts[3]  = starts[2] + 19e-9
+let starts[4]  = starts[3] + 15.2e-9
+let starts[5]  = starts[4] + 11.2e-9
+let starts[6]  = starts[5] + 10.5e-9
+let starts[7]  = starts[6] + 13.2e-9
+let starts[8]  = starts[7] + 10.8e-9
+let starts[9]  = starts[8] + 13.6e-9
+let starts[10] = starts[9] + 13.7e-9
+let starts[11] = starts[10] + 10.2e-9
+let starts[12] = starts[11] + 10.7e-9
+
+* two periods of ph0 after 5 ns (8 ns at a band change, 10 ns at the start)
 foreach band 0 1 2 3
-  foreach rank 0 1 2 3 4
-    let odd   = $band - 2 * floor($band / 2)
-    let step  = $rank + odd * (4 - 2 * $rank)
-    let index = $band * 5 + step
-    let order = $band * 5 + $rank
-    let level = order - 0.5
+  foreach rank 0 1 2
+    let order = $band * 3 + $rank
+    let even  = 1 - ($band - 2 * floor($band / 2))
+    let step  = $rank + even * (2 - 2 * $rank)
+    let index = $band * 3 + step
+    let from  = starts[order] + 5e-9
+    if $rank = 0
+      let from = from + 3e-9
+    end
     if order = 0
-      let point_start = 18e-9
-    else
-      meas tran point_start when v(point)=$&level rise=1
+      let from = starts[0] + 10e-9
     end
-    let from = point_start + 4e-9
-    if order = 5 or order = 10 or order = 15
-      let from = point_start + 8e-9
+    let edge_a = 0
+    let edge_b = 0
+    let edge_c = 1
+    meas tran edge_a when v(ph0)=$&half rise=1 td=$&from
+    meas tran edge_c when v(ph0)=$&half rise=3 td=$&from
+    let late = starts[order + 1] - 1.6 * (edge_c - edge_a)
+    if late > from
+      let from = late
+      meas tran edge_a when v(ph0)=$&half rise=1 td=$&from
     end
-    meas tran edge_first when v(ph0)=$&half rise=1 td=$&from
-    meas tran edge_last  when v(ph0)=$&half rise=3 td=$&from
-    let freq[index] = 2 / (edge_last - edge_first) / 1e6
-    if order < 19
-      let level = order + 0.5
-      meas tran point_end when v(point)=$&level rise=1
-      if edge_last > point_end
-        let overrun_points = overrun_points + 1
-      end
+    meas tran edge_b when v(ph0)=$&half rise=2 td=$&from
+    meas tran edge_c when v(ph0)=$&half rise=3 td=$&from
+    let period_1 = edge_b - edge_a
+    let period_2 = edge_c - edge_b
+    let freq[index] = 2 / (edge_c - edge_a) / 1e6
+    let settle_pct = 100 * (period_1 - period_2) / period_2
+    echo "settle_b{$band}_r{$rank}_pct = $&settle_pct"
+    if abs(period_1 - period_2) > 0.03 * period_2
+      let unsettled_points = unsettled_points + 1
+    end
+    if edge_c > starts[order + 1]
+      let overrun_points = overrun_points + 1
     end
   end
 end
 
 * tuning curves
 foreach band 0 1 2 3
-  foreach step 0 1 2 3 4
-    let value = freq[$band * 5 + $step]
+  foreach step 0 1 2
+    let value = freq[$band * 3 + $step]
     echo f_b{$band}_v{$step} = $&value
   end
 end
 
-* oscillator gain at mid-window, from points 1 and 3
-let span = (v(vdd)[0] - 0.7) / 4
+* oscillator gain per band, over the window and over each half of it
+let span = (v(vdd)[0] - 0.7) / 2
+let k_most = 0
+let k_least = 1e9
 foreach band 0 1 2 3
-  let kvco = (freq[$band * 5 + 3] - freq[$band * 5 + 1]) / (2 * span)
-  echo kvco_b{$band}_mhz_per_v = $&kvco
+  let k_mid  = (freq[$band * 3 + 2] - freq[$band * 3]) / (2 * span)
+  echo kvco_b{$band}_mhz_per_v = $&k_mid
+  if k_mid > k_most
+    let k_most = k_mid
+  end
+  if k_mid < k_least
+    let k_least = k_mid
+  end
+  let k_low  = (freq[$band * 3 + 1] - freq[$band * 3]) / span
+  let k_high = (freq[$band * 3 + 2] - freq[$band * 3 + 1]) / span
+  echo kvco_b{$band}_low_mhz_per_v = $&k_low
+  echo kvco_b{$band}_high_mhz_per_v = $&k_high
 end
 
 * range and overlap
 let fmin_mhz = freq[0]
-let fmax_mhz = freq[19]
+let fmax_mhz = freq[11]
 let overlap = 1e3
 foreach band 0 1 2
-  let share = 100 * (freq[$band * 5 + 4] - freq[$band * 5 + 5]) / freq[$band * 5 + 5]
+  let share = 100 * (freq[$band * 3 + 2] - freq[$band * 3 + 3]) / freq[$band * 3 + 3]
   if share < overlap
     let overlap = share
   end
 end
+let kvco_ratio = k_most / k_least
+echo "kvco_ratio = $&kvco_ratio"
 echo "fmin_mhz = $&fmin_mhz"
 echo "fmax_mhz = $&fmax_mhz"
 echo "overlap_pct = $&overlap"
+echo "unsettled_points = $&unsettled_points"
 echo "overrun_points = $&overrun_points"
+
+* ------------------------------------------------------------------------------
+*  Bias-chain noise at the lock point
+* ------------------------------------------------------------------------------
+* The band is the one the search takes for 500 MHz at N = 10, the lowest
+* whose top counts 34 in 32 reference cycles (531.25 MHz). The lock point
+* and its gain come from a parabola through the band's three points.
+* .noise then runs from a DC operating point of the stopped ring at that
+* vctrl, with the output at vbn, which every tail copies. Each source is
+* referred to vctrl through the transfer that .noise also gives, and the
+* post script turns it into frequency noise through that gain.
+
+let reach = 500 * 34 / 32
+let lock_band = -1
+foreach band 3 2 1 0
+  if freq[$band * 3 + 2] >= reach
+    let lock_band = $band
+  end
+end
+if lock_band < 0
+  echo "no band reaches 531.25 MHz: lock point not found"
+  let lock_band = 3
+end
+let f_low  = freq[lock_band * 3]
+let f_mid  = freq[lock_band * 3 + 1]
+let f_high = freq[lock_band * 3 + 2]
+let slope  = (f_high - f_low) / 2
+let bend   = (f_high + f_low) / 2 - f_mid
+let need   = 500 - f_mid
+let root   = sqrt(slope * slope + 4 * bend * need)
+let place  = 2 * need / (slope + root)
+let lock_vctrl = 0.35 + span * (1 + place)
+let kvco_lock = (slope + 2 * bend * place) / span
+echo "lock_band = $&lock_band"
+echo "lock_vctrl_v = $&lock_vctrl"
+echo "kvco_lock_mhz_per_v = $&kvco_lock"
+if abs(place) > 1
+  echo "500 MHz lies outside the chosen band: lock point not found"
+  let kvco_lock = 0
+end
+
+let level1 = floor(lock_band / 2) * v(vdd)[0]
+let level0 = (lock_band - 2 * floor(lock_band / 2)) * v(vdd)[0]
+alter vctrl dc = $&lock_vctrl
+alter vband1 dc = $&level1
+alter vband0 dc = $&level0
+let kvco_hz = kvco_lock * 1e6
+set kvco_text = "$&kvco_hz"
+noise v(xring.vbn) vctrl dec 5 1k 100meg 1
+setplot noise1
+let kvco_hz_per_v = 0 * frequency + $kvco_text
+write noise.raw
 .endc
 
 .end

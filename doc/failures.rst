@@ -45,6 +45,76 @@ block, in the order the blocks were built.
    At the slow corner the vctrl-to-current converter lost headroom at the top
    of the window. The band-leg fingers were widened to 3 um.
 
+1.8 Ring halved in frequency by the larger buffer pairs
+   With buffer input pairs of 8 um2 a device (16/0.5) the ring ran at
+   296 MHz in place of 559 MHz (typical, band 1, mid-window, hand deck),
+   because each ring node carries two of these gates. The stage devices,
+   the tail diode, the vctrl leg and the replica were scaled by 2.5, so the
+   buffers load the ring in the same proportion as before.
+
+1.9 Buffer output stuck at high frequency
+   At 660 MHz (typical) the buffer output stayed high. The 4/0.26 mirror
+   diode needed 0.74 V at the buffer current, which left x below the tail
+   node plus a saturation voltage, so the input pair ran in triode and y
+   swung only 0.43 to 0.53 V. A 12/0.26 mirror cured it at typical, but at
+   ss, 1.14 V and the top of band 3 (726 MHz) y still stopped at 0.88 V. The
+   mirror is now 24/0.26.
+
+1.10 Buffer output stuck at the bottom of the window
+   At the window bottom the ring's swing falls to 0.2 V a side and its
+   common mode rises, which lifts the buffer's tail node and the low level
+   of y to 0.58 V. The first inverter, with its reset device at 2.5/0.4, no
+   longer tripped, and ph0 stayed low. At ff and -40 C the low level of y
+   reached 0.65 V. The reset device is now 1.2/0.8 and the pull-up MPA
+   12/0.2, which keeps the trip point above the low level of y.
+
+1.11 Band 0 too fast at the fast corner
+   With the scaled ring, band 0 started at 441 MHz at ff, 1.26 V and -40 C
+   against 351 MHz at ss, so range_low_search (387 MHz) failed there. The
+   swing was set by the reference current through RREF, and that product
+   follows 1/(mu R), so the ring's frequency for a given current varied by
+   1.4 times between the corners. The replica now takes its swing from an
+   rppd divider on vdd (RREF and RRB), which holds the swing at 0.42 vdd,
+   and the base leg was cut from 31 to 24 units.
+
+1.12 Points below mid-window still moving at the slow corner
+   At ss the points reached by a falling vctrl ramp near the window bottom
+   moved by up to 10 % between their two periods. The vctrl mirror (MPV,
+   MLV, 240/1) had a gate time constant near 5 ns at 95 uA. It is now
+   160/0.65, and the drift that remained is note 1.13.
+
+1.13 Bottom of band 0 unsettled at the slow corner
+   With the points read as late as possible, the bottom of band 0 at ss
+   still differed by 6.8 % between its two periods. A hand run showed the
+   frequency falling for about 7 ns after the ramp while vbn, which drives
+   the tail gates (about 5.5 pF), settled at the low current there. The
+   bench holds that point for 19 ns.
+
+1.14 Phase spacing far above its limit with mismatch (unmet)
+   The ring bench gave 21.8 ps of worst spacing error in one of two samples
+   at typical, against 10 ps, while the nominal run gave 2.5 ps. With
+   mismatch left only in the ring stages the same seed gave 18.7 ps, and
+   with mismatch only in the buffers 19.3 ps, so both parts are about twice
+   over. The kit also varies the length of every device by 2 nm (sigma),
+   which is 1.5 % of a 0.13 um device, but drawing the buffer's driver
+   stages at 0.26 um made the same seed worse (32.4 ps), so the cause is
+   not found yet. Over 20 samples the worst errors are 34.6 ps (typical),
+   37.7 ps (ss) and 30.1 ps (ff, 19 samples), and the row stays open.
+
+1.15 Short tail diode fault aimed at the wrong row
+   The planted fault with MND at 0.13 um was first written to fail
+   range_high, on the expectation of a slower ring. At typical the ring ran
+   from 599 to 878 MHz instead, which points to a higher vbn from the short
+   diode, so that the 1 um tails carry more than it does. The fault now
+   names range_low.
+
+1.16 Ring bench without an operating point at the fast corner
+   At ff, 1.26 V and -40 C six of 20 mismatch samples stopped in the
+   operating point ("timestep too small"), with stage 0 forced to a full
+   0.5 V split. A 0.3 V split still left five samples without one. More
+   gmin and source steps did not help, and 1 GOhm from every node to ground
+   (rshunt) did, so the ring bench sets it.
+
 2. Divider
 ==========
 
