@@ -33,6 +33,17 @@ controller changes mode on the falling reference edge, half a cycle away from
 the PFD pulses, so that neither the pump current nor the filter resistor
 changes while a pulse delivers charge.
 
+The ring has four bands. Each band is a constant tail current from a copy of
+the bias reference filtered near 100 kHz, and vctrl adds the same current
+range in every band through one fixed-gain leg, so K_VCO is about the same in
+every band and the band sets the centre frequency. The controller picks the
+band at start-up by counting feedback edges with vctrl preset to the top of
+the window, and it scales the pump current with N, so that the loop gain
+I_eff R K_VCO / N stays near its design value over N = 8 to 12. The pump
+current is a copy of a fraction of vdd across an rppd resistor of the
+filter's width, so I_eff R does not move with temperature or the resistor
+corner.
+
 1.1 Changes from the 3.3 V original
 -----------------------------------
 
@@ -59,9 +70,10 @@ table below lists what changed and why.
        because one curve cannot span it in a 0.5 V window.
    * - Pump currents
      - main 60 uA narrow, 400 uA wide, sub 30 uA
-     - main 29 uA narrow, 404 uA wide, sub 4 uA. A smaller sub pump keeps
-       most of the main pump's gain and keeps its imbalance, which sets the
-       static offset, in nanoamperes.
+     - net 20 uA narrow and about 16.6 times that in wide mode at N = 10,
+       scaled with N, with a sub pump of 4/29 of the main. A smaller sub pump
+       keeps most of the main pump's gain and keeps its imbalance, which sets
+       the static offset, in nanoamperes.
    * - Bandwidth switch
      - pump current only (46 kHz narrow, 380 kHz wide)
      - pump current times 16 and filter resistor divided by 4 (1 MHz and
@@ -103,6 +115,10 @@ drives the mode and preset ports, and the phases drive the receiver.
    * - preset, level1, level0
      - in
      - preset switch and window level (0 bottom, 1 middle, 2 top, 3 middle)
+   * - scale1, scale0
+     - in
+     - pump current code (0 at N = 8, 1 at N = 9, 2 at N = 10 and 11, 3 at
+       N = 12)
    * - band1, band0
      - in
      - oscillator band
