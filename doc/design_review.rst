@@ -128,6 +128,280 @@ item stands in ``signoff/pending``.
        schematic pump it prints spur_schematic_dbc, and the spur row fails.
      - Row spur, which stays pending until the pump is drawn.
 
+1.1 Review of the first cut and of the plan's changes
+------------------------------------------------------
+
+The first loop was read as at a design review, with short runs of single
+blocks (findings 11 to 21), and one reviewer with no part in them then read
+the plan's changes after the first cut (findings 22 to 26). The table keeps
+the same columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The band legs mirrored the vctrl current, so K_VCO grew 1 : 2.2 with
+       band (314 to 505 MHz/V at typical, up to 576 at ff). At ff and N = 8
+       the loop gain was 2.6 times nominal and the wide margin 30 deg.
+     - high
+     - Constant band legs from a filtered reference, one fixed-gain vctrl
+       leg, and pump currents scaled with N by the controller (cp_scale).
+     - Model bench at every corner: margin_narrow and margin_wide, worst over
+       N = 8 to 12 at the band that the search picks, and the loop-gain
+       ratio's range.
+   * - 12
+     - Bias-chain noise put the ring's L(1 MHz) near -82 dBc/Hz against
+       -103 dBc/Hz, mostly from the beta multiplier and a mirror that
+       multiplied 16 times into the tails.
+     - high
+     - Reference filtered near 100 kHz, no mirror up into the tails, mirror
+       devices at twice the minimum length or more.
+     - Row jitter at every corner, and the ring's L(1 MHz) by source that the
+       vco bench prints.
+   * - 13
+     - Phase-buffer delay sigma 9 ps at ss and 125 C against 1.5 ps, from a
+       small input pair, a minimum-size second stage and a tail tied to vdd.
+     - high
+     - Larger input pair and second stage, tail biased from a copy of vbn.
+     - Row phase_spacing (ring bench, 20 samples, every corner).
+   * - 14
+     - The idle wide leg's current moved the dump node 2 to 3 mV per uA of
+       imbalance, which gave +67 and -112 ps of offset at ss.
+     - high
+     - Dump node held within 1 mV of vctrl at every corner and sample.
+     - Row pump_offset at every corner, 20 samples.
+   * - 15
+     - The pump bench read each vctrl point 19 to 39 ns after its own step,
+       while the dump node settled in about 100 ns.
+     - high
+     - Each point from its own operating point, at the setting with the
+       least net current.
+     - Pump bench, and the unit test of its measurement on a record with a
+       known settled answer and on a record that has not settled.
+   * - 16
+     - Unequal switch charge at the top of the window (13.5 against 15.1 fC a
+       pulse at ss), and a reset delay of 310 ps at typical and 436 ps at ss.
+     - medium
+     - Make-before-break steering, less capacitance on the switched nodes,
+       reset delay 150 to 200 ps.
+     - Row pump_offset, and the project row reset_delay on the pfd bench at
+       every corner.
+   * - 17
+     - The settling run could call a drifting loop locked (0.78 ps a cycle
+       passed with a 39.6 ps mean).
+     - high
+     - Lock also needs the slope of the last 50 errors under 0.05 ps a
+       cycle, vctrl still and inside the window, and the run's full stop
+       time.
+     - Loop bench (rows lock_typical, lock_corners) and the unit tests of the
+       lock judgement on drifting, unsettled and cut-short records.
+   * - 18
+     - The settling run started 680 to 870 ps off instead of the stated
+       300 ps, because the phase ran before the first judged edge.
+     - medium
+     - The phase is released by a flip-flop at the first reference edge after
+       the pumps start.
+     - Loop bench figures start_phase_error_ps and
+       start_frequency_error_pct, and the model comparison from the same
+       state.
+   * - 19
+     - The divider in the settling run had no delay, and the oscillator fit
+       went through three points with no residual.
+     - medium
+     - Divider delay from a divider run at the corner, oscillator fit from
+       at least four points with a residual bound of 0.5 %.
+     - Loop bench figures divider_delay_ps and fit_residual_pct (the bench
+       fails above the bound).
+   * - 20
+     - CI took 61 minutes on 8 cores, about 450 CPU-minutes.
+     - medium
+     - Pump points from operating points, shorter oscillator fits, a CPU
+       budget for each bench and corner.
+     - Section 3, and the time that .ci/run prints. Not met in full: see the
+       pending row ci_time.
+   * - 21
+     - pll.py had no tests, the divider bench ran only to 750 MHz from a kit
+       buffer, the cycles bench's convergence test passed an overshoot, and
+       the schematics were written by a program.
+     - low
+     - Known-answer tests of pll.py, the divider clocked by a phase buffer
+       with its load at 1.05 times each corner's top, convergence by a stated
+       factor without a change of sign, schematics as the sources.
+     - tests/test_pll.py and tests/test_timing.py, rows divider_count and
+       divider_ratio, and make test, which netlists every schematic.
+   * - 22
+     - A bias reference filtered at 3 kHz needs about 245 us to start.
+     - high
+     - Filter corner near 100 kHz, a start-up switch across the filter's
+       resistor, a capacitor that holds its charge through power-down, band
+       legs switched at their drains.
+     - Row startup with the filtered reference, and the model bench's cold
+       start (row cold_lock).
+   * - 23
+     - At 250 MHz/V the bands overlapped by 3.7 %, and I_cp R moved by 0.77
+       to 1.36 times over temperature and the resistor corners.
+     - high
+     - K_VCO near 330 MHz/V from the overlap at ss, and a pump current that
+       tracks K_VCO through a reference of the filter's own rppd.
+     - Row band_overlap and the project row band_overlap_search at every
+       corner, and the model bench's margins and loop-gain range.
+   * - 24
+     - A 33-of-32 count chose a band 0.5 % above the target in 16 % of
+       searches, which could not follow a 1 % step.
+     - high
+     - A band reaches at 34 counts, band 0 is too fast at 33, and the
+       oscillator rows are tightened to 387 MHz, 638 MHz and 9.5 % overlap.
+     - Logic bench cases at 0.5, 1.5 and 3 % margin with random start phase,
+       each followed by a 1 % step, and the project rows range_low_search,
+       range_high_search and band_overlap_search.
+   * - 25
+     - A 0.6 % sub-pump sigma gave a 40 % chance that the worst of 60 samples
+       passed 50 ps.
+     - medium
+     - Imbalance sigma at most 0.4 %, the sub pump scaled with the main, the
+       bench at the setting with the least net current (N = 8).
+     - Row pump_offset, 20 samples at every corner.
+   * - 26
+     - The loop and cycles benches alone took 231 CPU-minutes over three
+       corners.
+     - medium
+     - Budgets of 25 and 30 CPU-minutes a corner for the loop and cycles
+       benches, searches seeded from a fit.
+     - Section 3. Not met in full: see the pending row ci_time.
+
+1.2 Review of the circuit choices for the changes
+-------------------------------------------------
+
+One reviewer with no part in the design read the specification, the plan
+and the team's design notes for the plan's changes after the first cut, with
+hand calculations and no simulation. Its findings are numbered 27 to 38.
+Where the notes described the design wrongly, the finding is answered from
+the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - A phase-buffer input pair of 2 um2 a device gives a buffer sigma near
+       3 ps and a worst spacing near 12.6 ps of 160, against 10 ps.
+     - high
+     - Input pair 16/0.5 (8 um2), mirror and tail resized, tail biased from
+       vbn. The second stage's small device is 0.96 um2, just under the
+       plan's 1 um2.
+     - Row phase_spacing. It is not met (see signoff/pending): the worst
+       spacing error is over three times the limit at every corner, and its
+       cause is not found.
+   * - 28
+     - NMOS drain switches of the band legs could run out of gate drive at
+       ss, 1.14 V and -40 C, so the band steps would shrink.
+     - high
+     - The drain switches were widened to 20/0.13 with the new band legs.
+     - The vco bench at the crossing corner ss, 1.14 V, -40 C (datasheet,
+       crossing corners).
+   * - 29
+     - A vctrl leg that is nearly off at the window bottom makes K_VCO vary
+       with the lock point, by 0.3 to 0.4 times at the lowest lock points.
+     - high
+     - The vctrl leg has its own degeneration and mirror (160/0.65). K_VCO
+       still varies with band and lock point (see the pending row
+       kvco_spread).
+     - Project row kvco_ratio on the vco bench, the K_VCO that the vco bench
+       prints at the search's lock point, and the model bench's loop-gain
+       range and margins at every corner.
+   * - 30
+     - The swing reference came from an unfiltered 10 uA copy, whose noise
+       moves the frequency one for one.
+     - high
+     - The swing now comes from a resistor divider on vdd (0.42 vdd), which
+       holds no transistor noise.
+     - Row jitter, whose bias-chain term takes the ring's sensitivity to
+       both vbn and vbp. The ring's L(1 MHz) by source that the vco bench
+       prints covers the sources at vbn only.
+   * - 31
+     - The 320 kOhm filter resistor's own noise could use up the bias-chain
+       noise allotment.
+     - medium
+     - None: the vco bench gives the filter's share of L(1 MHz) as
+       -117.7 dBc/Hz at typical, well under the bias chain's -109 dBc/Hz.
+     - The ring's L(1 MHz) by source on the vco bench at every corner.
+   * - 32
+     - Power-down might leave the base leg and the tails on, and the start-up
+       short might end with about 1 % of band current still to settle.
+     - medium
+     - A power-down switch stops the tails. The start-up short ends on a
+       current comparator inside the start-up window, and the bias bench
+       gives no figure while the tail current still drifts.
+     - Row startup (bias bench). The supply current in power-down is not
+       measured by any bench (pending row pd_current).
+   * - 33
+     - The band search counts 0.2 us after the preset moves, while vctrl
+       still settles through the filter (29.5 mV off at 0.2 us in narrow mode
+       with a 1 kOhm preset source, by hand calculation), and the notes
+       described a linear search of up to five counts.
+     - medium
+     - None in the circuit. The search runs in wide mode, and the controller
+       already searches by successive approximation with one confirming
+       count. The model carries the preset resistance measured at each
+       corner, so the settling during the count is part of every model and
+       logic-bench search.
+     - Logic bench cases at 0.5, 1.5 and 3 % margin, which check that the
+       chosen band reaches 3 % above the target, and the model bench's cold
+       start at every corner (row cold_lock).
+   * - 34
+     - The notes said that one wide pulse returns the loop to wide mode, so
+       the threshold gap would have no hysteresis behind it.
+     - medium
+     - None needed: the controller clears lock only after four wide pulses
+       within 16 cycles, as the plan says; the notes were wrong.
+     - Logic bench case lock_counter_32, which now checks that three wide
+       pulses keep lock and the fourth clears it.
+   * - 35
+     - The offset budget leaves no room for systematic sub-pump imbalance:
+       at 0.99 ps/nA each 1 % of sub-pump imbalance adds about 32 ps.
+     - medium
+     - The sub pump is scaled with the main and its mirrors sized for 0.4 %
+       sigma. The pump bench measures the whole offset, systematic and
+       random, at the vctrl points of the window.
+     - Row pump_offset, 20 samples at every corner. A 60-sample run and the
+       split into systematic and random parts were not made.
+   * - 36
+     - The loop gain is centred 6 to 11 % above the plan's nominal, and the
+       scale codes were stated against a value that code 2 itself changes.
+     - low
+     - The model bench prints the loop-gain ratio for every N and mode at
+       each corner against the design value, and the datasheet gives the
+       scale codes as pump currents.
+     - Model bench figures model_gain_ratio_narrow_min and _max (and wide),
+       and rows margin_narrow and margin_wide.
+   * - 37
+     - The notes put the phase buffer's strong driver device on the falling
+       edge and gave no dummy divider loads on the phases other than ph0.
+     - low
+     - None needed: the 32/0.13 device drives the timed rising edge, and
+       spora_clock gives ph1 to ph7 a dummy first divider cell each.
+     - The ring bench, whose every phase drives its sampler load and a first
+       divider cell.
+   * - 38
+     - ndiv outside 8 to 12 was not defined.
+     - low
+     - ndiv below 8 runs the divider at 8; 13 to 15 run it at N, which the
+       ring does not reach, so the search sets cal_fail. The datasheet says
+       so.
+     - Logic bench cases ratio_3_runs_at_8 and ratio_15_cal_fail.
+
+
 2. Cycles bench on a copy with the main pump's inputs swapped
 =============================================================
 
@@ -172,6 +446,13 @@ commit e0ee773, before the pump's wide leg and the filter's bypass switch
 changed, gave the same verdicts (ok = 1 and ok = 0). CI does not run the
 patch; this record is the run that finding 2 asks for, and the patch stays in
 ``tests/faults/`` to repeat it.
+
+The pump was redesigned afterwards (findings 14 to 16). The patch was
+written again for the new schematic, where it moves the main pump's PMOS and
+NMOS gates to each other's drive, and a DC operating point of the patched copy
+at typical and scale code 0 shows the up state's current reversed (-15.33 uA
+becomes +20.25 uA). The cycles bench has not been run on the patched new
+pump, so the record above stands for the first-cut pump only.
 
 3. Bench run times at the typical corner
 ========================================
