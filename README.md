@@ -53,18 +53,22 @@ flow_routed, flow_setup and flow_hold.
 
 ## Set-up and use
 
-The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog and the sign-off
-command `signoff` (`signoff help`), which the project needs and does not contain. `.ci/setup` installs the
-Debian packages that are missing (make, Python 3 with NumPy, patch) and checks the rest. On a fresh machine these
-two commands, from the project root, do all the set-up. The first runs the loop benches at the typical corner
-and prints their figures; the second builds everything from source and passes the tests:
+The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Yosys, OpenROAD with the
+kit's flow, and the sign-off command `signoff` (`signoff help`), which the project needs and does not contain.
+Only `SIGNOFF PASS`, the last line of a signoff run, means signed off. `.ci/setup` installs the Debian packages
+that are missing (make, Python 3 with NumPy and Matplotlib, patch) and checks the rest. On a fresh machine these
+two commands, from the project root, do all the set-up. The first runs the whole loop at the typical corner, in
+the real-number model fitted to the transistor blocks and for ten reference cycles on transistors, and prints
+every figure of those two benches in about 15 minutes on 4 cores; it fails only when a bench cannot run. The
+second builds everything from source and passes the tests:
 
     .ci/setup && make loop-typical
     .ci/setup && make test
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. A run of `signoff` is signed off only when
-its last line is `SIGNOFF PASS`. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`
-with its reason.
+`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending` with its reason. `make crossings` runs each block's shortest bench at
+the four crossing corners of supply, temperature and passives, outside CI, and `make logic` runs the logic bench
+alone.
 
 ## Layout
 
@@ -72,9 +76,10 @@ with its reason.
 |---|---|
 | xschem/ | leaf cells as xschem schematics, the sources of every leaf netlist |
 | spice/ | hand-written SPICE above the leaves: ring, divider, clock, core, controller wrapper |
-| rtl/ | control logic in SystemVerilog |
-| benches/ | ngspice decks and the loop bench scripts |
-| python/spora/ | measurement code used by the bench scripts |
-| tests/ | unit tests, their inputs in tests/cases/, the logic testbench in tests/rtl/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design review and failure notes |
+| rtl/ | controller in SystemVerilog |
+| model/ | real-number model of the loop and its scenario testbench, in SystemVerilog |
+| benches/ | ngspice decks and the bench scripts |
+| python/spora/ | measurement code used by the bench scripts, the model runner and the jitter budget |
+| tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/, the logic testbenches in tests/rtl/ |
+| signoff/ | sign-off configuration, the locked limits, the pending list, the typical-corner and crossing configurations |
+| doc/ | datasheet, design review, failure notes, plot scripts in doc/plots/ and their PNGs in doc/img/ |
