@@ -15,9 +15,9 @@ from spora import blocks, fit, lock, model, ngspice, pll, timing  # noqa: E402
 RATIO            = 10
 TARGET_HZ        = RATIO * pll.REFERENCE_HZ
 PERIOD_S         = 1 / pll.REFERENCE_HZ
-FIT_SHARES       = (0.0, 1 / 3, 2 / 3)
-FIT_STOP_S       = 16e-9
-FIT_SETTLE_S     = 5e-9
+FIT_SHARES       = (0.0, 0.25, 0.5, 0.75)
+FIT_STOP_S       = 20e-9
+FIT_SETTLE_S     = 8e-9
 FIT_TOP_HZ       = 800e6
 FIT_RESIDUAL_MAX = 0.005
 START_ERROR_S    = 300e-12
@@ -44,7 +44,12 @@ TRACED           = ["v(refsrc)", "v(wave)", "v(lock)", "v(wide)", "v(vctrl)", "v
 
 def fitted_oscillator(corner):
     """Band by the band-search rule, a quadratic through the band's points, its worst residual
-    (share of the target) and the divider delay of the run nearest the target."""
+    (share of the target) and the divider delay of the run nearest the target.
+
+    The points span the lower three quarters of the window, where the loop runs from the
+    middle preset to its lock point. The ring's curve bends over in the top quarter, and a
+    quadratic through the whole window misses it by about 0.5 %.
+    """
     vdd = corner["vdd"]
     low, high = pll.window(vdd)
     step = pll.ring_step(FIT_TOP_HZ)
@@ -55,7 +60,7 @@ def fitted_oscillator(corner):
     voltages = [low + share * (high - low) for share in FIT_SHARES]
     tables = pll.ring_runs(corner, [(f"fit_b{band}_{index}", band, vctrl) for index, vctrl in enumerate(voltages)],
                            RATIO, FIT_STOP_S, pll.ring_step(tops[band][0]))
-    runs = [(high, tops[band][1])] + [(vctrl, tables[f"fit_b{band}_{index}"]) for index, vctrl in enumerate(voltages)]
+    runs = [(vctrl, tables[f"fit_b{band}_{index}"]) for index, vctrl in enumerate(voltages)]
     points = [(vctrl, pll.frequency(table, "v(ph0)", vdd, FIT_SETTLE_S)) for vctrl, table in runs]
     nearest = min(range(len(points)), key=lambda index: abs(points[index][1] - TARGET_HZ))
     delay = pll.divider_delay(runs[nearest][1], vdd, FIT_SETTLE_S)
@@ -272,9 +277,9 @@ def main():
 
     # oscillator and divider at this corner
     band, coeffs, points, residual, divider_delay, tops = fitted_oscillator(corner)
-    for vctrl, hertz in points[1:]:
+    for vctrl, hertz in points:
         print(f"fit_b{band}_{vctrl:.3f}v_mhz = {hertz / 1e6:.4f}")
-    lock_vctrl = fit.solve(coeffs, TARGET_HZ, low, high)
+    lock_vctrl = fit.solve(coeffs, TARGET_HZ, low, points[-1][0])
     print(f"band = {band}")
     print(f"fit_residual_pct = {residual * 100:.4f}")
     print(f"kvco_mhz_per_v = {fit.gain(coeffs, lock_vctrl) / 1e6:.2f}")

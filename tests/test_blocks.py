@@ -34,25 +34,25 @@ def linear_curves(bottoms, slope=330 * MHZ):
 class RingFrequency(unittest.TestCase):
 
     def test_settled_ring(self):
-        # two start-up cycles 3 % slow, then 500 MHz
-        table = ring_table([485 * MHZ, 485 * MHZ] + [500 * MHZ] * 6)
+        # start-up cycles 3 % slow, then 500 MHz
+        table = ring_table([485 * MHZ] * blocks.LEAD_CYCLES + [500 * MHZ] * 6)
         frequency, reason = blocks.ring_frequency(table, VDD, 1 / (55 * 500 * MHZ))
         self.assertIsNone(reason)
         self.assertAlmostEqual(frequency / (500 * MHZ), 1, places=4)
 
     def test_alternating_periods_average_out(self):
-        table = ring_table([480 * MHZ] * 2 + [495 * MHZ, 505.1 * MHZ] * 3)
+        table = ring_table([480 * MHZ] * blocks.LEAD_CYCLES + [495 * MHZ, 505.1 * MHZ] * 3)
         frequency, reason = blocks.ring_frequency(table, VDD, 1 / (55 * 500 * MHZ))
         self.assertIsNone(reason)
         self.assertLess(abs(frequency / (500 * MHZ) - 1), 0.001)
 
     def test_drifting_ring_fails(self):
-        table = ring_table([500 * MHZ] * 3 + [500 * MHZ * (1 + 0.004 * k) for k in range(1, 6)])
+        table = ring_table([500 * MHZ] * (blocks.LEAD_CYCLES + 1) + [500 * MHZ * (1 + 0.004 * k) for k in range(1, 6)])
         with self.assertRaisesRegex(ngspice.SimulationError, "still moves"):
             blocks.ring_frequency(table, VDD, 1 / (55 * 500 * MHZ))
 
     def test_coarse_steps_ask_for_a_rerun(self):
-        table = ring_table([500 * MHZ] * 8)
+        table = ring_table([500 * MHZ] * (blocks.LEAD_CYCLES + 6))
         frequency, reason = blocks.ring_frequency(table, VDD, 1 / (40 * 500 * MHZ))
         self.assertRegex(reason, "steps a cycle")
         self.assertAlmostEqual(frequency / (500 * MHZ), 1, places=4)

@@ -17,13 +17,18 @@ from . import edges, fit, ngspice, pll, waves
 BANDS           = 4
 TUNING_POINTS   = 4
 STEPS_PER_CYCLE = 50
-LEAD_CYCLES     = 2
+LEAD_CYCLES     = 6
 MEASURE_CYCLES  = 4
 SETTLE_LIMIT    = 0.003
-RESIDUAL_LIMIT  = 0.004
+RESIDUAL_LIMIT  = 0.01
 SEARCH_COUNT    = 34
 SEARCH_WINDOW   = 32
 TOO_FAST_COUNT  = 33
+
+# The oscillator bias settles for about 7 ns after a start at the slow corner,
+# hence six lead cycles. Its tuning curve is straight over the lower part of
+# the window and bends over near the top, where a quadratic misses it by up to
+# about 0.55 %, so the fit's bound is 1 %.
 
 # First guesses of the band bottoms (Hz). A wrong guess costs one more run.
 FIRST_GUESS_HZ  = 330e6
