@@ -16,8 +16,8 @@ TARGET_HZ       = RATIO * pll.REFERENCE_HZ
 PERIOD_S        = 1 / pll.REFERENCE_HZ
 OFFSET_S        = 20e-12
 SHRINK_FACTOR   = 3
-SEED_STOP_S     = 14e-9
-SEED_SETTLE_S   = 5e-9
+SEED_STOP_S     = 20e-9
+SEED_SETTLE_S   = 8e-9
 SEED_TOP_HZ     = 800e6
 SEARCH_PPM      = 50
 SEARCH_RUNS     = 3
@@ -42,7 +42,7 @@ def seed(corner):
     low, high = pll.window(vdd)
     step = pll.ring_step(SEED_TOP_HZ)
     band, tops = pll.reaching_band(corner, RATIO, SEED_STOP_S, step, SEED_SETTLE_S, prefix="seed")
-    voltages = (low, (low + high) / 2)
+    voltages = (low, (low + high) / 2, low + 0.75 * (high - low))
     tables = pll.ring_runs(corner, [(f"seed_{index}", band, vctrl) for index, vctrl in enumerate(voltages)],
                            RATIO, SEED_STOP_S, step)
     points = [(high, tops[band][0])] + [(vctrl, pll.frequency(tables[f"seed_{index}"], "v(ph0)", vdd, SEED_SETTLE_S))
