@@ -18,6 +18,7 @@ PERIOD_S         = 1 / pll.REFERENCE_HZ
 FIT_SHARES       = (0.0, 0.25, 0.5, 0.75)
 FIT_STOP_S       = 20e-9
 FIT_SETTLE_S     = 8e-9
+DIVIDER_AFTER_S  = 5e-9
 FIT_TOP_HZ       = 800e6
 FIT_RESIDUAL_MAX = 0.005
 START_ERROR_S    = 300e-12
@@ -63,7 +64,7 @@ def fitted_oscillator(corner):
     runs = [(vctrl, tables[f"fit_b{band}_{index}"]) for index, vctrl in enumerate(voltages)]
     points = [(vctrl, pll.frequency(table, "v(ph0)", vdd, FIT_SETTLE_S)) for vctrl, table in runs]
     nearest = min(range(len(points)), key=lambda index: abs(points[index][1] - TARGET_HZ))
-    delay = pll.divider_delay(runs[nearest][1], vdd, FIT_SETTLE_S)
+    delay = pll.divider_delay(runs[nearest][1], vdd, DIVIDER_AFTER_S)
 
     coeffs = fit.quadratic(points)
     tops_hz = {candidate: hertz for candidate, (hertz, _) in tops.items()}
