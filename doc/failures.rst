@@ -287,6 +287,16 @@ block, in the order the blocks were built.
    drop, and the 8/0.13 switches were kept. The pump_offset row is unmet at
    ss.
 
+4.17 Loop gain too high with the resized ring
+   The ring was resized for the phase buffers' larger input pairs, and its
+   K_VCO at the 500 MHz lock point rose to 547 MHz/V at typical, 413 at ss
+   and 710 at ff, against the 330 MHz/V that the pump was sized for. The
+   model bench at typical gave a wide-mode loop gain of 1.50 to 1.86 times
+   its design value and a wide margin of 44.6 deg. The pump's reference
+   resistor was lengthened from 303 to 466 um, which sets every pump current
+   to 0.65 of its former value, for a K_VCO of about 510 MHz/V in the middle
+   of the corner spread.
+
 5. Loop benches
 ===============
 
@@ -400,6 +410,18 @@ block, in the order the blocks were built.
    at +35 and -8 ps. The ring's phase at that edge depends on the step. The
    start run takes the runs' own step again, which leaves them at about +18
    and -26 ps at typical.
+
+5.15 Tuning fits failed on the new oscillator
+   With the new oscillator bias the ring's curve is straight over the lower
+   part of the window and bends over in its top quarter, and its bias
+   settles for about 7 ns after a start at the slow corner. The loop bench's
+   quadratic through four points of the whole window missed a point by
+   0.51 % at typical (bound 0.5 %), and the cycles bench's seed missed the
+   target by 2900 ppm, so three search runs ended 57 ppm away (bound
+   50 ppm). The loop bench now fits four points over the lower three
+   quarters of the window after 8 ns of settling, and fails when the lock
+   point lies outside them. The cycles bench seeds from four points after
+   8 ns.
 
 6. Control logic
 ================
@@ -537,3 +559,12 @@ block, in the order the blocks were built.
    the bisection takes four steps (11 and 15 ps of resolution). The first
    cycle after the operating point still shows the PWD's power-up state
    (quiet low, wide high), so the check reads the second.
+
+9.10 Band curves of the new oscillator missed the model's bounds
+   The block runs read the ring after two lead cycles, and at the slow
+   corner the period still moved 0.52 % across the next four, because the
+   new bias settles for about 7 ns. A quadratic through the four points of a
+   band also missed by 0.4 to 0.55 %, since the curve bends over near the top
+   of the window. The runs now take six lead cycles, and the fit's bound is
+   1 %. The model's band curve stays a quadratic, so its frequency can be up
+   to about 0.55 % off the ring's near the top of the window.
