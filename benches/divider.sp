@@ -47,7 +47,14 @@ Vinp       sp      0       SIN(0.6 0 1e9 0 0 -90)
 Vinn       sn      0       SIN(0.6 0 1e9 0 0 90)
 Rinp       sp      inp     1k
 Rinn       sn      inn     1k
-xphase     inp inn clk vdd 0  spora_phase_buffer
+xphase     inp inn clk bvbn vdd 0  spora_phase_buffer
+
+* The buffer's tail mirrors vbn, here from an oscillator bias of its own at
+* the top of band 3, since the ring is left out of the divider runs.
+Vbtop      bvtop   0       {vdd - margin}
+xbbias     0 bib_cp bib_vco vdd 0  spora_bias
+xbcpload   bib_cp bib_cp vdd vdd  sg13_lv_pmos w=8u l=2u ng=2
+xbvcobias  bvtop vdd vdd 0 bib_vco bvbp bvbn vdd 0  spora_vco_bias
 xload      clk vdd 0  spora_sampler_load
 
 Vp2        p2      0       0
