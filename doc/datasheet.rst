@@ -65,9 +65,10 @@ table below lists what changed and why.
    * - Oscillator
      - three-stage latch ring with a voltage-controlled resistor, 810 to
        1400 MHz on one curve
-     - four-stage differential latch ring with replica bias, for eight phases
-       45 degrees apart. Four bands of switched tail current cover the range,
-       because one curve cannot span it in a 0.5 V window.
+     - four-stage differential latch ring with replica-biased loads, for
+       eight phases 45 degrees apart. Four bands of constant tail current
+       cover the range, because one curve cannot span it in a 0.5 V window,
+       and one vctrl leg gives every band about the same gain.
    * - Pump currents
      - main 60 uA narrow, 400 uA wide, sub 30 uA
      - net 20 uA narrow and about 16.6 times that in wide mode at N = 10,
@@ -149,7 +150,8 @@ drives the mode and preset ports, and the phases drive the receiver.
 
 Every leaf cell is an xschem schematic with the reason for each size beside
 the device. The levels above them are SPICE. The table gives each cell's
-function and its first-cut figures from its own bench.
+function and its figures at typical from its own bench, from the CI run of
+commit 4f42b13 unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -157,52 +159,57 @@ function and its first-cut figures from its own bench.
 
    * - Cell
      - Function
-     - First-cut figures at typical
+     - Figures at typical
    * - spora_bias
      - beta multiplier with start-up, pump and oscillator bias
-     - 9.83 uA, start-up 0.044 us after a 100 ns supply ramp (0.065 us at
-       ss)
+     - 10 uA to each, start-up of the bias and the filtered oscillator bias
+       0.106 us after a supply ramp (0.201 us at ss)
    * - spora_vco_bias
-     - replica bias, vctrl to tail current, four band legs
-     - with the ring: 323.9 to 766.4 MHz over four bands, K_VCO 314, 372,
-       416 and 505 MHz/V in bands 0 to 3, 26.2 % overlap
+     - band legs from a reference filtered near 100 kHz (320 kOhm, 5 pF),
+       switched at their drains, one fixed-gain vctrl leg, replica bias of
+       the loads with a swing of 0.42 vdd, start-up switch and timer
+     - with the ring: 354.5 to 771.0 MHz over four bands, 28.1 % overlap,
+       K_VCO 545, 486, 448 and 417 MHz/V in bands 0 to 3, and 547 MHz/V at
+       the 500 MHz lock point (vco bench, commit a73c7a0)
    * - spora_vco_cell
-     - differential latch-type stage
+     - differential latch-type stage, tail copied 1:1 from the bias
      - four in the ring, eight phases
    * - spora_phase_buffer
-     - differential to CMOS, drives the sampler load
-     - one per phase, identical loads on all eight
+     - differential to CMOS, input pair of 8 um2 a device, tail from vbn,
+       drives the sampler load
+     - one per phase, each with its sampler load and a first divider cell
+       (ph0 the divider's own)
    * - spora_tspc23
      - TSPC 2/3 prescaler cell
-     - three in the chain, N = 8 to 12 exact at 300 and 750 MHz at every
-       corner
+     - three in the chain, N = 8 to 12 exact at 300 MHz and at 1.05 times
+       the corner's top frequency at every corner
    * - spora_pfd
-     - tri-state PFD with matched complementary outputs
-     - reset delay 309.6 ps, skew 2.15 ps (up, upb) and 4.71 ps (dn, dnb)
+     - tri-state PFD, custom edge latches, reset delay from two matched RC
+       ramps
+     - reset delay 179.2 ps (pfd bench, commit ccd1ac9)
    * - spora_pwd
-     - pulse-width detector, two replica thresholds
-     - quiet at 106.3 ps and wide at 312.5 ps beyond the reset delay
+     - pulse-width detector: pulses stretched, delayed by matched ramps and
+       compared by arbiters
+     - quiet at 93.8 ps and wide at 287.5 to 312.5 ps beyond the reset
+       delay (pwd bench, commit ccd1ac9)
    * - spora_cp
-     - main and sub pumps, wide leg, dump buffer
-     - main 30.0 uA, sub 4.0 uA, narrow effective 25.9 uA, wide leg
-       387 uA (means of 20 mismatch samples)
+     - main and sub pumps with steering latches (make-before-break), wide
+       leg, dump amplifiers, sub-pump balance loop, scale codes, currents
+       from 0.4 vdd across an rppd of the filter's width
+     - net current 9.0 to 9.3 uA at scale code 0 and static offset worst of
+       20 samples 50.4 ps (pump bench, commit 0ccd18c); 15.6 uA main and
+       2.2 uA sub at code 2 (model bench)
    * - spora_lpf
      - R, C1, C2, wide bypass, preset levels
-     - R 9.94 kOhm narrow and 2.69 kOhm wide, C1 60.0 pF, C2 1.55 pF,
-       preset levels 0.351, 0.602 and 0.853 V
-
-The oscillator, bias, divider and pump figures come from the CI run of
-commit 71e68b3 on 2026-12-20. The PFD and PWD figures come from ``signoff
-sim`` runs of their benches at typical on commit e0ee773, and the filter
-figures from a ``signoff sim`` run of the lpf bench on the present filter
-schematic, both on 2026-12-20. The circuits of the PFD and PWD have not
-changed since.
+     - R 9.99 kOhm narrow and 2.51 kOhm wide, C1 60.0 pF, C2
+       1.55 pF
 
 4. Loop parameters
 ==================
 
 The loop is designed at the typical corner for 500 MHz (N = 10). The table
-compares the plan with the first cut as built.
+compares the plan with the loop as built, from the model bench's block
+measurements in the CI run of commit 4f42b13.
 
 .. list-table::
    :header-rows: 1
@@ -210,127 +217,292 @@ compares the plan with the first cut as built.
 
    * - Parameter
      - Plan
-     - First cut
-   * - I_M, I_S and effective, narrow
-     - 29, 4 and 25 uA
-     - 30.0, 4.0 and 25.9 uA
-   * - wide leg
-     - 375 uA
-     - 387 uA
+     - Built, typical
+   * - K_VCO at the lock point for 500 MHz
+     - 330 MHz/V
+     - 554 MHz/V (413 at ss, 711 at ff)
+   * - I_eff narrow at scale code 2 (N = 10)
+     - 20 uA for 330 MHz/V
+     - 13.5 uA, set for about 510 MHz/V
+   * - wide to narrow current
+     - 16
+     - 16.7
    * - R narrow and wide
      - 10 and 2.5 kOhm
-     - 9.94 and 2.69 kOhm
+     - 9.99 and 2.51 kOhm
    * - C1, C2
      - 60 pF, 1.5 pF
      - 60.0 pF, 1.55 pF
-   * - K_VCO at the lock point for 500 MHz
-     - 250 MHz/V
-     - 354 MHz/V (tt), 325 (ss), 374 (ff)
    * - PFD reset delay
      - 150 to 200 ps
-     - 310 ps
+     - 179.2 ps
+   * - loop gain I_eff R K_VCO / N, narrow, against its design value, N = 8 to 12
+     - 0.75 to 1.5
+     - 0.95 to 1.18 (0.65 to 0.87 at ss, 1.29 to 1.58 at ff)
+   * - the same in wide mode
+     - 0.75 to 1.5
+     - 0.99 to 1.23 (0.69 to 0.92 at ss, 1.33 to 1.64 at ff)
 
-K_VCO is 40 % above the plan at typical, so the loop gain is at the top of
-the 0.75 to 1.5 range that the plan allows. The crossover and phase margin
-of the first cut are not computed yet; they come with the real-number model.
+The ring's gain changes by 1.7 times from ss to ff while I_eff R holds within
+a few percent, so the loop gain leaves the planned range at ss and at ff. The
+phase margins stay above 45 deg at every corner (section 8).
 
-5. Results
-==========
+5. Controller
+=============
 
-The table gives the rows of the specification that ran, from the CI run of
-commit 71e68b3 on 2026-12-20 at the three corners, all on schematics.
+The controller (``rtl/spora_ctrl.sv``) is synthesisable SystemVerilog clocked
+by the reference. Every flop in the reference domain switches on the falling
+edge, half a cycle away from the PFD pulses, so that neither the pump current
+nor the filter resistor changes while a pulse delivers charge. The feedback
+counter of the band search is the only logic in the feedback domain.
+
+5.1 Sequence
+------------
+
+After a reset or a write of the control register with enable set, the
+controller runs the states below. A write of ndiv or enable restarts it from
+BIAS, and so does a loss of lock that lasts 200 reference cycles.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 14 10 10 10 20
+   :widths: 12 88
 
-   * - Row
-     - Limit
-     - tt
-     - ss
-     - ff
-     - Status
-   * - band 0 bottom (MHz)
-     - at most 400
-     - 323.9
-     - 278.9
-     - 356.1
-     - met
-   * - band 3 top (MHz)
-     - at least 600
-     - 766.4
-     - 650.2
-     - 909.3
-     - met
-   * - band overlap (%)
-     - at least 5
-     - 26.2
-     - 12.5
-     - 33.6
-     - met
+   * - State
+     - Action
+   * - OFF
+     - pd asserted, pumps off, preset to the middle of the window
+   * - BIAS
+     - pd released, 50 reference cycles (1 us) for the bias and the ring
+   * - SEARCH
+     - vctrl preset to the top of the window, successive approximation over
+       the bands with one confirming count. A band reaches when it counts 34
+       or more feedback edges in a window of 32 reference cycles. Band 0 is
+       too fast when it counts 33 or more with vctrl at the bottom. The
+       window enable crosses into the feedback domain, so both ends of the
+       window see the same latency
+   * - PRESET
+     - vctrl preset to the middle of the window in the chosen band, 50 cycles
+   * - TRACK
+     - pumps enabled on a falling reference edge while the PFD is idle, wide
+       mode until 32 consecutive quiet cycles, then lock and narrow mode. Four
+       wide pulses within 16 cycles clear lock and return to wide mode
+   * - FAIL
+     - cal_fail set, pumps off, preset held, until the next write of the
+       control register
+
+With band_force set, the search is skipped and the forced band is used. With
+bw_force set, bw_wide follows the force register instead of lock. lol_sticky
+is set by every loss of lock in TRACK and cleared by any write to the status
+address.
+
+The search sets cal_fail only from the window edges: when band 3 does not
+reach, or band 0 is too fast. ndiv below 8 runs the divider at N = 8, and ndiv
+of 13 to 15 runs it at N, which the ring does not reach, so the search ends in
+cal_fail.
+
+5.2 Ports
+---------
+
+The controller has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - reference clock
+   * - rst_n
+     - in
+     - asynchronous reset, released through two flops
+   * - fb
+     - in
+     - feedback clock, counted by the band search
+   * - quiet, wide_pulse
+     - in
+     - pulse-width detector flags, valid from the reference's rising edge
+   * - reg_write, reg_addr[1:0], reg_wdata[7:0]
+     - in
+     - register write port, reference domain
+   * - reg_rdata[7:0]
+     - out
+     - register read data, combinational from reg_addr
+   * - pd
+     - out
+     - bias and oscillator power-down
+   * - pump_en
+     - out
+     - pump enable
+   * - bw_wide
+     - out
+     - wide bandwidth
+   * - preset, level[1:0]
+     - out
+     - filter preset and its level (0 bottom, 1 middle, 2 top)
+   * - band[1:0]
+     - out
+     - oscillator band
+   * - div_code[2:0]
+     - out
+     - divider code, N - 8
+   * - cp_scale[1:0]
+     - out
+     - pump current code: 0 at N = 8, 1 at N = 9, 2 at N = 10 and 11, 3 at
+       N = 12
+   * - lock, cal_fail
+     - out
+     - status
+
+5.3 Registers
+-------------
+
+The register block has three 8-bit registers. Bits not listed read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 12 64
+
+   * - Address
+     - Name
+     - Access
+     - Bits
+   * - 0
+     - control
+     - read, write
+     - [4:1] ndiv (N), [0] enable
+   * - 1
+     - force
+     - read, write
+     - [4] bw_wide, [3] bw_force, [2:1] band, [0] band_force
+   * - 2
+     - status
+     - read, write clears lol_sticky
+     - [7:5] state (0 OFF, 1 BIAS, 2 SEARCH, 3 PRESET, 4 TRACK, 5 FAIL),
+       [4:3] band, [2] lol_sticky, [1] cal_fail, [0] lock
+
+6. Real-number model and jitter budget
+======================================
+
+The loop is modelled in SystemVerilog with real numbers
+(``model/spora_pll_model.sv``) and runs in Icarus Verilog around the
+controller RTL. It holds the PFD with its reset delay, the main, sub and wide
+pumps with their static offset and scale codes, the filter with both series
+resistances, C1, C2 and the preset, the four band curves of the oscillator
+(a quadratic in vctrl each), the divider with its delay and the two PWD
+thresholds. The filter is integrated in closed form between events, so a cold
+start at N = 12 takes about 0.3 s of CPU. The model stops on a missing,
+unknown or unparsed parameter and checks each parameter's range, the order of
+the thresholds and of the pump currents, and that each band rises with vctrl
+and lies above the one below.
+
+The model bench (``benches/model.py``) measures every block at its corner on
+transistors through the same netlists as sign-off: the pump currents of every
+leg and scale code over vctrl, the static offset, R in both modes, C1, C2, the
+preset resistance, the PFD reset delay, the PWD thresholds, each band's curve
+from four vctrl points and the divider delay. It writes the model's parameter
+file and runs the model at N = 8, 10 and 12: a cold start with the band
+search, and a 1 % reference step from lock, settled when the phase is within
+20 ps of its final value. cold_lock_us and relock_us are the worst of the
+three. The phase margins come from the loop gain at the lock point in the
+band that the search picks, for every N from 8 to 12, with the sampling delay
+of half a reference period. pm_narrow_deg and pm_wide_deg are the worst, and
+the bench prints the range of the loop gain against its design value.
+
+The jitter figure is an estimate, because ngspice has no periodic noise
+analysis. The ring's impulse sensitivity comes from small charge kicks at
+every node of one stage in one transient, and its noise from .noise at the
+cycle's bias points. The bias chain's noise comes from .noise of the bias
+cells with the ring's sensitivity to vbn and vbp, measured by small current
+injections. The pumps' and the resistor's noise come from .noise of the pump
+and the filter, and the reference buffer's from a .noise run of its path. Each source
+is shaped by the loop's transfer at the fitted parameters and integrated from
+10 kHz to 25 MHz at 500 MHz in narrow mode. The bench prints the figure by
+source.
+
+7. Results
+==========
+
+RESULTS_TABLE
+
+8. Crossing corners
+===================
+
+Each block's shortest bench was run once, with nominal devices, at the four
+crossings of supply, temperature and passives that the corners above leave
+out (``make crossings``, commit 0ccd18c; the divider bench at commit
+0398ad5). The table gives the figures. A figure outside a row's limit is
+marked with an asterisk, and every such case is listed in ``signoff/pending``
+(crossing_misses).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - ss 1.14 V -40 C
+     - ff 1.14 V 125 C
+     - ss 1.14 V 125 C, bcs
+     - ff 1.26 V -40 C, wcs
    * - bias start-up (us)
-     - at most 1
-     - 0.044
-     - 0.065
-     - 0.025
-     - met
-   * - settling run locked
-     - at least 1
-     - 1
-     - 1
-     - 1
-     - met
-   * - lock time after the pumps start (us)
-     - none
-     - 1.46
-     - 1.40
-     - 1.42
-     - reported
-   * - static offset in the settling run (ps)
-     - none
-     - 12.4
-     - 29.4
-     - 6.7
-     - reported
-   * - ten cycles on transistors, count and sign
-     - at least 1
-     - 1
-     - 0
-     - 1
-     - unmet at ss
-   * - power at 600 MHz in narrow-mode lock (mW)
-     - at most 14
-     - 4.83
-     -
-     -
-     - met
-   * - pump offset, worst of 20 samples (ps)
-     - at most 50
-     - 134.5
-     - 256.4
-     - 107.0
-     - unmet
-   * - reference spur, schematic pump (dBc)
-     - at most -33
-     - -74.6
-     - -68.1
-     - -80.6
-     - not signed, the pump is not drawn
+     - 0.091
+     - 0.124
+     - 0.176
+     - 0.095
+   * - band 0 bottom, band 3 top (MHz)
+     - 224.3, 612.4 *
+     - no figure *
+     - 419.0 *, 783.3
+     - 156.9 *, 758.6
+   * - band overlap (%)
+     - 40.9
+     - no figure *
+     - 11.2
+     - 46.6
+   * - PFD reset delay (ps)
+     - 211.0 *
+     - 156.0
+     - 119.8 *
+     - 204.9 *
+   * - PWD quiet and wide thresholds (ps)
+     - 93.8, 337.5
+     - 81.3, 262.5
+     - 56.3 *, 237.5 *
+     - 118.8, 337.5
+   * - R narrow and wide (kOhm)
+     - 10.87, 3.67
+     - 9.17, 2.23
+     - 9.17, 2.43
+     - 10.87, 2.63
+   * - pump static offset (ps), I_eff at code 0 (uA)
+     - 21.9, 7.85
+     - 13.7, 10.28
+     - 0.9, 17.30
+     - 22.1, 8.26
+   * - divider count error, ratio error
+     - DIV_SSM40
+     - DIV_FF125
+     - 0, 0.00058
+     - 0, 0.00039
 
-At the slow corner the pump's static imbalance gives 1.1 fC a cycle, more
-than a 20 ps start error draws, so the early run's first charge has the sign
-of the lock point. Both runs converge there, and the charge difference of the
-two runs has the right sign. The relock, cold lock, margin, jitter, model
-agreement, phase spacing, logic and flow rows are not measured, because their
-benches are not built.
+At ss and -40 C band 3 reaches only 612 MHz at the top of the window, so the
+band search would not find a band for N = 12 there, and five tuning points
+ran past their windows. At ff, 1.14 V and 125 C the vco bench's noise step
+found no oscillator gain at the lock point, so the bench gave no figure. At
+ff and -40 C with wcs passives one band 0 point did not settle, which gives
+the low bottom figure. With bcs passives at ss the band 0 bottom is 419 MHz,
+above the 400 MHz row. The PFD's reset delay follows the rppd and cap_cmim
+corners of its RC ramps, and the PWD's thresholds move with it.
 
-6. Verification
+9. Verification
 ===============
 
 Sign-off is the machine's ``signoff`` command, run on ``signoff/spora.toml``
-(kind models) by CI at the typical, slow and fast corners. Each leaf cell is
+(kind models) by CI at the typical, slow and fast corners. Every leaf cell is
 simulated from its schematic netlist, since nothing is drawn yet. The benches
-are listed below.
+are listed below. Their CPU minutes at each corner are in the design review.
 
 .. list-table::
    :header-rows: 1
@@ -339,28 +511,70 @@ are listed below.
    * - Bench
      - What it runs
    * - vco
-     - the ring loaded by its buffers, sampler loads and divider input, four
-       bands at five points of the control window
+     - the ring loaded by its buffers, sampler loads and divider cells, four
+       bands at points across the control window, the lock point that the
+       band search picks for 500 MHz, and the ring's L(1 MHz) by source from
+       .noise of the bias chain
    * - bias
-     - start-up of the beta multiplier and the ring from a 100 ns supply ramp
+     - start-up of the bias and the filtered oscillator bias from a supply
+       ramp, judged once the tail current has settled
+   * - ring
+     - the ring with its bias and the eight buffers with their sampler loads
+       and divider cells at 600 MHz, 20 mismatch samples at every corner,
+       each spacing judged against the sample's own period
    * - pump
-     - PFD and pumps with vctrl held through 1 kOhm and a copy of C2, 20
-       mismatch samples at every corner
+     - PFD and pumps at scale code 0 with vctrl held through 10 kOhm and 2 pF,
+       three vctrl points each from its own operating point, 20 mismatch
+       samples at every corner
    * - lpf, pfd, pwd, divider, ctrl_cosim
-     - each block alone with its next stage as load
+     - each block alone with its next stage as load; the divider clocked by a
+       phase buffer at 1.05 times the corner's top frequency and at 300 MHz
+   * - model
+     - block measurements on transistors, the real-number model fitted to
+       them and run in Icarus Verilog, and the jitter budget
    * - loop
      - settling run: PFD, PWD, pumps, filter and bias on transistors, the
        controller RTL in Icarus through d_cosim, and the oscillator and
        divider as a phase integrator fitted to the transistor ring at that
-       corner; it starts from the preset with a 300 ps phase error in wide
-       mode and must switch to narrow mode and hold lock
+       corner; it starts 300 ps off on a reference edge in wide mode and
+       must switch to narrow mode and hold lock. Beside it, two runs started
+       in lock with the mode forced take a 200 ps phase step, and the model
+       runs the same steps from the same states
    * - cycles
      - every block on transistors, vctrl from a search of the ring to within
        50 ppm of 600 MHz, narrow mode held, two runs of ten reference
        cycles started 20 ps early and 20 ps late
+   * - logic
+     - the controller closed around the real-number model in Icarus
+       Verilog, 26 self-checking cases and a reset test
+   * - flow
+     - the kit's OpenROAD flow on the controller at its slow and fast
+       corners with a 5 % derate
 
 The settling run and the ten cycles replace a full closed loop on
-transistors, which would take over 30 minutes a corner. The real-number
-model, the jitter budget, the ring bench, the logic bench and the logic's
-OpenROAD flow are not built yet, and their rows stand in ``signoff/pending``
-with every other open item.
+transistors, which would take hours a corner. Four planted faults check that
+the benches can fail: the wide-mode bypass of the filter cut (margin_wide),
+the lock counter accepting 31 quiet cycles (logic_bench), the oscillator's
+tail diode drawn at minimum length (range_low), and the main pump's inputs
+swapped, which the cycles bench was run on once and CI does not run.
+
+10. Plots
+=========
+
+The plots below are drawn by the scripts in ``doc/plots/`` from the run that
+each caption names.
+
+.. figure:: img/tuning_curves.png
+
+   Tuning curves of the four bands at tt, ss and ff (vco bench, commit
+   a73c7a0).
+
+.. figure:: img/lock_transient.png
+
+   Time error, vctrl and mode of the settling run at typical (loop bench,
+   LOCKRUN).
+
+.. figure:: img/phase_noise.png
+
+   Phase noise at 500 MHz in narrow mode by source at typical (model bench,
+   NOISERUN). It is an estimate from .noise and the ISF.

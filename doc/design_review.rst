@@ -154,7 +154,8 @@ the same columns.
        leg, and pump currents scaled with N by the controller (cp_scale).
      - Model bench at every corner: margin_narrow and margin_wide, worst over
        N = 8 to 12 at the band that the search picks, and the loop-gain
-       ratio's range.
+       ratio's range. The margins are met; the range is not, at ss and ff
+       (pending row loop_gain_range).
    * - 12
      - Bias-chain noise put the ring's L(1 MHz) near -82 dBc/Hz against
        -103 dBc/Hz, mostly from the beta multiplier and a mirror that
@@ -163,19 +164,22 @@ the same columns.
      - Reference filtered near 100 kHz, no mirror up into the tails, mirror
        devices at twice the minimum length or more.
      - Row jitter at every corner, and the ring's L(1 MHz) by source that the
-       vco bench prints.
+       vco bench prints. Not met: the replica bias on vbp now dominates (see
+       signoff/pending).
    * - 13
      - Phase-buffer delay sigma 9 ps at ss and 125 C against 1.5 ps, from a
        small input pair, a minimum-size second stage and a tail tied to vdd.
      - high
      - Larger input pair and second stage, tail biased from a copy of vbn.
-     - Row phase_spacing (ring bench, 20 samples, every corner).
+     - Row phase_spacing (ring bench, 20 samples, every corner). Not met
+       (see signoff/pending).
    * - 14
      - The idle wide leg's current moved the dump node 2 to 3 mV per uA of
        imbalance, which gave +67 and -112 ps of offset at ss.
      - high
      - Dump node held within 1 mV of vctrl at every corner and sample.
-     - Row pump_offset at every corner, 20 samples.
+     - Row pump_offset at every corner, 20 samples. Not met at tt and ss
+       (see signoff/pending).
    * - 15
      - The pump bench read each vctrl point 19 to 39 ns after its own step,
        while the dump node settled in about 100 ns.
@@ -454,67 +458,105 @@ at typical and scale code 0 shows the up state's current reversed (-15.33 uA
 becomes +20.25 uA). The cycles bench has not been run on the patched new
 pump, so the record above stands for the first-cut pump only.
 
-3. Bench run times at the typical corner
-========================================
+3. Bench CPU minutes at each corner
+===================================
 
-Each bench sets its own minutes in ``signoff/spora.toml``. The table gives the
-wall time of each bench at the typical corner, read from ``signoff sim`` runs
-of one bench at one corner on this machine (8 cores, one ngspice thread a run).
+The table gives the CPU minutes (user and system) of each bench at each
+corner, with its budget, from ``signoff sim`` runs of one bench at one corner
+on this machine, one ngspice thread a run. The model bench counts its own
+runs. Each figure names the commit that it was measured on. A bench whose
+circuits changed after its run is marked with the commit of that run, and a
+corner without a figure on the present design is marked as such.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 18 52
+   :widths: 14 10 12 12 12 40
 
    * - Bench
-     - Minutes set
-     - Wall time at typical
+     - Budget
+     - tt
+     - ss
+     - ff
      - Runs
-   * - bias
-     - 8
-     - 4.3 min
-     - supply ramp and start-up
-   * - lpf
-     - 3
-     - 0.1 min
-     - preset levels and resistances
-   * - divider
-     - 6
-     - 2.8 min
-     - N = 8 to 12 at 300 and 750 MHz
-   * - pfd
-     - 3
-     - 0.4 min
-     - outputs, reset delay, skews
-   * - pwd
-     - 4
-     - 1.5 min
-     - quiet and wide thresholds
-   * - ctrl_cosim
-     - 3
-     - 0.8 min
-     - controller in Icarus through d_cosim
    * - vco
-     - 15
-     - 7.7 min
-     - four bands across the window
+     - 3
+     - 3.42
+     - 3.32
+     - 3.28
+     - commit a73c7a0
+   * - bias
+     - 1.5
+     - 0.85
+     - 0.98
+     - 1.40
+     - commit a73c7a0
+   * - ring
+     - 7
+     - 5.52
+     - 5.55
+     - 6.8
+     - 20 samples; tt and ss at commit 0ccd18c, ff at commit 9726aa8
    * - pump
-     - 8
-     - 29.6 min
-     - 20 mismatch samples of about 1.5 min, one after another
+     - 5
+     - 17.0
+     - 18.3
+     - 15.9
+     - 20 samples; tt and ss at commit 0ccd18c, ff at commit ccd1ac9 with
+       the earlier pump currents
+   * - pfd, pwd and lpf
+     - 1.5
+     - 1.10
+     - 1.18
+     - 1.14
+     - commit ccd1ac9
+   * - divider
+     - 2
+     - 2.89
+     - 2.37
+     - 2.76
+     - commit 0398ad5
+   * - ctrl_cosim
+     - 1
+     - 0.86
+     - 1.00
+     - 0.87
+     - commit 0398ad5
+   * - model
+     - 5
+     - 7.36
+     - 7.09
+     - 8.17
+     - the bench's own count in the CI run of commit 4f42b13
    * - loop
-     - 90
-     - 42 min
-     - 8.5 min of oscillator fit, then the settling run
+     - 25
+     - 46.8
+     - not measured
+     - not measured
+     - tt at commit 9784bba, before the ring was resized; the settling run
+       alone takes about 36
    * - cycles
-     - 75
-     - 35 min
-     - vctrl search, then the early and late runs side by side
+     - 30
+     - 28.0
+     - 20.9
+     - not measured
+     - tt at commit 0ccd18c, ss at commit 97fc50a before the ring was
+       resized
+   * - logic
+     - 1
+     - 0.13
+     -
+     -
+     - no corner
+   * - flow
+     - 5
+     - 3.46
+     -
+     -
+     - its own slow and fast corners
 
-The times come from ``signoff sim`` runs of commit e0ee773 on 2026-12-20,
-each bench alone with one core given (``-j 1``, two for cycles). Other runs
-shared the machine at the time, with 7 to 11 ngspice processes on 8 cores, so
-the figures are upper bounds for an idle machine. The minutes in the
-configuration apply to each ngspice run, so a mismatch sample of the pump
-bench has 8 minutes. The loop and cycles benches at three corners set the CI
-time, which is over an hour against the aim of 30 minutes and is listed as
-open.
+The loop, pump, vco and model benches are over their budgets, and CI in all
+takes about 330 CPU-minutes against the aim of 200, so the pending row
+ci_time stays open. The loop bench's settling run co-simulates the
+controller through d_cosim, which doubles its time points, and needs a step
+limit of 0.2 ns (a run at 0.3 ns stopped with a too small time step at
+267 ns on the deck of commit 9784bba).
