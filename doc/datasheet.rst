@@ -482,8 +482,8 @@ marked with an asterisk, and every such case is listed in ``signoff/pending``
      - 0.9, 17.30
      - 22.1, 8.26
    * - divider count error, ratio error
-     - DIV_SSM40
-     - DIV_FF125
+     - 0, 0.00079
+     - 0, 0.00103 *
      - 0, 0.00058
      - 0, 0.00039
 
@@ -577,4 +577,4 @@ each caption names.
 .. figure:: img/phase_noise.png
 
    Phase noise at 500 MHz in narrow mode by source at typical (model bench,
-   NOISERUN). It is an estimate from .noise and the ISF.
+   CI run of commit 4f42b13). It is an estimate from .noise and the ISF.
