@@ -425,7 +425,246 @@ source.
 7. Results
 ==========
 
-RESULTS_TABLE
+The table gives every row at the three corners with the run that made each
+figure. CI is the run of ``.ci/run`` on a clean clone of commit 4f42b13, and a
+commit names a ``signoff sim`` run of one bench at one corner, as the README
+explains. Open rows stand in ``signoff/pending`` with their reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 10 10 10 14 16
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Status
+     - Run
+   * - range_low: band 0 bottom (MHz)
+     - at most 400
+     - 354.5
+     - 373.3
+     - 348.0
+     - met
+     - a73c7a0
+   * - range_high: band 3 top (MHz)
+     - at least 600
+     - 771.0
+     - 703.5
+     - 858.4
+     - met
+     - a73c7a0
+   * - band_overlap (%)
+     - at least 5
+     - 28.1
+     - 13.6
+     - 41.4
+     - met
+     - a73c7a0
+   * - range_low_search, project (MHz)
+     - at most 387
+     - 354.5
+     - 373.3
+     - 348.0
+     - met
+     - a73c7a0
+   * - range_high_search, project (MHz)
+     - at least 638
+     - 771.0
+     - 703.5
+     - 858.4
+     - met
+     - a73c7a0
+   * - band_overlap_search, project (%)
+     - at least 9.5
+     - 28.1
+     - 13.6
+     - 41.4
+     - met
+     - a73c7a0
+   * - kvco_ratio, project
+     - at most 2
+     - 1.31
+     - 1.43
+     - 1.28
+     - met
+     - a73c7a0
+   * - vco_settled, vco_record, project
+     - at most 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - met
+     - a73c7a0
+   * - startup (us)
+     - at most 1
+     - 0.106
+     - 0.201
+     - 0.074
+     - met
+     - CI
+   * - phase_spacing (ps)
+     - at most 10
+     - 34.6
+     - 37.7
+     - 30.1 (19 samples)
+     - unmet
+     - CI
+   * - reset_delay, project (ps)
+     - 150 to 200
+     - 179.2
+     - 180.6
+     - 165.8
+     - met
+     - CI
+   * - quiet_threshold, project (ps)
+     - 70 to 130
+     - 93.8
+     - 93.8
+     - 93.8
+     - met
+     - CI
+   * - wide_threshold, project (ps)
+     - 240 to 360
+     - 287.5 to 312.5
+     - 312.5
+     - 262.5 to 287.5
+     - met
+     - CI
+   * - pump_offset, worst of 20 samples (ps)
+     - at most 50
+     - 50.4
+     - no figure (19 samples reach 111.7)
+     - no figure (19 samples reach 43.0)
+     - unmet
+     - CI
+   * - divider_count, project
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - met
+     - 0398ad5
+   * - divider_ratio, project
+     - at most 0.001
+     - 0.00044
+     - 0.00144
+     - 0.00138
+     - unmet at ss, ff
+     - 0398ad5
+   * - relock (us)
+     - at most 3
+     - 0.356
+     - 0.495
+     - 0.238
+     - met
+     - CI
+   * - cold_lock (us)
+     - at most 12
+     - 6.61
+     - 6.77
+     - 6.61
+     - met
+     - CI
+   * - margin_narrow (deg)
+     - at least 45
+     - 66.1
+     - 65.6
+     - 65.5
+     - met
+     - CI
+   * - margin_wide (deg)
+     - at least 45
+     - 52.9
+     - 57.3
+     - 47.0
+     - met
+     - CI
+   * - jitter, estimate (ps)
+     - at most 12
+     - 58.2
+     - 68.8
+     - 46.3
+     - unmet
+     - CI
+   * - lock_typical, lock_corners: settling run locked
+     - at least 1
+     - not seen
+     - 0
+     - not seen
+     - unmet at ss
+     - CI
+   * - static_offset in the settling run (ps)
+     - none (stretch)
+     - not seen
+     - 26.2
+     - not seen
+     - reported
+     - CI
+   * - model_narrow (%)
+     - at most 20
+     - not seen
+     - no figure
+     - not seen
+     - unmet at ss
+     - CI
+   * - model_wide (%)
+     - at most 20
+     - not seen
+     - 25.8
+     - not seen
+     - unmet at ss
+     - CI
+   * - cycles_typical, cycles_corners: count and sign
+     - at least 1
+     - 1
+     - 0
+     - 1
+     - unmet at ss
+     - 0ccd18c
+   * - power in narrow-mode lock at 600 MHz (mW)
+     - at most 14
+     - 10.93
+     -
+     -
+     - met
+     - 0ccd18c
+   * - spur (dBc)
+     - at most -33
+     - -67.8 (schematic)
+     - -68.3 (schematic)
+     - -64.1 (schematic)
+     - not signed: schematic pump, printed as spur_schematic_dbc
+     - 0ccd18c
+   * - logic_bench: failures
+     - at most 0
+     - 0
+     -
+     -
+     - met
+     - CI
+   * - logic_reset: unknown outputs
+     - at most 0
+     - 0
+     -
+     -
+     - met
+     - CI
+   * - flow_routed: violations
+     - at most 0
+     - 0
+     -
+     -
+     - met
+     - CI
+   * - flow_setup, flow_hold: worst slack (ns)
+     - at least 0
+     - setup 3.656, hold 0.0975
+     -
+     -
+     - met
+     - CI
 
 8. Crossing corners
 ===================
@@ -572,7 +811,7 @@ each caption names.
 .. figure:: img/lock_transient.png
 
    Time error, vctrl and mode of the settling run at typical (loop bench,
-   LOCKRUN).
+   commit 62bd57f, with the first-cut ring and pump).
 
 .. figure:: img/phase_noise.png
 

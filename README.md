@@ -20,36 +20,58 @@ runs the loop wide (4 MHz) until a pulse-width detector sees the phase detector 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 71e68b3 on 2026-12-20, which ran
-`signoff run signoff/spora.toml` at the three corners (tt 1.20 V 27 C, ss 1.14 V 125 C, ff 1.26 V -40 C). Every
-leaf cell was simulated from its schematic, since nothing is drawn yet. The verdict of that run was SIGNOFF FAIL
-for one row (cycles_corners) that was not yet on the pending list; it is now listed in `signoff/pending` with
-every other open row.
+The table gives every row of the specification and the project's own rows at the three corners (tt 1.20 V 27 C,
+ss 1.14 V 125 C, ff 1.26 V -40 C). Every leaf cell was simulated from its schematic, since nothing is drawn yet.
+Each figure names its run in the last column:
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| range_low: band 0 bottom (MHz) | at most 400 | 323.9 | 278.9 | 356.1 | met |
-| range_high: band 3 top (MHz) | at least 600 | 766.4 | 650.2 | 909.3 | met |
-| band_overlap (%) | at least 5 | 26.2 | 12.5 | 33.6 | met |
-| range_low_search, project row (MHz) | at most 387 | 323.9 | 278.9 | 356.1 | met |
-| range_high_search, project row (MHz) | at least 619 | 766.4 | 650.2 | 909.3 | met |
-| startup (us) | at most 1 | 0.044 | 0.065 | 0.025 | met |
-| divider_count, project row | at most 0 | 0 | 0 | 0 | met |
-| lock_typical, lock_corners: settling run locked | at least 1 | 1 | 1 | 1 | met |
-| lock time in the settling run after the pumps start (us) | none | 1.46 | 1.40 | 1.42 | reported |
-| static_offset in the settling run (ps) | none (stretch) | 12.4 | 29.4 | 6.7 | reported |
-| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 1 | unmet at ss |
-| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 4.83 | | | met |
-| pump_offset, worst of 20 mismatch samples (ps) | at most 50 | 134.5 | 256.4 | 107.0 | unmet |
-| spur (dBc) | at most -33 | -74.6 | -68.1 | -80.6 | not signed: schematic pump, printed as spur_schematic_dbc |
+- CI: the run of `.ci/run` on a clean clone of commit 4f42b13 on 2026-12-21. That run used the earlier bench
+  time-outs, so the vco and cycles benches timed out in it, and its divider bench still drove the phase buffer
+  without the buffer's new vbn port; their figures come from the runs named instead.
+- a73c7a0, 0ccd18c, 0398ad5, 9726aa8: `signoff sim signoff/spora.toml BENCH --corner C` of that commit. The
+  circuits of the bench in question are the same as in 4f42b13, except that the pump of 0ccd18c has its present
+  currents and the divider bench of 0398ad5 its present phase-buffer bias.
 
-At the slow corner the pump's static imbalance is larger than the 20 ps start error of the ten-cycle runs, so the
-early run's first charge has the lock point's sign, although both runs converge. The pump offset is worst at the
-top of the window. Part of it is edge skew between the PFD's complementary outputs, which the pump turns into
-offset at 1 to 1.5 ps per ps. The change that keeps the wide leg biased in narrow mode raised the worst sample
-from 168 to 256 ps, by a path not traced yet. Not yet measured, because their benches are not built: relock,
-cold_lock, margin_narrow, margin_wide, jitter, model_narrow, model_wide, phase_spacing, logic_bench, logic_reset,
-flow_routed, flow_setup and flow_hold.
+| Row | Limit | tt | ss | ff | Status | Run |
+|---|---|---|---|---|---|---|
+| range_low: band 0 bottom (MHz) | at most 400 | 354.5 | 373.3 | 348.0 | met | a73c7a0 |
+| range_high: band 3 top (MHz) | at least 600 | 771.0 | 703.5 | 858.4 | met | a73c7a0 |
+| band_overlap (%) | at least 5 | 28.1 | 13.6 | 41.4 | met | a73c7a0 |
+| range_low_search, project (MHz) | at most 387 | 354.5 | 373.3 | 348.0 | met | a73c7a0 |
+| range_high_search, project (MHz) | at least 638 | 771.0 | 703.5 | 858.4 | met | a73c7a0 |
+| band_overlap_search, project (%) | at least 9.5 | 28.1 | 13.6 | 41.4 | met | a73c7a0 |
+| kvco_ratio, project | at most 2 | 1.31 | 1.43 | 1.28 | met | a73c7a0 |
+| vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | a73c7a0 |
+| startup (us) | at most 1 | 0.106 | 0.201 | 0.074 | met | CI |
+| phase_spacing (ps) | at most 10 | 34.6 | 37.7 | 30.1 (19 samples) | unmet | CI |
+| reset_delay, project (ps) | 150 to 200 | 179.2 | 180.6 | 165.8 | met | CI |
+| quiet_threshold, project (ps) | 70 to 130 | 93.8 | 93.8 | 93.8 | met | CI |
+| wide_threshold, project (ps) | 240 to 360 | 287.5 to 312.5 | 312.5 | 262.5 to 287.5 | met | CI |
+| pump_offset, worst of 20 samples (ps) | at most 50 | 50.4 | no figure (19 samples reach 111.7) | no figure (19 samples reach 43.0) | unmet | CI |
+| divider_count, project | at most 0 | 0 | 0 | 0 | met | 0398ad5 |
+| divider_ratio, project | at most 0.001 | 0.00044 | 0.00144 | 0.00138 | unmet at ss, ff | 0398ad5 |
+| relock (us) | at most 3 | 0.356 | 0.495 | 0.238 | met | CI |
+| cold_lock (us) | at most 12 | 6.61 | 6.77 | 6.61 | met | CI |
+| margin_narrow (deg) | at least 45 | 66.1 | 65.6 | 65.5 | met | CI |
+| margin_wide (deg) | at least 45 | 52.9 | 57.3 | 47.0 | met | CI |
+| jitter, estimate (ps) | at most 12 | 58.2 | 68.8 | 46.3 | unmet | CI |
+| lock_typical, lock_corners: settling run locked | at least 1 | not seen | 0 | not seen | unmet at ss | CI |
+| static_offset in the settling run (ps) | none (stretch) | not seen | 26.2 | not seen | reported | CI |
+| model_narrow (%) | at most 20 | not seen | no figure | not seen | unmet at ss | CI |
+| model_wide (%) | at most 20 | not seen | 25.8 | not seen | unmet at ss | CI |
+| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 1 | unmet at ss | 0ccd18c |
+| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 10.93 |  |  | met | 0ccd18c |
+| spur (dBc) | at most -33 | -67.8 (schematic) | -68.3 (schematic) | -64.1 (schematic) | not signed: schematic pump, printed as spur_schematic_dbc | 0ccd18c |
+| logic_bench: failures | at most 0 | 0 |  |  | met | CI |
+| logic_reset: unknown outputs | at most 0 | 0 |  |  | met | CI |
+| flow_routed: violations | at most 0 | 0 |  |  | met | CI |
+| flow_setup, flow_hold: worst slack (ns) | at least 0 | setup 3.656, hold 0.0975 |  |  | met | CI |
+
+Open rows, with their reasons and attempts, stand in `signoff/pending`. The phase spacing misses by over three
+times at every corner and its cause is not found. The pump offset misses at tt by 0.4 ps and has no figure at ss and ff,
+after the pump currents were lowered to hold the loop gain. The jitter estimate is dominated by the replica bias's
+devices, whose noise reaches the ring through vbp unfiltered. The spur row waits for the pump's layout. The CI
+run's loop benches at tt and ff were still running, past 60 CPU-minutes each, when this table was written, so
+their figures are marked as not seen.
 
 ## Set-up and use
 
