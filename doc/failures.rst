@@ -423,6 +423,16 @@ block, in the order the blocks were built.
    point lies outside them. The cycles bench seeds from four points after
    8 ns.
 
+5.16 Settling run past its time-out with the resized ring
+   The resized oscillator bias, which the settling run simulates on
+   transistors, raised the run's cost from about 36 to over 70 CPU-minutes,
+   and in the CI run of commit 4f42b13 the typical run stopped without a
+   record at about the bench's 90-minute time-out. The run is now 200 reference cycles. The loop locked
+   after about 72 cycles at typical before the ring was resized (commit
+   9784bba), so the last 50 cycles still follow lock there; the slow
+   corner's narrow tail of note 5.13 is not covered, and that corner fails
+   for other reasons now (see signoff/pending).
+
 6. Control logic
 ================
 
