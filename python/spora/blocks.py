@@ -39,10 +39,9 @@ GUESS_MARGIN    = 1.1
 # The pump's ibias input is a diode-connected PMOS in every ring deck
 PUMP_INPUT      = "xcpload ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=2u ng=2"
 
-# Pump switch states as (up, upb, dn, dnb, wide). Main PMOS gate upb, main
-# NMOS gate dn, sub PMOS gate up, sub NMOS gate dnb. The wide leg's gates are
-# decoded from up and upb, and from dn and dnb, so its states must keep each
-# pair complementary, and the opposite sub leg then conducts as well.
+# Pump switch states as (up, upb, dn, dnb, wide). The steering latches take
+# each pair complementary only, so every state has one main and one sub leg
+# on (see pump_table).
 PUMP_STATES     = {"up": (1, 0, 0, 1, 0), "down": (0, 1, 1, 0, 0), "idle": (0, 1, 0, 1, 0),
                    "up_wide": (1, 0, 0, 1, 1), "down_wide": (0, 1, 1, 0, 1)}
 SUB_SHARE       = 4 / 25
@@ -389,7 +388,6 @@ def pump_table(rows, vctrls):
             raise ngspice.SimulationError(f"{leg} pump at code {code}, {vctrls[index]:.3f} V: net source "
                                           f"{source[code, index] * 1e6:.2f} uA, net sink {sink[code, index] * 1e6:.2f} uA")
         result[f"{leg}_net"] = (source + sink) / 2
-        result[f"{leg}_imbalance"] = source - sink
     result["sub"] = SUB_SHARE * result["main_net"]
     result["main"] = result["main_net"] + result["sub"]
     result["wide"] = result["wide_net"] + result["sub"]
