@@ -20,14 +20,13 @@ Vdd     vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 *  Controls
 * ------------------------------------------------------------------------------
-* Band 2 holds 600 MHz inside the control window at every corner. vctrl for
-* 600 MHz comes from the vco bench's band 2 curve at each corner, which the
-* supply names, moved to the median of 20 mismatch samples. Mismatch spreads
-* the frequency by about 4 %, so a sample that lands more than 7 % from
-* 600 MHz gives no figure. A search inside the deck would cost two more
-* settling runs for every sample.
+* Band 2 holds 600 MHz inside the control window at every corner. The ring
+* starts at the vctrl that gives 600 MHz on the nominal devices of the corner,
+* which the supply names. Mismatch moves a sample by several percent, so the
+* control pass below moves vctrl once, by the frequency error over the band 2
+* slope of the corner.
 
-.param vset = {vdd < 1.17 ? 0.64 : (vdd > 1.23 ? 0.545 : 0.60)}
+.param vset  = {vdd < 1.17 ? 0.64 : (vdd > 1.23 ? 0.545 : 0.60)}
 Vctrl   vctrl 0 {vset}
 
 Vband1  band1_src 0 {vdd}
@@ -79,22 +78,46 @@ xload7  ph7 vdd 0  spora_sampler_load
 * ground, because with mismatch at ff the operating point failed to
 * converge in a quarter of the samples without them. The shunts draw about
 * 1 nA a node.
-* The spacing is read over the two periods of ph0 that follow 6 ns, each
-* against its own period. The 33 ps step limit keeps 50 steps a cycle at
-* 600 MHz.
+* The default truncation tolerance placed edges up to 2 ps apart from a run
+* with a 10 ps step, which is a fifth of the limit, so trtol is 1. The 33 ps
+* step limit keeps 50 steps a cycle at 600 MHz.
 
 .ic v(xring.a0)={vdd - 0.1} v(xring.b0)={vdd - 0.4}
-.options rshunt=1e9
-.tran 5p 11.6n 0 33p
+.options rshunt=1e9 trtol=1
+.tran 5p 13.7n 0 33p
 
 .control
 set num_threads=1
+let target = 600e6
+let trim_at = 6e-9
+let from = 8.5e-9
+
+* frequency at the starting vctrl
+stop when time = 6n
 run
+let half = v(vdd)[0] / 2
+let first = 0
+let second = 0
+meas tran first when v(ph0)=$&half rise=1 td=2.2e-9
+meas tran second when v(ph0)=$&half rise=2 td=2.2e-9
+let freq_start_mhz = 1 / (second - first) / 1e6
+echo "freq_start_mhz = $&freq_start_mhz"
+
+* band 2 slope near 600 MHz on nominal devices, by corner
+let slope = 490e6
+if v(vdd)[0] < 1.17
+  let slope = 400e6
+end
+if v(vdd)[0] > 1.23
+  let slope = 600e6
+end
+let vtrim = v(vctrl)[0] + (target - 1 / (second - first)) / slope
+echo "vctrl_trim = $&vtrim"
+alter vctrl dc = $&vtrim
+resume
+
 let settled = 1
-let target  = 600e6
-let half    = v(vdd)[0] / 2
-let t_end   = time[length(time) - 1]
-let from    = 6e-9
+let t_end = time[length(time) - 1]
 
 * rising edges of every phase over two periods of ph0
 let times = vector(17)
@@ -135,20 +158,21 @@ foreach cycle 0 1
   end
 end
 
-* The dummy cells kick alternate cycles, so the two periods may differ by
-* up to 3 %. A record that drifts more, runs past its end or misses 600 MHz
-* by more than 7 % gives no figure.
+* The dummy divider cells load alternate cycles differently, which moves
+* the period by about 0.3 %. A record whose periods differ by more than 1 %,
+* that runs past its end, or that the trim left more than 1.5 % from
+* 600 MHz gives no figure.
 let period_1 = times[8] - times[0]
 let period_2 = times[16] - times[8]
 let drift_pct = 100 * (period_1 - period_2) / period_2
-if abs(drift_pct) > 3
+if abs(drift_pct) > 1
   let settled = 0
 end
 if times[16] >= t_end
   let settled = 0
 end
 let freq_mhz = 2 / (times[16] - times[0]) / 1e6
-if abs(freq_mhz - 600) > 42
+if abs(freq_mhz - 600) > 9
   let settled = 0
 end
 let spacing_error_ps = worst * 1e12
