@@ -20,11 +20,12 @@ Vdd     vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 *  Controls
 * ------------------------------------------------------------------------------
-* Band 2 holds 600 MHz inside the control window at every corner. The ring
-* starts at the vctrl that gives 600 MHz on the nominal devices of the corner,
-* which the supply names. Mismatch moves a sample by several percent, so the
-* control pass below moves vctrl once, by the frequency error over the band 2
-* slope of the corner.
+* Band 2 holds 600 MHz inside the control window at every corner. A short
+* first run at the vctrl that gives 600 MHz on the corner's nominal devices
+* (the supply names the corner) measures the sample's frequency, and the
+* second run starts from vctrl moved by that error over the band 2 slope.
+* A step inside one run settled too slowly at ss, where the bias still moved
+* the period by 1 % three nanoseconds later.
 
 .param vset  = {vdd < 1.17 ? 0.64 : (vdd > 1.23 ? 0.545 : 0.60)}
 Vctrl   vctrl 0 {vset}
@@ -84,38 +85,50 @@ xload7  ph7 vdd 0  spora_sampler_load
 
 .ic v(xring.a0)={vdd - 0.1} v(xring.b0)={vdd - 0.4}
 .options rshunt=1e9 trtol=1
-.tran 5p 13.7n 0 33p
+.tran 5p 10.7n 0 33p
 
 .control
 set num_threads=1
-let target = 600e6
-let trim_at = 6e-9
-let from = 8.5e-9
 
-* frequency at the starting vctrl
-stop when time = 6n
-run
+* frequency at the starting vctrl, over one period of ph0 or ph4,
+* whichever rises first after 3 ns
+tran 5p 6n 0 33p
+let target = 600e6
 let half = v(vdd)[0] / 2
 let first = 0
 let second = 0
-meas tran first when v(ph0)=$&half rise=1 td=2.2e-9
-meas tran second when v(ph0)=$&half rise=2 td=2.2e-9
+let lead = 0
+meas tran first when v(ph0)=$&half rise=1 td=3e-9
+meas tran lead when v(ph4)=$&half rise=1 td=3e-9
+let after = 0.5 / target
+if lead < first
+  let after = lead + 0.5 / target
+  meas tran second when v(ph4)=$&half rise=1 td=$&after
+  let first = lead
+else
+  let after = first + 0.5 / target
+  meas tran second when v(ph0)=$&half rise=1 td=$&after
+end
 let freq_start_mhz = 1 / (second - first) / 1e6
 echo "freq_start_mhz = $&freq_start_mhz"
 
 * band 2 slope near 600 MHz on nominal devices, by corner
 let slope = 490e6
 if v(vdd)[0] < 1.17
-  let slope = 400e6
+  let slope = 340e6
 end
 if v(vdd)[0] > 1.23
-  let slope = 600e6
+  let slope = 630e6
 end
 let vtrim = v(vctrl)[0] + (target - 1 / (second - first)) / slope
 echo "vctrl_trim = $&vtrim"
 alter vctrl dc = $&vtrim
-resume
+run
 
+* spacing run at the trimmed vctrl
+let target = 600e6
+let half = v(vdd)[0] / 2
+let from = 5.5e-9
 let settled = 1
 let t_end = time[length(time) - 1]
 
