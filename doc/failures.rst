@@ -115,6 +115,91 @@ block, in the order the blocks were built.
    gmin and source steps did not help, and 1 GOhm from every node to ground
    (rshunt) did, so the ring bench sets it.
 
+1.17 Ring bench edges placed by the time step
+   With ngspice's default truncation tolerance the ring bench placed the
+   phase edges up to 2 ps away from a run with a 10 ps step limit, so the
+   nominal spacing error read 2.5 ps at typical where it is 1.0 ps. The
+   bench now sets trtol to 1, which agrees with the 10 ps run within 0.2 ps
+   at no extra CPU time. It also no longer drops a sample that mismatch
+   moves far from 600 MHz. A first run of 6 ns measures the sample's period,
+   vctrl is moved by the frequency error over the corner's band 2 slope,
+   and the spacing is read in a second run from its own operating point. A
+   vctrl step inside one run was tried first, but at ss the bias still moved
+   the period by 1 % three nanoseconds after the step. A record that the
+   trim leaves more than 1.5 % from 600 MHz, whose two periods differ by
+   more than 1 %, or that runs past its end gives no figure.
+
+1.18 Cause of the phase spacing error
+   At 600 MHz each ring node swings only 0.26 V (0.92 to 1.19 V at typical)
+   in nearly a sine, so the differential slope at a crossing is 2 pi f A,
+   about 1 mV/ps. An offset of 1 mV at a stage or buffer input therefore
+   moves an edge by about 1 ps. A limit of 10 ps on the worst of 160
+   spacings (20 samples of 8) needs a spacing sigma near 2.9 ps, or about
+   2 ps for each edge. The table below gives, for each group of devices,
+   the spacing variance that the kit's mismatch causes. It comes from hand
+   runs at typical on nominal devices, with one device at a time shifted by
+   5 mV of threshold or 2 nm of length and scaled to the kit's sigma
+   (3.9 mV um for NMOS and 2.2 mV um for PMOS over the square root of the
+   gate area, 2 nm of length for every device).
+
+   ============================  ===========  ================
+   Devices                       Size         Variance (ps2)
+   ============================  ===========  ================
+   Ring pair, threshold          30/0.13      25.7
+   Ring latch, threshold         30/0.13      24.9
+   Ring pair, length             30/0.13      17.8
+   Ring latch, length            30/0.13      20.7
+   Ring load, length             45/0.26      15.1
+   Ring load and tail, other                  4.8
+   Buffer pair, threshold        16/0.5       12.1
+   Buffer tail, threshold        24/1         12.2
+   Buffer mirror                 24/0.26      7.4
+   Buffer first inverter (MPA)   12/0.2       10.3
+   Buffer, other devices                      4.2
+   Sum                                        155 (12.5 ps)
+   ============================  ===========  ================
+
+   The sum agrees with the 20-sample run, whose spacings have a sigma of
+   8.9 to 13.7 ps. Three facts set most of it. The kit draws the 2 nm
+   length spread once for each device, whatever its width or finger count,
+   so at 0.13 um it moves the current of the ring's pair and latch by 1.5 %
+   and widening them does not help. The phase buffer decides about 590 ps
+   after its input crossing, where y is near its low level and falls at
+   only 0.6 mV/ps, so its delay follows its own tail current and the first
+   inverter's threshold. The threshold terms fall only with gate area,
+   which loads the ring nodes and raises the ring current needed for
+   600 MHz. Two thirds of the gate area on a ring node is already buffer
+   input, and the ring ran 11 % slower with buffer pairs of 12/0.5 than of
+   8/0.5. Sizing within the power limit (14 mW, 10.9 mW now) cannot bring
+   the variance from 155 ps2 to the 8.4 ps2 that the limit needs. A larger
+   swing at 600 MHz, a buffer that decides at its input crossing, or a trim
+   of the phases is needed.
+
+1.19 Phase spacing attempts 2 and 3 (unmet)
+   Both attempts keep the gate area on a ring node about the same, so that
+   the tuning curves and the bias stay as they are, and move part of it from
+   the buffer inputs to longer ring pairs. The first attempt is note 1.14.
+   The table below gives the worst spacing error of 20 samples from the
+   ring bench with the trim of note 1.17.
+
+   ==========================================  ========  ========  ========
+   Design                                      tt (ps)   ss (ps)   ff (ps)
+   ==========================================  ========  ========  ========
+   Ring pair and latch 30/0.13, buffer 16/0.5  33.4
+   Ring 30/0.26, buffer pair 8/0.5             26.5      56.2      25.0
+   Ring 30/0.18, buffer pair 14/0.5            27.2      35.5      26.3
+   ==========================================  ========  ========  ========
+
+   The 8/0.5 buffer pair lowered the ring's share as expected, but at ss its
+   delay became more sensitive to its input offset (1.9 ps/mV against
+   1.4 ps/mV), so ss got worse. The last design is kept. Its ring is about
+   2 % slower, which moves K_VCO at the 500 MHz lock point from 546, 385 and
+   705 MHz/V to 533, 349 and 705 MHz/V at tt, ss and ff (vco bench), and
+   band 3 at ss now ends at 672 MHz. Neither attempt moves the figure near
+   10 ps, as the analysis of note 1.18 predicts for sizing alone. The first
+   row was run at tt only, with an earlier trim that stepped vctrl inside
+   one run, which served at tt.
+
 2. Divider
 ==========
 
