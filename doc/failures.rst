@@ -297,6 +297,22 @@ block, in the order the blocks were built.
    to 0.65 of its former value, for a K_VCO of about 510 MHz/V in the middle
    of the corner spread.
 
+4.18 Sub-pump balance loop made the narrow loop unstable
+   In the CI run of commit a6341d8 no corner locked, and the narrow step run
+   at typical rang with growing amplitude (200, -162, 845 and -2022 ps at
+   cycles 0, 22, 32 and 48). With vctrl ramped by 10 mV over 200 ns and the
+   PFD inputs in phase, the pump alone delivered up to 37 fC a cycle while
+   the replica node rsub swung by 450 mV. Both rsub (the cascoded replica
+   output) and vnsub (30 pF of sink gates) integrate, so the balance loop had
+   almost no margin, and every move of vctrl set it ringing near 1 MHz, where
+   it drove the sub pump against vctrl. A 300 kOhm rppd from rsub to vctrlf
+   and tails cut to a quarter leave one dominant pole at vnsub. The same ramp
+   then leaves only the charge of the dump nodes that lag vctrl through
+   RISO (about 0.4 fC per mV, which damps), and the narrow step at typical
+   settles from 200 ps with about 20 ps of undershoot. The resistor sets the
+   balance error to the amplifier's offset over 300 kOhm, about 1 nA per
+   0.3 mV.
+
 5. Loop benches
 ===============
 
