@@ -404,6 +404,18 @@ the design as built.
        ring does not reach, so the search sets cal_fail. The datasheet says
        so.
      - Logic bench cases ratio_3_runs_at_8 and ratio_15_cal_fail.
+   * - 39
+     - Found by the CI run of commit a6341d8, not by the review: no corner
+       locked, and the narrow step run at typical rang with growing
+       amplitude. The sub-pump balance loop had two integrating nodes (the
+       replica output and the sink gates), rang near 1 MHz whenever vctrl
+       moved, and drove the sub pump against vctrl inside the PLL's band.
+     - high
+     - 300 kOhm from the replica node to vctrlf and tails at a quarter, so the
+       balance loop has one dominant pole (failure note 4.18).
+     - Loop bench step and settling runs at every corner (rows lock_typical,
+       lock_corners, model_narrow, model_wide). No bench drives the pump
+       alone with a moving vctrl.
 
 
 2. Cycles bench on a copy with the main pump's inputs swapped
