@@ -90,12 +90,13 @@ let stop = 0
 let level2 = 0
 let level1 = 0
 let level0 = 0
-let edge1 = 0
-let edge2 = 0
-let edge3 = 0
+let index = 0
+let crossing = 0
+let edge = 0
+let edges = vector(3)
 let cycles = vector(2)
 let ratio = 0
-let miss = 0
+let worst = 0
 let counted = 0
 
 * ------------------------------------------------------------------------------
@@ -125,9 +126,17 @@ reset
 * ------------------------------------------------------------------------------
 *  Ratio at each N, at 1.05 times the highest frequency and at 300 MHz
 * ------------------------------------------------------------------------------
-* Each of the two measured periods is rounded and compared with N on its
-* own. The edges are cleared before each case, so a miss shows as a large
-* error.
+* The first feedback period, which holds the initial state and the start of
+* the drive, is left out. The next two are judged each on its own, in
+* count and in ratio, so a drifting or unsettled record shows as its worst
+* period. The edges are cleared before each measure, so a missing edge
+* (a record cut short or a miscount) shows as a large error.
+
+* The limit allows 3.3 ps on one 300 MHz period. With a step of period / 50
+* alone, single periods read up to 10.6 ps off at 300 MHz (ss) and 4.8 ps
+* at 880 MHz (ff), against 0.3 ps with a 2 ps step. trtol = 0.5 makes the
+* step follow the fb edge and holds a period to about 0.5 ps.
+option trtol=0.5
 
 set suffix = _fast
 foreach frequency $&fast 300e6
@@ -143,24 +152,27 @@ foreach frequency $&fast 300e6
 
     let period = 1 / $frequency
     let step = period / 50
-    let stop = (2 * $n + 5) * period
+    let stop = (3 * $n + 5) * period
     tran $&step $&stop 0 $&step
 
-    let edge1 = 0
-    let edge2 = 0
-    let edge3 = 0
-    meas tran edge1 when v(fb)=$&half rise=1
-    meas tran edge2 when v(fb)=$&half rise=2
-    meas tran edge3 when v(fb)=$&half rise=3
+    let index = 0
+    while index < 3
+      let crossing = index + 2
+      let edge = 0
+      meas tran edge when v(fb)=$&half rise=$&crossing
+      let edges[index] = edge
+      let index = index + 1
+    end
 
-    let cycles[0] = (edge2 - edge1) / period
-    let cycles[1] = (edge3 - edge2) / period
-    let ratio = (edge3 - edge1) / (2 * period)
+    let cycles[0] = (edges[1] - edges[0]) / period
+    let cycles[1] = (edges[2] - edges[1]) / period
+    let ratio = (edges[2] - edges[0]) / (2 * period)
+    let worst = vecmax(abs(cycles - $n))
     echo "ratio_n$n$suffix = $&ratio"
+    echo "worst_period_n$n$suffix = $&worst"
 
-    let miss = abs(ratio - $n)
-    if miss > ratio_error
-      let ratio_error = miss
+    if worst > ratio_error
+      let ratio_error = worst
     end
     let counted = vecmax(abs(floor(cycles + 0.5) - $n))
     if counted > count_error

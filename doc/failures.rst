@@ -134,6 +134,18 @@ block, in the order the blocks were built.
    edge. The edges are cleared before each measure, so a miscount shows as a
    large error.
 
+2.4 Ratio error from the time step
+   The 300 MHz runs read the ratio 0.0014 off N at ss and ff with every count
+   right. A hand run at ss (N = 10) with a 2 ps step put every feedback period
+   after the first within 0.01 ps of ten input periods, so the divider was
+   right. The bench's step of period / 50 (67 ps) was as long as the fb edge
+   (60 ps from 20 to 80 %), which moved single periods by up to 10.6 ps.
+   Judged period by period, the fast runs at ff were off by up to 4.8 ps as
+   well. Every run now sets trtol to 0.5, so the step follows the edges and a
+   period reads within about 0.5 ps. The bench leaves out the first feedback
+   period and judges the next two each on its own, so a drifting or
+   unsettled record fails.
+
 3. PFD and pulse-width detector
 ===============================
 
