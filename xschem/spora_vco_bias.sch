@@ -370,30 +370,30 @@ C {lab_pin.sym} 400 2400 0 0 {name=l206 lab=nref}
 C {lab_pin.sym} 440 2430 2 0 {name=l207 lab=vss}
 C {lab_pin.sym} 440 2400 2 0 {name=l208 lab=vss}
 T {16 x MN0: 160 uA tail for the larger loads on vbp} 460 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 2400 0 0 {name=MRT l=1u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 2400 0 0 {name=MRT l=1u w=240u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 2370 2 0 {name=l209 lab=rtail}
 C {lab_pin.sym} 660 2400 0 0 {name=l210 lab=vbn}
 C {lab_pin.sym} 700 2430 2 0 {name=l211 lab=vss}
 C {lab_pin.sym} 700 2400 2 0 {name=l212 lab=vss}
-T {W/L 30/1: 1/4 of a stage tail} 720 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 2400 0 0 {name=MR1 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 240/1: two stage tails, since the replica's own noise moves vbp and every load with it} 720 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 2400 0 0 {name=MR1 l=0.13u w=60u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 2370 2 0 {name=l213 lab=rep}
 C {lab_pin.sym} 920 2400 0 0 {name=l214 lab=vdd}
 C {lab_pin.sym} 960 2430 2 0 {name=l215 lab=rtail}
 C {lab_pin.sym} 960 2400 2 0 {name=l216 lab=vss}
-T {W/L 7.5/0.13: 1/4 of an input device, fully on} 980 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MR3 l=0.13u w=7.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 60/0.13: two input devices, fully on} 980 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2400 0 0 {name=MR3 l=0.13u w=60u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2370 2 0 {name=l217 lab=rep}
 C {lab_pin.sym} 1180 2400 0 0 {name=l218 lab=vdd}
 C {lab_pin.sym} 1220 2430 2 0 {name=l219 lab=rtail}
 C {lab_pin.sym} 1220 2400 2 0 {name=l220 lab=vss}
-T {W/L 7.5/0.13: 1/4 of a latch device, fully on} 1240 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 2600 0 0 {name=MRP l=0.26u w=11.25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 60/0.13: two latch devices, fully on} 1240 2445 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2600 0 0 {name=MRP l=0.26u w=90u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 2630 2 0 {name=l221 lab=rep}
 C {lab_pin.sym} -120 2600 0 0 {name=l222 lab=vbp}
 C {lab_pin.sym} -80 2570 2 0 {name=l223 lab=vdd}
 C {lab_pin.sym} -80 2600 2 0 {name=l224 lab=vdd}
-T {W/L 11.25/0.26: 1/4 of a stage load} -60 2645 0 0 0.18 0.18 {}
+T {W/L 90/0.26: two stage loads at the ring's length, so vbp tracks the loads; its flicker noise is vbp's, and only area at 2.25 um fingers lowers it} -60 2645 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 2600 0 0 {name=MO1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2570 2 0 {name=l225 lab=oa}
 C {lab_pin.sym} 140 2600 0 0 {name=l226 lab=rep}
