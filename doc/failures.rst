@@ -115,6 +115,25 @@ block, in the order the blocks were built.
    gmin and source steps did not help, and 1 GOhm from every node to ground
    (rshunt) did, so the ring bench sets it.
 
+1.17 Replica bias noise on vbp (jitter unmet)
+   The model bench gave 58.2 ps of jitter at typical against 12 ps, 54.3 ps
+   of it from the bias chain. The replica loop moves vbp by the gate-referred
+   noise of the replica's load MRP and, scaled by gm, of its tail MRT, and
+   every ring load takes vbp, so that noise is common to all stages. A
+   .noise run of the bias chain at the bench's lock point gave 50.7 ps from
+   MRP (mostly flicker noise of its 2.9 um2 gate) and 17.8 ps from MRT. The
+   ring's frequency follows vbp at about -6.6 GHz/V and its tuning runs
+   mainly through vbp, so a filter on vbp would put a pole near the
+   crossover and was not used. A longer load was not used either, because
+   at 1.04 um it needs 30 to 56 mV more gate drive than the ring's 0.26 um
+   loads, varying with current and corner, which would move the ring's
+   frequency by several percent. The replica is now twice a ring stage with
+   its former lengths and finger widths (MRT 240/1, MR1 and MR3 60/0.13, MRP
+   90/0.26), which leaves vbp and the tuning curves unchanged. The jitter is
+   now 29.2, 35.5 and 22.7 ps at tt, ss and ff, with 20.3, 24.6 and 16.5 ps
+   from the bias chain and 18.8, 22.7 and 13.7 ps from the ring itself, so
+   the row stays open. The replica draws about 1.2 mA more at 500 MHz.
+
 2. Divider
 ==========
 
