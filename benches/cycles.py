@@ -20,8 +20,8 @@ SEED_STOP_S     = 20e-9
 SEED_SETTLE_S   = 8e-9
 SEED_TOP_HZ     = 800e6
 SEARCH_PPM      = 50
-SEARCH_RUNS     = 3
-SEARCH_STOP_S   = 28e-9
+SEARCH_RUNS     = 4
+SEARCH_STOP_S   = 48e-9
 SEARCH_SETTLE_S = 8e-9
 REF_START_S     = 3e-9
 START_STOP_S    = 8e-9
@@ -58,8 +58,9 @@ def core_run(corner, name, band, vctrl, stop, **options):
 def search(corner):
     """vctrl within SEARCH_PPM of the target on the whole core, pumps off, from the seed's estimate.
 
-    The second run steps by the seed curve's slope and the third by the secant of the
-    first two, so two or three runs settle it.
+    The second run steps by the seed curve's slope and the later ones by the secant of the
+    last two. Each run reads 40 ns of the ring after 8 ns of settling: over 20 ns the
+    reading scattered by about 40 ppm at 600 MHz, near the 50 ppm bound.
     """
     vdd = corner["vdd"]
     low, high = pll.window(vdd)

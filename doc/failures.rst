@@ -480,6 +480,13 @@ block, in the order the blocks were built.
    corner's narrow tail of note 5.13 is not covered, and that corner fails
    for other reasons now (see signoff/pending).
 
+5.17 Cycles bench's vctrl search stopped 57 ppm away
+   At typical (commit cdba0f6) the three search runs read +1081, -68.5 and
+   +57.2 ppm. A step of 0.080 mV, worth +68 ppm on the seed curve, moved the
+   reading by +126 ppm, so a reading over 20 ns of ring scatters by about
+   40 ppm, close to the 50 ppm bound. Each search run now reads 40 ns after
+   its 8 ns of settling, and a fourth run is allowed.
+
 6. Control logic
 ================
 
