@@ -115,7 +115,26 @@ block, in the order the blocks were built.
    gmin and source steps did not help, and 1 GOhm from every node to ground
    (rshunt) did, so the ring bench sets it.
 
-1.17 Ring bench edges placed by the time step
+1.17 Replica bias noise on vbp (jitter unmet)
+   The model bench gave 58.2 ps of jitter at typical against 12 ps, 54.3 ps
+   of it from the bias chain. The replica loop moves vbp by the gate-referred
+   noise of the replica's load MRP and, scaled by gm, of its tail MRT, and
+   every ring load takes vbp, so that noise is common to all stages. A
+   .noise run of the bias chain at the bench's lock point gave 50.7 ps from
+   MRP (mostly flicker noise of its 2.9 um2 gate) and 17.8 ps from MRT. The
+   ring's frequency follows vbp at about -6.6 GHz/V and its tuning runs
+   mainly through vbp, so a filter on vbp would put a pole near the
+   crossover and was not used. A longer load was not used either, because
+   at 1.04 um it needs 30 to 56 mV more gate drive than the ring's 0.26 um
+   loads, varying with current and corner, which would move the ring's
+   frequency by several percent. The replica is now twice a ring stage with
+   its former lengths and finger widths (MRT 240/1, MR1 and MR3 60/0.13, MRP
+   90/0.26), which leaves vbp and the tuning curves unchanged. The jitter is
+   now 29.2, 35.5 and 22.7 ps at tt, ss and ff, with 20.3, 24.6 and 16.5 ps
+   from the bias chain and 18.8, 22.7 and 13.7 ps from the ring itself, so
+   the row stays open. The replica draws about 1.2 mA more at 500 MHz.
+
+1.18 Ring bench edges placed by the time step
    With ngspice's default truncation tolerance the ring bench placed the
    phase edges up to 2 ps away from a run with a 10 ps step limit, so the
    nominal spacing error read 2.5 ps at typical where it is 1.0 ps. The
@@ -129,7 +148,7 @@ block, in the order the blocks were built.
    trim leaves more than 1.5 % from 600 MHz, whose two periods differ by
    more than 1 %, or that runs past its end gives no figure.
 
-1.18 Cause of the phase spacing error
+1.19 Cause of the phase spacing error
    At 600 MHz each ring node swings only 0.26 V (0.92 to 1.19 V at typical)
    in nearly a sine, so the differential slope at a crossing is 2 pi f A,
    about 1 mV/ps. An offset of 1 mV at a stage or buffer input therefore
@@ -175,12 +194,12 @@ block, in the order the blocks were built.
    swing at 600 MHz, a buffer that decides at its input crossing, or a trim
    of the phases is needed.
 
-1.19 Phase spacing attempts 2 and 3 (unmet)
+1.20 Phase spacing attempts 2 and 3 (unmet)
    Both attempts keep the gate area on a ring node about the same, so that
    the tuning curves and the bias stay as they are, and move part of it from
    the buffer inputs to longer ring pairs. The first attempt is note 1.14.
    The table below gives the worst spacing error of 20 samples from the
-   ring bench with the trim of note 1.17.
+   ring bench with the trim of note 1.18.
 
    ==========================================  ========  ========  ========
    Design                                      tt (ps)   ss (ps)   ff (ps)
@@ -196,7 +215,7 @@ block, in the order the blocks were built.
    2 % slower, which moves K_VCO at the 500 MHz lock point from 546, 385 and
    705 MHz/V to 533, 349 and 705 MHz/V at tt, ss and ff (vco bench), and
    band 3 at ss now ends at 672 MHz. Neither attempt moves the figure near
-   10 ps, as the analysis of note 1.18 predicts for sizing alone. The first
+   10 ps, as the analysis of note 1.19 predicts for sizing alone. The first
    row was run at tt only, with an earlier trim that stepped vctrl inside
    one run, which served at tt.
 
@@ -218,6 +237,18 @@ block, in the order the blocks were built.
    In the divider bench's loop a failed measure kept the previous case's
    edge. The edges are cleared before each measure, so a miscount shows as a
    large error.
+
+2.4 Ratio error from the time step
+   The 300 MHz runs read the ratio 0.0014 off N at ss and ff with every count
+   right. A hand run at ss (N = 10) with a 2 ps step put every feedback period
+   after the first within 0.01 ps of ten input periods, so the divider was
+   right. The bench's step of period / 50 (67 ps) was as long as the fb edge
+   (60 ps from 20 to 80 %), which moved single periods by up to 10.6 ps.
+   Judged period by period, the fast runs at ff were off by up to 4.8 ps as
+   well. Every run now sets trtol to 0.5, so the step follows the edges and a
+   period reads within about 0.5 ps. The bench leaves out the first feedback
+   period and judges the next two each on its own, so a drifting or
+   unsettled record fails.
 
 3. PFD and pulse-width detector
 ===============================
@@ -382,6 +413,22 @@ block, in the order the blocks were built.
    to 0.65 of its former value, for a K_VCO of about 510 MHz/V in the middle
    of the corner spread.
 
+4.18 Sub-pump balance loop made the narrow loop unstable
+   In the CI run of commit a6341d8 no corner locked, and the narrow step run
+   at typical rang with growing amplitude (200, -162, 845 and -2022 ps at
+   cycles 0, 22, 32 and 48). With vctrl ramped by 10 mV over 200 ns and the
+   PFD inputs in phase, the pump alone delivered up to 37 fC a cycle while
+   the replica node rsub swung by 450 mV. Both rsub (the cascoded replica
+   output) and vnsub (30 pF of sink gates) integrate, so the balance loop had
+   almost no margin, and every move of vctrl set it ringing near 1 MHz, where
+   it drove the sub pump against vctrl. A 300 kOhm rppd from rsub to vctrlf
+   and tails cut to a quarter leave one dominant pole at vnsub. The same ramp
+   then leaves only the charge of the dump nodes that lag vctrl through
+   RISO (about 0.4 fC per mV, which damps), and the narrow step at typical
+   settles from 200 ps with about 20 ps of undershoot. The resistor sets the
+   balance error to the amplifier's offset over 300 kOhm, about 1 nA per
+   0.3 mV.
+
 5. Loop benches
 ===============
 
@@ -517,6 +564,13 @@ block, in the order the blocks were built.
    9784bba), so the last 50 cycles still follow lock there; the slow
    corner's narrow tail of note 5.13 is not covered, and that corner fails
    for other reasons now (see signoff/pending).
+
+5.17 Cycles bench's vctrl search stopped 57 ppm away
+   At typical (commit cdba0f6) the three search runs read +1081, -68.5 and
+   +57.2 ppm. A step of 0.080 mV, worth +68 ppm on the seed curve, moved the
+   reading by +126 ppm, so a reading over 20 ns of ring scatters by about
+   40 ppm, close to the 50 ppm bound. Each search run now reads 40 ns after
+   its 8 ns of settling, and a fourth run is allowed.
 
 6. Control logic
 ================
