@@ -19,18 +19,18 @@ C {lab_pin.sym} -120 -360 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} -80 -330 2 0 {name=l3 lab=vss}
 C {lab_pin.sym} -80 -360 2 0 {name=l4 lab=vss}
 T {W/L 24/1: 1/5 of a ring tail, so the buffer current follows the ring} -60 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -360 0 0 {name=M1 l=0.5u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -360 0 0 {name=M1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -390 2 0 {name=l5 lab=x}
 C {lab_pin.sym} 140 -360 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 180 -330 2 0 {name=l7 lab=tail}
 C {lab_pin.sym} 180 -360 2 0 {name=l8 lab=vss}
-T {W/L 14/0.5: 7 um2, a little of the ring node's gate area goes to the longer ring pairs} 200 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -360 0 0 {name=M2 l=0.5u w=14u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 16/0.5: 8 um2, sets the buffer's delay sigma} 200 -315 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -360 0 0 {name=M2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -390 2 0 {name=l9 lab=y}
 C {lab_pin.sym} 400 -360 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 440 -330 2 0 {name=l11 lab=tail}
 C {lab_pin.sym} 440 -360 2 0 {name=l12 lab=vss}
-T {W/L 14/0.5: as M1, pulls y down as inp rises} 460 -315 0 0 0.18 0.18 {}
+T {W/L 16/0.5: as M1, pulls y down as inp rises} 460 -315 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -360 0 0 {name=MP1 l=0.26u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -330 2 0 {name=l13 lab=x}
 C {lab_pin.sym} 660 -360 0 0 {name=l14 lab=x}

@@ -21,30 +21,30 @@ C {lab_pin.sym} -120 -360 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} -80 -330 2 0 {name=l3 lab=vss}
 C {lab_pin.sym} -80 -360 2 0 {name=l4 lab=vss}
 T {W/L 120/1: equal to MND, long for flicker noise} -60 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 -360 0 0 {name=M1 l=0.18u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 -360 0 0 {name=M1 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 -390 2 0 {name=l5 lab=outn}
 C {lab_pin.sym} 140 -360 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 180 -330 2 0 {name=l7 lab=tail}
 C {lab_pin.sym} 180 -360 2 0 {name=l8 lab=vss}
-T {W/L 30/0.18: switches the tail with 0.3 V of input swing, 0.18 um so that the kit's 2 nm length spread moves the current less} 200 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 -360 0 0 {name=M2 l=0.18u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 30/0.13: switches the tail with 0.3 V of input swing} 200 -315 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 -360 0 0 {name=M2 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -390 2 0 {name=l9 lab=outp}
 C {lab_pin.sym} 400 -360 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 440 -330 2 0 {name=l11 lab=tail}
 C {lab_pin.sym} 440 -360 2 0 {name=l12 lab=vss}
-T {W/L 30/0.18: as M1} 460 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 680 -360 0 0 {name=M3 l=0.18u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 30/0.13: as M1} 460 -315 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -360 0 0 {name=M3 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 700 -390 2 0 {name=l13 lab=outn}
 C {lab_pin.sym} 660 -360 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 700 -330 2 0 {name=l15 lab=tail}
 C {lab_pin.sym} 700 -360 2 0 {name=l16 lab=vss}
-T {W/L 30/0.18: latch equal to the pair, sets delay and swing} 720 -315 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 -160 0 0 {name=M4 l=0.18u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W/L 30/0.13: latch equal to the pair, sets delay and swing} 720 -315 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 -160 0 0 {name=M4 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 -190 2 0 {name=l17 lab=outp}
 C {lab_pin.sym} -120 -160 0 0 {name=l18 lab=outn}
 C {lab_pin.sym} -80 -130 2 0 {name=l19 lab=tail}
 C {lab_pin.sym} -80 -160 2 0 {name=l20 lab=vss}
-T {W/L 30/0.18: as M3} -60 -115 0 0 0.18 0.18 {}
+T {W/L 30/0.13: as M3} -60 -115 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=MP1 l=0.26u w=45u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -130 2 0 {name=l21 lab=outn}
 C {lab_pin.sym} 140 -160 0 0 {name=l22 lab=vbp}
