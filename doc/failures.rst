@@ -211,13 +211,15 @@ block, in the order the blocks were built.
 
    The 8/0.5 buffer pair lowered the ring's share as expected, but at ss its
    delay became more sensitive to its input offset (1.9 ps/mV against
-   1.4 ps/mV), so ss got worse. The last design is kept. Its ring is about
-   2 % slower, which moves K_VCO at the 500 MHz lock point from 546, 385 and
-   705 MHz/V to 533, 349 and 705 MHz/V at tt, ss and ff (vco bench), and
-   band 3 at ss now ends at 672 MHz. Neither attempt moves the figure near
-   10 ps, as the analysis of note 1.19 predicts for sizing alone. The first
-   row was run at tt only, with an earlier trim that stepped vctrl inside
-   one run, which served at tt.
+   1.4 ps/mV), so ss got worse. The last design runs about 2 % slower,
+   which moved K_VCO at the 500 MHz lock point from 546, 385 and 705 MHz/V
+   to 532, 339 and 703 MHz/V at tt, ss and ff (vco bench), and it left the
+   middle point of band 1 at ss unsettled in the vco bench (its two periods
+   3.18 % apart against 3 %, and 1.71 % on the first design). The ring
+   stage and the buffer are therefore back at the first design's sizes.
+   Neither attempt moves the figure near 10 ps, as the analysis of note
+   1.19 predicts for sizing alone. The first row was run at tt only, with
+   an earlier trim that stepped vctrl inside one run, which served at tt.
 
 2. Divider
 ==========
