@@ -204,7 +204,7 @@ block, in the order the blocks were built.
    ==========================================  ========  ========  ========
    Design                                      tt (ps)   ss (ps)   ff (ps)
    ==========================================  ========  ========  ========
-   Ring pair and latch 30/0.13, buffer 16/0.5  33.4
+   Ring pair and latch 30/0.13, buffer 16/0.5  33.6      38.8      32.3
    Ring 30/0.26, buffer pair 8/0.5             26.5      56.2      25.0
    Ring 30/0.18, buffer pair 14/0.5            27.2      35.5      26.3
    ==========================================  ========  ========  ========
@@ -218,8 +218,7 @@ block, in the order the blocks were built.
    3.18 % apart against 3 %, and 1.71 % on the first design). The ring
    stage and the buffer are therefore back at the first design's sizes.
    Neither attempt moves the figure near 10 ps, as the analysis of note
-   1.19 predicts for sizing alone. The first row was run at tt only, with
-   an earlier trim that stepped vctrl inside one run, which served at tt.
+   1.19 predicts for sizing alone.
 
 2. Divider
 ==========
