@@ -163,14 +163,15 @@ commit 4f42b13 unless the row names another run.
    * - spora_bias
      - beta multiplier with start-up, pump and oscillator bias
      - 10 uA to each, start-up of the bias and the filtered oscillator bias
-       0.106 us after a supply ramp (0.201 us at ss)
+       0.107 us after a supply ramp (0.202 us at ss, bias bench, commit
+       020daa5)
    * - spora_vco_bias
      - band legs from a reference filtered near 100 kHz (320 kOhm, 5 pF),
        switched at their drains, one fixed-gain vctrl leg, replica bias of
        the loads with a swing of 0.42 vdd, start-up switch and timer
-     - with the ring: 354.5 to 771.0 MHz over four bands, 28.1 % overlap,
-       K_VCO 545, 486, 448 and 417 MHz/V in bands 0 to 3, and 547 MHz/V at
-       the 500 MHz lock point (vco bench, commit a73c7a0)
+     - with the ring: 355.1 to 770.5 MHz over four bands, 28.1 % overlap,
+       K_VCO 544, 484, 446 and 416 MHz/V in bands 0 to 3, and 546 MHz/V at
+       the 500 MHz lock point (vco bench, commit 020daa5)
    * - spora_vco_cell
      - differential latch-type stage, tail copied 1:1 from the bias
      - four in the ring, eight phases
@@ -196,8 +197,8 @@ commit 4f42b13 unless the row names another run.
      - main and sub pumps with steering latches (make-before-break), wide
        leg, dump amplifiers, sub-pump balance loop, scale codes, currents
        from 0.4 vdd across an rppd of the filter's width
-     - net current 9.0 to 9.3 uA at scale code 0 and static offset worst of
-       20 samples 50.4 ps (pump bench, commit 0ccd18c); 15.6 uA main and
+     - net current 9.0 to 9.4 uA at scale code 0 and static offset worst of
+       20 samples 99.7 ps (pump bench, commit 06a6cf6); 15.6 uA main and
        2.2 uA sub at code 2 (model bench)
    * - spora_lpf
      - R, C1, C2, wide bypass, preset levels
@@ -426,9 +427,10 @@ source.
 ==========
 
 The table gives every row at the three corners with the run that made each
-figure. CI is the run of ``.ci/run`` on a clean clone of commit 4f42b13, and a
-commit names a ``signoff sim`` run of one bench at one corner, as the README
-explains. Open rows stand in ``signoff/pending`` with their reasons.
+figure. CI is the run of ``.ci/run`` on a clean clone of commit a6341d8 (or
+of 4f42b13 where it says so), and a commit names a ``signoff sim`` run of one
+bench at one corner, as the README explains. Open rows stand in
+``signoff/pending`` with their reasons.
 
 .. list-table::
    :header-rows: 1
@@ -443,200 +445,200 @@ explains. Open rows stand in ``signoff/pending`` with their reasons.
      - Run
    * - range_low: band 0 bottom (MHz)
      - at most 400
-     - 354.5
-     - 373.3
-     - 348.0
+     - 355.1
+     - 374.3
+     - 348.7
      - met
-     - a73c7a0
+     - 020daa5
    * - range_high: band 3 top (MHz)
      - at least 600
-     - 771.0
-     - 703.5
-     - 858.4
+     - 770.5
+     - 701.8
+     - 858.3
      - met
-     - a73c7a0
+     - 020daa5
    * - band_overlap (%)
      - at least 5
      - 28.1
-     - 13.6
-     - 41.4
+     - 13.55
+     - 41.6
      - met
-     - a73c7a0
+     - 020daa5
    * - range_low_search, project (MHz)
      - at most 387
-     - 354.5
-     - 373.3
-     - 348.0
+     - 355.1
+     - 374.3
+     - 348.7
      - met
-     - a73c7a0
+     - 020daa5
    * - range_high_search, project (MHz)
      - at least 638
-     - 771.0
-     - 703.5
-     - 858.4
+     - 770.5
+     - 701.8
+     - 858.3
      - met
-     - a73c7a0
+     - 020daa5
    * - band_overlap_search, project (%)
      - at least 9.5
      - 28.1
-     - 13.6
-     - 41.4
+     - 13.55
+     - 41.6
      - met
-     - a73c7a0
+     - 020daa5
    * - kvco_ratio, project
      - at most 2
      - 1.31
-     - 1.43
+     - 1.44
      - 1.28
      - met
-     - a73c7a0
+     - 020daa5
    * - vco_settled, vco_record, project
      - at most 0
      - 0, 0
      - 0, 0
      - 0, 0
      - met
-     - a73c7a0
+     - 020daa5
    * - startup (us)
      - at most 1
-     - 0.106
-     - 0.201
+     - 0.107
+     - 0.202
      - 0.074
      - met
-     - CI
-   * - phase_spacing (ps)
+     - 020daa5
+   * - phase_spacing, worst of 20 samples (ps)
      - at most 10
-     - 34.6
-     - 37.7
-     - 30.1 (19 samples)
+     - 33.6
+     - 38.8
+     - 32.3
      - unmet
-     - CI
+     - 698dd32, 0ff79bb (ss)
    * - reset_delay, project (ps)
      - 150 to 200
      - 179.2
      - 180.6
      - 165.8
      - met
-     - CI
+     - CI of 4f42b13
    * - quiet_threshold, project (ps)
      - 70 to 130
      - 93.8
      - 93.8
      - 93.8
      - met
-     - CI
+     - CI of 4f42b13
    * - wide_threshold, project (ps)
      - 240 to 360
      - 287.5 to 312.5
      - 312.5
      - 262.5 to 287.5
      - met
-     - CI
+     - CI of 4f42b13
    * - pump_offset, worst of 20 samples (ps)
      - at most 50
-     - 50.4
-     - no figure (19 samples reach 111.7)
-     - no figure (19 samples reach 43.0)
+     - 99.7
+     - no figure (17 samples reach 113.4)
+     - not run
      - unmet
-     - CI
+     - 06a6cf6
    * - divider_count, project
      - at most 0
      - 0
      - 0
      - 0
      - met
-     - 0398ad5
+     - 57b46cf
    * - divider_ratio, project
      - at most 0.001
-     - 0.00044
-     - 0.00144
-     - 0.00138
-     - unmet at ss, ff
-     - 0398ad5
+     - 0.00024
+     - 0.00011
+     - 0.00034
+     - met
+     - 57b46cf
    * - relock (us)
      - at most 3
-     - 0.356
-     - 0.495
+     - 0.337
+     - 0.475
      - 0.238
      - met
-     - CI
+     - 06a6cf6
    * - cold_lock (us)
      - at most 12
-     - 6.61
-     - 6.77
+     - 6.59
+     - 6.79
      - 6.61
      - met
-     - CI
+     - 06a6cf6
    * - margin_narrow (deg)
      - at least 45
      - 66.1
      - 65.6
      - 65.5
      - met
-     - CI
+     - 06a6cf6
    * - margin_wide (deg)
      - at least 45
      - 52.9
      - 57.3
      - 47.0
      - met
-     - CI
+     - 06a6cf6
    * - jitter, estimate (ps)
      - at most 12
-     - 58.2
-     - 68.8
-     - 46.3
+     - 29.3
+     - 35.6
+     - 22.9
      - unmet
-     - CI
+     - 06a6cf6
    * - lock_typical, lock_corners: settling run locked
      - at least 1
-     - not seen
      - 0
-     - not seen
-     - unmet at ss
-     - CI
+     - 0
+     - 0
+     - unmet
+     - cdba0f6
    * - static_offset in the settling run (ps)
      - none (stretch)
-     - not seen
-     - 26.2
-     - not seen
+     - not locked
+     - -15.9 (not locked)
+     - not locked
      - reported
-     - CI
+     - cdba0f6
    * - model_narrow (%)
      - at most 20
-     - not seen
+     - 17.0
      - no figure
-     - not seen
+     - 19.8
      - unmet at ss
-     - CI
+     - cdba0f6
    * - model_wide (%)
      - at most 20
-     - not seen
-     - 25.8
-     - not seen
-     - unmet at ss
-     - CI
+     - 10.1
+     - 25.7
+     - 20.6
+     - unmet at ss, ff
+     - cdba0f6
    * - cycles_typical, cycles_corners: count and sign
      - at least 1
      - 1
      - 0
-     - 1
+     - not run
      - unmet at ss
-     - 0ccd18c
+     - 06a6cf6
    * - power in narrow-mode lock at 600 MHz (mW)
      - at most 14
-     - 10.93
+     - 12.84
      -
      -
      - met
-     - 0ccd18c
+     - 06a6cf6
    * - spur (dBc)
      - at most -33
-     - -67.8 (schematic)
-     - -68.3 (schematic)
-     - -64.1 (schematic)
+     - -69.8 (schematic)
+     - -66.1 (schematic)
+     - not run
      - not signed: schematic pump, printed as spur_schematic_dbc
-     - 0ccd18c
+     - 06a6cf6
    * - logic_bench: failures
      - at most 0
      - 0
@@ -657,14 +659,14 @@ explains. Open rows stand in ``signoff/pending`` with their reasons.
      -
      -
      - met
-     - CI
+     - CI of 4f42b13
    * - flow_setup, flow_hold: worst slack (ns)
      - at least 0
      - setup 3.656, hold 0.0975
      -
      -
      - met
-     - CI
+     - CI of 4f42b13
 
 8. Crossing corners
 ===================
@@ -672,7 +674,7 @@ explains. Open rows stand in ``signoff/pending`` with their reasons.
 Each block's shortest bench was run once, with nominal devices, at the four
 crossings of supply, temperature and passives that the corners above leave
 out (``make crossings``, commit 0ccd18c; the divider bench at commit
-0398ad5). The table gives the figures. A figure outside a row's limit is
+0398ad5, and at ff 1.14 V 125 C again at commit 57b46cf). The table gives the figures. A figure outside a row's limit is
 marked with an asterisk, and every such case is listed in ``signoff/pending``
 (crossing_misses).
 
@@ -722,7 +724,7 @@ marked with an asterisk, and every such case is listed in ``signoff/pending``
      - 22.1, 8.26
    * - divider count error, ratio error
      - 0, 0.00079
-     - 0, 0.00103 *
+     - 0, 0.00010
      - 0, 0.00058
      - 0, 0.00039
 

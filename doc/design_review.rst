@@ -416,6 +416,17 @@ the design as built.
      - Loop bench step and settling runs at every corner (rows lock_typical,
        lock_corners, model_narrow, model_wide). No bench drives the pump
        alone with a moving vctrl.
+   * - 40
+     - Found by the loop bench at commit cdba0f6, not by the review: at tt and
+       ff the loop toggles between the modes. When the wide leg turns off,
+       its 675/0.5 and 375/1 cascodes kick the vcp and vcn lines, which the
+       main and sub cascodes and the balance replica share, by about 100 mV,
+       and for over 200 ns the pump pulls about 0.3 uA from vctrl.
+     - high
+     - None yet. The wide leg needs cascode lines of its own (signoff/pending,
+       lock_corners).
+     - Loop bench settling runs at every corner (rows lock_typical,
+       lock_corners).
 
 
 2. Cycles bench on a copy with the main pump's inputs swapped
@@ -492,29 +503,29 @@ corner without a figure on the present design is marked as such.
      - Runs
    * - vco
      - 3
-     - 3.42
-     - 3.32
-     - 3.28
-     - commit a73c7a0
+     - 3.6
+     - 3.6
+     - 3.8
+     - commit 020daa5
    * - bias
      - 1.5
-     - 0.85
-     - 0.98
-     - 1.40
-     - commit a73c7a0
+     - 1.0
+     - 1.2
+     - 1.6
+     - commit 020daa5
    * - ring
      - 7
-     - 5.52
-     - 5.55
-     - 6.8
-     - 20 samples; tt and ss at commit 0ccd18c, ff at commit 9726aa8
+     - 15.3
+     - 11.7
+     - 19.3
+     - 20 samples with the per-sample trim, commits 698dd32 and 0ff79bb on a
+       machine loaded 8 to 10 deep; about 6.3, 4.9 and 8 expected unloaded
    * - pump
      - 5
-     - 17.0
-     - 18.3
-     - 15.9
-     - 20 samples; tt and ss at commit 0ccd18c, ff at commit ccd1ac9 with
-       the earlier pump currents
+     - 14.1
+     - 14.2
+     - not measured
+     - 20 samples, commit 06a6cf6
    * - pfd, pwd and lpf
      - 1.5
      - 1.10
@@ -523,10 +534,10 @@ corner without a figure on the present design is marked as such.
      - commit ccd1ac9
    * - divider
      - 2
-     - 2.89
-     - 2.37
-     - 2.76
-     - commit 0398ad5
+     - 4.77
+     - 3.75
+     - 5.56
+     - commit 57b46cf
    * - ctrl_cosim
      - 1
      - 0.86
@@ -535,24 +546,23 @@ corner without a figure on the present design is marked as such.
      - commit 0398ad5
    * - model
      - 5
-     - 7.36
-     - 7.09
-     - 8.17
-     - the bench's own count in the CI run of commit 4f42b13
+     - 5.95
+     - 5.86
+     - 6.78
+     - commit 06a6cf6
    * - loop
      - 25
-     - 46.8
-     - not measured
-     - not measured
-     - tt at commit 9784bba, before the ring was resized; the settling run
-       alone takes about 36
+     - 65.6
+     - 51.3
+     - 81.3
+     - commit cdba0f6, 200 settling cycles, on a machine loaded 8 to 11
+       deep
    * - cycles
      - 30
-     - 28.0
-     - 20.9
+     - 25.3
+     - 21.1
      - not measured
-     - tt at commit 0ccd18c, ss at commit 97fc50a before the ring was
-       resized
+     - commit 06a6cf6
    * - logic
      - 1
      - 0.13
@@ -566,9 +576,9 @@ corner without a figure on the present design is marked as such.
      -
      - its own slow and fast corners
 
-The loop, pump, vco and model benches are over their budgets, and CI in all
-takes about 330 CPU-minutes against the aim of 200, so the pending row
-ci_time stays open. The loop bench's settling run co-simulates the
+The loop, pump, ring, divider, vco and model benches are over their budgets,
+and CI in all takes over 400 CPU-minutes against the aim of 200, so the
+pending row ci_time stays open. The loop bench's settling run co-simulates the
 controller through d_cosim, which doubles its time points, and needs a step
 limit of 0.2 ns (a run at 0.3 ns stopped with a too small time step at
 267 ns on the deck of commit 9784bba).

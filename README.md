@@ -24,54 +24,54 @@ The table gives every row of the specification and the project's own rows at the
 ss 1.14 V 125 C, ff 1.26 V -40 C). Every leaf cell was simulated from its schematic, since nothing is drawn yet.
 Each figure names its run in the last column:
 
-- CI: the run of `.ci/run` on a clean clone of commit 4f42b13 on 2026-12-21. That run used the earlier bench
-  time-outs, so the vco and cycles benches timed out in it, and its divider bench still drove the phase buffer
-  without the buffer's new vbn port; their figures come from the runs named instead.
-- a73c7a0, 0ccd18c, 0398ad5, 9726aa8: `signoff sim signoff/spora.toml BENCH --corner C` of that commit. The
-  circuits of the bench in question are the same as in 4f42b13, except that the pump of 0ccd18c has its present
-  currents and the divider bench of 0398ad5 its present phase-buffer bias.
+- CI: the run of `.ci/run` on a clean clone of commit a6341d8 on 2026-12-21 (or of 4f42b13 where it says so).
+- A commit: `signoff sim signoff/spora.toml BENCH --corner C` of that commit. Between these commits and the
+  head only benches and circuits that do not reach the bench in question changed, except where the status
+  says otherwise. cdba0f6 holds the repaired sub-pump balance loop, but not yet the larger replica bias of
+  020daa5, whose K_VCO at the lock point differs by under 1 %.
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low: band 0 bottom (MHz) | at most 400 | 354.5 | 373.3 | 348.0 | met | a73c7a0 |
-| range_high: band 3 top (MHz) | at least 600 | 771.0 | 703.5 | 858.4 | met | a73c7a0 |
-| band_overlap (%) | at least 5 | 28.1 | 13.6 | 41.4 | met | a73c7a0 |
-| range_low_search, project (MHz) | at most 387 | 354.5 | 373.3 | 348.0 | met | a73c7a0 |
-| range_high_search, project (MHz) | at least 638 | 771.0 | 703.5 | 858.4 | met | a73c7a0 |
-| band_overlap_search, project (%) | at least 9.5 | 28.1 | 13.6 | 41.4 | met | a73c7a0 |
-| kvco_ratio, project | at most 2 | 1.31 | 1.43 | 1.28 | met | a73c7a0 |
-| vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | a73c7a0 |
-| startup (us) | at most 1 | 0.106 | 0.201 | 0.074 | met | CI |
-| phase_spacing (ps) | at most 10 | 34.6 | 37.7 | 30.1 (19 samples) | unmet | CI |
-| reset_delay, project (ps) | 150 to 200 | 179.2 | 180.6 | 165.8 | met | CI |
-| quiet_threshold, project (ps) | 70 to 130 | 93.8 | 93.8 | 93.8 | met | CI |
-| wide_threshold, project (ps) | 240 to 360 | 287.5 to 312.5 | 312.5 | 262.5 to 287.5 | met | CI |
-| pump_offset, worst of 20 samples (ps) | at most 50 | 50.4 | no figure (19 samples reach 111.7) | no figure (19 samples reach 43.0) | unmet | CI |
-| divider_count, project | at most 0 | 0 | 0 | 0 | met | 0398ad5 |
-| divider_ratio, project | at most 0.001 | 0.00044 | 0.00144 | 0.00138 | unmet at ss, ff | 0398ad5 |
-| relock (us) | at most 3 | 0.356 | 0.495 | 0.238 | met | CI |
-| cold_lock (us) | at most 12 | 6.61 | 6.77 | 6.61 | met | CI |
-| margin_narrow (deg) | at least 45 | 66.1 | 65.6 | 65.5 | met | CI |
-| margin_wide (deg) | at least 45 | 52.9 | 57.3 | 47.0 | met | CI |
-| jitter, estimate (ps) | at most 12 | 58.2 | 68.8 | 46.3 | unmet | CI |
-| lock_typical, lock_corners: settling run locked | at least 1 | not seen | 0 | not seen | unmet at ss | CI |
-| static_offset in the settling run (ps) | none (stretch) | not seen | 26.2 | not seen | reported | CI |
-| model_narrow (%) | at most 20 | not seen | no figure | not seen | unmet at ss | CI |
-| model_wide (%) | at most 20 | not seen | 25.8 | not seen | unmet at ss | CI |
-| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 1 | unmet at ss | 0ccd18c |
-| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 10.93 |  |  | met | 0ccd18c |
-| spur (dBc) | at most -33 | -67.8 (schematic) | -68.3 (schematic) | -64.1 (schematic) | not signed: schematic pump, printed as spur_schematic_dbc | 0ccd18c |
+| range_low: band 0 bottom (MHz) | at most 400 | 355.1 | 374.3 | 348.7 | met | 020daa5 |
+| range_high: band 3 top (MHz) | at least 600 | 770.5 | 701.8 | 858.3 | met | 020daa5 |
+| band_overlap (%) | at least 5 | 28.1 | 13.55 | 41.6 | met | 020daa5 |
+| range_low_search, project (MHz) | at most 387 | 355.1 | 374.3 | 348.7 | met | 020daa5 |
+| range_high_search, project (MHz) | at least 638 | 770.5 | 701.8 | 858.3 | met | 020daa5 |
+| band_overlap_search, project (%) | at least 9.5 | 28.1 | 13.55 | 41.6 | met | 020daa5 |
+| kvco_ratio, project | at most 2 | 1.31 | 1.44 | 1.28 | met | 020daa5 |
+| vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | 020daa5 |
+| startup (us) | at most 1 | 0.107 | 0.202 | 0.074 | met | 020daa5 |
+| phase_spacing, worst of 20 samples (ps) | at most 10 | 33.6 | 38.8 | 32.3 | unmet | 698dd32, 0ff79bb (ss) |
+| reset_delay, project (ps) | 150 to 200 | 179.2 | 180.6 | 165.8 | met | CI of 4f42b13 |
+| quiet_threshold, project (ps) | 70 to 130 | 93.8 | 93.8 | 93.8 | met | CI of 4f42b13 |
+| wide_threshold, project (ps) | 240 to 360 | 287.5 to 312.5 | 312.5 | 262.5 to 287.5 | met | CI of 4f42b13 |
+| pump_offset, worst of 20 samples (ps) | at most 50 | 99.7 | no figure (17 samples reach 113.4) | not run | unmet | 06a6cf6 |
+| divider_count, project | at most 0 | 0 | 0 | 0 | met | 57b46cf |
+| divider_ratio, project | at most 0.001 | 0.00024 | 0.00011 | 0.00034 | met | 57b46cf |
+| relock (us) | at most 3 | 0.337 | 0.475 | 0.238 | met | 06a6cf6 |
+| cold_lock (us) | at most 12 | 6.59 | 6.79 | 6.61 | met | 06a6cf6 |
+| margin_narrow (deg) | at least 45 | 66.1 | 65.6 | 65.5 | met | 06a6cf6 |
+| margin_wide (deg) | at least 45 | 52.9 | 57.3 | 47.0 | met | 06a6cf6 |
+| jitter, estimate (ps) | at most 12 | 29.3 | 35.6 | 22.9 | unmet | 06a6cf6 |
+| lock_typical, lock_corners: settling run locked | at least 1 | 0 | 0 | 0 | unmet | cdba0f6 |
+| static_offset in the settling run (ps) | none (stretch) | not locked | -15.9 (not locked) | not locked | reported | cdba0f6 |
+| model_narrow (%) | at most 20 | 17.0 | no figure | 19.8 | unmet at ss | cdba0f6 |
+| model_wide (%) | at most 20 | 10.1 | 25.7 | 20.6 | unmet at ss, ff | cdba0f6 |
+| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | not run | unmet at ss | 06a6cf6 |
+| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 12.84 |  |  | met | 06a6cf6 |
+| spur (dBc) | at most -33 | -69.8 (schematic) | -66.1 (schematic) | not run | not signed: schematic pump, printed as spur_schematic_dbc | 06a6cf6 |
 | logic_bench: failures | at most 0 | 0 |  |  | met | CI |
 | logic_reset: unknown outputs | at most 0 | 0 |  |  | met | CI |
-| flow_routed: violations | at most 0 | 0 |  |  | met | CI |
-| flow_setup, flow_hold: worst slack (ns) | at least 0 | setup 3.656, hold 0.0975 |  |  | met | CI |
+| flow_routed: violations | at most 0 | 0 |  |  | met | CI of 4f42b13 |
+| flow_setup, flow_hold: worst slack (ns) | at least 0 | setup 3.656, hold 0.0975 |  |  | met | CI of 4f42b13 |
 
-Open rows, with their reasons and attempts, stand in `signoff/pending`. The phase spacing misses by over three
-times at every corner and its cause is not found. The pump offset misses at tt by 0.4 ps and has no figure at ss and ff,
-after the pump currents were lowered to hold the loop gain. The jitter estimate is dominated by the replica bias's
-devices, whose noise reaches the ring through vbp unfiltered. The spur row waits for the pump's layout. The CI
-run's loop benches at tt and ff were still running, past 60 CPU-minutes each, when this table was written, so
-their figures are marked as not seen.
+Open rows, with their reasons and attempts, stand in `signoff/pending`. The loop does not hold lock on
+transistors at any corner: the switch from wide to narrow mode kicks the cascode bias lines that the wide leg
+shares with the main and sub pumps, and the phase error then runs past the wide threshold. The phase spacing
+misses by over three times, mostly from the threshold and length spread of the ring's 0.13 um devices and from a
+phase buffer that decides late. The jitter estimate is now shared about equally by the bias chain and the ring's
+own devices. The pump offset rose at typical with the repaired balance loop, whose sense resistor turns the
+balance amplifier's offset into imbalance. The spur row waits for the pump's layout.
 
 ## Set-up and use
 
