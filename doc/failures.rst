@@ -430,6 +430,19 @@ block, in the order the blocks were built.
    balance error to the amplifier's offset over 300 kOhm, about 1 nA per
    0.3 mV.
 
+4.19 Mode switch kicked the shared cascode lines (unmet)
+   With the balance loop repaired, the settling runs at tt and ff (commit
+   cdba0f6) lock in wide mode and then toggle between the modes. A run at
+   tt with wide mode dropped at lock shows the cause. The wide leg's
+   cascodes (675/0.5 and 375/1) have their gates on the vcp and vcn lines,
+   and when the leg turns off they kick those lines by -110 and +100 mV.
+   The lines, fed with 2 uA each, take over 200 ns to come back, and
+   meanwhile the main and sub cascodes and the balance replica are off
+   bias and the pump pulls about 0.3 uA from vctrl, which moves the phase
+   past the wide threshold. Tying the balance resistor to the dump node
+   instead of vctrlf changed nothing. The wide leg needs cascode lines of
+   its own.
+
 5. Loop benches
 ===============
 
