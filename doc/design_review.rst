@@ -419,12 +419,12 @@ the design as built.
    * - 40
      - Found by the loop bench at commit cdba0f6, not by the review: at tt and
        ff the loop toggles between the modes. When the wide leg turns off,
-       its 675/0.5 and 375/1 cascodes kick the vcp and vcn lines, which the
-       main and sub cascodes and the balance replica share, by about 100 mV,
-       and for over 200 ns the pump pulls about 0.3 uA from vctrl.
+       the shared cascode lines move by about 100 mV and the master lines
+       vpm and vnm by about 7 mV, and for over 200 ns the pump pulls about
+       0.3 uA from vctrl. Separate cascode lines for the wide leg, tried on
+       a copy, did not remove the pull.
      - high
-     - None yet. The wide leg needs cascode lines of its own (signoff/pending,
-       lock_corners).
+     - None yet (signoff/pending, lock_corners, failure note 4.19).
      - Loop bench settling runs at every corner (rows lock_typical,
        lock_corners).
 

@@ -430,7 +430,7 @@ block, in the order the blocks were built.
    balance error to the amplifier's offset over 300 kOhm, about 1 nA per
    0.3 mV.
 
-4.19 Mode switch kicked the shared cascode lines (unmet)
+4.19 Mode switch moved the pump off balance (unmet)
    With the balance loop repaired, the settling runs at tt and ff (commit
    cdba0f6) lock in wide mode and then toggle between the modes. A run at
    tt with wide mode dropped at lock shows the cause. The wide leg's
@@ -440,8 +440,12 @@ block, in the order the blocks were built.
    meanwhile the main and sub cascodes and the balance replica are off
    bias and the pump pulls about 0.3 uA from vctrl, which moves the phase
    past the wide threshold. Tying the balance resistor to the dump node
-   instead of vctrlf changed nothing. The wide leg needs cascode lines of
-   its own.
+   instead of vctrlf changed nothing. A copy with the wide leg on cascode
+   lines of its own held vcp and vcn within 3 mV, but the pull stayed. The
+   master lines vpm and vnm step by +6.5 and -7 mV at the switch, and the
+   sub pump, which is on vctrl for the whole cycle, stays out of balance
+   until its slow balance loop catches up. Why the master lines move is
+   not found.
 
 5. Loop benches
 ===============

@@ -66,8 +66,8 @@ Each figure names its run in the last column:
 | flow_setup, flow_hold: worst slack (ns) | at least 0 | setup 3.656, hold 0.0975 |  |  | met | CI of 4f42b13 |
 
 Open rows, with their reasons and attempts, stand in `signoff/pending`. The loop does not hold lock on
-transistors at any corner: the switch from wide to narrow mode kicks the cascode bias lines that the wide leg
-shares with the main and sub pumps, and the phase error then runs past the wide threshold. The phase spacing
+transistors at any corner: at the switch from wide to narrow mode the pump's bias lines move and the sub pump
+falls out of balance for hundreds of ns, and the phase error then runs past the wide threshold. The phase spacing
 misses by over three times, mostly from the threshold and length spread of the ring's 0.13 um devices and from a
 phase buffer that decides late. The jitter estimate is now shared about equally by the bias chain and the ring's
 own devices. The pump offset rose at typical with the repaired balance loop, whose sense resistor turns the
