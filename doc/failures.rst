@@ -432,14 +432,12 @@ block, in the order the blocks were built.
 
 4.19 Mode switch moved the pump off balance (unmet)
    With the balance loop repaired, the settling runs at tt and ff (commit
-   cdba0f6) lock in wide mode and then toggle between the modes. A run at
-   tt with wide mode dropped at lock shows the cause. The wide leg's
-   cascodes (675/0.5 and 375/1) have their gates on the vcp and vcn lines,
-   and when the leg turns off they kick those lines by -110 and +100 mV.
-   The lines, fed with 2 uA each, take over 200 ns to come back, and
-   meanwhile the main and sub cascodes and the balance replica are off
-   bias and the pump pulls about 0.3 uA from vctrl, which moves the phase
-   past the wide threshold. Tying the balance resistor to the dump node
+   cdba0f6) lock in wide mode and then toggle between the modes. In a run
+   at tt with wide mode dropped at lock, the pump pulls about 0.3 uA from
+   vctrl for over 200 ns after the switch, which moves the phase past the
+   wide threshold. The wide leg's cascodes (675/0.5 and 375/1) have their
+   gates on the vcp and vcn lines, which they kick by -110 and +100 mV when
+   the leg turns off. Tying the balance resistor to the dump node
    instead of vctrlf changed nothing. A copy with the wide leg on cascode
    lines of its own held vcp and vcn within 3 mV, but the pull stayed. The
    master lines vpm and vnm step by +6.5 and -7 mV at the switch, and the
