@@ -424,7 +424,9 @@ the design as built.
        0.3 uA from vctrl. Separate cascode lines for the wide leg, tried on
        a copy, did not remove the pull.
      - high
-     - None yet (signoff/pending, lock_corners, failure note 4.19).
+     - Not in the design yet. Steering the wide master copies instead of
+       cutting them removed the pull in a short run (branch pump-steer,
+       failure note 4.19).
      - Loop bench settling runs at every corner (rows lock_typical,
        lock_corners).
 

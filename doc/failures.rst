@@ -442,8 +442,13 @@ block, in the order the blocks were built.
    lines of its own held vcp and vcn within 3 mV, but the pull stayed. The
    master lines vpm and vnm step by +6.5 and -7 mV at the switch, and the
    sub pump, which is on vctrl for the whole cycle, stays out of balance
-   until its slow balance loop catches up. Why the master lines move is
-   not found.
+   until its slow balance loop catches up. The wide leg's master copies
+   (MWF on vpm, MWPF on vnm) are cut at their drains in narrow mode and
+   dump their channel charge on those lines. In a further run with both
+   copies steered to the supplies instead, vpm and vnm moved under 1 mV and
+   the pull fell from about 5.5 to 1.4 fC a cycle, then 0.5 fC. That pump
+   stands on branch pump-steer (commit 0c7e085) and has not been run in
+   the loop bench.
 
 5. Loop benches
 ===============
