@@ -16,6 +16,10 @@ def main():
     try:
         names, table = ringnoise.read_raw(record)
         levels = ringnoise.phase_noise(names, table)
+    except ringnoise.NoLockPoint as error:
+        # The band rows stay judged, and no row reads these estimates.
+        print(f"# no bias-chain noise estimate: {error}")
+        return 0
     except (OSError, ValueError) as error:
         print(f"vco_noise: {error}", file=sys.stderr)
         return 1

@@ -86,9 +86,20 @@ class PhaseNoise(unittest.TestCase):
         with self.assertRaises(ValueError):
             self.run_case(vectors)
 
-    def test_zero_gain_fails(self):
-        with self.assertRaises(ValueError):
+    def test_zero_gain_is_no_lock_point(self):
+        with self.assertRaises(ringnoise.NoLockPoint):
             self.run_case(record(gain=0))
+
+    def test_negative_or_mixed_gain_fails(self):
+        with self.assertRaises(ValueError) as caught:
+            self.run_case(record(gain=-4e8))
+        self.assertNotIsInstance(caught.exception, ringnoise.NoLockPoint)
+        vectors = record()
+        vectors["kvco_hz_per_v"] = vectors["kvco_hz_per_v"].copy()
+        vectors["kvco_hz_per_v"][0] = 0
+        with self.assertRaises(ValueError) as caught:
+            self.run_case(vectors)
+        self.assertNotIsInstance(caught.exception, ringnoise.NoLockPoint)
 
     def test_devices_that_miss_the_total_fail(self):
         vectors = record()

@@ -647,6 +647,11 @@ xl1cbuf l1c l1cin vdd 0 sg13g2_buf_2
 xlpfc 0 vdd l1c 0 vc vdd 0 spora_lpf
 xloadc vc 0 cparasitic c=50f
 
+* A filter whose bypass leaves a node without a DC path (a broken switch, for
+* example) must still be measured, so every node gets 1 TOhm to ground. That
+* moves none of the printed values by more than 1 in 10^5.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 op

@@ -120,6 +120,10 @@ def at_offset(frequency, density, offset=OFFSET_HZ):
     return float(np.exp(np.interp(math.log(offset), np.log(frequency), np.log(density))))
 
 
+class NoLockPoint(ValueError):
+    """The vco deck wrote a zero gain, its mark for a lock point outside every band."""
+
+
 def phase_noise(names, table, offset=OFFSET_HZ):
     """L(offset) in dBc/Hz for each source group and the sum ("bias").
 
@@ -133,6 +137,8 @@ def phase_noise(names, table, offset=OFFSET_HZ):
         gain = table[:, names.index("kvco_hz_per_v")]
     except ValueError as error:
         raise ValueError(f"noise record lacks a vector: {error}") from None
+    if np.all(gain == 0):
+        raise NoLockPoint("the deck found no lock point, so there is no oscillator gain to carry the noise")
     if not np.all(gain > 0):
         raise ValueError("oscillator gain missing or not positive")
     if np.any(np.diff(frequency) <= 0):
