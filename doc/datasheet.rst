@@ -427,7 +427,7 @@ source.
 ==========
 
 The table gives every row at the three corners with the run that made each
-figure. CI is the run of ``.ci/run`` on a clean clone of commit a6341d8 (or
+figure. CI is the run of ``.ci/run`` on a clean clone of commit 728f8e9 (or
 of 4f42b13 where it says so), and a commit names a ``signoff sim`` run of one
 bench at one corner, as the README explains. Open rows stand in
 ``signoff/pending`` with their reasons.
@@ -512,7 +512,7 @@ bench at one corner, as the README explains. Open rows stand in
      - 38.8
      - 32.3
      - unmet
-     - 698dd32, 0ff79bb (ss)
+     - CI
    * - reset_delay, project (ps)
      - 150 to 200
      - 179.2
@@ -538,9 +538,9 @@ bench at one corner, as the README explains. Open rows stand in
      - at most 50
      - 99.7
      - no figure (17 samples reach 113.4)
-     - not run
+     - no figure (18 samples reach 85.2)
      - unmet
-     - 06a6cf6
+     - 06a6cf6, ff CI
    * - divider_count, project
      - at most 0
      - 0
@@ -596,35 +596,35 @@ bench at one corner, as the README explains. Open rows stand in
      - 0
      - 0
      - unmet
-     - cdba0f6
+     - CI
    * - static_offset in the settling run (ps)
      - none (stretch)
-     - not locked
-     - -15.9 (not locked)
-     - not locked
+     - 375.5 (not locked)
+     - -11.9 (not locked)
+     - -69.8 (not locked)
      - reported
-     - cdba0f6
+     - CI
    * - model_narrow (%)
      - at most 20
-     - 17.0
+     - 16.4
      - no figure
-     - 19.8
+     - 19.98
      - unmet at ss
-     - cdba0f6
+     - CI
    * - model_wide (%)
      - at most 20
-     - 10.1
-     - 25.7
+     - 8.6
+     - 24.4
      - 20.6
      - unmet at ss, ff
-     - cdba0f6
+     - CI
    * - cycles_typical, cycles_corners: count and sign
      - at least 1
      - 1
      - 0
-     - not run
+     - 1
      - unmet at ss
-     - 06a6cf6
+     - CI
    * - power in narrow-mode lock at 600 MHz (mW)
      - at most 14
      - 12.84
@@ -636,9 +636,9 @@ bench at one corner, as the README explains. Open rows stand in
      - at most -33
      - -69.8 (schematic)
      - -66.1 (schematic)
-     - not run
+     - -70.7 (schematic)
      - not signed: schematic pump, printed as spur_schematic_dbc
-     - 06a6cf6
+     - CI
    * - logic_bench: failures
      - at most 0
      - 0

@@ -593,6 +593,21 @@ block, in the order the blocks were built.
    40 ppm, close to the 50 ppm bound. Each search run now reads 40 ns after
    its 8 ns of settling, and a fourth run is allowed.
 
+5.18 Short tail diode fault caught only as an error
+   In the CI run of commit 728f8e9 the fault moved band 0's bottom to
+   598 MHz, but the vco bench's noise post stopped on the zero gain that the
+   deck writes when 500 MHz lies outside every band. A failed post voids
+   every figure of the run, so range_low had no value instead of failing.
+   The post now says that there is no lock point and prints no noise
+   estimate (no row reads it), and the band rows are judged.
+
+5.19 Broken filter bypass caught only as an error
+   With the lpf_bypass_cut fault the filter deck of the model bench stopped
+   on a singular matrix at tt and ff (an rppd's inner node left without a
+   DC path), so margin_wide had no value there, although ss gave 18.1 deg.
+   The deck now puts 1 TOhm from every node to ground, which changes no
+   printed filter value by more than 1 in 10^5 on the clean design.
+
 6. Control logic
 ================
 

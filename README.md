@@ -24,7 +24,9 @@ The table gives every row of the specification and the project's own rows at the
 ss 1.14 V 125 C, ff 1.26 V -40 C). Every leaf cell was simulated from its schematic, since nothing is drawn yet.
 Each figure names its run in the last column:
 
-- CI: the run of `.ci/run` on a clean clone of commit a6341d8 on 2026-12-21 (or of 4f42b13 where it says so).
+- CI: the run of `.ci/run` on a clean clone of commit 728f8e9 on 2026-12-21 (or of 4f42b13 where it says so).
+  The commits after it change the documents, the pending reasons and the two fault repairs of failure notes
+  5.18 and 5.19, which move no figure of the clean design.
 - A commit: `signoff sim signoff/spora.toml BENCH --corner C` of that commit. Between these commits and the
   head only benches and circuits that do not reach the bench in question changed, except where the status
   says otherwise. cdba0f6 holds the repaired sub-pump balance loop, but not yet the larger replica bias of
@@ -41,11 +43,11 @@ Each figure names its run in the last column:
 | kvco_ratio, project | at most 2 | 1.31 | 1.44 | 1.28 | met | 020daa5 |
 | vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | 020daa5 |
 | startup (us) | at most 1 | 0.107 | 0.202 | 0.074 | met | 020daa5 |
-| phase_spacing, worst of 20 samples (ps) | at most 10 | 33.6 | 38.8 | 32.3 | unmet | 698dd32, 0ff79bb (ss) |
+| phase_spacing, worst of 20 samples (ps) | at most 10 | 33.6 | 38.8 | 32.3 | unmet | CI |
 | reset_delay, project (ps) | 150 to 200 | 179.2 | 180.6 | 165.8 | met | CI of 4f42b13 |
 | quiet_threshold, project (ps) | 70 to 130 | 93.8 | 93.8 | 93.8 | met | CI of 4f42b13 |
 | wide_threshold, project (ps) | 240 to 360 | 287.5 to 312.5 | 312.5 | 262.5 to 287.5 | met | CI of 4f42b13 |
-| pump_offset, worst of 20 samples (ps) | at most 50 | 99.7 | no figure (17 samples reach 113.4) | not run | unmet | 06a6cf6 |
+| pump_offset, worst of 20 samples (ps) | at most 50 | 99.7 | no figure (17 samples reach 113.4) | no figure (18 samples reach 85.2) | unmet | 06a6cf6, ff CI |
 | divider_count, project | at most 0 | 0 | 0 | 0 | met | 57b46cf |
 | divider_ratio, project | at most 0.001 | 0.00024 | 0.00011 | 0.00034 | met | 57b46cf |
 | relock (us) | at most 3 | 0.337 | 0.475 | 0.238 | met | 06a6cf6 |
@@ -53,13 +55,13 @@ Each figure names its run in the last column:
 | margin_narrow (deg) | at least 45 | 66.1 | 65.6 | 65.5 | met | 06a6cf6 |
 | margin_wide (deg) | at least 45 | 52.9 | 57.3 | 47.0 | met | 06a6cf6 |
 | jitter, estimate (ps) | at most 12 | 29.3 | 35.6 | 22.9 | unmet | 06a6cf6 |
-| lock_typical, lock_corners: settling run locked | at least 1 | 0 | 0 | 0 | unmet | cdba0f6 |
-| static_offset in the settling run (ps) | none (stretch) | not locked | -15.9 (not locked) | not locked | reported | cdba0f6 |
-| model_narrow (%) | at most 20 | 17.0 | no figure | 19.8 | unmet at ss | cdba0f6 |
-| model_wide (%) | at most 20 | 10.1 | 25.7 | 20.6 | unmet at ss, ff | cdba0f6 |
-| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | not run | unmet at ss | 06a6cf6 |
+| lock_typical, lock_corners: settling run locked | at least 1 | 0 | 0 | 0 | unmet | CI |
+| static_offset in the settling run (ps) | none (stretch) | 375.5 (not locked) | -11.9 (not locked) | -69.8 (not locked) | reported | CI |
+| model_narrow (%) | at most 20 | 16.4 | no figure | 19.98 | unmet at ss | CI |
+| model_wide (%) | at most 20 | 8.6 | 24.4 | 20.6 | unmet at ss, ff | CI |
+| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 1 | unmet at ss | CI |
 | power in narrow-mode lock at 600 MHz (mW) | at most 14 | 12.84 |  |  | met | 06a6cf6 |
-| spur (dBc) | at most -33 | -69.8 (schematic) | -66.1 (schematic) | not run | not signed: schematic pump, printed as spur_schematic_dbc | 06a6cf6 |
+| spur (dBc) | at most -33 | -69.8 (schematic) | -66.1 (schematic) | -70.7 (schematic) | not signed: schematic pump, printed as spur_schematic_dbc | CI |
 | logic_bench: failures | at most 0 | 0 |  |  | met | CI |
 | logic_reset: unknown outputs | at most 0 | 0 |  |  | met | CI |
 | flow_routed: violations | at most 0 | 0 |  |  | met | CI of 4f42b13 |
