@@ -425,8 +425,9 @@ the design as built.
        a copy, did not remove the pull.
      - high
      - Not in the design yet. Steering the wide master copies instead of
-       cutting them removed the pull in a short run (branch pump-steer,
-       failure note 4.19).
+       cutting them removed the pull, and with it the loop bench locks at tt
+       (branch pump-steer, failure note 4.19). ss, ff and the other pump
+       rows are not run on it.
      - Loop bench settling runs at every corner (rows lock_typical,
        lock_corners).
 

@@ -447,8 +447,9 @@ block, in the order the blocks were built.
    dump their channel charge on those lines. In a further run with both
    copies steered to the supplies instead, vpm and vnm moved under 1 mV and
    the pull fell from about 5.5 to 1.4 fC a cycle, then 0.5 fC. That pump
-   stands on branch pump-steer (commit 0c7e085) and has not been run in
-   the loop bench.
+   stands on branch pump-steer (commit 0c7e085), where the settling run at
+   tt locks (slope 0.011 ps a cycle, static offset 16.2 ps). The other
+   corners and the pump-dependent benches were not run on it.
 
 5. Loop benches
 ===============

@@ -69,7 +69,9 @@ Each figure names its run in the last column:
 
 Open rows, with their reasons and attempts, stand in `signoff/pending`. The loop does not hold lock on
 transistors at any corner: at the switch from wide to narrow mode the pump's bias lines move and the sub pump
-falls out of balance for hundreds of ns, and the phase error then runs past the wide threshold. The phase spacing
+falls out of balance for hundreds of ns, and the phase error then runs past the wide threshold. A pump that
+steers the wide leg's master copies instead of cutting them locks at tt (branch pump-steer) and is not merged
+until the other corners and pump rows are run on it. The phase spacing
 misses by over three times, mostly from the threshold and length spread of the ring's 0.13 um devices and from a
 phase buffer that decides late. The jitter estimate is now shared about equally by the bias chain and the ring's
 own devices. The pump offset rose at typical with the repaired balance loop, whose sense resistor turns the
