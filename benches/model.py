@@ -185,7 +185,17 @@ def main():
           f"comes from the real-number model or the loop analysis fitted to them")
     measured = measure_blocks(corner)
     spent = [cpu_minutes()]
-    bands = run_model(corner, measured)
+
+    # A model run that stops (a loop that never settles, for example) leaves cold_lock_us and
+    # relock_us unprinted, so those rows fail, while the margins and the jitter budget, which
+    # need no model run, are still printed at the bands of the fitted curves' search rule.
+    try:
+        bands = run_model(corner, measured)
+    except model.ModelError as error:
+        print(f"model runs not finished: {error}", file=sys.stderr)
+        print(f"# model runs not finished ({error}); cold_lock_us and relock_us are not printed, and "
+              f"the margins use the bands of the fitted curves' search rule")
+        bands = {ratio: int(measured["points"][ratio][0]) for ratio in RATIOS}
     spent.append(cpu_minutes())
     loop_margins(corner, measured, bands)
     jitter_budget(corner, measured, bands)

@@ -609,6 +609,16 @@ block, in the order the blocks were built.
    The deck now puts 1 TOhm from every node to ground, which changes no
    printed filter value by more than 1 in 10^5 on the clean design.
 
+5.20 Broken filter bypass stopped the model bench at ff
+   With the 1 TOhm shunts in place, the CI run of commit 3092228 measured
+   the faulty filter at every corner, but at ff the model's cold start with
+   the faulty wide resistance never settled, and the stopped model run made
+   the whole bench exit, so margin_wide again had no value there. A stopped
+   model run now leaves only cold_lock_us and relock_us unprinted (those
+   rows then fail), and the margins use the bands of the fitted curves'
+   search rule. On the faulty copy at ff margin_wide reads -9.3 deg; the
+   clean design at ff still gives 0.238 us, 6.61 us, 65.5 and 47.0 deg.
+
 6. Control logic
 ================
 
