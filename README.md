@@ -25,8 +25,8 @@ ss 1.14 V 125 C, ff 1.26 V -40 C). Every leaf cell was simulated from its schema
 Each figure names its run in the last column:
 
 - CI: the run of `.ci/run` on a clean clone of commit 728f8e9 on 2026-12-21 (or of 4f42b13 where it says so).
-  The commits after it change the documents, the pending reasons and the two fault repairs of failure notes
-  5.18 and 5.19, which move no figure of the clean design.
+  The commits after it change the documents, the pending reasons and the fault repairs of failure notes 5.18
+  to 5.20, which move no figure of the clean design that was checked (model bench at ff, vco noise post at tt).
 - A commit: `signoff sim signoff/spora.toml BENCH --corner C` of that commit. Between these commits and the
   head only benches and circuits that do not reach the bench in question changed, except where the status
   says otherwise. cdba0f6 holds the repaired sub-pump balance loop, but not yet the larger replica bias of
