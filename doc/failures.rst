@@ -442,8 +442,14 @@ block, in the order the blocks were built.
    lines of its own held vcp and vcn within 3 mV, but the pull stayed. The
    master lines vpm and vnm step by +6.5 and -7 mV at the switch, and the
    sub pump, which is on vctrl for the whole cycle, stays out of balance
-   until its slow balance loop catches up. Why the master lines move is
-   not found.
+   until its slow balance loop catches up. The wide leg's master copies
+   (MWF on vpm, MWPF on vnm) are cut at their drains in narrow mode and
+   dump their channel charge on those lines. In a further run with both
+   copies steered to the supplies instead, vpm and vnm moved under 1 mV and
+   the pull fell from about 5.5 to 1.4 fC a cycle, then 0.5 fC. That pump
+   stands on branch pump-steer (commit 0c7e085), where the settling run at
+   tt locks (slope 0.011 ps a cycle, static offset 16.2 ps). The other
+   corners and the pump-dependent benches were not run on it.
 
 5. Loop benches
 ===============
@@ -587,6 +593,31 @@ block, in the order the blocks were built.
    reading by +126 ppm, so a reading over 20 ns of ring scatters by about
    40 ppm, close to the 50 ppm bound. Each search run now reads 40 ns after
    its 8 ns of settling, and a fourth run is allowed.
+
+5.18 Short tail diode fault caught only as an error
+   In the CI run of commit 728f8e9 the fault moved band 0's bottom to
+   598 MHz, but the vco bench's noise post stopped on the zero gain that the
+   deck writes when 500 MHz lies outside every band. A failed post voids
+   every figure of the run, so range_low had no value instead of failing.
+   The post now says that there is no lock point and prints no noise
+   estimate (no row reads it), and the band rows are judged.
+
+5.19 Broken filter bypass caught only as an error
+   With the lpf_bypass_cut fault the filter deck of the model bench stopped
+   on a singular matrix at tt and ff (an rppd's inner node left without a
+   DC path), so margin_wide had no value there, although ss gave 18.1 deg.
+   The deck now puts 1 TOhm from every node to ground, which changes no
+   printed filter value by more than 1 in 10^5 on the clean design.
+
+5.20 Broken filter bypass stopped the model bench at ff
+   With the 1 TOhm shunts in place, the CI run of commit 3092228 measured
+   the faulty filter at every corner, but at ff the model's cold start with
+   the faulty wide resistance never settled, and the stopped model run made
+   the whole bench exit, so margin_wide again had no value there. A stopped
+   model run now leaves only cold_lock_us and relock_us unprinted (those
+   rows then fail), and the margins use the bands of the fitted curves'
+   search rule. On the faulty copy at ff margin_wide reads -9.3 deg; the
+   clean design at ff still gives 0.238 us, 6.61 us, 65.5 and 47.0 deg.
 
 6. Control logic
 ================
