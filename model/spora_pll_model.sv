@@ -99,6 +99,7 @@ module spora_pll_model (
     // PFD and PWD
     logic up;
     logic dn;
+    bit   pump_on = 1'b0;
     bit   resetting;
     real  up_start;
     real  dn_start;
@@ -466,8 +467,13 @@ module spora_pll_model (
         main  = (bw_wide === 1'b0) ? i_main[scale] : i_wide[scale];
         sub   = i_sub[scale];
 
+        // The pump path latches pump_en only while the PFD is idle, and
+        // clears it at once.
+        if (pump_en !== 1'b1)  pump_on = 1'b0;
+        else if (!up && !dn)   pump_on = 1'b1;
+
         current = 0.0;
-        if (pump_en === 1'b1) begin
+        if (pump_on) begin
             if (up)  current += main;
             if (dn)  current -= main;
             if (!up) current += sub + i_imbalance[scale] / 2.0;

@@ -8,6 +8,11 @@
 * ------------------------------------------------------------------------------
 * vprobe is a 0 V ammeter in the pump output, so benches can read the pump
 * charge. It carries no other function.
+*
+* The pumps start only while the PFD is idle. en passes through a latch that
+* is open only while up and dn are both low, so a pulse already running when
+* en rises is skipped whole instead of delivering its tail. en low clears the
+* latch at once, because the preset takes the filter over at that edge.
 
 .subckt spora_pump_path ref fb pd en wide preset level1 level0 scale1 scale0
 + up dn quiet wpulse vctrl ib_vco vdd vss
@@ -15,7 +20,12 @@
 xbias  pd ib_cp ib_vco vdd vss                          spora_bias
 xpfd   ref fb up upb dn dnb vdd vss                     spora_pfd
 xpwd   up dn ref quiet wpulse vdd vss                   spora_pwd
-xcp    up upb dn dnb wide en scale1 scale0 ib_cp icp vdd vss  spora_cp
+
+* pump enable, retimed to the idle PFD
+xidle  idle up dn vdd vss                               sg13g2_nor2_1
+xen    en_pump vdd idle en vdd vss                      sg13g2_dlhrq_1
+
+xcp    up upb dn dnb wide en_pump scale1 scale0 ib_cp icp vdd vss  spora_cp
 vprobe icp vctrl 0
 xlpf   wide preset level1 level0 vctrl vdd vss          spora_lpf
 

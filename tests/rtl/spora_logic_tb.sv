@@ -184,6 +184,10 @@ module spora_logic_tb;
     always @(model.assertion_failures)
         if (model.assertion_failures != 0) check("model assertion", 1'b0);
 
+    // A pump that starts inside a PFD pulse delivers only the pulse's tail.
+    always @(model.pump_on)
+        if (model.pump_on && (model.up || model.dn)) check("pumps started inside a PFD pulse", 1'b0);
+
     // ==========================================================================
     //  Record of PFD pairs
     // ==========================================================================
@@ -351,6 +355,37 @@ module spora_logic_tb;
         pair_errors.delete();
         mode_changes = 0;
         lock_losses  = 0;
+    endtask
+
+    // Band 1 forced. Before the edge that enables the pumps, the ring is set
+    // so that fb rises lag_ns after the reference, which gives an UP pulse
+    // across that edge when lag_ns exceeds half a period.
+    task automatic enable_against_pulse(input real lag_ns);
+        real next_rise;
+        real pulse_end;
+        real held;
+        write_register(2'd1, 8'h03);
+        enable(10);
+        do begin
+            @(negedge reference);
+            #1;
+        end while (!(ctrl.state == 3'd3 && ctrl.timer == '0));
+        next_rise = last_rise + period_ns;
+        model.set_state(model.v_middle, model.v_middle, (next_rise + lag_ns) * 1e-9);
+        @(negedge reference);
+        #1;
+        check("pumps enabled at this edge", pump_en === 1'b1);
+        if (lag_ns > period_ns / 2.0) begin
+            check("UP pulse running at the enable", model.up === 1'b1);
+            check("pumps held off until the pulse ends", model.pump_on === 1'b0);
+            pulse_end = next_rise + lag_ns + model.t_reset * 1e9;
+            #(pulse_end - $realtime + 0.01);
+            check("pumps on after the pulse", model.pump_on === 1'b1);
+        end else begin
+            check("pumps on at the enable", model.pump_on === 1'b1);
+        end
+        await_lock(15000.0, held);
+        check("lock and narrow mode held", held >= 0.0);
     endtask
 
     task automatic end_case();
@@ -553,6 +588,17 @@ module spora_logic_tb;
         pair_errors.delete();
         expect_search(10, 15000.0);
         check("band 3 at 600 MHz", band === 2'd3);
+        end_case();
+
+        // pump enable inside and outside a PFD pulse
+        set_bands(1.0);
+        begin_case("enable_in_pulse");
+        enable_against_pulse(15.0);
+        end_case();
+
+        set_bands(1.0);
+        begin_case("enable_while_idle");
+        enable_against_pulse(2.0);
         end_case();
 
         // lock counter at exactly 32 cycles, with the PWD results driven here
