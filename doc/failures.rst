@@ -676,6 +676,24 @@ block, in the order the blocks were built.
    segmentation fault once two corners were defined. The script writes
    ``report_check_types -violators`` to a file and counts the violated lines.
 
+6.11 Pumps started inside a PFD pulse
+   The sequencer raises pump_en on the falling reference edge. While the
+   preset holds vctrl the loop is open, so the PFD's pulses there are often
+   longer than half a period, and a pump enabled in such a pulse delivered
+   its tail. In the logic bench, 18 of the 27 edges that enable the pumps
+   come while a pulse is running. The pump path now passes en through a kit
+   latch (sg13g2_dlhrq_1) that is open only while up and dn are both low,
+   and en low clears it. The model does the same. The logic bench flags any
+   pump start inside a pulse, and its case enable_in_pulse places an UP
+   pulse of 15 ns across the enable edge. In hand runs of the pump path with
+   fb 15 ns late, the latch output rose 0.33, 0.46 and 0.24 ns after up fell
+   at tt, ss and ff, and the enabling cycle delivered no charge.
+
+6.12 Enable case placed its pulse one cycle late
+   The case waited for the last preset cycle by testing the state right at
+   the falling edge, before the flops had taken their new values, so it saw
+   the enabling edge itself. The test now waits 1 ns after each edge.
+
 7. Measurement code
 ===================
 
