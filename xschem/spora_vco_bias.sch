@@ -360,10 +360,10 @@ C {sg13g2_pr/rppd.sym} -100 2400 0 0 {name=RRB w=0.5e-6 l=135.5e-6 model=rppd bo
 C {lab_pin.sym} -100 2370 0 0 {name=l199 lab=vref}
 C {lab_pin.sym} -100 2430 0 0 {name=l201 lab=vss}
 T {rppd 0.5/135.5: 70 kOhm, with RREF a divider, so the swing is 0.42 vdd at every corner} -60 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 160 2400 0 0 {name=RREF w=0.5e-6 l=97e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 160 2370 0 0 {name=l203 lab=vdd}
+C {sg13g2_pr/rppd.sym} 160 2400 0 0 {name=RREF w=0.5e-6 l=96.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 2370 0 0 {name=l203 lab=sref}
 C {lab_pin.sym} 160 2430 0 0 {name=l204 lab=vref}
-T {rppd 0.5/97: 50 kOhm, top of the swing divider} 200 2445 0 0 0.18 0.18 {}
+T {rppd 0.5/96.6: 50 kOhm with MRS, top of the swing divider} 200 2445 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 2400 0 0 {name=MN3 l=2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 2370 2 0 {name=l205 lab=otail}
 C {lab_pin.sym} 400 2400 0 0 {name=l206 lab=nref}
@@ -440,3 +440,9 @@ C {sg13g2_pr/cap_cpara.sym} 420 2800 0 0 {name=CWP model=cparasitic C=40f spicep
 C {lab_pin.sym} 420 2770 0 0 {name=l249 lab=vbp}
 C {lab_pin.sym} 420 2830 0 0 {name=l250 lab=vss}
 T {vbp to the eight loads, 250 um} 460 2845 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 2800 0 0 {name=MRS l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 2830 2 0 {name=l263 lab=sref}
+C {lab_pin.sym} 920 2800 0 0 {name=l264 lab=pd}
+C {lab_pin.sym} 960 2770 2 0 {name=l265 lab=vdd}
+C {lab_pin.sym} 960 2800 2 0 {name=l266 lab=vdd}
+T {W/L 10/0.13: opens the swing divider in power-down, so vref falls and MO2 no longer feeds MD3 from the mirror; 0.4 um of RREF length makes up its 200 Ohm} 980 2845 0 0 0.18 0.18 {}
