@@ -45,10 +45,11 @@ xref    ref       ref_in  aux 0  sg13g2_buf_2
 * ------------------------------------------------------------------------------
 *  Core in the controller's power-down state
 * ------------------------------------------------------------------------------
-* pd high, pumps off, preset on at the middle level, wide mode, band 1,
-* N = 8 with pump scale code 0, as the controller holds them after reset.
+* pd high, pumps and preset off, middle level, wide mode, band 1, N = 8 with
+* pump scale code 0, as the controller holds them after reset. The filter
+* floats with the preset off.
 
-xcore   ref vdd 0 vdd vdd 0 vdd 0 0 0 vdd 0 0 0
+xcore   ref vdd 0 vdd 0 0 vdd 0 0 0 vdd 0 0 0
 +       ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb up dn quiet wpulse vctrl vdd 0  spora_core
 
 xload0  ph0 vrx 0  spora_sampler_load

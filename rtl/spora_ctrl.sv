@@ -425,18 +425,22 @@ module spora_ctrl #(
 
     // registered from the next state, so that no decode glitch reaches the
     // pump, the filter or the oscillator
+    //
+    // The preset is released in OFF to stop the current of the filter's level
+    // divider in power-down. The filter then floats, and the preset charges it
+    // again through the bias wait, well before the first search window.
     always_ff @(negedge clk or negedge reset_n) begin
         if (!reset_n) begin
             pd      <= 1'b1;
             pump_en <= 1'b0;
-            preset  <= 1'b1;
+            preset  <= 1'b0;
             level   <= LEVEL_MIDDLE;
             band    <= RESET_FORCE[0] ? RESET_FORCE[2:1] : 2'd1;
             bw_wide <= RESET_FORCE[3] ? RESET_FORCE[4] : 1'b1;
         end else begin
             pd      <= state_next == OFF;
             pump_en <= state_next == TRACK;
-            preset  <= state_next != TRACK;
+            preset  <= state_next != TRACK && state_next != OFF;
 
             if (state_next == SEARCH && step_next == CONFIRM && trial_next == 2'd0)
                 level <= LEVEL_BOTTOM;

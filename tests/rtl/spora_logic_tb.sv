@@ -121,8 +121,9 @@ module spora_logic_tb;
     // Rules that every case must keep, checked at every falling edge against
     // the controller's state before the edge: lock after exactly 32 quiet
     // cycles, loss after 4 wide pulses within 16 cycles, the bandwidth mode
-    // from lock unless forced, pumps and preset never together, no pumps
-    // after cal_fail, and outputs that change on the falling edge only.
+    // from lock unless forced, the preset on while powered up with the pumps
+    // off and only then, no pumps after cal_fail, and outputs that change on
+    // the falling edge only.
     int   quiet_run = 0;
     logic [15:0] wide_history = '0;
     bit   force_wide_mode = 1'b0;
@@ -172,7 +173,7 @@ module spora_logic_tb;
             if (!bw_forced) check("bandwidth mode follows lock", bw_wide === !lock);
             else            check("forced bandwidth mode", bw_wide === force_wide_mode);
             if (bw_wide !== was_wide) mode_changes++;
-            check("pumps and preset exclusive", pump_en !== preset);
+            check("preset while powered up with the pumps off", preset === (!pump_en && !pd));
             if (cal_fail) check("pumps off after cal_fail", pump_en === 1'b0);
         end
     end
@@ -342,7 +343,7 @@ module spora_logic_tb;
         rst_n = 1'b0;
         #1;
         reset_seen = 1'b1;
-        check("reset: pumps off, preset on, powered down", pump_en === 1'b0 && preset === 1'b1 && pd === 1'b1);
+        check("reset: pumps and preset off, powered down", pump_en === 1'b0 && preset === 1'b0 && pd === 1'b1);
         check("reset: no lock, no cal_fail, wide", lock === 1'b0 && cal_fail === 1'b0 && bw_wide === 1'b1);
         bw_forced = 1'b0;
         #($urandom % 20000 / 1000.0);
