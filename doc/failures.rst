@@ -220,6 +220,18 @@ block, in the order the blocks were built.
    Neither attempt moves the figure near 10 ps, as the analysis of note
    1.19 predicts for sizing alone.
 
+1.21 Replica amplifier ran against the power-down pull-down
+   In power-down the oscillator bias drew 165, 111 and 244 uA at tt, ss and
+   ff (power-down bench, one supply per block). MD3 pulls vbp to ground, and
+   the replica's load then holds rep at vdd, so MO1 is fully on. Its current
+   found a path through MO2 in reverse, from the tail node to vbp, and MO3
+   and MO4 mirrored it into MD3 (vbp 0.125 V, oa 0.35 V at tt). The tail
+   itself was off. A PMOS switch (MRS) now opens the top of the swing
+   divider in power-down, so vref falls to ground, MO2 stays off, and the
+   divider's own 10 uA stops as well. RREF is 0.4 um shorter to make up the
+   switch's 200 Ohm, which keeps vref within 0.04 % of its old value at the
+   three corners. The vco and bias rows moved by less than 0.3 %.
+
 2. Divider
 ==========
 
@@ -693,6 +705,16 @@ block, in the order the blocks were built.
    The case waited for the last preset cycle by testing the state right at
    the falling edge, before the flops had taken their new values, so it saw
    the enabling edge itself. The test now waits 1 ns after each edge.
+
+6.13 Preset held on in power-down
+   The controller kept the preset asserted in OFF, so the filter's level
+   divider drew 134, 114 and 157 uA at tt, ss and ff while the PLL was
+   powered down. The preset is now released in OFF and after reset. The
+   filter floats there, and the preset charges it again during the bias
+   wait, which comes before the first search window. The logic bench now
+   checks that the preset is on exactly while pd and pump_en are both low.
+   Its reset check and the controller testbench's reset and disable checks
+   now expect the preset off.
 
 7. Measurement code
 ===================

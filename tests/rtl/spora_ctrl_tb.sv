@@ -161,7 +161,7 @@ module spora_ctrl_tb;
         rst_n = 1'b0;
         #1;
         reset_seen = 1'b1;
-        check("reset: pd, preset, pumps off", pd === 1'b1 && preset === 1'b1 && pump_en === 1'b0);
+        check("reset: pd, preset and pumps off", pd === 1'b1 && preset === 1'b0 && pump_en === 1'b0);
         check("reset: wide, no lock", bw_wide === 1'b1 && lock === 1'b0 && cal_fail === 1'b0);
         check("reset: middle level", level === 2'b01);
         middle_cycles(3);
@@ -257,7 +257,7 @@ module spora_ctrl_tb;
 
         // enable off powers down
         write_register(2'd0, {3'b000, 4'd10, 1'b0});
-        check("disable", dut.state === OFF && pd === 1'b1 && pump_en === 1'b0 && preset === 1'b1);
+        check("disable", dut.state === OFF && pd === 1'b1 && pump_en === 1'b0 && preset === 1'b0);
 
         // lock after exactly 32 quiet cycles
         start_forced();
