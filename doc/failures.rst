@@ -230,7 +230,10 @@ block, in the order the blocks were built.
    divider in power-down, so vref falls to ground, MO2 stays off, and the
    divider's own 10 uA stops as well. RREF is 0.4 um shorter to make up the
    switch's 200 Ohm, which keeps vref within 0.04 % of its old value at the
-   three corners. The vco and bias rows moved by less than 0.3 %.
+   three corners. The vco and bias rows stayed within 0.3 % of their
+   earlier figures at the three corners. After a release of pd the bias
+   settled within 0.6 ns of its old time at every corner (0.131, 0.226 and
+   0.102 us at tt, ss and ff, hand runs of the bias bench with pd stepped).
 
 2. Divider
 ==========
@@ -711,7 +714,10 @@ block, in the order the blocks were built.
    divider drew 134, 114 and 157 uA at tt, ss and ff while the PLL was
    powered down. The preset is now released in OFF and after reset. The
    filter floats there, and the preset charges it again during the bias
-   wait, which comes before the first search window. The logic bench now
+   wait, which comes before the first search window. In hand runs of the
+   filter charged from 0 V to the top level, vctrl was 1.7, 6.8 and 0.3 mV
+   short of it after 1 us at tt, ss and ff, and 0.1, 1.1 and 0.03 mV short
+   after 1.2 us, when the first search window opens. The logic bench now
    checks that the preset is on exactly while pd and pump_en are both low.
    Its reset check and the controller testbench's reset and disable checks
    now expect the preset off.
