@@ -445,4 +445,4 @@ C {lab_pin.sym} 960 2830 2 0 {name=l263 lab=sref}
 C {lab_pin.sym} 920 2800 0 0 {name=l264 lab=pd}
 C {lab_pin.sym} 960 2770 2 0 {name=l265 lab=vdd}
 C {lab_pin.sym} 960 2800 2 0 {name=l266 lab=vdd}
-T {W/L 10/0.13: opens the swing divider in power-down, so vref falls and MO2 no longer feeds MD3 from the mirror; 0.4 um of RREF length makes up its 200 Ohm} 980 2845 0 0 0.18 0.18 {}
+T {W/L 10/0.13: opens the swing divider in power-down, so vref falls and MO2 cannot carry the mirror's current into MD3. RREF is 0.4 um shorter for its 200 Ohm} 980 2845 0 0 0.18 0.18 {}
