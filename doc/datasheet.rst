@@ -271,7 +271,7 @@ BIAS, and so does a loss of lock that lasts 200 reference cycles.
    * - State
      - Action
    * - OFF
-     - pd asserted, pumps off, preset to the middle of the window
+     - pd asserted, pumps and preset off, the filter floating
    * - BIAS
      - pd released, 50 reference cycles (1 us) for the bias and the ring
    * - SEARCH
@@ -284,7 +284,9 @@ BIAS, and so does a loss of lock that lasts 200 reference cycles.
    * - PRESET
      - vctrl preset to the middle of the window in the chosen band, 50 cycles
    * - TRACK
-     - pumps enabled on a falling reference edge while the PFD is idle, wide
+     - pumps enabled on a falling reference edge. A latch in the pump path
+       passes the enable only while up and dn are both low, so the pumps
+       never start inside a PFD pulse. Wide
        mode until 32 consecutive quiet cycles, then lock and narrow mode. Four
        wide pulses within 16 cycles clear lock and return to wide mode
    * - FAIL

@@ -347,8 +347,10 @@ the design as built.
      - A power-down switch stops the tails. The start-up short ends on a
        current comparator inside the start-up window, and the bias bench
        gives no figure while the tail current still drifts.
-     - Row startup (bias bench). The supply current in power-down is not
-       measured by any bench (pending row pd_current).
+     - Rows startup (bias bench) and powerdown_current (powerdown bench,
+       the core's supply current with pd asserted and the reference
+       running: 18.8, 28.6 and 20.7 uA at tt, ss and ff, signoff sim of
+       commit b7541b4).
    * - 33
      - The band search counts 0.2 us after the preset moves, while vctrl
        still settles through the filter (29.5 mV off at 0.2 us in narrow mode
