@@ -799,7 +799,8 @@ transistors, which would take hours a corner. Four planted faults check that
 the benches can fail: the wide-mode bypass of the filter cut (margin_wide),
 the lock counter accepting 31 quiet cycles (logic_bench), the oscillator's
 tail diode drawn at minimum length (range_low), and the main pump's inputs
-swapped, which the cycles bench was run on once and CI does not run.
+swapped, which CI does not run. The cycles bench gave ok = 0 on it with the
+first-cut pump and with the present one (design review, section 2).
 
 10. Plots
 =========

@@ -479,6 +479,36 @@ changed, gave the same verdicts (ok = 1 and ok = 0). CI does not run the
 patch; this record is the run that finding 2 asks for, and the patch stays in
 ``tests/faults/`` to repeat it.
 
+The pump was redesigned after that record (failure notes 4.13 to 4.19), and the
+patch was carried over to the new schematic. The same pair of runs on the new
+pump gave the figures below. The correct pump is ``signoff sim`` of the cycles
+bench at the typical corner on commit 32600c7, and the swapped copy is the same
+command on a clone of commit bb282c5 (the same pump, with the pump enable latch
+of failure note 6.11) with the patch applied before the build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure (cycles bench, typical corner, schematic)
+     - correct pump
+     - main pump's inputs swapped
+   * - time error of the first cycle, early run / late run (ps)
+     - 19.91 / -19.98
+     - 20.29 / -19.62
+   * - time error of the last cycle, early run / late run (ps)
+     - -4.89 / -11.68
+     - 135.19 / -130.42
+   * - net pump charge of the first cycle, early run / late run (fC)
+     - 0.486 / -0.145
+     - -0.722 / 0.720
+   * - cycles.ok
+     - 1
+     - 0
+
+The swapped copy again gives the wrong sign in both runs, and the runs move
+265.6 ps apart in ten cycles, so ok = 0.
+
 The pump was redesigned afterwards (findings 14 to 16). The patch was
 written again for the new schematic, where it moves the main pump's PMOS and
 NMOS gates to each other's drive, and a DC operating point of the patched copy
