@@ -425,6 +425,15 @@ is shaped by the loop's transfer at the fitted parameters and integrated from
 10 kHz to 25 MHz at 500 MHz in narrow mode. The bench prints the figure by
 source.
 
+Each band curve is a quadratic through its four vctrl points. A cubic through
+the same points was compared with it on the ring runs of the model bench at
+typical (commit f8f293f) and at ss (a run on a development branch whose ring
+and bias cells are those of f8f293f). The two curves lie at most 0.63 % apart, K_VCO at the lock points
+for N = 8 to 12 differs by -4.9 to +2.4 %, and the phase margins move by at
+most 0.64 deg, against more than 12 deg of margin over the limit. The
+quadratic therefore stays. It reads K_VCO 3 to 5 % low at N = 9 to 12, and
+the loop-gain figures carry that bias.
+
 7. Results
 ==========
 
