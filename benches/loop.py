@@ -3,6 +3,7 @@
 #  loop.py                   settling run with a fitted oscillator and divider
 # ==============================================================================
 
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -354,6 +355,10 @@ def main():
     if values is not None:
         print(f"model_t_offset_ps = {values['t_offset'] * 1e12:.2f}")
         print(f"model_t_reset_ps = {values['t_reset'] * 1e12:.1f}")
+
+    # CPU of the bench and its runs
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")
 
 
 if __name__ == "__main__":
