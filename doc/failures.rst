@@ -619,6 +619,31 @@ block, in the order the blocks were built.
    search rule. On the faulty copy at ff margin_wide reads -9.3 deg; the
    clean design at ff still gives 0.238 us, 6.61 us, 65.5 and 47.0 deg.
 
+5.21 Settling run's cost set by the controller's bridges
+   ngspice lowers trtol to 1 in any deck with an XSPICE device, so the
+   settling run, with the controller in d_cosim, takes about 296 time points
+   a reference cycle in lock against 170 for a step run at the same 0.2 ns
+   limit. At typical (commit 32600c7) it took 16.3 of the bench's 23.5
+   CPU-minutes. Its figures depend on that tolerance. Run again with trtol 7
+   (set xtrtol=7) it took 9.5 CPU-minutes, but the slope of the last 50
+   errors moved from +0.011 to -0.039 ps a cycle and the static offset from
+   16.2 to 19.6 ps. With trtol 3 and a 0.4 ns limit the loop was judged not
+   locked (6.9 ps of scatter about the trend). With trtol 1 and a 0.4 ns
+   limit the run took 15.6 CPU-minutes, 5 % less, and the offset read
+   20.2 ps. The run keeps trtol 1 and the 0.2 ns limit.
+
+5.22 Step runs resolved at the default trtol
+   The step runs have no XSPICE device and run at ngspice's default trtol
+   of 7. At typical the narrow step run as the bench makes it (0.2 ns limit)
+   misses the same run at trtol 1 and 0.025 ns by up to 11.7 ps, which is
+   5.9 % of the step, and the wide step run (0.05 ns) misses by 4.6 ps. At
+   trtol 1 the runs at 0.05 and 0.025 ns agree within 0.9 ps (narrow) and
+   1.1 ps (wide), while trtol 1 at 0.2 ns still misses by 7.3 and 8.4 ps
+   and trtol 2 at 0.2 ns by 13.1 ps (narrow). The model comparison carries
+   errors of this size. Both step runs at trtol 1 and 0.05 ns would cost
+   about 3.6 CPU-minutes more at typical (310 and 164 s against 144 and
+   116 s) and are not made yet.
+
 6. Control logic
 ================
 
