@@ -644,6 +644,16 @@ block, in the order the blocks were built.
    about 3.6 CPU-minutes more at typical (310 and 164 s against 144 and
    116 s) and are not made yet.
 
+5.23 Settling run at ff still ringing at its end (unmet)
+   At ff, 1.26 V and -40 C (commit 7089d2c, the steered pump of note 4.19)
+   the loop switched to narrow mode and asserted lock at 1.04 us, but the
+   time error then rang with a period of about 17 reference cycles and
+   decayed slowly, from about 200 ps peak to peak after the switch to about
+   70 ps in the last 50 cycles, with vctrl moving 1.1 mV (locked = 0, slope
+   0.51 ps a cycle, scatter 50 ps). The narrow step run at the same corner,
+   which starts from an operating point with the mode held, settles from
+   200 to 20 ps without ringing. The cause is not found yet.
+
 6. Control logic
 ================
 
