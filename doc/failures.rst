@@ -652,7 +652,10 @@ block, in the order the blocks were built.
    70 ps in the last 50 cycles, with vctrl moving 1.1 mV (locked = 0, slope
    0.51 ps a cycle, scatter 50 ps). The narrow step run at the same corner,
    which starts from an operating point with the mode held, settles from
-   200 to 20 ps without ringing. The cause is not found yet.
+   200 to 20 ps without ringing. The same settling run by hand at a 0.1 ns
+   limit rang in the same way (largest difference 4.8 ps, slope 0.50 ps a
+   cycle, scatter 50.9 ps), so the time step does not cause it. The cause
+   is not found yet.
 
 6. Control logic
 ================
