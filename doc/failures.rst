@@ -639,10 +639,23 @@ block, in the order the blocks were built.
    5.9 % of the step, and the wide step run (0.05 ns) misses by 4.6 ps. At
    trtol 1 the runs at 0.05 and 0.025 ns agree within 0.9 ps (narrow) and
    1.1 ps (wide), while trtol 1 at 0.2 ns still misses by 7.3 and 8.4 ps
-   and trtol 2 at 0.2 ns by 13.1 ps (narrow). The model comparison carries
-   errors of this size. Both step runs at trtol 1 and 0.05 ns would cost
-   about 3.6 CPU-minutes more at typical (310 and 164 s against 144 and
-   116 s) and are not made yet.
+   and trtol 2 at 0.2 ns by 13.1 ps (narrow). At ss and ff the bench's runs
+   miss the runs at trtol 1 and 0.05 ns by up to 19 to 22 ps, except the
+   wide run at ff (4.4 ps). Compared with the model traces of the same bench
+   runs, the model errors read as follows (bench run, then the run at
+   trtol 1 and 0.05 ns).
+
+   ======  ==================  ==================
+   Corner  Narrow              Wide
+   ======  ==================  ==================
+   tt      15.46 / 13.67 %     8.65 / 8.50 %
+   ss      27.16 / 19.19 %     24.24 / 20.52 %
+   ff      19.46 / 15.54 %     20.55 / 21.37 %
+   ======  ==================  ==================
+
+   The runs at trtol 1 and 0.05 ns cost 278 to 310 s (narrow) and 146 to
+   164 s (wide) against 125 to 144 s and 105 to 116 s, about 3.3 to 3.6
+   CPU-minutes more a corner, and the bench does not make them yet.
 
 5.23 Settling run at ff still ringing at its end (unmet)
    At ff, 1.26 V and -40 C (commit 7089d2c, the steered pump of note 4.19)
