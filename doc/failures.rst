@@ -634,6 +634,57 @@ block, in the order the blocks were built.
    search rule. On the faulty copy at ff margin_wide reads -9.3 deg; the
    clean design at ff still gives 0.238 us, 6.61 us, 65.5 and 47.0 deg.
 
+5.21 Settling run's cost set by the controller's bridges
+   ngspice lowers trtol to 1 in any deck with an XSPICE device, so the
+   settling run, with the controller in d_cosim, takes about 296 time points
+   a reference cycle in lock against 170 for a step run at the same 0.2 ns
+   limit. At typical (commit 32600c7) it took 16.3 of the bench's 23.5
+   CPU-minutes. Its figures depend on that tolerance. Run again with trtol 7
+   (set xtrtol=7) it took 9.5 CPU-minutes, but the slope of the last 50
+   errors moved from +0.011 to -0.039 ps a cycle and the static offset from
+   16.2 to 19.6 ps. With trtol 3 and a 0.4 ns limit the loop was judged not
+   locked (6.9 ps of scatter about the trend). With trtol 1 and a 0.4 ns
+   limit the run took 15.6 CPU-minutes, 5 % less, and the offset read
+   20.2 ps. The run keeps trtol 1 and the 0.2 ns limit.
+
+5.22 Step runs resolved at the default trtol
+   The step runs have no XSPICE device and run at ngspice's default trtol
+   of 7. At typical the narrow step run as the bench makes it (0.2 ns limit)
+   misses the same run at trtol 1 and 0.025 ns by up to 11.7 ps, which is
+   5.9 % of the step, and the wide step run (0.05 ns) misses by 4.6 ps. At
+   trtol 1 the runs at 0.05 and 0.025 ns agree within 0.9 ps (narrow) and
+   1.1 ps (wide), while trtol 1 at 0.2 ns still misses by 7.3 and 8.4 ps
+   and trtol 2 at 0.2 ns by 13.1 ps (narrow). At ss and ff the bench's runs
+   miss the runs at trtol 1 and 0.05 ns by up to 19 to 22 ps, except the
+   wide run at ff (4.4 ps). Compared with the model traces of the same bench
+   runs, the model errors read as follows (bench run, then the run at
+   trtol 1 and 0.05 ns).
+
+   ======  ==================  ==================
+   Corner  Narrow              Wide
+   ======  ==================  ==================
+   tt      15.46 / 13.67 %     8.65 / 8.50 %
+   ss      27.16 / 19.19 %     24.24 / 20.52 %
+   ff      19.46 / 15.54 %     20.55 / 21.37 %
+   ======  ==================  ==================
+
+   The runs at trtol 1 and 0.05 ns cost 278 to 310 s (narrow) and 146 to
+   164 s (wide) against 125 to 144 s and 105 to 116 s, about 3.3 to 3.6
+   CPU-minutes more a corner, and the bench does not make them yet.
+
+5.23 Settling run at ff still ringing at its end (unmet)
+   At ff, 1.26 V and -40 C (commit 7089d2c, the steered pump of note 4.19)
+   the loop switched to narrow mode and asserted lock at 1.04 us, but the
+   time error then rang with a period of about 17 reference cycles and
+   decayed slowly, from about 200 ps peak to peak after the switch to about
+   70 ps in the last 50 cycles, with vctrl moving 1.1 mV (locked = 0, slope
+   0.51 ps a cycle, scatter 50 ps). The narrow step run at the same corner,
+   which starts from an operating point with the mode held, settles from
+   200 to 20 ps without ringing. The same settling run by hand at a 0.1 ns
+   limit rang in the same way (largest difference 4.8 ps, slope 0.50 ps a
+   cycle, scatter 50.9 ps), so the time step does not cause it. The cause
+   is not found yet.
+
 6. Control logic
 ================
 
