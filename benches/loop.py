@@ -29,15 +29,17 @@ CYCLES           = 200
 PHASE_STEP_S     = 200e-12
 STEP_CYCLES      = {"narrow": 50, "wide": 25}
 MODEL_CYCLES     = 300
-STEP_LIMIT_S     = {"settle": 0.2e-9, "narrow": 0.2e-9, "wide": 0.05e-9}
+STEP_LIMIT_S     = {"settle": 0.2e-9, "narrow": 0.05e-9, "wide": 0.05e-9}
 SHARPNESS        = 5
 EDGE_STEP_S      = 50e-12
 BIAS_CYCLES      = 5
 PRESET_CYCLES    = 2
 TRACED           = ["v(refsrc)", "v(wave)", "v(lock)", "v(wide)", "v(vctrl)", "v(release)"]
 
-# The wide step run takes 0.05 ns steps, because at 0.2 ns the 16 times larger pump current turns
-# the pulse-width error of a step into glitches of 3 mV on C2 and 40 ps in the time error.
+# The step runs take 0.05 ns steps at trtol 1, the tolerance that the settling run's XSPICE bridges
+# force on it. At ngspice's default trtol and 0.2 ns the narrow step run missed a converged run by
+# up to 22 ps, and in wide mode the 16 times larger pump current turned the pulse-width error of a
+# step into glitches of 3 mV on C2 and 40 ps in the time error.
 
 
 # ------------------------------------------------------------------------------
@@ -206,6 +208,7 @@ rphase phase 0 1e15
 
 .ic v(phase)=0 v(release)=0
 {pll.initial_conditions("xpath", vdd / 2 if vctrl is None else vctrl, vdd)}
+.option trtol=1
 .tran 20p {cycles * PERIOD_S:.9e} 0 {STEP_LIMIT_S[mode or 'settle']:.3e}
 
 .control

@@ -670,7 +670,9 @@ block, in the order the blocks were built.
 
    The runs at trtol 1 and 0.05 ns cost 278 to 310 s (narrow) and 146 to
    164 s (wide) against 125 to 144 s and 105 to 116 s, about 3.3 to 3.6
-   CPU-minutes more a corner, and the bench does not make them yet.
+   CPU-minutes more a corner. Fix: both step runs now take 0.05 ns steps at
+   trtol 1, because the model rows judge differences of a few percent of
+   the step and a bench error of 4 to 11 % of it would decide them.
 
 5.23 Settling run at ff still ringing at its end (unmet)
    At ff, 1.26 V and -40 C (commit 7089d2c, the steered pump of note 4.19)
