@@ -684,8 +684,23 @@ block, in the order the blocks were built.
    which starts from an operating point with the mode held, settles from
    200 to 20 ps without ringing. The same settling run by hand at a 0.1 ns
    limit rang in the same way (largest difference 4.8 ps, slope 0.50 ps a
-   cycle, scatter 50.9 ps), so the time step does not cause it. The cause
-   is not found yet.
+   cycle, scatter 50.9 ps), so the time step does not cause it.
+
+   A hand run of the wide step deck at ff with the mode switched to narrow
+   at 615 ns (2 us, 6.9 CPU-minutes) rang in the same way, about 20
+   reference cycles a period and 40 ps peak to peak, with no sign of
+   decay over 1.4 us. The sub-pump balance loop swings with it: its replica
+   node rsub moves about 14 mV peak to peak against 0.5 mV on vctrl, and
+   the sink gate vnsub 1.3 mV. The switch kicks rsub by 4 mV, so the
+   balance loop takes part in the ringing, and the narrow loop and the
+   balance loop together are too lightly damped at ff. An AC run of the
+   idle pump at vctrl showed no admittance of its own (under 0.01 nS up to
+   10 MHz), so the coupling goes through the pulses, not the idle state.
+   The same hand run on the pump of a development branch with a 1 MOhm
+   balance resistor and a trimmed sink did not ring in 1.4 us but drifted
+   0.7 ps a cycle, and its loop bench at ff lost lock after each switch to
+   narrow mode. The cause is open, and the balance loop is where the next
+   attempt goes.
 
 6. Control logic
 ================
