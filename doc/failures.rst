@@ -687,10 +687,10 @@ block, in the order the blocks were built.
    cycle, scatter 50.9 ps), so the time step does not cause it.
 
    A hand run of the wide step deck at ff with the mode switched to narrow
-   at 615 ns (2 us, 6.9 CPU-minutes) rang in the same way, about 20
+   at 615 ns (2 us, 6.9 CPU-minutes) rang in the same way, 16 to 20
    reference cycles a period and 40 ps peak to peak, with no sign of
    decay over 1.4 us. The sub-pump balance loop swings with it: its replica
-   node rsub moves about 14 mV peak to peak against 0.5 mV on vctrl, and
+   node rsub moves about 14 mV peak to peak against 0.7 mV on vctrl, and
    the sink gate vnsub 1.3 mV. The switch kicks rsub by 4 mV, so the
    balance loop takes part in the ringing, and the narrow loop and the
    balance loop together are too lightly damped at ff. An AC run of the
