@@ -538,16 +538,16 @@ corner without a figure on the present design is marked as such.
      - Runs
    * - vco
      - 3
-     - 3.6
-     - 3.6
-     - 3.8
-     - commit 020daa5
+     - 1.74
+     - 1.85
+     - 1.91
+     - commits b3a70ef at tt and b7541b4 at ss and ff
    * - bias
      - 1.5
-     - 1.0
-     - 1.2
-     - 1.6
-     - commit 020daa5
+     - 0.55
+     - 0.67
+     - 0.86
+     - commit b7541b4
    * - ring
      - 7
      - 15.3
@@ -557,10 +557,10 @@ corner without a figure on the present design is marked as such.
        machine loaded 8 to 10 deep; about 6.3, 4.9 and 8 expected unloaded
    * - pump
      - 5
-     - 14.1
-     - 14.2
-     - not measured
-     - 20 samples, commit 06a6cf6
+     - 10.7
+     - 9.6
+     - 10.0
+     - 20 samples, commit 32600c7, on a machine loaded 15 to 20 deep
    * - pfd, pwd and lpf
      - 1.5
      - 1.10
@@ -575,16 +575,16 @@ corner without a figure on the present design is marked as such.
      - commit 57b46cf
    * - ctrl_cosim
      - 1
-     - 0.86
-     - 1.00
-     - 0.87
-     - commit 0398ad5
+     - 0.52
+     - 0.53
+     - 0.46
+     - commit 204fc3f
    * - model
      - 5
-     - 5.95
-     - 5.86
-     - 6.78
-     - commit 06a6cf6
+     - 3.53
+     - 3.43
+     - 3.98
+     - commit a58b235
    * - loop
      - 25
      - 65.6
@@ -594,16 +594,22 @@ corner without a figure on the present design is marked as such.
        deep
    * - cycles
      - 30
-     - 25.3
-     - 21.1
-     - not measured
-     - commit 06a6cf6
+     - 14.3
+     - 12.2
+     - 18.8
+     - commit a58b235
    * - logic
      - 1
      - 0.13
      -
      -
      - no corner
+   * - powerdown
+     - 1.5
+     - 1.38
+     - 1.33
+     - 1.47
+     - commit b7541b4
    * - flow
      - 5
      - 3.46
