@@ -451,6 +451,43 @@ block, in the order the blocks were built.
    tt locks (slope 0.011 ps a cycle, static offset 16.2 ps). The other
    corners and the pump-dependent benches were not run on it.
 
+4.20 Sub-pump balance error above the offset budget
+   On the pump of note 4.19 (commit 32600c7) the 20-sample pump run at
+   typical gave a worst offset of 98.0 ps with 3 samples unsettled, and a
+   static sub imbalance sigma of 8.4 nA. Two causes were found in hand
+   runs. The balance amplifier's offset (about 1.8 mV sigma, mostly from
+   its 2/2 and 4/2 mirrors) appears over the 300 kOhm balance resistor as
+   imbalance, and it reaches vctrl twice, once through the sub pump and
+   once as the replica's own current through the resistor. The 28/28 sub
+   sinks run in weak inversion (gm/I of 15), so their threshold mismatch
+   moves about 0.2 % of the current each. The sub sink is now mirrored
+   from a master of its own at 14/56 (gm/I of 9), and the balance loop
+   trims only a 4/80 sink beside it that carries 0.1 to 0.2 of the sub
+   current. The loop's gain into the sub pump is then about a tenth, which
+   allows a 1 MOhm resistor. A first version with only these changes gave
+   81.6 ps with 2 samples unsettled (commit 8783d7f). The amplifier's
+   mirrors were then enlarged to 8/4 and 4/4, and the resistor was moved
+   from vctrlf to the dump, so the replica's current stays off vctrl. The
+   20-sample run at typical (commit 9e576bd) gives a worst offset of
+   43.6 ps with every sample settled and a sub imbalance sigma of 3.3 nA.
+   The mean offset still falls from 22.9 ps at the bottom of the window to
+   -14.7 ps at the top. That slope does not come from the sub pump, and
+   its cause was not traced.
+
+4.21 Offset spread at the slow corner comes from the PFD (unmet)
+   With the repair of note 4.20 the 20-sample pump run at ss (commit
+   5ebdd72) still reaches 120.3 ps, with 9 samples above 50 ps, while the
+   sub imbalance sigma is 2.4 nA (about 5 ps of offset). Hand runs of the
+   pump deck at ss, with the kit's mismatch switched off device by device
+   (mm_ok=0), placed the spread. With mismatch left only in the bench's
+   two kit buffers on ref and fb, eight seeds gave an offset sigma of
+   about 12 ps at mid-supply. With the PFD's mismatch added it was about
+   26 ps over six seeds, close to the full run's 27 ps. Mismatch in the
+   main switches, in their drive or in the main mirrors moved the result
+   by a few ps over four seeds. The row at ss therefore waits on the
+   PFD's edge and pulse-width matching, and the bench's buffers take a
+   share of its spread.
+
 5. Loop benches
 ===============
 
