@@ -451,42 +451,44 @@ block, in the order the blocks were built.
    tt locks (slope 0.011 ps a cycle, static offset 16.2 ps). The other
    corners and the pump-dependent benches were not run on it.
 
-4.20 Sub-pump balance error above the offset budget
+4.20 Sub-pump balance error above the offset budget (unmet)
    On the pump of note 4.19 (commit 32600c7) the 20-sample pump run at
    typical gave a worst offset of 98.0 ps with 3 samples unsettled, and a
-   static sub imbalance sigma of 8.4 nA. Two causes were found in hand
-   runs. The balance amplifier's offset (about 1.8 mV sigma, mostly from
-   its 2/2 and 4/2 mirrors) appears over the 300 kOhm balance resistor as
-   imbalance, and it reaches vctrl twice, once through the sub pump and
-   once as the replica's own current through the resistor. The 28/28 sub
-   sinks run in weak inversion (gm/I of 15), so their threshold mismatch
-   moves about 0.2 % of the current each. The sub sink is now mirrored
-   from a master of its own at 14/56 (gm/I of 9), and the balance loop
-   trims only a 4/80 sink beside it that carries 0.1 to 0.2 of the sub
-   current. The loop's gain into the sub pump is then about a tenth, which
-   allows a 1 MOhm resistor. A first version with only these changes gave
-   81.6 ps with 2 samples unsettled (commit 8783d7f). The amplifier's
-   mirrors were then enlarged to 8/4 and 4/4, and the resistor was moved
-   from vctrlf to the dump, so the replica's current stays off vctrl. The
-   20-sample run at typical (commit 9e576bd) gives a worst offset of
-   43.6 ps with every sample settled and a sub imbalance sigma of 3.3 nA.
-   The mean offset still falls from 22.9 ps at the bottom of the window to
-   -14.7 ps at the top. That slope does not come from the sub pump, and
-   its cause was not traced.
+   static sub imbalance sigma of 8.4 nA. Hand runs found two causes. The
+   balance amplifier's offset (about 1.8 mV sigma, mostly from its 2/2 and
+   4/2 mirrors) appears over the 300 kOhm balance resistor as imbalance,
+   and it reaches vctrl twice, once through the sub pump and once as the
+   replica's own current through the resistor. The 28/28 sub sinks run in
+   weak inversion (gm/I of 15), so their threshold mismatch moves about
+   0.2 % of the current each. A sub sink mirrored from a master of its own
+   at 14/56 (gm/I of 9), with the balance loop trimming only a 4/80 sink
+   beside it and a 1 MOhm resistor, gave 81.6 ps with 2 samples unsettled
+   (commit 8783d7f). With the amplifier's mirrors enlarged to 8/4 and 4/4
+   and the resistor moved from vctrlf to the dump, the pump runs gave
+   43.6, 120.3 and 42.7 ps at tt, ss and ff with every sample settled, and
+   a sub imbalance sigma of 3.3 nA at tt (commits 9e576bd and 5ebdd72).
+   That pump lost lock in the loop bench at tt. At the first switch to
+   narrow mode vctrl stepped by about 2 mV, the error ran to -410 ps and
+   the loop fell back to wide mode. With the balance loop returned to its
+   former speed (300 kOhm and 5 pF) and a full-size sub master, the loop
+   stayed in narrow mode after the switch but was still settling at the
+   end of the run, at 0.91 ps a cycle with 47.8 ps of static offset
+   (commit e4c8512). The cause of the step at the switch was not found,
+   and the pump was returned to that of commit 32600c7, which locks.
 
 4.21 Offset spread at the slow corner comes from the PFD (unmet)
-   With the repair of note 4.20 the 20-sample pump run at ss (commit
-   5ebdd72) still reaches 120.3 ps, with 9 samples above 50 ps, while the
-   sub imbalance sigma is 2.4 nA (about 5 ps of offset). Hand runs of the
-   pump deck at ss, with the kit's mismatch switched off device by device
-   (mm_ok=0), placed the spread. With mismatch left only in the bench's
+   With the balance repair of note 4.20 the 20-sample pump run at ss
+   (commit 5ebdd72) still reached 120.3 ps, with 9 samples above 50 ps,
+   while the sub imbalance sigma was 2.4 nA (about 5 ps of offset). Hand
+   runs of the pump deck at ss, with the kit's mismatch switched off
+   device by device (mm_ok=0), placed the spread. With mismatch left only in the bench's
    two kit buffers on ref and fb, eight seeds gave an offset sigma of
    about 12 ps at mid-supply. With the PFD's mismatch added it was about
    26 ps over six seeds, close to the full run's 27 ps. Mismatch in the
    main switches, in their drive or in the main mirrors moved the result
    by a few ps over four seeds. The row at ss therefore waits on the
-   PFD's edge and pulse-width matching, and the bench's buffers take a
-   share of its spread.
+   PFD's edge and pulse-width matching as well as on the sub pump, and
+   the bench's buffers take a share of its spread.
 
 5. Loop benches
 ===============
