@@ -168,7 +168,8 @@ commit 4f42b13 unless the row names another run.
    * - spora_vco_bias
      - band legs from a reference filtered near 100 kHz (320 kOhm, 5 pF),
        switched at their drains, one fixed-gain vctrl leg, replica bias of
-       the loads with a swing of 0.42 vdd, start-up switch and timer
+       the loads with a swing of 0.42 vdd, start-up switch and timer, and a
+       switch that stops the reference divider in power-down
      - with the ring: 355.1 to 770.5 MHz over four bands, 28.1 % overlap,
        K_VCO 544, 484, 446 and 416 MHz/V in bands 0 to 3, and 546 MHz/V at
        the 500 MHz lock point (vco bench, commit 020daa5)
@@ -197,9 +198,10 @@ commit 4f42b13 unless the row names another run.
      - main and sub pumps with steering latches (make-before-break), wide
        leg, dump amplifiers, sub-pump balance loop, scale codes, currents
        from 0.4 vdd across an rppd of the filter's width
-     - net current 9.0 to 9.4 uA at scale code 0 and static offset worst of
-       20 samples 99.7 ps (pump bench, commit 06a6cf6); 15.6 uA main and
-       2.2 uA sub at code 2 (model bench)
+     - net current 9.0 to 9.4 uA at scale code 0 (pump bench, commit
+       06a6cf6); static offset over 20 samples with 3 samples unsettled
+       (pump bench, commit 32600c7); 15.6 uA main and 2.2 uA sub at code 2
+       (model bench)
    * - spora_lpf
      - R, C1, C2, wide bypass, preset levels
      - R 9.99 kOhm narrow and 2.51 kOhm wide, C1 60.0 pF, C2
@@ -438,10 +440,11 @@ the loop-gain figures carry that bias.
 ==========
 
 The table gives every row at the three corners with the run that made each
-figure. CI is the run of ``.ci/run`` on a clean clone of commit 728f8e9 (or
-of 4f42b13 where it says so), and a commit names a ``signoff sim`` run of one
-bench at one corner, as the README explains. Open rows stand in
-``signoff/pending`` with their reasons.
+figure. A commit names a ``signoff sim`` run of one bench at one corner on
+that commit, and CI the run of ``.ci/run`` on a clean clone of commit 728f8e9
+(or of 4f42b13 where it says so) for blocks that have not changed since, as
+the README explains. Open rows stand in ``signoff/pending`` with their
+reasons.
 
 .. list-table::
    :header-rows: 1
@@ -457,66 +460,66 @@ bench at one corner, as the README explains. Open rows stand in
    * - range_low: band 0 bottom (MHz)
      - at most 400
      - 355.1
-     - 374.3
-     - 348.7
+     - 374.2
+     - 348.8
      - met
-     - 020daa5
+     - b7541b4 (tt b3a70ef)
    * - range_high: band 3 top (MHz)
      - at least 600
      - 770.5
      - 701.8
-     - 858.3
+     - 858.4
      - met
-     - 020daa5
+     - b7541b4 (tt b3a70ef)
    * - band_overlap (%)
      - at least 5
      - 28.1
-     - 13.55
-     - 41.6
+     - 13.56
+     - 41.5
      - met
-     - 020daa5
+     - b7541b4 (tt b3a70ef)
    * - range_low_search, project (MHz)
      - at most 387
      - 355.1
-     - 374.3
-     - 348.7
+     - 374.2
+     - 348.8
      - met
-     - 020daa5
+     - b7541b4 (tt b3a70ef)
    * - range_high_search, project (MHz)
      - at least 638
      - 770.5
      - 701.8
-     - 858.3
+     - 858.4
      - met
-     - 020daa5
+     - b7541b4 (tt b3a70ef)
    * - band_overlap_search, project (%)
      - at least 9.5
      - 28.1
-     - 13.55
-     - 41.6
+     - 13.56
+     - 41.5
      - met
-     - 020daa5
+     - b7541b4 (tt b3a70ef)
    * - kvco_ratio, project
      - at most 2
      - 1.31
      - 1.44
      - 1.28
      - met
-     - 020daa5
+     - b7541b4 (tt b3a70ef)
    * - vco_settled, vco_record, project
      - at most 0
      - 0, 0
      - 0, 0
      - 0, 0
      - met
-     - 020daa5
+     - b7541b4 (tt b3a70ef)
    * - startup (us)
      - at most 1
      - 0.107
      - 0.202
      - 0.074
      - met
-     - 020daa5
+     - b7541b4
    * - phase_spacing, worst of 20 samples (ps)
      - at most 10
      - 33.6
@@ -547,11 +550,11 @@ bench at one corner, as the README explains. Open rows stand in
      - CI of 4f42b13
    * - pump_offset, worst of 20 samples (ps)
      - at most 50
-     - 99.7
-     - no figure (17 samples reach 113.4)
-     - no figure (18 samples reach 85.2)
+     - no figure (3 samples unsettled)
+     - no figure (2 samples unsettled)
+     - 82.2
      - unmet
-     - 06a6cf6, ff CI
+     - 32600c7
    * - divider_count, project
      - at most 0
      - 0
@@ -566,104 +569,111 @@ bench at one corner, as the README explains. Open rows stand in
      - 0.00034
      - met
      - 57b46cf
+   * - powerdown_current, project (uA)
+     - at most 40
+     - 18.8
+     - 28.6
+     - 20.7
+     - met
+     - b7541b4
    * - relock (us)
      - at most 3
      - 0.337
      - 0.475
      - 0.238
      - met
-     - 06a6cf6
+     - a58b235
    * - cold_lock (us)
      - at most 12
      - 6.59
-     - 6.79
-     - 6.61
+     - 6.83
+     - 6.59
      - met
-     - 06a6cf6
+     - a58b235
    * - margin_narrow (deg)
      - at least 45
      - 66.1
      - 65.6
      - 65.5
      - met
-     - 06a6cf6
+     - a58b235
    * - margin_wide (deg)
      - at least 45
      - 52.9
      - 57.3
      - 47.0
      - met
-     - 06a6cf6
+     - a58b235
    * - jitter, estimate (ps)
      - at most 12
-     - 29.3
-     - 35.6
+     - 29.4
+     - 35.5
      - 22.9
      - unmet
-     - 06a6cf6
+     - a58b235
    * - lock_typical, lock_corners: settling run locked
      - at least 1
-     - 0
-     - 0
-     - 0
-     - unmet
-     - CI
+     - 0 (scatter 3.71 ps)
+     - 1
+     - 0 (rings)
+     - unmet at tt, ff
+     - 1501b97
    * - static_offset in the settling run (ps)
      - none (stretch)
-     - 375.5 (not locked)
-     - -11.9 (not locked)
-     - -69.8 (not locked)
+     - 15.2
+     - 2.4
+     - 10.3 (not locked)
      - reported
-     - CI
+     - 1501b97
    * - model_narrow (%)
      - at most 20
-     - 16.4
-     - no figure
-     - 19.98
+     - 13.9
+     - 22.5
+     - 16.0
      - unmet at ss
-     - CI
+     - 1501b97
    * - model_wide (%)
      - at most 20
-     - 8.6
-     - 24.4
-     - 20.6
+     - 8.7
+     - 21.6
+     - 21.7
      - unmet at ss, ff
-     - CI
+     - 1501b97
    * - cycles_typical, cycles_corners: count and sign
      - at least 1
      - 1
      - 0
-     - 1
-     - unmet at ss
-     - CI
+     - 0
+     - unmet at ss, ff
+     - a58b235
    * - power in narrow-mode lock at 600 MHz (mW)
      - at most 14
-     - 12.84
+     - 12.85
      -
      -
      - met
-     - 06a6cf6
+     - a58b235
    * - spur (dBc)
      - at most -33
-     - -69.8 (schematic)
-     - -66.1 (schematic)
-     - -70.7 (schematic)
+     - -69.9 (schematic)
+     - -75.1 (schematic)
+     - -64.2 (schematic)
      - not signed: schematic pump, printed as spur_schematic_dbc
-     - CI
+     - a58b235
    * - logic_bench: failures
      - at most 0
      - 0
      -
      -
      - met
-     - CI
+     - 7ebf1b0
    * - logic_reset: unknown outputs
      - at most 0
      - 0
      -
      -
      - met
-     - CI
+     - 7ebf1b0
    * - flow_routed: violations
      - at most 0
      - 0

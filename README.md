@@ -24,58 +24,55 @@ The table gives every row of the specification and the project's own rows at the
 ss 1.14 V 125 C, ff 1.26 V -40 C). Every leaf cell was simulated from its schematic, since nothing is drawn yet.
 Each figure names its run in the last column:
 
-- CI: the run of `.ci/run` on a clean clone of commit 728f8e9 on 2026-12-21 (or of 4f42b13 where it says so).
-  The commits after it change the documents, the pending reasons and the fault repairs of failure notes 5.18
-  to 5.20, which move no figure of the clean design that was checked (model bench at ff, vco noise post at tt).
 - A commit: `signoff sim signoff/spora.toml BENCH --corner C` of that commit. Between these commits and the
-  head only benches and circuits that do not reach the bench in question changed, except where the status
-  says otherwise. cdba0f6 holds the repaired sub-pump balance loop, but not yet the larger replica bias of
-  020daa5, whose K_VCO at the lock point differs by under 1 %.
+  head only documents and benches or circuits that do not reach the bench in question changed, except where
+  the status says otherwise. 1501b97 and a58b235 hold the present pump, oscillator bias and pump enable latch.
+- CI: the run of `.ci/run` on a clean clone of commit 728f8e9 on 2026-12-21 (or of 4f42b13 where it says so),
+  for blocks that have not changed since.
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low: band 0 bottom (MHz) | at most 400 | 355.1 | 374.3 | 348.7 | met | 020daa5 |
-| range_high: band 3 top (MHz) | at least 600 | 770.5 | 701.8 | 858.3 | met | 020daa5 |
-| band_overlap (%) | at least 5 | 28.1 | 13.55 | 41.6 | met | 020daa5 |
-| range_low_search, project (MHz) | at most 387 | 355.1 | 374.3 | 348.7 | met | 020daa5 |
-| range_high_search, project (MHz) | at least 638 | 770.5 | 701.8 | 858.3 | met | 020daa5 |
-| band_overlap_search, project (%) | at least 9.5 | 28.1 | 13.55 | 41.6 | met | 020daa5 |
-| kvco_ratio, project | at most 2 | 1.31 | 1.44 | 1.28 | met | 020daa5 |
-| vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | 020daa5 |
-| startup (us) | at most 1 | 0.107 | 0.202 | 0.074 | met | 020daa5 |
+| range_low: band 0 bottom (MHz) | at most 400 | 355.1 | 374.2 | 348.8 | met | b7541b4 (tt b3a70ef) |
+| range_high: band 3 top (MHz) | at least 600 | 770.5 | 701.8 | 858.4 | met | b7541b4 (tt b3a70ef) |
+| band_overlap (%) | at least 5 | 28.1 | 13.56 | 41.5 | met | b7541b4 (tt b3a70ef) |
+| range_low_search, project (MHz) | at most 387 | 355.1 | 374.2 | 348.8 | met | b7541b4 (tt b3a70ef) |
+| range_high_search, project (MHz) | at least 638 | 770.5 | 701.8 | 858.4 | met | b7541b4 (tt b3a70ef) |
+| band_overlap_search, project (%) | at least 9.5 | 28.1 | 13.56 | 41.5 | met | b7541b4 (tt b3a70ef) |
+| kvco_ratio, project | at most 2 | 1.31 | 1.44 | 1.28 | met | b7541b4 (tt b3a70ef) |
+| vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | b7541b4 (tt b3a70ef) |
+| startup (us) | at most 1 | 0.107 | 0.202 | 0.074 | met | b7541b4 |
 | phase_spacing, worst of 20 samples (ps) | at most 10 | 33.6 | 38.8 | 32.3 | unmet | CI |
 | reset_delay, project (ps) | 150 to 200 | 179.2 | 180.6 | 165.8 | met | CI of 4f42b13 |
 | quiet_threshold, project (ps) | 70 to 130 | 93.8 | 93.8 | 93.8 | met | CI of 4f42b13 |
 | wide_threshold, project (ps) | 240 to 360 | 287.5 to 312.5 | 312.5 | 262.5 to 287.5 | met | CI of 4f42b13 |
-| pump_offset, worst of 20 samples (ps) | at most 50 | 99.7 | no figure (17 samples reach 113.4) | no figure (18 samples reach 85.2) | unmet | 06a6cf6, ff CI |
+| pump_offset, worst of 20 samples (ps) | at most 50 | no figure (3 samples unsettled) | no figure (2 samples unsettled) | 82.2 | unmet | 32600c7 |
 | divider_count, project | at most 0 | 0 | 0 | 0 | met | 57b46cf |
 | divider_ratio, project | at most 0.001 | 0.00024 | 0.00011 | 0.00034 | met | 57b46cf |
-| relock (us) | at most 3 | 0.337 | 0.475 | 0.238 | met | 06a6cf6 |
-| cold_lock (us) | at most 12 | 6.59 | 6.79 | 6.61 | met | 06a6cf6 |
-| margin_narrow (deg) | at least 45 | 66.1 | 65.6 | 65.5 | met | 06a6cf6 |
-| margin_wide (deg) | at least 45 | 52.9 | 57.3 | 47.0 | met | 06a6cf6 |
-| jitter, estimate (ps) | at most 12 | 29.3 | 35.6 | 22.9 | unmet | 06a6cf6 |
-| lock_typical, lock_corners: settling run locked | at least 1 | 0 | 0 | 0 | unmet | CI |
-| static_offset in the settling run (ps) | none (stretch) | 375.5 (not locked) | -11.9 (not locked) | -69.8 (not locked) | reported | CI |
-| model_narrow (%) | at most 20 | 16.4 | no figure | 19.98 | unmet at ss | CI |
-| model_wide (%) | at most 20 | 8.6 | 24.4 | 20.6 | unmet at ss, ff | CI |
-| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 1 | unmet at ss | CI |
-| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 12.84 |  |  | met | 06a6cf6 |
-| spur (dBc) | at most -33 | -69.8 (schematic) | -66.1 (schematic) | -70.7 (schematic) | not signed: schematic pump, printed as spur_schematic_dbc | CI |
-| logic_bench: failures | at most 0 | 0 |  |  | met | CI |
-| logic_reset: unknown outputs | at most 0 | 0 |  |  | met | CI |
+| powerdown_current, project (uA) | at most 40 | 18.8 | 28.6 | 20.7 | met | b7541b4 |
+| relock (us) | at most 3 | 0.337 | 0.475 | 0.238 | met | a58b235 |
+| cold_lock (us) | at most 12 | 6.59 | 6.83 | 6.59 | met | a58b235 |
+| margin_narrow (deg) | at least 45 | 66.1 | 65.6 | 65.5 | met | a58b235 |
+| margin_wide (deg) | at least 45 | 52.9 | 57.3 | 47.0 | met | a58b235 |
+| jitter, estimate (ps) | at most 12 | 29.4 | 35.5 | 22.9 | unmet | a58b235 |
+| lock_typical, lock_corners: settling run locked | at least 1 | 0 (scatter 3.71 ps) | 1 | 0 (rings) | unmet at tt, ff | 1501b97 |
+| static_offset in the settling run (ps) | none (stretch) | 15.2 | 2.4 | 10.3 (not locked) | reported | 1501b97 |
+| model_narrow (%) | at most 20 | 13.9 | 22.5 | 16.0 | unmet at ss | 1501b97 |
+| model_wide (%) | at most 20 | 8.7 | 21.6 | 21.7 | unmet at ss, ff | 1501b97 |
+| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 0 | unmet at ss, ff | a58b235 |
+| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 12.85 |  |  | met | a58b235 |
+| spur (dBc) | at most -33 | -69.9 (schematic) | -75.1 (schematic) | -64.2 (schematic) | not signed: schematic pump, printed as spur_schematic_dbc | a58b235 |
+| logic_bench: failures | at most 0 | 0 |  |  | met | 7ebf1b0 |
+| logic_reset: unknown outputs | at most 0 | 0 |  |  | met | 7ebf1b0 |
 | flow_routed: violations | at most 0 | 0 |  |  | met | CI of 4f42b13 |
 | flow_setup, flow_hold: worst slack (ns) | at least 0 | setup 3.656, hold 0.0975 |  |  | met | CI of 4f42b13 |
 
-Open rows, with their reasons and attempts, stand in `signoff/pending`. The loop does not hold lock on
-transistors at any corner: at the switch from wide to narrow mode the pump's bias lines move and the sub pump
-falls out of balance for hundreds of ns, and the phase error then runs past the wide threshold. A pump that
-steers the wide leg's master copies instead of cutting them locks at tt (branch pump-steer) and is not merged
-until the other corners and pump rows are run on it. The phase spacing
-misses by over three times, mostly from the threshold and length spread of the ring's 0.13 um devices and from a
-phase buffer that decides late. The jitter estimate is now shared about equally by the bias chain and the ring's
-own devices. The pump offset rose at typical with the repaired balance loop, whose sense resistor turns the
-balance amplifier's offset into imbalance. The spur row waits for the pump's layout.
+Open rows, with their reasons and attempts, stand in `signoff/pending`. The loop now holds lock on transistors
+at ss. At tt its time error wanders by a few ps in narrow mode and just misses the lock rule's scatter bound, and
+at ff it rings after the switch to narrow mode: the sub pump's balance loop swings with the narrow loop there. The
+phase spacing misses by over three times, mostly from the threshold and length spread of the ring's 0.13 um
+devices and from a phase buffer that decides late. The jitter estimate is shared about equally by the bias chain
+and the ring's own devices. The pump offset misses through the balance amplifier's offset and, at ss, the PFD's
+mismatch. The spur row waits for the pump's layout.
 
 ## Set-up and use
 
