@@ -561,14 +561,14 @@ reasons.
      - 0
      - 0
      - met
-     - 57b46cf
+     - 2b1c2b4
    * - divider_ratio, project
      - at most 0.001
      - 0.00024
-     - 0.00011
-     - 0.00034
+     - 0.00026
+     - 0.00015
      - met
-     - 57b46cf
+     - 2b1c2b4
    * - powerdown_current, project (uA)
      - at most 40
      - 18.8

@@ -569,10 +569,10 @@ corner without a figure on the present design is marked as such.
      - commit ccd1ac9
    * - divider
      - 2
-     - 4.77
-     - 3.75
-     - 5.56
-     - commit 57b46cf
+     - 2.85
+     - 2.52
+     - 3.06
+     - commit 2b1c2b4
    * - ctrl_cosim
      - 1
      - 0.52

@@ -46,8 +46,8 @@ Each figure names its run in the last column:
 | quiet_threshold, project (ps) | 70 to 130 | 93.8 | 93.8 | 93.8 | met | CI of 4f42b13 |
 | wide_threshold, project (ps) | 240 to 360 | 287.5 to 312.5 | 312.5 | 262.5 to 287.5 | met | CI of 4f42b13 |
 | pump_offset, worst of 20 samples (ps) | at most 50 | no figure (3 samples unsettled) | no figure (2 samples unsettled) | 82.2 | unmet | 32600c7 |
-| divider_count, project | at most 0 | 0 | 0 | 0 | met | 57b46cf |
-| divider_ratio, project | at most 0.001 | 0.00024 | 0.00011 | 0.00034 | met | 57b46cf |
+| divider_count, project | at most 0 | 0 | 0 | 0 | met | 2b1c2b4 |
+| divider_ratio, project | at most 0.001 | 0.00024 | 0.00026 | 0.00015 | met | 2b1c2b4 |
 | powerdown_current, project (uA) | at most 40 | 18.8 | 28.6 | 20.7 | met | b7541b4 |
 | relock (us) | at most 3 | 0.337 | 0.475 | 0.238 | met | a58b235 |
 | cold_lock (us) | at most 12 | 6.59 | 6.83 | 6.59 | met | a58b235 |
