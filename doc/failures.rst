@@ -505,6 +505,20 @@ block, in the order the blocks were built.
    PFD's edge and pulse-width matching as well as on the sub pump, and
    the bench's buffers take a share of its spread.
 
+4.22 Balance loop rang with the narrow loop at ff
+   The settling run at ff rang after the switch to narrow mode (note
+   5.23), and the balance loop's replica node swung 14 mV with it. The
+   balance loop's crossover sat too close to its second pole at the
+   replica node (300 kOhm and about 0.4 pF), so it had little phase margin
+   at ff, where the narrow loop's gain is highest. Fix: a 10 pF MIM
+   capacitor (CSUBM) beside MCSUB on the integrating node vnsub lowers the
+   crossover. A larger MOS capacitor (40/45) damped the ringing as well in
+   a hand run but needed source stepping for the cycles bench's operating
+   point, which the bench refuses, so the MIM capacitor was taken. The
+   balance loop now needs 5.3 us at tt to come within 1 % of balance from
+   discharged sink gates, against 3.2 us before (balance_start deck), which
+   is longer than the band search during which the pumps are off.
+
 5. Loop benches
 ===============
 
