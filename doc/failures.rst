@@ -515,9 +515,12 @@ block, in the order the blocks were built.
    crossover. A larger MOS capacitor (40/45) damped the ringing as well in
    a hand run but needed source stepping for the cycles bench's operating
    point, which the bench refuses, so the MIM capacitor was taken. The
-   balance loop now needs 5.3 us at tt to come within 1 % of balance from
-   discharged sink gates, against 3.2 us before (balance_start deck), which
-   is longer than the band search during which the pumps are off.
+   balance loop now needs 5.3, 5.0 and 4.5 us at tt, ss and ff to come
+   within 1 % of balance from discharged sink gates, against 3.2, 3.1 and
+   7.5 us before (balance_start deck), which at tt and ss is longer than
+   the bias wait and the band search, during which the pumps are off. With
+   the compensation the loop locks at tt and ff, and at ss the first
+   switch to narrow mode now loses lock (pending row lock_corners).
 
 5. Loop benches
 ===============

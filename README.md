@@ -26,7 +26,8 @@ Each figure names its run in the last column:
 
 - A commit: `signoff sim signoff/spora.toml BENCH --corner C` of that commit. Between these commits and the
   head only documents and benches or circuits that do not reach the bench in question changed, except where
-  the status says otherwise. 1501b97 and a58b235 hold the present pump, oscillator bias and pump enable latch.
+  the status says otherwise. 7602a3b holds the present design. a58b235 differs from it only by the balance
+  loop's compensation capacitor, which sets no DC figure of the model and cycles benches at ss and ff.
 - CI: the run of `.ci/run` on a clean clone of commit 728f8e9 on 2026-12-21 (or of 4f42b13 where it says so),
   for blocks that have not changed since.
 
@@ -49,30 +50,29 @@ Each figure names its run in the last column:
 | divider_count, project | at most 0 | 0 | 0 | 0 | met | 2b1c2b4 |
 | divider_ratio, project | at most 0.001 | 0.00024 | 0.00026 | 0.00015 | met | 2b1c2b4 |
 | powerdown_current, project (uA) | at most 40 | 18.8 | 28.6 | 20.7 | met | b7541b4 |
-| relock (us) | at most 3 | 0.337 | 0.475 | 0.238 | met | a58b235 |
-| cold_lock (us) | at most 12 | 6.59 | 6.83 | 6.59 | met | a58b235 |
-| margin_narrow (deg) | at least 45 | 66.1 | 65.6 | 65.5 | met | a58b235 |
-| margin_wide (deg) | at least 45 | 52.9 | 57.3 | 47.0 | met | a58b235 |
-| jitter, estimate (ps) | at most 12 | 29.4 | 35.5 | 22.9 | unmet | a58b235 |
-| lock_typical, lock_corners: settling run locked | at least 1 | 0 (scatter 3.71 ps) | 1 | 0 (rings) | unmet at tt, ff | 1501b97 |
-| static_offset in the settling run (ps) | none (stretch) | 15.2 | 2.4 | 10.3 (not locked) | reported | 1501b97 |
-| model_narrow (%) | at most 20 | 13.9 | 22.5 | 16.0 | unmet at ss | 1501b97 |
-| model_wide (%) | at most 20 | 8.7 | 21.6 | 21.7 | unmet at ss, ff | 1501b97 |
-| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 0 | unmet at ss, ff | a58b235 |
-| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 12.85 |  |  | met | a58b235 |
-| spur (dBc) | at most -33 | -69.9 (schematic) | -75.1 (schematic) | -64.2 (schematic) | not signed: schematic pump, printed as spur_schematic_dbc | a58b235 |
+| relock (us) | at most 3 | 0.337 | 0.475 | 0.238 | met | tt 7602a3b, ss and ff a58b235 |
+| cold_lock (us) | at most 12 | 6.59 | 6.83 | 6.59 | met | tt 7602a3b, ss and ff a58b235 |
+| margin_narrow (deg) | at least 45 | 66.1 | 65.6 | 65.5 | met | tt 7602a3b, ss and ff a58b235 |
+| margin_wide (deg) | at least 45 | 52.9 | 57.3 | 47.0 | met | tt 7602a3b, ss and ff a58b235 |
+| jitter, estimate (ps) | at most 12 | 29.2 | 35.5 | 22.9 | unmet | tt 7602a3b, ss and ff a58b235 |
+| lock_typical, lock_corners: settling run locked | at least 1 | 1 | 0 (still settling) | 1 | lock_typical met, lock_corners unmet at ss | 7602a3b |
+| static_offset in the settling run (ps) | none (stretch) | 16.0 | -12.4 (not locked) | 9.6 | reported | 7602a3b |
+| model_narrow (%) | at most 20 | 13.8 | 22.6 | 15.5 | unmet at ss | 7602a3b |
+| model_wide (%) | at most 20 | 8.7 | 21.2 | 21.7 | unmet at ss, ff | 7602a3b |
+| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 0 | unmet at ss, ff | tt 7602a3b, ss and ff a58b235 |
+| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 12.85 |  |  | met | 7602a3b |
+| spur (dBc) | at most -33 | -67.9 (schematic) | -75.1 (schematic) | -64.2 (schematic) | not signed: schematic pump, printed as spur_schematic_dbc | tt 7602a3b, ss and ff a58b235 |
 | logic_bench: failures | at most 0 | 0 |  |  | met | 7ebf1b0 |
 | logic_reset: unknown outputs | at most 0 | 0 |  |  | met | 7ebf1b0 |
 | flow_routed: violations | at most 0 | 0 |  |  | met | CI of 4f42b13 |
 | flow_setup, flow_hold: worst slack (ns) | at least 0 | setup 3.656, hold 0.0975 |  |  | met | CI of 4f42b13 |
 
-Open rows, with their reasons and attempts, stand in `signoff/pending`. The loop now holds lock on transistors
-at ss. At tt its time error wanders by a few ps in narrow mode and just misses the lock rule's scatter bound, and
-at ff it rings after the switch to narrow mode: the sub pump's balance loop swings with the narrow loop there. The
-phase spacing misses by over three times, mostly from the threshold and length spread of the ring's 0.13 um
-devices and from a phase buffer that decides late. The jitter estimate is shared about equally by the bias chain
-and the ring's own devices. The pump offset misses through the balance amplifier's offset and, at ss, the PFD's
-mismatch. The spur row waits for the pump's layout.
+Open rows, with their reasons and attempts, stand in `signoff/pending`. The loop holds lock on transistors at tt
+and ff. At ss the first switch to narrow mode steps vctrl by about 1 mV and the loop falls back to wide mode, and
+the second switch holds but has not settled within the run. The phase spacing misses by over three times, mostly
+from the threshold and length spread of the ring's 0.13 um devices and from a phase buffer that decides late. The
+jitter estimate is shared about equally by the bias chain and the ring's own devices. The pump offset misses
+through the balance amplifier's offset and, at ss, the PFD's mismatch. The spur row waits for the pump's layout.
 
 ## Set-up and use
 
