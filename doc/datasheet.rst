@@ -582,84 +582,84 @@ reasons.
      - 0.475
      - 0.238
      - met
-     - a58b235
+     - tt 7602a3b, ss and ff a58b235
    * - cold_lock (us)
      - at most 12
      - 6.59
      - 6.83
      - 6.59
      - met
-     - a58b235
+     - tt 7602a3b, ss and ff a58b235
    * - margin_narrow (deg)
      - at least 45
      - 66.1
      - 65.6
      - 65.5
      - met
-     - a58b235
+     - tt 7602a3b, ss and ff a58b235
    * - margin_wide (deg)
      - at least 45
      - 52.9
      - 57.3
      - 47.0
      - met
-     - a58b235
+     - tt 7602a3b, ss and ff a58b235
    * - jitter, estimate (ps)
      - at most 12
-     - 29.4
+     - 29.2
      - 35.5
      - 22.9
      - unmet
-     - a58b235
+     - tt 7602a3b, ss and ff a58b235
    * - lock_typical, lock_corners: settling run locked
      - at least 1
-     - 0 (scatter 3.71 ps)
      - 1
-     - 0 (rings)
-     - unmet at tt, ff
-     - 1501b97
+     - 0 (still settling)
+     - 1
+     - lock_typical met, lock_corners unmet at ss
+     - 7602a3b
    * - static_offset in the settling run (ps)
      - none (stretch)
-     - 15.2
-     - 2.4
-     - 10.3 (not locked)
+     - 16.0
+     - -12.4 (not locked)
+     - 9.6
      - reported
-     - 1501b97
+     - 7602a3b
    * - model_narrow (%)
      - at most 20
-     - 13.9
-     - 22.5
-     - 16.0
+     - 13.8
+     - 22.6
+     - 15.5
      - unmet at ss
-     - 1501b97
+     - 7602a3b
    * - model_wide (%)
      - at most 20
      - 8.7
-     - 21.6
+     - 21.2
      - 21.7
      - unmet at ss, ff
-     - 1501b97
+     - 7602a3b
    * - cycles_typical, cycles_corners: count and sign
      - at least 1
      - 1
      - 0
      - 0
      - unmet at ss, ff
-     - a58b235
+     - tt 7602a3b, ss and ff a58b235
    * - power in narrow-mode lock at 600 MHz (mW)
      - at most 14
      - 12.85
      -
      -
      - met
-     - a58b235
+     - 7602a3b
    * - spur (dBc)
      - at most -33
-     - -69.9 (schematic)
+     - -67.9 (schematic)
      - -75.1 (schematic)
      - -64.2 (schematic)
      - not signed: schematic pump, printed as spur_schematic_dbc
-     - a58b235
+     - tt 7602a3b, ss and ff a58b235
    * - logic_bench: failures
      - at most 0
      - 0

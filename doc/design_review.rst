@@ -426,12 +426,23 @@ the design as built.
        0.3 uA from vctrl. Separate cascode lines for the wide leg, tried on
        a copy, did not remove the pull.
      - high
-     - Not in the design yet. Steering the wide master copies instead of
-       cutting them removed the pull, and with it the loop bench locks at tt
-       (branch pump-steer, failure note 4.19). ss, ff and the other pump
-       rows are not run on it.
+     - The wide master copies are steered to the supplies instead of cut
+       (failure note 4.19). The loop no longer toggles between the modes.
      - Loop bench settling runs at every corner (rows lock_typical,
        lock_corners).
+   * - 41
+     - Found by the loop bench, not by the review: with the steered copies
+       the settling run at ff rings after the switch to narrow mode and the
+       one at tt wanders by a few ps, because the sub-pump balance loop has
+       little phase margin at its replica node and rings with the narrow
+       loop.
+     - high
+     - 10 pF on the balance loop's integrating node (failure note 4.22).
+       The loop now locks at tt and ff. At ss the first switch to narrow
+       mode loses lock, and the balance loop takes about 5 us to settle
+       from power-up (pending rows lock_corners and balance_startup).
+     - Loop bench settling runs at every corner, and the balance_start
+       deck.
 
 
 2. Cycles bench on a copy with the main pump's inputs swapped
@@ -587,11 +598,10 @@ corner without a figure on the present design is marked as such.
      - commit a58b235
    * - loop
      - 25
-     - 65.6
-     - 51.3
-     - 81.3
-     - commit cdba0f6, 200 settling cycles, on a machine loaded 8 to 11
-       deep
+     - 27.9
+     - 27.2
+     - 29.0
+     - commit 7602a3b, 200 settling cycles, step runs at 0.05 ns and trtol 1
    * - cycles
      - 30
      - 14.3
@@ -617,9 +627,9 @@ corner without a figure on the present design is marked as such.
      -
      - its own slow and fast corners
 
-The loop, pump, ring, divider, vco and model benches are over their budgets,
-and CI in all takes over 400 CPU-minutes against the aim of 200, so the
-pending row ci_time stays open. The loop bench's settling run co-simulates the
+The loop, pump, ring and divider benches are over their budgets, and CI in
+all takes about 235 CPU-minutes against the aim of 200, so the pending row
+ci_time stays open. The loop bench's settling run co-simulates the
 controller through d_cosim, which doubles its time points, and needs a step
 limit of 0.2 ns (a run at 0.3 ns stopped with a too small time step at
 267 ns on the deck of commit 9784bba).
