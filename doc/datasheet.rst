@@ -550,11 +550,11 @@ reasons.
      - CI of 4f42b13
    * - pump_offset, worst of 20 samples (ps)
      - at most 50
-     - no figure (3 samples unsettled)
+     - 94.8 (8 samples above 50)
      - no figure (2 samples unsettled)
-     - 82.2
+     - no figure (1 sample unsettled)
      - unmet
-     - 32600c7
+     - 7602a3b
    * - divider_count, project
      - at most 0
      - 0

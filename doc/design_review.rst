@@ -568,10 +568,10 @@ corner without a figure on the present design is marked as such.
        machine loaded 8 to 10 deep; about 6.3, 4.9 and 8 expected unloaded
    * - pump
      - 5
-     - 10.7
-     - 9.6
-     - 10.0
-     - 20 samples, commit 32600c7, on a machine loaded 15 to 20 deep
+     - 8.9
+     - 8.6
+     - 9.5
+     - 20 samples, commit 7602a3b
    * - pfd, pwd and lpf
      - 1.5
      - 1.10

@@ -46,7 +46,7 @@ Each figure names its run in the last column:
 | reset_delay, project (ps) | 150 to 200 | 179.2 | 180.6 | 165.8 | met | CI of 4f42b13 |
 | quiet_threshold, project (ps) | 70 to 130 | 93.8 | 93.8 | 93.8 | met | CI of 4f42b13 |
 | wide_threshold, project (ps) | 240 to 360 | 287.5 to 312.5 | 312.5 | 262.5 to 287.5 | met | CI of 4f42b13 |
-| pump_offset, worst of 20 samples (ps) | at most 50 | no figure (3 samples unsettled) | no figure (2 samples unsettled) | 82.2 | unmet | 32600c7 |
+| pump_offset, worst of 20 samples (ps) | at most 50 | 94.8 (8 samples above 50) | no figure (2 samples unsettled) | no figure (1 sample unsettled) | unmet | 7602a3b |
 | divider_count, project | at most 0 | 0 | 0 | 0 | met | 2b1c2b4 |
 | divider_ratio, project | at most 0.001 | 0.00024 | 0.00026 | 0.00015 | met | 2b1c2b4 |
 | powerdown_current, project (uA) | at most 40 | 18.8 | 28.6 | 20.7 | met | b7541b4 |
