@@ -199,9 +199,9 @@ commit 4f42b13 unless the row names another run.
        leg, dump amplifiers, sub-pump balance loop, scale codes, currents
        from 0.4 vdd across an rppd of the filter's width
      - net current 9.0 to 9.4 uA at scale code 0 (pump bench, commit
-       06a6cf6); static offset over 20 samples with 3 samples unsettled
-       (pump bench, commit 32600c7); 15.6 uA main and 2.2 uA sub at code 2
-       (model bench)
+       06a6cf6); static offset worst of 20 samples 94.8 ps at typical (pump
+       bench, commit 7602a3b); 15.6 uA main and 2.2 uA sub at code 2 (model
+       bench)
    * - spora_lpf
      - R, C1, C2, wide bypass, preset levels
      - R 9.99 kOhm narrow and 2.51 kOhm wide, C1 60.0 pF, C2
