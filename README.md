@@ -27,9 +27,9 @@ Each figure names its run in the last column:
 - A commit: `signoff sim signoff/spora.toml BENCH --corner C` of that commit. Between these commits and the
   head only documents and benches or circuits that do not reach the bench in question changed, except where
   the status says otherwise. 7602a3b holds the present design. For the model and cycles benches a58b235
-  differs from it only by the balance loop's compensation capacitor (failure note 4.22). The model bench's
-  figures come from DC and small-signal block runs of the pump, which that capacitor leaves as they were, and
-  the cycles bench at ss and ff was not run again on it.
+  differs from it only by the balance loop's compensation capacitor (failure note 4.22). It leaves the model
+  bench's DC block runs as they were but filters the pump's noise, so the jitter estimate at tt moved from 29.4
+  to 29.2 ps, and the cycles bench at ss and ff was not run again on it.
 - CI: the run of `.ci/run` on a clean clone of commit 728f8e9 on 2026-12-21 (or of 4f42b13 where it says so),
   for blocks that have not changed since.
 
