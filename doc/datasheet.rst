@@ -441,9 +441,8 @@ the loop-gain figures carry that bias.
 
 The table gives every row at the three corners with the run that made each
 figure. A commit names a ``signoff sim`` run of one bench at one corner on
-that commit, and CI the run of ``.ci/run`` on a clean clone of commit 728f8e9
-(or of 4f42b13 where it says so) for blocks that have not changed since, as
-the README explains. Open rows stand in ``signoff/pending`` with their
+that commit, and CI of a commit the run of ``.ci/run`` on a clean clone of
+it, as the README explains. Open rows stand in ``signoff/pending`` with their
 reasons.
 
 .. list-table::
@@ -522,11 +521,11 @@ reasons.
      - b7541b4
    * - phase_spacing, worst of 20 samples (ps)
      - at most 10
-     - 33.6
-     - 38.8
-     - 32.3
+     - 42.6
+     - 46.1
+     - 41.6
      - unmet
-     - CI
+     - CI of bace33b
    * - reset_delay, project (ps)
      - 150 to 200
      - 179.2
@@ -643,9 +642,9 @@ reasons.
      - at least 1
      - 1
      - 0
-     - 0
-     - unmet at ss, ff
-     - tt 7602a3b, ss and ff a58b235
+     - 1
+     - unmet at ss
+     - CI of bace33b
    * - power in narrow-mode lock at 600 MHz (mW)
      - at most 14
      - 12.85
@@ -656,10 +655,10 @@ reasons.
    * - spur (dBc)
      - at most -33
      - -67.9 (schematic)
-     - -75.1 (schematic)
-     - -64.2 (schematic)
+     - -75.2 (schematic)
+     - -65.7 (schematic)
      - not signed: schematic pump, printed as spur_schematic_dbc
-     - tt 7602a3b, ss and ff a58b235
+     - CI of bace33b
    * - logic_bench: failures
      - at most 0
      - 0
@@ -680,14 +679,14 @@ reasons.
      -
      -
      - met
-     - CI of 4f42b13
+     - CI of bace33b
    * - flow_setup, flow_hold: worst slack (ns)
      - at least 0
-     - setup 3.656, hold 0.0975
+     - setup 3.221, hold 0.0955
      -
      -
      - met
-     - CI of 4f42b13
+     - CI of bace33b
 
 8. Crossing corners
 ===================

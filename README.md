@@ -30,8 +30,13 @@ Each figure names its run in the last column:
   differs from it only by the balance loop's compensation capacitor (failure note 4.22). It leaves the model
   bench's DC block runs as they were but filters the pump's noise, so the jitter estimate at tt moved from 29.4
   to 29.2 ps, and the cycles bench at ss and ff was not run again on it.
-- CI: the run of `.ci/run` on a clean clone of commit 728f8e9 on 2026-12-21 (or of 4f42b13 where it says so),
-  for blocks that have not changed since.
+- CI of bace33b: the run of `.ci/run` on a clean clone of commit bace33b on 2026-12-22 with an empty HOME,
+  which ended in SIGNOFF OPEN with every failure on the pending list and all three planted faults caught, in
+  34 minutes on 8 cores. The commits after it change only the documents and the pending reasons. CI of 4f42b13
+  names an earlier such run, for blocks that have not changed since. The 20-sample phase spacing moved from
+  33.6, 38.8 and 32.3 ps in the CI run of 728f8e9 to the figures below, though the ring and its buffers did not
+  change. The likely cause, not checked by a run, is that the power-down switch added to the oscillator bias
+  moved the kit's mismatch draw of every sample.
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
@@ -44,7 +49,7 @@ Each figure names its run in the last column:
 | kvco_ratio, project | at most 2 | 1.31 | 1.44 | 1.28 | met | b7541b4 (tt b3a70ef) |
 | vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | b7541b4 (tt b3a70ef) |
 | startup (us) | at most 1 | 0.107 | 0.202 | 0.074 | met | b7541b4 |
-| phase_spacing, worst of 20 samples (ps) | at most 10 | 33.6 | 38.8 | 32.3 | unmet | CI |
+| phase_spacing, worst of 20 samples (ps) | at most 10 | 42.6 | 46.1 | 41.6 | unmet | CI of bace33b |
 | reset_delay, project (ps) | 150 to 200 | 179.2 | 180.6 | 165.8 | met | CI of 4f42b13 |
 | quiet_threshold, project (ps) | 70 to 130 | 93.8 | 93.8 | 93.8 | met | CI of 4f42b13 |
 | wide_threshold, project (ps) | 240 to 360 | 287.5 to 312.5 | 312.5 | 262.5 to 287.5 | met | CI of 4f42b13 |
@@ -61,13 +66,13 @@ Each figure names its run in the last column:
 | static_offset in the settling run (ps) | none (stretch) | 16.0 | -12.4 (not locked) | 9.6 | reported | 7602a3b |
 | model_narrow (%) | at most 20 | 13.8 | 22.6 | 15.5 | unmet at ss | 7602a3b |
 | model_wide (%) | at most 20 | 8.7 | 21.2 | 21.7 | unmet at ss, ff | 7602a3b |
-| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 0 | unmet at ss, ff | tt 7602a3b, ss and ff a58b235 |
+| cycles_typical, cycles_corners: count and sign | at least 1 | 1 | 0 | 1 | unmet at ss | CI of bace33b |
 | power in narrow-mode lock at 600 MHz (mW) | at most 14 | 12.85 |  |  | met | 7602a3b |
-| spur (dBc) | at most -33 | -67.9 (schematic) | -75.1 (schematic) | -64.2 (schematic) | not signed: schematic pump, printed as spur_schematic_dbc | tt 7602a3b, ss and ff a58b235 |
+| spur (dBc) | at most -33 | -67.9 (schematic) | -75.2 (schematic) | -65.7 (schematic) | not signed: schematic pump, printed as spur_schematic_dbc | CI of bace33b |
 | logic_bench: failures | at most 0 | 0 |  |  | met | 7ebf1b0 |
 | logic_reset: unknown outputs | at most 0 | 0 |  |  | met | 7ebf1b0 |
-| flow_routed: violations | at most 0 | 0 |  |  | met | CI of 4f42b13 |
-| flow_setup, flow_hold: worst slack (ns) | at least 0 | setup 3.656, hold 0.0975 |  |  | met | CI of 4f42b13 |
+| flow_routed: violations | at most 0 | 0 |  |  | met | CI of bace33b |
+| flow_setup, flow_hold: worst slack (ns) | at least 0 | setup 3.221, hold 0.0955 |  |  | met | CI of bace33b |
 
 Open rows, with their reasons and attempts, stand in `signoff/pending`. The loop holds lock on transistors at tt
 and ff. At ss the first switch to narrow mode steps vctrl by about 1 mV and the loop falls back to wide mode, and
