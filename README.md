@@ -26,10 +26,9 @@ Each figure names its run in the last column:
 
 - A commit: `signoff sim signoff/spora.toml BENCH --corner C` of that commit. Between these commits and the
   head only documents and benches or circuits that do not reach the bench in question changed, except where
-  the status says otherwise. 7602a3b holds the present design. For the model and cycles benches a58b235
-  differs from it only by the balance loop's compensation capacitor (failure note 4.22). It leaves the model
-  bench's DC block runs as they were but filters the pump's noise, so the jitter estimate at tt moved from 29.4
-  to 29.2 ps, and the cycles bench at ss and ff was not run again on it.
+  the status says otherwise. 7602a3b holds the present design. For the model bench a58b235 differs from it
+  only by the balance loop's compensation capacitor (failure note 4.22). It leaves the model bench's DC block
+  runs as they were but filters the pump's noise, so the jitter estimate at tt moved from 29.4 to 29.2 ps.
 - CI of bace33b: the run of `.ci/run` on a clean clone of commit bace33b on 2026-12-22 with an empty HOME,
   which ended in SIGNOFF OPEN with every failure on the pending list and all three planted faults caught, in
   34 minutes on 8 cores. The commits after it change only the documents and the pending reasons. CI of 4f42b13
