@@ -493,7 +493,7 @@ patch; this record is the run that finding 2 asks for, and the patch stays in
 The pump was redesigned after that record (failure notes 4.13 to 4.19), and the
 patch was carried over to the new schematic. The same pair of runs on the new
 pump gave the figures below. The correct pump is ``signoff sim`` of the cycles
-bench at the typical corner on commit 32600c7, and the swapped copy is the same
+bench at the typical corner on commit f8f293f, and the swapped copy is the same
 command on a clone of commit bb282c5 (the same pump, with the pump enable latch
 of failure note 6.11) with the patch applied before the build.
 
