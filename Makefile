@@ -17,9 +17,9 @@ RTL        := $(wildcard rtl/*.sv)
 MODEL      := model/spora_pll_model.sv
 IVERILOG   := iverilog -g2012 -Wall
 
-.PHONY: all netlist rtl model test unit-test rtl-test logic signoff loop-typical crossings clean
+.PHONY: all netlist layout layout-plot rtl model test unit-test rtl-test logic signoff loop-typical crossings clean
 
-all: netlist rtl model
+all: netlist layout rtl model
 
 # ------------------------------------------------------------------------------
 #  Leaf schematics and netlists
@@ -35,6 +35,29 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# ------------------------------------------------------------------------------
+#  Charge pump layout
+# ------------------------------------------------------------------------------
+
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_KL  ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/spora_cp.gds
+
+# Magic writes its device cells beside the top cell, so the folder is emptied
+# first to keep cells of an older run out of the GDS.
+build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
+	    ../../layout/spora_cp.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON_KL) layout/extblock.py $@ || { rm -f $@; exit 1; }
+
+layout-plot: doc/img/pump_layout.png
+
+doc/img/pump_layout.png: build/layout/spora_cp.gds doc/plots/pump_layout.py
+	$(PYTHON_KL) doc/plots/pump_layout.py $< $@
 
 # ------------------------------------------------------------------------------
 #  Logic
