@@ -298,6 +298,8 @@ proc trunk_width {net} {
 }
 
 set gap        300
+set guard_x    0.9
+set guard_y    0.9
 set spacing    60
 set margin     200
 set via        40
@@ -352,6 +354,15 @@ proc make_cell {key} {
            set options [list w $width l $length nx [lindex $count 0] ny [lindex $count 1] m 1]}
     }
     set parameters [magic::gencell_defaults $device sg13g2 [dict create {*}$options]]
+    if {$kind in {n p}} {
+        # ring moved out so that its implant clears the gate by 0.3 um (pSD.i, pSD.j)
+        dict set parameters set_x_to_guard $::guard_x
+        dict set parameters set_y_to_guard $::guard_y
+        # short gates side by side: one poly bar, or their contacts touch (M1.b)
+        if {$length < 0.3 && $count > 1} {dict set parameters conn_gates 1}
+        # narrow fingers: the gate via is moved up out of the dogbone (M2.b)
+        if {$width < 1} {dict set parameters viagate 0}
+    }
     box values 0 0 0 0
     suspendall
     cellname create $cell
@@ -518,11 +529,27 @@ proc cell_terminals {key} {
     switch $kind {
         n - p {
             set pads [groups $shapes {metal2 via1}]
+            if {[lindex $key 1] < 1} {
+                foreach contact [groups $shapes {polycont}] {
+                    lassign $contact x1 y1 x2 y2
+                    if {$y1 < 0} {continue}
+                    set xc [expr {($x1 + $x2) / 2}]
+                    lappend extras [list metal1 [list [expr {$xc - 30}] [expr {$y2 - 10}] [expr {$xc + 30}] [expr {$y2 + 76}]]]
+                    lappend extras [list via1 [list [expr {$xc - 20}] [expr {$y2 + 26}] [expr {$xc + 20}] [expr {$y2 + 66}]]]
+                    lappend extras [list metal2 [list [expr {$xc - 20}] [expr {$y2 + 16}] [expr {$xc + 20}] [expr {$y2 + 76}]]]
+                    lappend pads [list [expr {$xc - 20}] [expr {$y2 + 16}] [expr {$xc + 20}] [expr {$y2 + 66}]]
+                }
+            }
             set strips {}
             foreach pad $pads {
                 lassign $pad x1 y1 x2 y2
                 if {$y1 > 0} {
                     set xc [expr {($x1 + $x2) / 2}]
+                    if {[lindex $key 2] < 0.3 && [lindex $key 3] > 1} {
+                        # joined short gates: the stub covers the whole bar and its notches
+                        lappend terminals [list 1 up $x1 $x2 [expr {$y2 - 10}] m2]
+                        continue
+                    }
                     lappend terminals [list 1 up [expr {$xc - 20}] [expr {$xc + 20}] [expr {$y2 - 10}] m2]
                 } else {
                     lappend strips $pad
@@ -541,7 +568,7 @@ proc cell_terminals {key} {
             lassign $outer rx1 ry1 rx2 ry2
             set yc [expr {$ry1 + 16}]
             set x1 [expr {$rx1 + 10}]
-            lappend extras [list metal1 [list $rx1 [expr {$yc - 20}] [expr {$rx1 + 60}] [expr {$yc + 20}]]]
+            lappend extras [list metal1 [list $rx1 [expr {$yc - 24}] [expr {$rx1 + 60}] [expr {$yc + 24}]]]
             lappend extras [list via1 [list $x1 [expr {$yc - 20}] [expr {$x1 + 40}] [expr {$yc + 20}]]]
             lappend extras [list metal2 [list $x1 [expr {$yc - 20}] [expr {$x1 + 40}] [expr {$yc + 30}]]]
             lappend terminals [list 3 down $x1 [expr {$x1 + 40}] [expr {$yc + 10}] m2]
@@ -573,15 +600,21 @@ proc cell_terminals {key} {
                     set right [expr {$right eq "" ? [lindex $rect 2] : max($right, [lindex $rect 2])}]
                 }
             }
-            # the array's columns are joined only here, by a bar across their tabs
-            lappend extras [list metal6 [list $left [expr {$y2 - 100}] $right [expr {$y2 + 228}]]]
+            # The array's columns are joined only here, by a bar across their
+            # tabs 1.7 um clear of the plates (TM1.b notch, MIM.e).
+            foreach {layer rect} $shapes {
+                if {$layer in {metal6 mimcapcontact} && [lindex $rect 3] == $y2} {
+                    lappend extras [list metal6 [list [lindex $rect 0] [expr {$y2 - 50}] [lindex $rect 2] [expr {$y2 + 130}]]]
+                }
+            }
+            lappend extras [list metal6 [list $left [expr {$y2 + 120}] $right [expr {$y2 + 448}]]]
             set xc [expr {([lindex $top 0] + [lindex $top 2]) / 2}]
-            lappend extras [list metal6 [list [expr {$xc - 164}] [expr {$y2 - 100}] [expr {$xc + 164}] [expr {$y2 + 700}]]]
-            lappend extras [list metal5 [list [expr {$xc - 100}] [expr {$y2 + 340}] [expr {$xc + 500}] [expr {$y2 + 600}]]]
-            lappend extras [list via5 [list [expr {$xc - 62}] [expr {$y2 + 380}] [expr {$xc + 62}] [expr {$y2 + 560}]]]
-            lappend extras [list via4 [list [expr {$xc + 380}] [expr {$y2 + 450}] [expr {$xc + 420}] [expr {$y2 + 490}]]]
-            lappend terminals [list 0 up [expr {$xc + 380}] [expr {$xc + 420}] [expr {$y2 + 440}] m4]
-            set extent [merge_box $extent [list [expr {$xc - 164}] $y2 [expr {$xc + 500}] [expr {$y2 + 700}]]]
+            lappend extras [list metal6 [list [expr {$xc - 164}] [expr {$y2 + 120}] [expr {$xc + 164}] [expr {$y2 + 900}]]]
+            lappend extras [list metal5 [list [expr {$xc - 100}] [expr {$y2 + 540}] [expr {$xc + 500}] [expr {$y2 + 800}]]]
+            lappend extras [list via5 [list [expr {$xc - 62}] [expr {$y2 + 580}] [expr {$xc + 62}] [expr {$y2 + 760}]]]
+            lappend extras [list via4 [list [expr {$xc + 380}] [expr {$y2 + 650}] [expr {$xc + 420}] [expr {$y2 + 690}]]]
+            lappend terminals [list 0 up [expr {$xc + 380}] [expr {$xc + 420}] [expr {$y2 + 640}] m4]
+            set extent [merge_box $extent [list [expr {$xc - 164}] $y2 [expr {$xc + 500}] [expr {$y2 + 900}]]]
             # bottom plate: Metal5 tab down to a via4
             set bottom {}
             foreach {layer rect} $shapes {
@@ -598,12 +631,18 @@ proc cell_terminals {key} {
                     set right [expr {$right eq "" ? [lindex $rect 2] : max($right, [lindex $rect 2])}]
                 }
             }
-            lappend extras [list metal5 [list $left [expr {$y1 - 300}] $right [expr {$y1 + 5}]]]
+            foreach {layer rect} $shapes {
+                if {$layer eq "metal5" && [lindex $rect 1] == $y1} {
+                    lappend extras [list metal5 [list [lindex $rect 0] [expr {$y1 - 80}] [lindex $rect 2] [expr {$y1 + 5}]]]
+                }
+            }
+            # bar 0.65 um below the plates (M5.f)
+            lappend extras [list metal5 [list $left [expr {$y1 - 340}] $right [expr {$y1 - 70}]]]
             set xc [expr {([lindex $bottom 0] + [lindex $bottom 2]) / 2}]
-            lappend extras [list metal5 [list [expr {$xc - 100}] [expr {$y1 - 400}] [expr {$xc + 100}] [expr {$y1 + 10}]]]
-            lappend extras [list via4 [list [expr {$xc - 20}] [expr {$y1 - 380}] [expr {$xc + 20}] [expr {$y1 - 340}]]]
-            lappend terminals [list 1 down [expr {$xc - 20}] [expr {$xc + 20}] [expr {$y1 - 330}] m4]
-            set extent [merge_box $extent [list [expr {$xc - 100}] [expr {$y1 - 400}] [expr {$xc + 100}] $y1]]
+            lappend extras [list metal5 [list [expr {$xc - 100}] [expr {$y1 - 500}] [expr {$xc + 100}] [expr {$y1 - 70}]]]
+            lappend extras [list via4 [list [expr {$xc - 20}] [expr {$y1 - 480}] [expr {$xc + 20}] [expr {$y1 - 440}]]]
+            lappend terminals [list 1 down [expr {$xc - 20}] [expr {$xc + 20}] [expr {$y1 - 430}] m4]
+            set extent [merge_box $extent [list [expr {$xc - 100}] [expr {$y1 - 500}] [expr {$xc + 100}] $y1]]
         }
     }
     set geometry($key) [list $extent $terminals $extras]
@@ -841,7 +880,7 @@ foreach side [list \
 # ring to the lowest vss track
 set vx [dict get $trunk vss]
 set vy [lindex [lsort -integer [dict get $halves vss]] 0]
-paint_box metal1 [expr {$vx - 100}] [expr {$ry1 + 60}] [expr {$vx + 100}] [expr {$vy - 120}]
+paint_box metal1 [expr {$vx - 120}] [expr {$ry1 + 60}] [expr {$vx + 120}] [expr {$vy - 100}]
 paint_box via1 [expr {$vx - 100}] [expr {$vy - 320}] [expr {$vx + 100}] [expr {$vy - 120}]
 paint_box metal2 [expr {$vx - 100}] [expr {$vy - 340}] [expr {$vx + 100}] [expr {$vy + 120}]
 paint_box via2 [expr {$vx - 100}] [expr {$vy - 100}] [expr {$vx + 100}] [expr {$vy + 100}]
