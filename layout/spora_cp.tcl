@@ -688,7 +688,7 @@ for {set k 0} {$k < $nrows} {incr k} {
             }
             set channel [expr {$direction eq "up" ? $k + 1 : $k}]
             lappend stubs [list $k $channel $direction $net [expr {$ox + $x1}] [expr {$ox + $x2}] \
-                               [expr {$y - $ey1}] $layer]
+                               [expr {$y - $ey1}] $layer $instance]
             if {$direction eq "up"} {
                 if {$net ni $lower($channel)} {lappend lower($channel) $net}
             } else {
@@ -797,7 +797,7 @@ foreach stub $stubs {
 
 # stubs with their vias
 foreach stub $stubs {
-    lassign $stub k channel direction net x1 x2 y layer
+    lassign $stub k channel direction net x1 x2 y layer instance
     set ty {}
     foreach {name track_y track_direction} $tracks($channel) {
         if {$name eq $net && $track_direction eq $direction} {set ty $track_y}
