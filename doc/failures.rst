@@ -934,3 +934,33 @@ block, in the order the blocks were built.
    of the window. The runs now take six lead cycles, and the fit's bound is
    1 %. The model's band curve stays a quadratic, so its frequency can be up
    to about 0.55 % off the ring's near the top of the window.
+
+10. Charge pump layout
+======================
+
+10.1 Device cells drawn twice into one
+   The kit's generator names a cell by a short hash of its parameters, and two
+   different sizes of the pump shared a name, so the second device was drawn
+   over the first and extracted as thick-oxide devices and varactors. The
+   layout script now names each cell after its sizes and calls the kit's draw
+   procedures itself.
+
+10.2 Gate stubs shorted to the next row
+   A net with tracks in both halves of one channel (vdd, gated and tied)
+   returned the upper track for the lower stubs, so those stubs ran into the
+   next row's source and drain stubs. Each half of a channel now keeps its own
+   tracks.
+
+10.3 Snake resistors read back shorted
+   Magic extracts its own snake rppd from GDS as a resistor with both ends on
+   one node. Every long resistor is now drawn as straight segments in series,
+   joined in Metal2 at alternate ends, which netgen merges back into one.
+
+10.4 DRC of the generated devices
+   The guard rings that the generator draws sit too close to the gates for the
+   kit's deck (pSD.i, pSD.j), adjacent 0.13 um gate contacts of one device
+   touched (M1.b), and the gate via of a 0.5 um finger came within 0.2 um of
+   its drain pads (M2.b). The rings are set 0.9 um from the device, short
+   multi-finger gates are joined by the generator's poly bar, and narrow
+   fingers get their gate via above the contact. The bars that join the
+   capacitor units were moved clear of the plates (TM1.b, MIM.e, M5.f).

@@ -253,9 +253,9 @@ set rows {
     {~MNS MNS:2 MNSR:4 MNS:2 ~MNS MCSUB MNMC MNM0C MNCC MNSC MNSRC MWN0C MWN0 MNWC}
     {~MPM MPM:7 MPM0:5 MWF:5 MPM:15 MWF:5 MPM0:5 MPM:7 ~MPM}
     {~MPS MPS:2 MPSR:4 MPS:2 ~MPS MPMC MPM0C MPSC MPSRC MWP0 MWP0C}
-    {MPW MPWC MPWV:2 MPWD:4 MPWV:2}
-    {MNW MNWV:2 MNWD:4 MNWV:2 MNMV:1 MNMD:2 MNMV:1 MPMV:1 MPMD:2 MPMV:1
-     MPSV MPSD MNSV MNSD MPSRW MNSRW}
+    {MPWV:2 MPWD:4 MPWV:2 MPWC MPW}
+    {MPMV:1 MPMD:2 MPMV:1 MPSV MPSD MNSV MNSD MNMV:1 MNMD:2 MNMV:1
+     MNWV:2 MNWD:4 MNWV:2 MPSRW MNSRW MNW}
     {MG1P1 MG1P2 MG1PE MG1N1 MG1N2 MG1NE MG2P1 MG2P2 MG2PE MG2N1 MG2N2 MG2NE
      MH1P1 MH1P2 MH1PE MH1N1 MH1N2 MH1NE MH2P1 MH2P2 MH2PE MH2N1 MH2N2 MH2NE
      MH3P MH3N MH4P MH4N MIWP MIWN MW1P MW1N MW2P MW2N MW3P1 MW3P2 MW3N1 MW3N2
@@ -702,25 +702,111 @@ for {set k 0} {$k < $nrows} {incr k} {
     lappend placement $placed
 }
 
-# track heights and channel heights
-proc stack {nets start} {
+# track extents from the stubs that reach them
+set reach [dict create]
+set centres [dict create]
+foreach stub $stubs {
+    lassign $stub k channel direction net x1 x2 y layer instance
+    set key "$channel,$direction,$net"
+    if {[dict exists $reach $key]} {
+        lassign [dict get $reach $key] lo hi
+        dict set reach $key [list [expr {min($lo, $x1)}] [expr {max($hi, $x2)}]]
+    } else {
+        dict set reach $key [list $x1 $x2]
+    }
+    dict lappend centres $net [expr {($x1 + $x2) / 2}]
+}
+
+# Nets in more than one half-channel get a Metal4 trunk at the median of
+# their stubs, moved right until it clears the other trunks and the
+# capacitor stubs, the only other Metal4.
+set halves [dict create]
+for {set k 0} {$k <= $nrows} {incr k} {
+    foreach net [concat $lower($k) $upper($k)] {dict incr halves $net}
+}
+set wanted {}
+dict for {net count} $halves {
+    if {$count > 1} {
+        set xs [lsort -integer [dict get $centres $net]]
+        lappend wanted [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
+    }
+}
+set taken {}
+foreach stub $stubs {
+    lassign $stub k channel direction net x1 x2 y layer
+    if {$layer eq "m4"} {lappend taken [list $x1 $x2]}
+}
+set trunk [dict create]
+set block_right $widest
+foreach item [lsort -integer -index 1 $wanted] {
+    lassign $item net x
+    set w [trunk_width $net]
+    set x1 [expr {$x - $w / 2}]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach span $taken {
+            lassign $span a b
+            if {$x1 < $b + 100 && $x1 + $w + 100 > $a} {
+                set x1 [expr {$b + 100}]
+                set moved 1
+            }
+        }
+    }
+    dict set trunk $net [expr {$x1 + $w / 2}]
+    lappend taken [list $x1 [expr {$x1 + $w}]]
+    set block_right [expr {max($block_right, $x1 + $w)}]
+}
+set block_right [expr {$block_right + 1000}]
+
+# x extent of a track: its stubs and, if it has one, its trunk
+proc span {k direction net} {
+    lassign [dict get $::reach "$k,$direction,$net"] lo hi
+    set lo [expr {$lo - 60}]
+    set hi [expr {$hi + 60}]
+    if {[dict exists $::trunk $net]} {
+        set tx [dict get $::trunk $net]
+        set half [expr {[trunk_width $net] / 2 + 60}]
+        set lo [expr {min($lo, $tx - $half)}]
+        set hi [expr {max($hi, $tx + $half)}]
+    }
+    return [list $lo $hi]
+}
+
+# Tracks of one half-channel, packed left edge first: nets whose spans do
+# not overlap share a line.
+proc pack {k direction nets start} {
+    set spans {}
+    foreach net $nets {lappend spans [concat $net [span $k $direction $net]]}
+    set lines {}
+    foreach item [lsort -integer -index 1 $spans] {
+        lassign $item net lo hi
+        set placed 0
+        for {set i 0} {$i < [llength $lines]} {incr i} {
+            lassign [lindex $lines $i] end height members
+            if {$lo > $end + 100} {
+                lset lines $i [list $hi [expr {max($height, [track_width $net])}] [concat $members $net]]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {lappend lines [list $hi [track_width $net] [list $net]]}
+    }
     set y $start
     set out {}
-    foreach net $nets {
-        set w [track_width $net]
-        lappend out $net [expr {$y + $w / 2}]
-        set y [expr {$y + $w + $::spacing}]
+    foreach line $lines {
+        lassign $line end height members
+        foreach net $members {lappend out $net [expr {$y + $height / 2}] $direction}
+        set y [expr {$y + $height + $::spacing}]
     }
     return [list $out $y]
 }
 
 set y 0
 for {set k 0} {$k <= $nrows} {incr k} {
-    lassign [stack $lower($k) [expr {$y + $margin}]] low top
-    lassign [stack $upper($k) [expr {$top + $margin}]] high top
-    set tracks($k) {}
-    foreach {net ty} $low {lappend tracks($k) $net $ty up}
-    foreach {net ty} $high {lappend tracks($k) $net $ty down}
+    lassign [pack $k up $lower($k) [expr {$y + $margin}]] low top
+    lassign [pack $k down $upper($k) [expr {$top + $margin}]] high top
+    set tracks($k) [concat $low $high]
     set y [expr {$top + $margin}]
     if {$k < $nrows} {
         set row_base($k) $y
@@ -728,22 +814,15 @@ for {set k 0} {$k <= $nrows} {incr k} {
     }
 }
 set block_top $y
-
-# nets with tracks in more than one half-channel get a Metal4 trunk
-set halves [dict create]
-for {set k 0} {$k <= $nrows} {incr k} {
-    foreach {net ty direction} $tracks($k) {dict lappend halves $net $ty}
-}
-set trunk [dict create]
-set tx [expr {$widest + 1000}]
-foreach net [lsort [dict keys $halves]] {
-    if {[llength [dict get $halves $net]] > 1} {
-        set w [trunk_width $net]
-        dict set trunk $net [expr {$tx + $w / 2}]
-        set tx [expr {$tx + $w + 300}]
+foreach net [dict keys $trunk] {
+    set ys {}
+    for {set k 0} {$k <= $nrows} {incr k} {
+        foreach {name ty direction} $tracks($k) {
+            if {$name eq $net} {lappend ys $ty}
+        }
     }
+    dict set halves $net $ys
 }
-set block_right $tx
 
 # ------------------------------------------------------------------------------
 #  Drawing
@@ -782,19 +861,6 @@ dict for {net pads} $bridges {
                      [expr {max($ax2, $bx2)}] [expr {$row_base($k) + $ay2}]
 }
 
-# track extents from the stubs that reach them
-set reach [dict create]
-foreach stub $stubs {
-    lassign $stub k channel direction net x1 x2 y layer
-    set key "$channel,$direction,$net"
-    if {[dict exists $reach $key]} {
-        lassign [dict get $reach $key] lo hi
-        dict set reach $key [list [expr {min($lo, $x1)}] [expr {max($hi, $x2)}]]
-    } else {
-        dict set reach $key [list $x1 $x2]
-    }
-}
-
 # stubs with their vias
 foreach stub $stubs {
     lassign $stub k channel direction net x1 x2 y layer instance
@@ -826,13 +892,10 @@ set labelled {}
 for {set k 0} {$k <= $nrows} {incr k} {
     foreach {net ty direction} $tracks($k) {
         set w [track_width $net]
-        lassign [dict get $reach "$k,$direction,$net"] lo hi
-        set lo [expr {$lo - 60}]
-        set hi [expr {$hi + 60}]
+        lassign [span $k $direction $net] lo hi
         if {[dict exists $trunk $net]} {
             set tx [dict get $trunk $net]
             set tw [trunk_width $net]
-            set hi [expr {$tx + $tw / 2 + 60}]
             set vw [expr {max(40, $tw - 40)}]
             set vh [expr {max(40, $w - 40)}]
             paint_box metal3 $lo [expr {$ty - $w / 2}] $hi [expr {$ty + $w / 2}]
@@ -877,13 +940,21 @@ foreach side [list \
     paint_box psubdiffcont [expr {$x1 + 60}] [expr {$y1 + 60}] [expr {$x2 - 60}] [expr {$y2 - 60}]
 }
 
-# ring to the lowest vss track
-set vx [dict get $trunk vss]
-set vy [lindex [lsort -integer [dict get $halves vss]] 0]
-paint_box metal1 [expr {$vx - 120}] [expr {$ry1 + 60}] [expr {$vx + 120}] [expr {$vy - 100}]
-paint_box via1 [expr {$vx - 100}] [expr {$vy - 320}] [expr {$vx + 100}] [expr {$vy - 120}]
-paint_box metal2 [expr {$vx - 100}] [expr {$vy - 340}] [expr {$vx + 100}] [expr {$vy + 120}]
-paint_box via2 [expr {$vx - 100}] [expr {$vy - 100}] [expr {$vx + 100}] [expr {$vy + 100}]
+# ring to the lowest vss track, on the ring's left side
+set vy {}
+for {set k 0} {$k <= $nrows && $vy eq ""} {incr k} {
+    foreach {net ty direction} $tracks($k) {
+        if {$net eq "vss" && $vy eq ""} {
+            set vy $ty
+            lassign [span $k $direction vss] vlo vhi
+        }
+    }
+}
+paint_box metal3 [expr {$rx1 + 180}] [expr {$vy - 150}] $vlo [expr {$vy + 150}]
+paint_box via2 [expr {$rx1 + 200}] [expr {$vy - 20}] [expr {$rx1 + 240}] [expr {$vy + 20}]
+paint_box metal2 [expr {$rx1 + 190}] [expr {$vy - 30}] [expr {$rx1 + 350}] [expr {$vy + 30}]
+paint_box via1 [expr {$rx1 + 300}] [expr {$vy - 20}] [expr {$rx1 + 340}] [expr {$vy + 20}]
+paint_box metal1 [expr {$rx1 + 100}] [expr {$vy - 60}] [expr {$rx1 + 420}] [expr {$vy + 60}]
 
 # ------------------------------------------------------------------------------
 #  Output
