@@ -964,3 +964,11 @@ block, in the order the blocks were built.
    multi-finger gates are joined by the generator's poly bar, and narrow
    fingers get their gate via above the contact. The bars that join the
    capacitor units were moved clear of the plates (TM1.b, MIM.e, M5.f).
+
+10.5 Extracted pump gave no net current
+   With every trunk at the right edge of the block, the switch gate lines
+   (gmv, gmd, hmv, hmd) carried 290 to 460 fF of wiring, and their drivers
+   could not switch the main pump within a reset pulse. A late feedback edge
+   gave -0.03 uA of net current. The trunks now sit at the median of their
+   stubs, tracks that do not overlap share a line, and the switches lie next
+   to their drivers, which brings those lines to 50 to 73 fF.

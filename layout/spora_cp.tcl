@@ -257,13 +257,14 @@ set rows {
     {~MPM MPM:4 MWF:3 MPM0:2 MPM:7 MPM0:3 MWF:2 MPM:4 ~MPM}
     {~MPS MPS:2 MPSR:4 MPS:2 ~MPS MPMC MPM0C MPSC MPSRC MWP0 MWP0C}
     {MPWV:2 MPWD:4 MPWV:2 MPWC MPW}
-    {MPMV:1 MPMD:2 MPMV:1 MPSV MPSD MNSV MNSD MNMV:1 MNMD:2 MNMV:1
-     MNWV:2 MNWD:4 MNWV:2 MPSRW MNSRW MNW}
+    {MPMV:1 MPMD:2 MPMV:1 MPSV MPSD MNW MNSV MNSD MNMV:1 MNMD:2 MNMV:1
+     MNWV:2 MNWD:4 MNWV:2 MPSRW MNSRW}
     {MG1P1 MG1P2 MG1PE MG1N1 MG1N2 MG1NE MG2P1 MG2P2 MG2PE MG2N1 MG2N2 MG2NE
+     MW1P MW1N MW2P MW2N
      MH1P1 MH1P2 MH1PE MH1N1 MH1N2 MH1NE MH2P1 MH2P2 MH2PE MH2N1 MH2N2 MH2NE
-     MH3P MH3N MH4P MH4N MIWP MIWN MW1P MW1N MW2P MW2N MW3P1 MW3P2 MW3N1 MW3N2
-     MW4P1 MW4P2 MW4N1 MW4N2 MW5P1 MW5P2 MW5N1 MW5N2 MW6P MW6N MW7P1 MW7P2
-     MW7N1 MW7N2 MW8P MW8N}
+     MH3P MH3N MH4P MH4N MW5P1 MW5P2 MW5N1 MW5N2 MW7P1 MW7P2 MW7N1 MW7N2
+     MIWP MIWN MW3P1 MW3P2 MW3N1 MW3N2 MW4P1 MW4P2 MW4N1 MW4N2 MW6P MW6N
+     MW8P MW8N}
     {MD1 MD2 MD3 MD4 MD5 MD6 MD7 MD8 MD9 MD10 MWFS MWNO MWPS MWPO MWFX MWPX
      MPB MPB2 MPB3 MAT MBPT MFMPT MFWPT MNB MNB4 MNCB MPCB MCR MA1 MA2 MA3 MA4}
     {MCGA ~MS0 MS0:1 MPX:2 MS0:1 ~MS0 MS0C MS1 MS1C MS1S MS2 MS2C MS2S MS3 MS3C MS3S}
@@ -291,7 +292,7 @@ set ports {up upb dn dnb wide en scale[1] scale[0] ibias vctrl vdd vss}
 proc track_width {net} {
     if {$net in $::rails} {return 300}
     if {$net in $::heavy} {return 200}
-    return 60
+    return 40
 }
 
 proc trunk_width {net} {
@@ -962,6 +963,20 @@ paint_box metal1 [expr {$rx1 + 100}] [expr {$vy - 60}] [expr {$rx1 + 420}] [expr
 # ------------------------------------------------------------------------------
 #  Output
 # ------------------------------------------------------------------------------
+
+# track list for review: channel, half, net, y, x from, x to (um)
+set file [open $topcell.tracks w]
+for {set k 0} {$k <= $nrows} {incr k} {
+    foreach {net ty direction} $tracks($k) {
+        lassign [span $k $direction $net] lo hi
+        puts $file [format "%2d %-4s %-10s %9.3f %9.3f %9.3f" $k $direction $net \
+                        [expr {$ty * 0.005}] [expr {$lo * 0.005}] [expr {$hi * 0.005}]]
+    }
+}
+dict for {net tx} $trunk {
+    puts $file [format "trunk %-10s %9.3f" $net [expr {$tx * 0.005}]]
+}
+close $file
 
 select top cell
 save $topcell
