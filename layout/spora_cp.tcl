@@ -302,7 +302,7 @@ proc trunk_width {net} {
 }
 
 set gap        300
-set guard_x    0.5
+set guard_x    0.9
 set guard_y    0.9
 set spacing    60
 set margin     200
@@ -724,61 +724,9 @@ foreach stub $stubs {
 # Nets in more than one half-channel get a Metal4 trunk at the median of
 # their stubs, moved right until it clears the other trunks and the
 # capacitor stubs, the only other Metal4.
-# Middle lines, bottom first: where a net's upward stub meets another's
-# downward stub in x, the first must lie below the second.  Nets left in a
-# cycle keep a line in each half.
-proc order_middle {k nets} {
-    set ranges [dict create]
-    foreach stub $::stubs {
-        lassign $stub row channel direction net x1 x2
-        if {$channel == $k && $net in $nets} {dict lappend ranges "$direction,$net" [list $x1 $x2]}
-    }
-    set below [dict create]
-    foreach net $nets {dict set below $net {}}
-    foreach a $nets {
-        foreach b $nets {
-            if {$a eq $b} {continue}
-            foreach up [dict get $ranges "up,$a"] {
-                foreach down [dict get $ranges "down,$b"] {
-                    if {[lindex $up 0] < [lindex $down 1] + 80 && [lindex $down 0] < [lindex $up 1] + 80} {
-                        if {$a ni [dict get $below $b]} {dict lappend below $b $a}
-                    }
-                }
-            }
-        }
-    }
-    set order {}
-    set left $nets
-    set progress 1
-    while {$progress && [llength $left]} {
-        set progress 0
-        foreach net $left {
-            set ready 1
-            foreach other [dict get $below $net] {
-                if {$other in $left} {set ready 0}
-            }
-            if {$ready} {
-                lappend order $net
-                set left [lsearch -all -inline -exact -not $left $net]
-                set progress 1
-            }
-        }
-    }
-    return $order
-}
-
-# A net reached from both sides of a channel gets one line between its
-# halves, which the stubs of either side reach without crossing.
 set halves [dict create]
 for {set k 0} {$k <= $nrows} {incr k} {
-    set middle($k) {}
-    foreach net $lower($k) {
-        if {$net in $upper($k)} {lappend middle($k) $net}
-    }
-    set middle($k) [order_middle $k $middle($k)]
-    set lower($k) [lmap net $lower($k) {expr {$net in $middle($k) ? [continue] : $net}}]
-    set upper($k) [lmap net $upper($k) {expr {$net in $middle($k) ? [continue] : $net}}]
-    foreach net [concat $lower($k) $middle($k) $upper($k)] {dict incr halves $net}
+    foreach net [concat $lower($k) $upper($k)] {dict incr halves $net}
 }
 set wanted {}
 dict for {net count} $halves {
@@ -817,14 +765,7 @@ set block_right [expr {$block_right + 1000}]
 
 # x extent of a track: its stubs and, if it has one, its trunk
 proc span {k direction net} {
-    set lo {}
-    set hi {}
-    foreach side [expr {$direction eq "both" ? {up down} : $direction}] {
-        if {![dict exists $::reach "$k,$side,$net"]} {continue}
-        lassign [dict get $::reach "$k,$side,$net"] a b
-        set lo [expr {$lo eq "" ? $a : min($lo, $a)}]
-        set hi [expr {$hi eq "" ? $b : max($hi, $b)}]
-    }
+    lassign [dict get $::reach "$k,$direction,$net"] lo hi
     set lo [expr {$lo - 60}]
     set hi [expr {$hi + 60}]
     if {[dict exists $::trunk $net]} {
@@ -842,10 +783,6 @@ proc pack {k direction nets start} {
     set spans {}
     foreach net $nets {lappend spans [concat $net [span $k $direction $net]]}
     set lines {}
-    if {$direction eq "both"} {
-        foreach net $nets {lappend lines [list 0 [track_width $net] [list $net]]}
-        set spans {}
-    }
     foreach item [lsort -integer -index 1 $spans] {
         lassign $item net lo hi
         set placed 0
@@ -872,9 +809,8 @@ proc pack {k direction nets start} {
 set y 0
 for {set k 0} {$k <= $nrows} {incr k} {
     lassign [pack $k up $lower($k) [expr {$y + $margin}]] low top
-    lassign [pack $k both $middle($k) [expr {$top + $margin}]] mid top
     lassign [pack $k down $upper($k) [expr {$top + $margin}]] high top
-    set tracks($k) [concat $low $mid $high]
+    set tracks($k) [concat $low $high]
     set y [expr {$top + $margin}]
     if {$k < $nrows} {
         set row_base($k) $y
@@ -930,12 +866,11 @@ dict for {net pads} $bridges {
 }
 
 # stubs with their vias
-set landed [dict create]
 foreach stub $stubs {
     lassign $stub k channel direction net x1 x2 y layer instance
     set ty {}
     foreach {name track_y track_direction} $tracks($channel) {
-        if {$name eq $net && $track_direction in [list $direction both]} {set ty $track_y}
+        if {$name eq $net && $track_direction eq $direction} {set ty $track_y}
     }
     if {$direction eq "up"} {
         set y [expr {$row_base($k) + $y}]
@@ -949,18 +884,6 @@ foreach stub $stubs {
     set xc [expr {($x1 + $x2) / 2}]
     if {$layer eq "m2"} {
         paint_box metal2 $x1 $ya $x2 $yb
-        # stubs of one net that meet a middle line from both sides share a via
-        set near {}
-        if {[dict exists $landed "$net,$ty"]} {
-            foreach other [dict get $landed "$net,$ty"] {
-                if {abs($other - $xc) < 120} {set near $other}
-            }
-        }
-        if {$near ne ""} {
-            paint_box metal2 [expr {min($near, $xc) - 20}] [expr {$ty - 30}] [expr {max($near, $xc) + 20}] [expr {$ty + 30}]
-            continue
-        }
-        dict lappend landed "$net,$ty" $xc
         paint_box via2 [expr {$xc - 20}] [expr {$ty - 20}] [expr {$xc + 20}] [expr {$ty + 20}]
     } else {
         paint_box metal4 $x1 $ya $x2 $yb
