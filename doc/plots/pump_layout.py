@@ -27,11 +27,12 @@ def render(gds, png, window=None, width=WIDTH):
     view.load_layout(str(gds), LAYERS, True)
     view.max_hier()
     if window:
-        view.zoom_box(db.DBox(*window))
+        box = db.DBox(*window)
     else:
-        view.zoom_fit()
-    box = view.box()
+        box = view.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
     height = max(1, int(width * box.height() / box.width()))
+    view.resize(width, height)
+    view.zoom_box(box)
     view.save_image(str(png), width, height)
 
 
