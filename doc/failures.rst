@@ -975,14 +975,15 @@ block, in the order the blocks were built.
 
 10.6 Drawn pump offset above 50 ps at tt and ff
    The extracted pump gives 68.9, 47.9 and 52.0 ps at tt, ss and ff, where
-   the schematic without wire loads gives 43.5, 53.0 and 29.3 ps. The same
-   extraction with its wiring capacitance left out gives 28.2 ps at tt, and
-   with only the wiring of the switch gate lines and the down path's inner
-   nodes (gmv, gmd, hmv, hmd, nv, nd2) left out 25.0 ps. Halving that wiring
-   gives 49.6 ps. Those lines carry 20 to 30 fF, against about 15 fF of switch
-   gates, and their drivers' rise and fall delays differ, so the load shifts
-   the switches' on time. Drivers placed above their switches and ordered for
-   short lines brought them from 50 to 73 fF to 20 to 30 fF, and one shared
-   line for nets reached from both sides of a channel did not help (75.6 ps at
-   tt). The row stays open. Shorter lines need the drivers drawn as compact
-   stacks in shared diffusion, or drivers sized for the wiring.
+   the schematic without wire loads gives 43.5, 53.0 and 29.3 ps. Hand runs
+   of the bench at tt on earlier extractions gave 28.2 ps with all wiring
+   capacitance left out, and 25.0 ps with only the wiring of the switch gate
+   lines and the down path's inner nodes (gmv, gmd, hmv, hmd, nv, nd2) left
+   out. On the final extraction, half of that wiring gives 49.6 ps. The load
+   on these lines probably shifts the switches' on time, because the drivers'
+   rise and fall delays differ. Drivers placed above their switches and
+   ordered for short lines brought the lines from 50 to 73 fF to 20 to 30 fF,
+   and one shared line for nets reached from both sides of a channel did not
+   help (75.6 ps at tt). The row stays open. Shorter lines need the drivers
+   drawn as compact stacks in shared diffusion, or drivers sized for the
+   wiring.
