@@ -11,9 +11,11 @@ set topcell spora_cp
 # ------------------------------------------------------------------------------
 #  Devices
 # ------------------------------------------------------------------------------
-# MOS:       name type w l ng   d g s b    (w is the total width in um)
-# rppd:      name r    w l      a b
-# cap_cmim:  name c    w l      top bottom (drawn as nx by ny units)
+# MOS:       name type w l ng      d g s b   (w is the total width in um)
+# rppd:      name r    w l         a b
+# cap_cmim:  name c    w l nx ny   top bottom (an array of nx by ny units of w by l)
+# The kit's generator draws MIM units of 30 um at most, so the 80 and 40 um
+# squares of the schematic are arrays of 20 um units with the same area.
 
 set devices {
     MPB     p       8     4   1  ibias    ibias    vdd      vdd
