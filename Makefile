@@ -43,7 +43,7 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KL  ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/spora_cp.gds
+layout: build/layout/spora_cp.gds build/layout/spora_cp_sim.spice
 
 # Magic writes its device cells beside the top cell, so the folder is emptied
 # first to keep cells of an older run out of the GDS.
@@ -53,6 +53,15 @@ build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py
 	    ../../layout/spora_cp.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_KL) layout/extblock.py $@ || { rm -f $@; exit 1; }
+
+# The benches simulate signoff's extraction with its parallel fingers merged
+# and couplings under 1 fF moved to ground on both nets. The full netlist
+# took about eight times the CPU of the schematic in the pump bench.
+build/layout/spora_cp_sim.spice: build/layout/spora_cp.gds build/netlist/spora_cp.spice \
+                                 layout/spora_cp_extract.toml python/spora/simnet.py
+	signoff extract layout/spora_cp_extract.toml spora_cp
+	PYTHONPATH=python $(PYTHON) -m spora.simnet build/extracted/spora_cp.spice \
+	    build/netlist/spora_cp.spice $@ --cell spora_cp --coupling 1e-15
 
 layout-plot: doc/img/pump_layout.png
 
