@@ -55,13 +55,15 @@ build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py
 	$(PYTHON_KL) layout/extblock.py $@ || { rm -f $@; exit 1; }
 
 # The benches simulate signoff's extraction with its parallel fingers merged
-# and couplings under 1 fF moved to ground on both nets. The full netlist
-# took about eight times the CPU of the schematic in the pump bench.
+# and couplings under 0.1 fF moved to ground on both nets, because the full
+# netlist took about eight times the CPU of the schematic in the pump bench.
+# A separate configuration is used here since signoff extract returns the
+# extracted key's file once the cell has one.
 build/layout/spora_cp_sim.spice: build/layout/spora_cp.gds build/netlist/spora_cp.spice \
                                  layout/spora_cp_extract.toml python/spora/simnet.py
 	signoff extract layout/spora_cp_extract.toml spora_cp
 	PYTHONPATH=python $(PYTHON) -m spora.simnet build/extracted/spora_cp.spice \
-	    build/netlist/spora_cp.spice $@ --cell spora_cp --coupling 1e-15
+	    build/netlist/spora_cp.spice $@ --cell spora_cp --coupling 0.1e-15
 
 layout-plot: doc/img/pump_layout.png
 

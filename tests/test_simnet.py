@@ -38,7 +38,8 @@ def grounded(text):
 class ReduceTest(unittest.TestCase):
 
     def setUp(self):
-        self.text = simnet.reduce(read("extracted.spice"), read("schematic.spice"), "pair")
+        self.text = simnet.reduce(read("extracted.spice"), read("schematic.spice"), "pair",
+                                  coupling_limit=1e-15)
         self.parts = elements(self.text)
 
     # ------------------------------------------------------------------------------
@@ -51,20 +52,32 @@ class ReduceTest(unittest.TestCase):
     def test_fingers_merge_under_schematic_name(self):
         self.assertEqual(self.parts["XM1"][1:6], ["out", "in", "tail", "vss", "sg13_lv_nmos"])
         values = self.parameters("XM1")
-        self.assertAlmostEqual(simnet.value(values["w"]), 4e-6)
-        self.assertEqual(values["ng"], "2")
+        self.assertAlmostEqual(simnet.value(values["w"]), 2e-6)
+        self.assertEqual(values["ng"], "1")
+        self.assertEqual(values["m"], "2")
         self.assertEqual(values["l"], "0.5u")
         self.assertEqual(values["pre_layout"], "0")
 
     def test_junctions_follow_finger_orientation(self):
         values = self.parameters("XM1")
-        self.assertAlmostEqual(simnet.value(values["ad"]), 1.0e-12)
-        self.assertAlmostEqual(simnet.value(values["as"]), 0.5e-12)
-        self.assertAlmostEqual(simnet.value(values["pd"]), 6e-6)
-        self.assertAlmostEqual(simnet.value(values["ps"]), 4e-6)
+        self.assertAlmostEqual(simnet.value(values["ad"]), 0.5e-12)
+        self.assertAlmostEqual(simnet.value(values["as"]), 0.25e-12)
+        self.assertAlmostEqual(simnet.value(values["pd"]), 3e-6)
+        self.assertAlmostEqual(simnet.value(values["ps"]), 2e-6)
+
+    def test_unequal_fingers_kept_apart(self):
+        text = read("extracted.spice").replace("w=2u l=0.5u pre_layout=0\nX2", "w=1u l=0.5u pre_layout=0\nX2")
+        parts = elements(simnet.reduce(text, read("schematic.spice"), "pair"))
+        widths = sorted(simnet.value(simnet.parameters(words[6:])["w"]) for words in parts.values()
+                        if words[2] == "in" and words[5] == "sg13_lv_nmos")
+        self.assertEqual(len(widths), 2)
+        self.assertAlmostEqual(widths[0], 1e-6)
+        self.assertAlmostEqual(widths[1], 2e-6)
+        self.assertNotIn("XM1", parts)
 
     def test_single_devices_and_others_kept(self):
         self.assertAlmostEqual(simnet.value(self.parameters("XM2")["w"]), 4e-6)
+        self.assertEqual(self.parameters("XM2")["m"], "1")
         self.assertEqual(self.parameters("XM3")["ng"], "1")
         self.assertEqual(self.parts["X4"][1:5], ["out", "bias", "vss", "rppd"])
         self.assertIn("Rfloat0", self.parts)

@@ -9,7 +9,7 @@ import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 GROUND = "vss"
-COUPLING_LIMIT = 1e-15
+COUPLING_LIMIT = 0.1e-15
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumkg])?$", re.IGNORECASE)
@@ -54,7 +54,8 @@ def parameters(words):
 #  Device signatures
 # ------------------------------------------------------------------------------
 # Fingers in parallel share a model, gate, bulk, length and the pair of
-# channel nets in either order.
+# channel nets in either order. They are merged with m, not by summing w into
+# ng, because the wide ng device gave 3 % less pump current than its fingers.
 
 def signature(model, drain, gate, source, bulk, length):
     return (model, tuple(sorted((drain, source))), gate, bulk, round(value(length) * 1e9, 3))
@@ -116,13 +117,15 @@ def reduce(extracted, schematic, cell, coupling_limit=COUPLING_LIMIT):
                 if name not in values:
                     raise NetlistError(f"{words[0]} has no {name}")
             key = signature(model, drain, gate, source, bulk, values["l"])
+            finger = (round(value(values["w"]) * 1e9, 3), int(value(values.get("ng", "1"))))
             if drain != key[1][0]:
                 values["ad"], values["as"] = values["as"], values["ad"]
                 values["pd"], values["ps"] = values["ps"], values["pd"]
-            group = groups.setdefault(key, {"l": values["l"], "ng": 0, "w": 0.0, "ad": 0.0, "as": 0.0,
-                                            "pd": 0.0, "ps": 0.0, "extra": {}})
-            group["ng"] += int(value(values.get("ng", "1")))
-            for name in ("w", "ad", "as", "pd", "ps"):
+            group = groups.setdefault(key + finger, {"l": values["l"], "w": values["w"], "ng": finger[1],
+                                                     "m": 0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0,
+                                                     "extra": {}})
+            group["m"] += 1
+            for name in ("ad", "as", "pd", "ps"):
                 group[name] += value(values[name])
             for name, text in values.items():
                 if name not in ("w", "l", "ng", "ad", "as", "pd", "ps", "m"):
@@ -153,18 +156,21 @@ def reduce(extracted, schematic, cell, coupling_limit=COUPLING_LIMIT):
             kept[(first, second)] = capacitance
 
     # Output
+    widths = collections.Counter(key[:5] for key in groups)
     used = set()
     body = []
     for index, (key, group) in enumerate(groups.items()):
-        model, (drain, source), gate, bulk, _ = key
-        name = names.get(key) or f"X{index}"
-        if name.lower() in used:
+        model, (drain, source), gate, bulk, _ = key[:5]
+        name = names.get(key[:5]) if widths[key[:5]] == 1 else None
+        if name is None or name.lower() in used:
             name = f"X{index}"
         used.add(name.lower())
+        count = group["m"]
         extra = " ".join(f"{k}={v}" for k, v in group["extra"].items())
-        body.append(f"{name} {drain} {gate} {source} {bulk} {model} w={group['w'] * 1e6:.6g}u l={group['l']} "
-                    f"ng={group['ng']} ad={group['ad'] * 1e12:.6g}p as={group['as'] * 1e12:.6g}p "
-                    f"pd={group['pd'] * 1e6:.6g}u ps={group['ps'] * 1e6:.6g}u {extra}".rstrip())
+        body.append(f"{name} {drain} {gate} {source} {bulk} {model} w={group['w']} l={group['l']} "
+                    f"ng={group['ng']} m={count} ad={group['ad'] / count * 1e12:.6g}p "
+                    f"as={group['as'] / count * 1e12:.6g}p pd={group['pd'] / count * 1e6:.6g}u "
+                    f"ps={group['ps'] / count * 1e6:.6g}u {extra}".rstrip())
     body.extend(others)
     for index, ((first, second), capacitance) in enumerate(kept.items()):
         body.append(f"Cc{index} {first} {second} {capacitance * 1e15:.6g}f")
