@@ -987,3 +987,21 @@ block, in the order the blocks were built.
    help (75.6 ps at tt). The row stays open. Shorter lines need the drivers
    drawn as compact stacks in shared diffusion, or drivers sized for the
    wiring.
+
+10.7 Extracted pump slowed every bench
+   Signoff's extraction of the drawn pump has one device for each finger (763
+   against 220 in the schematic) and 2,727 capacitors, most of them couplings
+   under 1 fF. One run of the pump bench at tt took 193 CPU seconds on it,
+   against 25 on the schematic. make layout now also writes
+   build/layout/spora_cp_sim.spice from that extraction, with the fingers of
+   each device merged into one instance with m and every coupling under
+   0.1 fF moved to ground on both of its nets (329 devices, 1,298
+   capacitors). Both configurations give it to signoff as the cell's
+   extracted netlist. On it the pump bench at tt gives a static offset of
+   67.8 ps in 45 CPU seconds, against 68.9 ps on the full netlist. Fingers
+   merged into one device of summed width with ng gave 3 % less pump current
+   and 64.3 ps, and every coupling under 1 fF grounded gave 61.6 ps, so
+   neither is used. A netlist written by Magic's ext2spice alone found no
+   operating point, because 101 nodes of unconnected geometry carry only
+   capacitors. Signoff ties each of them to ground through 1e15 Ohm, so its
+   netlist is the one reduced.
