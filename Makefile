@@ -17,9 +17,9 @@ RTL        := $(wildcard rtl/*.sv)
 MODEL      := model/spora_pll_model.sv
 IVERILOG   := iverilog -g2012 -Wall
 
-.PHONY: all netlist layout layout-plot rtl model test unit-test rtl-test logic signoff loop-typical crossings clean
+.PHONY: all netlist layout simnet layout-plot rtl model test unit-test rtl-test logic signoff loop-typical crossings clean
 
-all: netlist layout rtl model
+all: netlist layout simnet rtl model
 
 # ------------------------------------------------------------------------------
 #  Leaf schematics and netlists
@@ -43,7 +43,7 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_KL  ?= $(or $(PYTHON_EXE),python3)
 
-layout: build/layout/spora_cp.gds build/layout/spora_cp_sim.spice
+layout: build/layout/spora_cp.gds
 
 # Magic writes its device cells beside the top cell, so the folder is emptied
 # first to keep cells of an older run out of the GDS.
@@ -58,9 +58,14 @@ build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py
 # and couplings under 0.1 fF moved to ground on both nets, because the full
 # netlist took about eight times the CPU of the schematic in the pump bench.
 # A separate configuration is used here since signoff extract returns the
-# extracted key's file once the cell has one.
-build/layout/spora_cp_sim.spice: build/layout/spora_cp.gds build/netlist/spora_cp.spice \
-                                 layout/spora_cp_extract.toml python/spora/simnet.py
+# extracted key's file once the cell has one. The rule stays out of make
+# layout, because the extraction refuses a layout that fails LVS and the
+# layout fault must still build.
+simnet: build/simnet/spora_cp.spice
+
+build/simnet/spora_cp.spice: build/layout/spora_cp.gds build/netlist/spora_cp.spice \
+                             layout/spora_cp_extract.toml python/spora/simnet.py
+	@mkdir -p build/simnet
 	signoff extract layout/spora_cp_extract.toml spora_cp
 	PYTHONPATH=python $(PYTHON) -m spora.simnet build/extracted/spora_cp.spice \
 	    build/netlist/spora_cp.spice $@ --cell spora_cp --coupling 0.1e-15
