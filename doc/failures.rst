@@ -992,7 +992,7 @@ block, in the order the blocks were built.
    Signoff's extraction of the drawn pump has one device for each finger (763
    against 220 in the schematic) and 2,727 capacitors, most of them couplings
    under 1 fF. One run of the pump bench at tt took 193 CPU seconds on it,
-   against 25 on the schematic. make all now also writes
+   against 27 on the schematic. make all now also writes
    build/simnet/spora_cp.spice from that extraction, with the fingers of
    each device merged into one instance with m and every coupling under
    0.1 fF moved to ground on both of its nets (329 devices, 1,298
