@@ -17,9 +17,9 @@ RTL        := $(wildcard rtl/*.sv)
 MODEL      := model/spora_pll_model.sv
 IVERILOG   := iverilog -g2012 -Wall
 
-.PHONY: all netlist layout layout-plot rtl model test unit-test rtl-test logic signoff loop-typical crossings clean
+.PHONY: all netlist layout simnet layout-plot rtl model test unit-test rtl-test logic signoff loop-typical crossings clean
 
-all: netlist layout rtl model
+all: netlist layout simnet rtl model
 
 # ------------------------------------------------------------------------------
 #  Leaf schematics and netlists
@@ -53,6 +53,22 @@ build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py
 	    ../../layout/spora_cp.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_KL) layout/extblock.py $@ || { rm -f $@; exit 1; }
+
+# The benches simulate signoff's extraction with its parallel fingers merged
+# and couplings under 0.1 fF moved to ground on both nets, because the full
+# netlist took about eight times the CPU of the schematic in the pump bench.
+# A separate configuration is used here since signoff extract returns the
+# extracted key's file once the cell has one. The rule stays out of make
+# layout, because the extraction refuses a layout that fails LVS and the
+# layout fault must still build.
+simnet: build/simnet/spora_cp.spice
+
+build/simnet/spora_cp.spice: build/layout/spora_cp.gds build/netlist/spora_cp.spice \
+                             layout/spora_cp_extract.toml python/spora/simnet.py
+	@mkdir -p build/simnet
+	signoff extract layout/spora_cp_extract.toml spora_cp
+	PYTHONPATH=python $(PYTHON) -m spora.simnet build/extracted/spora_cp.spice \
+	    build/netlist/spora_cp.spice $@ --cell spora_cp --coupling 0.1e-15
 
 layout-plot: doc/img/pump_layout.png
 
