@@ -235,6 +235,18 @@ block, in the order the blocks were built.
    settled within 0.6 ns of its old time at every corner (0.131, 0.226 and
    0.102 us at tt, ss and ff, hand runs of the bias bench with pd stepped).
 
+1.22 Oscillator bench without an operating point at typical
+   With the sampler load routed from the floorplan, the vco bench stopped
+   in its operating point at tt ("timestep too small", every node NaN) and
+   gave no figure for any of its rows. ss and ff still ran. The bench's
+   operating point was already marginal, since on the earlier load both
+   gmin stepping methods failed at tt and only source stepping converged.
+   With the new load it converged or failed on no more than the order of
+   the load's lines, at tt and at ss. 1 GOhm from every node to ground
+   (rshunt), which the ring bench already sets (note 1.16), made gmin
+   stepping converge at once, so the vco bench takes the same option. It
+   moves the band edges by at most 0.15 %.
+
 2. Divider
 ==========
 
