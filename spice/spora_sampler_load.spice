@@ -19,8 +19,8 @@
 *   Metal4 over Metal3     67.225 aF/um2 (stub crossing the bus)
 * This gives 0.176 Ohm/um on both layers, 0.1645 fF/um on Metal3 and
 * 0.1700 fF/um on Metal4. Full fringe to the plane is kept beside the
-* shields, so C is an upper estimate. The route carries 153.4 fF and 109 Ohm
-* from the buffer to the far samplers.
+* shields, so C is an upper estimate. The route holds 153.4 fF, and 109 Ohm
+* lies between the buffer and the far samplers.
 
 .subckt spora_sampler_load in vdd vss
 
