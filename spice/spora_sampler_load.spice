@@ -3,7 +3,7 @@
 * ==============================================================================
 * Every phase has the same route, so one subcircuit serves all eight. The
 * route is a centre-fed tee in a shielded bus. Its 160 um feed (40 um Metal3
-* fold, 120 um Metal4 riser) reaches the tee between lanes 2 and 3, and 360 um
+* fan-in, 120 um Metal4 riser) reaches the tee between lanes 2 and 3, and 360 um
 * of Metal3 runs each way with taps at 120 um (lanes 2, 3) and 360 um (lanes
 * 1, 4). Every tap is a 24 um Metal4 stub. Lines are 0.5 um wide with vss
 * shields 1.0 um away in the same layer and a vss plane in Metal1 below.
@@ -27,7 +27,7 @@
 * ------------------------------------------------------------------------------
 *  Feed to the tee
 * ------------------------------------------------------------------------------
-* fold and riser, two pi sections of 80 um, each with one via3
+* fan-in and riser, two pi sections of 80 um, each with one via3
 xrf1  in     feed   Rparasitic r=18.58
 xrf2  feed   tee    Rparasitic r=18.58
 xcf0  in     vss    cparasitic c=6.69f
