@@ -244,7 +244,7 @@ block, in the order the blocks were built.
    With the new load it converged or failed on no more than the order of
    the load's lines, at tt and at ss. 1 GOhm from every node to ground
    (rshunt), which the ring bench already sets (note 1.16), made gmin
-   stepping converge at once, so the vco bench needs the same option. It
+   stepping converge at once, so the vco bench takes the same option. It
    moves the band edges by at most 0.15 %.
 
 2. Divider
