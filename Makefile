@@ -27,7 +27,7 @@ all: netlist layout simnet rtl model
 
 # xschem batch runs that start together need a .xschem folder in HOME and
 # undo kept in memory, or some exit with no netlist.
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/spora_cp_lvs.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
@@ -35,6 +35,16 @@ build/netlist/%.spice: xschem/%.sch
 	    --tcl 'set undo_type memory; set top_is_subckt 1' \
 	    -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
+
+# The pump's LVS netlist leaves out its estimated wire loads (lvs_ignore),
+# which the drawn pump's extraction replaces.
+build/netlist/spora_cp_lvs.spice: xschem/spora_cp.sch
+	@mkdir -p $(HOME)/.xschem build/netlist
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
+	    -o $(CURDIR)/build/netlist -N spora_cp_lvs.spice spora_cp.sch
+	@test -s $@ && grep -q '^\.subckt spora_cp ' $@ && ! grep -q cparasitic $@ || \
+	    { echo "xschem wrote no LVS netlist of spora_cp"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
 #  Charge pump layout
@@ -63,12 +73,12 @@ build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py
 # layout fault must still build.
 simnet: build/simnet/spora_cp.spice
 
-build/simnet/spora_cp.spice: build/layout/spora_cp.gds build/netlist/spora_cp.spice \
+build/simnet/spora_cp.spice: build/layout/spora_cp.gds build/netlist/spora_cp_lvs.spice \
                              layout/spora_cp_extract.toml python/spora/simnet.py
 	@mkdir -p build/simnet
 	signoff extract layout/spora_cp_extract.toml spora_cp
 	PYTHONPATH=python $(PYTHON) -m spora.simnet build/extracted/spora_cp.spice \
-	    build/netlist/spora_cp.spice $@ --cell spora_cp --coupling 0.1e-15
+	    build/netlist/spora_cp_lvs.spice $@ --cell spora_cp --coupling 0.1e-15
 
 layout-plot: doc/img/pump_layout.png
 

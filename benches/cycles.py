@@ -164,7 +164,8 @@ def main():
             raise ngspice.SimulationError("the two runs differ in ring edges over the judged cycles")
         mean = spur.mean_time_error([spur.edge_time_error(early["phases"]), spur.edge_time_error(late["phases"])])
         level = spur.reference_spur(early["phases"], pll.REFERENCE_HZ, mean)
-        print(f"spur_dbc = {level:.3f}")
+        # The loop benches simulate the pump's schematic, so this is not spur_dbc.
+        print(f"spur_schematic_dbc = {level:.3f}")
     print(f"ok = {int(ok)}")
 
 
