@@ -127,6 +127,7 @@ logic: build/rtl/spora_logic_tb.vvp
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/spora_cp.toml
 
 # The whole loop in the model and ten cycles on transistors, figures only
 loop-typical: all

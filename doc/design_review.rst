@@ -445,6 +445,153 @@ the design as built.
        deck.
 
 
+1.3 Review of the charge pump's layout
+--------------------------------------
+
+One reviewer with no part in the layout read the layout script, the
+schematic, the track list, signoff's extraction and the reduced simulation
+netlist of commit a3d1330, measured the layout in KLayout and ran 24 hand
+decks of the pump bench on variants of the extracted netlist (nominal
+devices, one thread each). It ran no signoff bench, no DRC or LVS, no
+cycles or loop bench, and no wide-mode or mismatch run. Its findings are
+numbered 42 to 53. The offsets are those of the pump bench at the low,
+middle and high vctrl points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 42
+     - The switch gate lines gmv, gmd, hmv, hmd, nv and nd2 each run about
+       100 um through two channels and a trunk and carry 20 to 30 fF of
+       wiring, the up lines more than the down lines. At tt the drawn pump
+       gives 67.3, 42.6 and -18.9 ps. Without the up lines' wiring it gives
+       39.9, 15.5 and -45.1 ps, and without all six 33.4, 31.4 and -6.4 ps.
+       The effect depends on the corner: with half of that wiring the worst
+       offset is 51.1, 42.5 and 38.0 ps at tt, ss and ff, and with none
+       33.4, 60.4 and 21.8 ps.
+     - high
+     - None in the circuit yet. Three layout attempts shortened the lines from
+       50 to 73 fF to 20 to 30 fF (failure notes 10.5 and 10.6), and the
+       drawn pump still gives 67.8, 48.6 and 52.4 ps. The switch quads and
+       their drivers are to be drawn as one compact cell with equal up and
+       down lines, and the drivers sized against those loads at every
+       corner. Until then the loop benches keep the pump's schematic
+       (pending items pump_offset_drawn and cp_in_loop).
+     - Row pump_offset_drawn at every corner (spora_cp configuration), and
+       the cycles and loop benches at tt on the extracted pump.
+   * - 43
+     - The pump's schematic carries no estimated wire loads, so its 43.5,
+       53.0 and 29.3 ps at tt, ss and ff did not predict the drawn pump.
+     - high
+     - None yet. The schematic's wire loads were removed when the layout
+       passed LVS, because LVS refuses them and the extraction replaces
+       them in every bench. Loads at the drawn values on the gate lines and
+       pump nodes would make the schematic a useful predictor while the
+       layout is reworked.
+     - Not covered.
+   * - 44
+     - The extraction is capacitance only. With Magic's wire resistance kept
+       on pma, nma, psa, nsa, pmn, nmn, vctrl and dump, tt gives 69.7, 50.2
+       and -3.7 ps against 67.3, 42.5 and -19.0 ps. The two switch quads are
+       144 um apart, so vctrl runs 173 um in its channel, with 32 to 38 Ohm
+       from the switches to the label and 57 to 65 Ohm on dump.
+     - medium
+     - None yet. The quads are to be placed side by side. The kit's notes
+       for this machine give capacitance-only extraction, and a reduced RC
+       netlist costs about 40 % more CPU.
+     - Not covered (pending item cp_layout_rework).
+   * - 45
+     - pma, pmn, nma and nmn get 1 um tracks and 2 um trunks for tens of uA,
+       and MPMC sits 160 um from its switches, so pma, nma, psa and nsa
+       carry 58 to 93 fF of wiring. Without it tt gives 63.0, 36.4 and
+       -24.1 ps.
+     - medium
+     - None yet. Each cascode is to sit beside its switches with shared
+       source diffusion and minimum-width narrow-mode lines.
+     - Not covered (pending item cp_layout_rework).
+   * - 46
+     - In wide mode the logic couples into the cascode bias lines: wide to
+       vcp 15.6 fF and gwd to vcp 10.7 fF on adjacent tracks, against 240 fF
+       on vcp, about 50 mV at each gwd edge by a divider estimate. gmvb and
+       gmdb run 173 and 203 um from 1 um and 0.5 um inverters. The pump
+       bench runs narrow mode only. Estimate from the extraction, not
+       simulated.
+     - medium
+     - None yet. vcp and vcn are to be flanked by supply tracks and kept
+       out of the logic channels, and MW3 and MW4 placed beside MW1 and MW2.
+     - Not covered (pending item cp_layout_rework).
+   * - 47
+     - The wide mirrors sit far from their masters: MNW is 323 um from MWN0
+       at a ratio of 37.5 at L = 1 um, with no common centroid. A wide-mode
+       offset becomes a phase step at the switch to narrow mode.
+     - medium
+     - None yet. Each master is to sit inside its array in common centroid.
+     - Not covered; no wide-mode or mismatch run of the drawn pump was made.
+   * - 48
+     - Trunks are packed at 0.5 um whatever their nets. The dump trunk runs
+       400 um beside the nd2 trunk (2.07 fF), and grounding that coupling
+       raised tt to 71.9 ps, so the figure depends on an accidental
+       coupling. The vctrl trunk sits beside bal_os (8.9 fF).
+     - medium
+     - None yet. Sensitive trunks are to be shielded or spaced 2 um from
+       switching trunks.
+     - Not covered (pending item cp_layout_rework).
+   * - 49
+     - The block is 426.9 by 635.1 um (0.271 mm2), about five times the
+       0.056 mm2 of its device cells. The MIM capacitors take their own
+       87 um row, the rows end between 114 and 287 um of a 427 um width, and
+       each of 243 MOS cells has its own ring.
+     - medium
+     - None yet. The MIM capacitors are to go over the mirrors and
+       resistors, the rows folded to one width, and one ring drawn for
+       each matched array.
+     - Figure spora_cp.area_um2 of the spora_cp configuration.
+   * - 50
+     - Every chunk of a matched array is a separate device with its own
+       ring, so the share of edge fingers differs between mirror halves (4
+       of 4 for MPS against 2 of 4 for MPSR), each PMOS chunk sits in its
+       own n-well, and the vr divider that sets every pump current is drawn
+       as 12 then 8 consecutive segments with no interleaving.
+     - low
+     - None yet. One shared-diffusion array for each matched group with
+       dummies at both ends, and interleaved resistor segments.
+     - Not covered; the extraction carries no stress or well-proximity
+       parameters.
+   * - 51
+     - One Metal4 trunk each for vdd and vss serves drivers and mirrors, the
+       outer p+ ring is tied to vss at one place, and no n-well ring
+       separates the logic rows from the bias core.
+     - low
+     - None yet. Separate driver rails, ring ties at every channel and an
+       n-well ring.
+     - Not covered.
+   * - 52
+     - The layout has 101 unconnected pieces of geometry of 5.6 to 8.4 fF
+       each in the resistor rows, which only signoff's 1e15 Ohm ties keep
+       from making the matrix singular. The wells of the PMOS switches are
+       tied to pma, psa and psra, but pma has only 8.3 fF to vss, so their
+       junction capacitance is probably missing from the netlist.
+     - low
+     - None yet.
+     - Not covered.
+   * - 53
+     - With lighter gate lines at ss the pump bench's own settling check
+       fails (2.05 to 2.27 ps between the in-phase cycles against about
+       2 ps allowed).
+     - low
+     - None yet; noted for the next layout.
+     - Pump bench settling check.
+
+The reviewer found the reduced simulation netlist adequate: with every
+resistance shorted, its RC control netlist gave 67.29 ps against 67.33 ps on
+the reduced netlist at tt.
+
 2. Cycles bench on a copy with the main pump's inputs swapped
 =============================================================
 
@@ -549,29 +696,34 @@ corner without a figure on the present design is marked as such.
      - Runs
    * - vco
      - 3
-     - 1.74
-     - 1.85
-     - 1.91
-     - commits b3a70ef at tt and b7541b4 at ss and ff
+     - 1.52
+     - 1.39
+     - 1.51
+     - commit 6517843 with the rshunt option of 76c2f11
    * - bias
      - 1.5
-     - 0.55
-     - 0.67
-     - 0.86
-     - commit b7541b4
+     - 0.51
+     - 0.59
+     - 0.72
+     - commit 6517843
    * - ring
      - 7
-     - 15.3
-     - 11.7
-     - 19.3
-     - 20 samples with the per-sample trim, commits 698dd32 and 0ff79bb on a
-       machine loaded 8 to 10 deep; about 6.3, 4.9 and 8 expected unloaded
+     - 7.29
+     - 6.05
+     - 8.50
+     - 20 samples with the per-sample trim, commit 6517843
    * - pump
      - 5
      - 8.9
      - 8.6
      - 9.5
      - 20 samples, commit 7602a3b
+   * - pump (spora_cp)
+     - 1
+     - 0.75
+     - 0.67
+     - 0.77
+     - nominal devices on the extracted pump, commits 84bcc9f and dccdba6
    * - pfd, pwd and lpf
      - 1.5
      - 1.10
@@ -580,10 +732,10 @@ corner without a figure on the present design is marked as such.
      - commit ccd1ac9
    * - divider
      - 2
-     - 2.85
-     - 2.52
-     - 3.06
-     - commit 2b1c2b4
+     - 2.64
+     - 2.79
+     - 3.00
+     - commit 6517843
    * - ctrl_cosim
      - 1
      - 0.52
@@ -592,16 +744,16 @@ corner without a figure on the present design is marked as such.
      - commit 204fc3f
    * - model
      - 5
+     - 3.25
+     - 3.25
      - 3.53
-     - 3.43
-     - 3.98
-     - commit a58b235
+     - commit 6517843
    * - loop
      - 25
-     - 27.9
      - 27.2
-     - 29.0
-     - commit 7602a3b, 200 settling cycles, step runs at 0.05 ns and trtol 1
+     - 25.5
+     - 26.8
+     - commit 6517843, 200 settling cycles, step runs at 0.05 ns and trtol 1
    * - cycles
      - 30
      - 14.3
@@ -616,10 +768,10 @@ corner without a figure on the present design is marked as such.
      - no corner
    * - powerdown
      - 1.5
-     - 1.38
-     - 1.33
-     - 1.47
-     - commit b7541b4
+     - 1.37
+     - 1.32
+     - 1.55
+     - commit 6517843
    * - flow
      - 5
      - 3.46

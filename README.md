@@ -83,7 +83,9 @@ through the balance amplifier's offset and, at ss, the PFD's mismatch. The spur 
 ## Set-up and use
 
 The machine needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, xschem, Icarus Verilog, Yosys, OpenROAD with the
-kit's flow, and the sign-off command `signoff` (`signoff help`), which the project needs and does not contain.
+kit's flow, Magic, netgen, KLayout's Python module in `$PYTHON_EXE`, and the sign-off command `signoff`
+(`signoff help`), which the project needs and does not contain. `make all` draws the charge pump in Magic
+(`make layout`) and builds its reduced simulation netlist from `signoff extract` (`make simnet`).
 Only `SIGNOFF PASS`, the last line of a signoff run, means signed off. `.ci/setup` installs the Debian packages
 that are missing (make, Python 3 with NumPy and Matplotlib, patch) and checks the rest. On a fresh machine these
 two commands, from the project root, do all the set-up. The first runs the whole loop at the typical corner, in
@@ -94,7 +96,8 @@ second builds everything from source and passes the tests:
     .ci/setup && make loop-typical
     .ci/setup && make test
 
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. `SIGNOFF OPEN` means that everything
+`make signoff` runs the whole sign-off on both configurations (`signoff/spora.toml` for the PLL and
+`signoff/spora_cp.toml` for the drawn pump), and `.ci/run` is what CI runs. `SIGNOFF OPEN` means that everything
 that failed is listed in `signoff/pending` with its reason. `make crossings` runs each block's shortest bench at
 the four crossing corners of supply, temperature and passives, outside CI, and `make logic` runs the logic bench
 alone.
@@ -104,11 +107,12 @@ alone.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics, the sources of every leaf netlist |
+| layout/ | the charge pump's Magic layout script, its GDS step and its extraction configuration |
 | spice/ | hand-written SPICE above the leaves: ring, divider, clock, core, controller wrapper |
 | rtl/ | controller in SystemVerilog |
 | model/ | real-number model of the loop and its scenario testbench, in SystemVerilog |
 | benches/ | ngspice decks and the bench scripts |
 | python/spora/ | measurement code used by the bench scripts, the model runner and the jitter budget |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/, the logic testbenches in tests/rtl/ |
-| signoff/ | sign-off configuration, the locked limits, the pending list, the typical-corner and crossing configurations |
+| signoff/ | sign-off configurations of the PLL and the drawn pump, the locked limits, the pending list, the typical-corner and crossing configurations |
 | doc/ | datasheet, design review, failure notes, plot scripts in doc/plots/ and their PNGs in doc/img/ |
