@@ -129,8 +129,8 @@ xload7  ph7 vdd 0  spora_sampler_load
 * ------------------------------------------------------------------------------
 * The 22 ps step limit keeps 50 steps a cycle up to 900 MHz.
 
-* 1 GOhm from every node to ground, or the operating point at tt fails
-* with the routed sampler load.
+* 1 GOhm from every node to ground, since the operating point at tt is
+* marginal and failed with a routed sampler load.
 .ic v(xring.a0)={vdd} v(xring.b0)={vdd - 0.5}
 .options rshunt=1e9
 .tran 5p {t12 + 1.5n} 0 22p

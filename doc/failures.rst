@@ -236,7 +236,8 @@ block, in the order the blocks were built.
    0.102 us at tt, ss and ff, hand runs of the bias bench with pd stepped).
 
 1.22 Oscillator bench without an operating point at typical
-   With the sampler load routed from the floorplan, the vco bench stopped
+   With the sampler load routed from the floorplan (branch phase-dist,
+   commit 6517843), the vco bench stopped
    in its operating point at tt ("timestep too small", every node NaN) and
    gave no figure for any of its rows. ss and ff still ran. The bench's
    operating point was already marginal, since on the earlier load both
@@ -246,6 +247,17 @@ block, in the order the blocks were built.
    (rshunt), which the ring bench already sets (note 1.16), made gmin
    stepping converge at once, so the vco bench takes the same option. It
    moves the band edges by at most 0.15 %.
+
+1.23 Cycles bench at typical with the routed sampler load
+   With the routed load the cycles bench at tt gave ok = 0. The late run,
+   started at -19.3 ps, gave +0.136 fC in its first cycle, where the
+   generic load gave -0.142 fC from -20.0 ps (signoff sim of commit 8b6fad0
+   with the routed load, CI run of commit bace33b). The routed load puts
+   less capacitance next to the buffer, so the divider's clock edge and the
+   feedback edge move by a few ps, and the pump's static offset already
+   puts the first cycle's zero crossing near -20 ps at the lock point. The
+   generic load stays in the benches until the pump's offset leaves the
+   bench a margin (pending items phase_distribution and cp_in_loop).
 
 2. Divider
 ==========
@@ -1008,7 +1020,7 @@ block, in the order the blocks were built.
    build/simnet/spora_cp.spice from that extraction, with the fingers of
    each device merged into one instance with m and every coupling under
    0.1 fF moved to ground on both of its nets (329 devices, 1,298
-   capacitors). Both configurations give it to signoff as the cell's
+   capacitors). signoff/spora_cp.toml gives it to signoff as the cell's
    extracted netlist. On it the pump bench at tt gives a static offset of
    67.8 ps in 45 CPU seconds, against 68.9 ps on the full netlist. Fingers
    merged into one device of summed width with ng gave 3 % less pump current
@@ -1017,3 +1029,14 @@ block, in the order the blocks were built.
    operating point, because 101 nodes of unconnected geometry carry only
    capacitors. Signoff ties each of them to ground through 1e15 Ohm, so its
    netlist is the one reduced.
+
+10.8 Loop without lock on the extracted pump
+   With the drawn pump's reduced netlist in signoff/spora.toml, the loop
+   bench at tt did not lock (slope 0.084 ps a cycle against 0.05, static
+   offset 27.5 ps, model_wide 99.4 %) and the cycles bench gave ok = 0
+   (standing error -9.4 ps, the late run's first charge +0.07 fC), where the
+   schematic pump gives lock and ok = 1 (signoff sim of commit 76c2f11).
+   The drawn pump's offset runs from +68 ps to -19 ps over the window
+   (note 10.6). The layout key stays out of signoff/spora.toml, which keeps
+   simulating the schematic with its estimated wire loads, and the pump's
+   LVS netlist leaves those loads out (lvs_ignore).
