@@ -696,22 +696,23 @@ corner without a figure on the present design is marked as such.
      - Runs
    * - vco
      - 3
-     - 1.52
-     - 1.39
-     - 1.51
-     - commit 6517843 with the rshunt option of 76c2f11
+     - 1.65
+     - 1.67
+     - 1.84
+     - commit abe4ed8, before the rshunt option of failure note 1.22
    * - bias
      - 1.5
-     - 0.51
-     - 0.59
-     - 0.72
-     - commit 6517843
+     - 0.55
+     - 0.67
+     - 0.86
+     - commit b7541b4
    * - ring
      - 7
-     - 7.29
+     - 8.17
      - 6.05
      - 8.50
-     - 20 samples with the per-sample trim, commit 6517843
+     - 20 samples with the per-sample trim, commit abe4ed8 at tt; ss and ff
+       on commit 6517843, whose routed sampler load is not in the head
    * - pump
      - 5
      - 8.9
@@ -732,10 +733,10 @@ corner without a figure on the present design is marked as such.
      - commit ccd1ac9
    * - divider
      - 2
-     - 2.64
-     - 2.79
-     - 3.00
-     - commit 6517843
+     - 2.85
+     - 2.52
+     - 3.06
+     - commit 2b1c2b4
    * - ctrl_cosim
      - 1
      - 0.52
@@ -744,16 +745,16 @@ corner without a figure on the present design is marked as such.
      - commit 204fc3f
    * - model
      - 5
-     - 3.25
-     - 3.25
      - 3.53
-     - commit 6517843
+     - 3.43
+     - 3.98
+     - commit a58b235
    * - loop
      - 25
+     - 27.9
      - 27.2
-     - 25.5
-     - 26.8
-     - commit 6517843, 200 settling cycles, step runs at 0.05 ns and trtol 1
+     - 29.0
+     - commit 7602a3b, 200 settling cycles, step runs at 0.05 ns and trtol 1
    * - cycles
      - 30
      - 14.3
@@ -768,10 +769,10 @@ corner without a figure on the present design is marked as such.
      - no corner
    * - powerdown
      - 1.5
-     - 1.37
-     - 1.32
-     - 1.55
-     - commit 6517843
+     - 1.38
+     - 1.33
+     - 1.47
+     - commit b7541b4
    * - flow
      - 5
      - 3.46
