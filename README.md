@@ -21,8 +21,11 @@ runs the loop wide (4 MHz) until a pulse-width detector sees the phase detector 
 ## Results
 
 The table gives every row of the specification and the project's own rows at the three corners (tt 1.20 V 27 C,
-ss 1.14 V 125 C, ff 1.26 V -40 C). Every leaf cell was simulated from its schematic, since nothing is drawn yet.
-Each figure names its run in the last column:
+ss 1.14 V 125 C, ff 1.26 V -40 C). In `signoff/spora.toml` every leaf cell is simulated from its schematic. The
+charge pump is drawn and signed off in `signoff/spora_cp.toml`, whose row pump_offset_drawn is the only figure
+below from an extracted layout. Its layout is held back from the loop benches, because with it the loop misses
+lock_typical and cycles_typical at tt (pending item cp_in_loop, datasheet section 9). Each figure names its run
+in the last column:
 
 - A commit: `signoff sim signoff/spora.toml BENCH --corner C` of that commit. Between these commits and the
   head only documents and benches or circuits that do not reach the bench in question changed, except where
@@ -34,8 +37,9 @@ Each figure names its run in the last column:
   34 minutes on 8 cores. The commits after it change only the documents and the pending reasons. CI of 4f42b13
   names an earlier such run, for blocks that have not changed since. The 20-sample phase spacing moved from
   33.6, 38.8 and 32.3 ps in the CI run of 728f8e9 to the figures below, though the ring and its buffers did not
-  change. The likely cause, not checked by a run, is that the power-down switch added to the oscillator bias
-  moved the kit's mismatch draw of every sample.
+  change. A run at tt showed why: with an inert copy of the power-down switch that was added to the oscillator
+  bias, commit 0ff79bb gave 42.6 ps instead of 33.6 ps, so the added device moved the kit's mismatch draw of
+  the devices netlisted after it.
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
@@ -52,6 +56,7 @@ Each figure names its run in the last column:
 | reset_delay, project (ps) | 150 to 200 | 179.2 | 180.6 | 165.8 | met | CI of 4f42b13 |
 | quiet_threshold, project (ps) | 70 to 130 | 93.8 | 93.8 | 93.8 | met | CI of 4f42b13 |
 | wide_threshold, project (ps) | 240 to 360 | 287.5 to 312.5 | 312.5 | 262.5 to 287.5 | met | CI of 4f42b13 |
+| pump_offset_drawn, extracted pump, nominal (ps) | at most 50 | 67.8 | 48.6 | 52.4 | unmet at tt, ff | 085370a |
 | pump_offset, worst of 20 samples (ps) | at most 50 | 94.8 (8 samples above 50) | no figure (2 samples unsettled) | no figure (1 sample unsettled) | unmet | 7602a3b |
 | divider_count, project | at most 0 | 0 | 0 | 0 | met | 2b1c2b4 |
 | divider_ratio, project | at most 0.001 | 0.00024 | 0.00026 | 0.00015 | met | 2b1c2b4 |
@@ -78,7 +83,8 @@ and ff. At ss the first switch to narrow mode steps vctrl by about 1 mV and the 
 the second switch holds but has not settled within the run. The phase spacing misses by over three times, mostly
 from the threshold and length spread of the ring's 0.13 um devices and from a phase buffer that decides late. The
 jitter estimate is shared about equally by the bias chain and the ring's own devices. The pump offset misses
-through the balance amplifier's offset and, at ss, the PFD's mismatch. The spur row waits for the pump's layout.
+through the balance amplifier's offset and, at ss, the PFD's mismatch. The drawn pump's offset moves with the wiring of its switch gate lines, and
+the spur row waits for the drawn pump to hold the loop.
 
 ## Set-up and use
 
