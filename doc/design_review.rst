@@ -478,7 +478,10 @@ middle and high vctrl points.
      - high
      - None in the circuit yet. Three layout attempts shortened the lines from
        50 to 73 fF to 20 to 30 fF (failure notes 10.5 and 10.6), and the
-       drawn pump still gives 67.8, 48.6 and 52.4 ps. The switch quads and
+       drawn pump still gives 67.8, 48.6 and 52.4 ps. Final down-path
+       inverters at 8/0.13 met the row (45.0, 39.7 and 33.8 ps) but made
+       the cycles bench fail at tt on the schematic, so they are not in the
+       head (failure note 10.9). The switch quads and
        their drivers are to be drawn as one compact cell with equal up and
        down lines, and the drivers sized against those loads at every
        corner. Until then the loop benches keep the pump's schematic

@@ -1040,3 +1040,22 @@ block, in the order the blocks were built.
    (note 10.6). The layout key stays out of signoff/spora.toml, which keeps
    simulating the schematic with its estimated wire loads, and the pump's
    LVS netlist leaves those loads out (lvs_ignore).
+
+10.9 Down-path final inverters sized for the drawn wiring
+   Hand runs of the pump bench at tt on the extraction of commit 7312528,
+   with the wiring of one group of lines removed, separated two terms. The
+   wiring on gmv and gmd raised the offset by about 28 ps at every vctrl
+   point, and the wiring on nv, nd2, hmv and hmd set about half of its
+   spread over the window. Wider drivers moved the offset more than they
+   narrowed the spread, because each switch pair crosses at a time set by
+   its own path's delay against the other path's. The final inverters of
+   the down path shift tt with little effect at ss, so MH3 and MH4 were
+   tried at 8/0.13 (from 4/0.13 and 5/0.13). The drawn pump then gives 45.0,
+   39.7 and 33.8 ps at tt, ss and ff (reduced netlist, signoff sim of commit
+   e671ae4 on branch land7d). On the pump's schematic the same drivers made
+   the cycles bench at tt give ok = 0 (late run's first charge +0.019 fC),
+   and on the extraction too (standing error -14.0 ps, commit 59f3f8f on
+   branch cp-drive). The drivers stay as they were, since cycles_typical is
+   met on the schematic, and the change waits for a pump whose offset at the
+   lock point leaves that bench a margin.
+
