@@ -835,7 +835,9 @@ up lines more than the down lines. Without that wiring a hand run at tt
 gives 33.4 ps, but ss then gives 60.4 ps, so the lines must be shortened and
 balanced and the drivers sized against them together (design review,
 finding 42). pump_offset_drawn therefore stays open after three recorded
-layout attempts.
+layout attempts. Final down-path inverters of 8/0.13 brought it to 45.0,
+39.7 and 33.8 ps, but the same drivers made the cycles bench fail at tt on
+the pump's schematic, so they are not in the design (failure note 10.9).
 
 With the drawn pump in the loop benches, the loop bench at tt does not lock
 (slope 0.084 ps a cycle against 0.05, static offset 27.5 ps) and the cycles
