@@ -32,9 +32,14 @@ in the last column:
   the status says otherwise. 7602a3b holds the present design. For the model bench a58b235 differs from it
   only by the balance loop's compensation capacitor (failure note 4.22). It leaves the model bench's DC block
   runs as they were but filters the pump's noise, so the jitter estimate at tt moved from 29.4 to 29.2 ps.
-- CI of bace33b: the run of `.ci/run` on a clean clone of commit bace33b on 2026-12-22 with an empty HOME,
-  which ended in SIGNOFF OPEN with every failure on the pending list and all three planted faults caught, in
-  34 minutes on 8 cores. The commits after it change only the documents and the pending reasons. CI of 4f42b13
+- CI of 1f9831e: the run of `.ci/run` on a clean clone of commit 1f9831e on 2026-12-22 with an empty HOME. Both
+  configurations ended in SIGNOFF OPEN with every failure on the pending list, the three planted faults of
+  `signoff/spora.toml` and the layout fault of `signoff/spora_cp.toml` were caught, and the pump's DRC and LVS
+  passed, in 34 minutes on 8 cores. The commits after it change only the documents and the pending reasons. Its
+  other figures equal
+  those of the runs named below, whose circuits it shares (the oscillator bench now sets rshunt, failure note
+  1.22, which moved its figures by at most 0.2 %).
+- CI of bace33b: the same for commit bace33b, earlier on 2026-12-22 (34 minutes, SIGNOFF OPEN). CI of 4f42b13
   names an earlier such run, for blocks that have not changed since. The 20-sample phase spacing moved from
   33.6, 38.8 and 32.3 ps in the CI run of 728f8e9 to the figures below, though the ring and its buffers did not
   change. A run at tt showed why: with an inert copy of the power-down switch that was added to the oscillator
@@ -43,20 +48,20 @@ in the last column:
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low: band 0 bottom (MHz) | at most 400 | 355.1 | 374.2 | 348.8 | met | b7541b4 (tt b3a70ef) |
-| range_high: band 3 top (MHz) | at least 600 | 770.5 | 701.8 | 858.4 | met | b7541b4 (tt b3a70ef) |
-| band_overlap (%) | at least 5 | 28.1 | 13.56 | 41.5 | met | b7541b4 (tt b3a70ef) |
-| range_low_search, project (MHz) | at most 387 | 355.1 | 374.2 | 348.8 | met | b7541b4 (tt b3a70ef) |
-| range_high_search, project (MHz) | at least 638 | 770.5 | 701.8 | 858.4 | met | b7541b4 (tt b3a70ef) |
-| band_overlap_search, project (%) | at least 9.5 | 28.1 | 13.56 | 41.5 | met | b7541b4 (tt b3a70ef) |
-| kvco_ratio, project | at most 2 | 1.31 | 1.44 | 1.28 | met | b7541b4 (tt b3a70ef) |
-| vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | b7541b4 (tt b3a70ef) |
+| range_low: band 0 bottom (MHz) | at most 400 | 355.6 | 374.4 | 349.5 | met | CI of 1f9831e |
+| range_high: band 3 top (MHz) | at least 600 | 771.2 | 702.2 | 859.3 | met | CI of 1f9831e |
+| band_overlap (%) | at least 5 | 28.0 | 13.51 | 41.2 | met | CI of 1f9831e |
+| range_low_search, project (MHz) | at most 387 | 355.6 | 374.4 | 349.5 | met | CI of 1f9831e |
+| range_high_search, project (MHz) | at least 638 | 771.2 | 702.2 | 859.3 | met | CI of 1f9831e |
+| band_overlap_search, project (%) | at least 9.5 | 28.0 | 13.51 | 41.2 | met | CI of 1f9831e |
+| kvco_ratio, project | at most 2 | 1.31 | 1.44 | 1.28 | met | CI of 1f9831e |
+| vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | CI of 1f9831e |
 | startup (us) | at most 1 | 0.107 | 0.202 | 0.074 | met | b7541b4 |
 | phase_spacing, worst of 20 samples (ps) | at most 10 | 42.6 | 46.1 | 41.6 | unmet | CI of bace33b |
 | reset_delay, project (ps) | 150 to 200 | 179.2 | 180.6 | 165.8 | met | CI of 4f42b13 |
 | quiet_threshold, project (ps) | 70 to 130 | 93.8 | 93.8 | 93.8 | met | CI of 4f42b13 |
 | wide_threshold, project (ps) | 240 to 360 | 287.5 to 312.5 | 312.5 | 262.5 to 287.5 | met | CI of 4f42b13 |
-| pump_offset_drawn, extracted pump, nominal (ps) | at most 50 | 67.8 | 48.6 | 52.4 | unmet at tt, ff | 085370a |
+| pump_offset_drawn, extracted pump, nominal (ps) | at most 50 | 67.8 | 48.6 | 52.4 | unmet at tt, ff | CI of 1f9831e |
 | pump_offset, worst of 20 samples (ps) | at most 50 | 94.8 (8 samples above 50) | no figure (2 samples unsettled) | no figure (1 sample unsettled) | unmet | 7602a3b |
 | divider_count, project | at most 0 | 0 | 0 | 0 | met | 2b1c2b4 |
 | divider_ratio, project | at most 0.001 | 0.00024 | 0.00026 | 0.00015 | met | 2b1c2b4 |
@@ -65,7 +70,7 @@ in the last column:
 | cold_lock (us) | at most 12 | 6.59 | 6.83 | 6.59 | met | tt 7602a3b, ss and ff a58b235 |
 | margin_narrow (deg) | at least 45 | 66.1 | 65.6 | 65.5 | met | tt 7602a3b, ss and ff a58b235 |
 | margin_wide (deg) | at least 45 | 52.9 | 57.3 | 47.0 | met | tt 7602a3b, ss and ff a58b235 |
-| jitter, estimate (ps) | at most 12 | 29.2 | 35.5 | 22.9 | unmet | tt 7602a3b, ss and ff a58b235 |
+| jitter, estimate (ps) | at most 12 | 29.2 | 35.5 | 22.6 | unmet | CI of 1f9831e |
 | lock_typical, lock_corners: settling run locked | at least 1 | 1 | 0 (still settling) | 1 | lock_typical met, lock_corners unmet at ss | 7602a3b |
 | static_offset in the settling run (ps) | none (stretch) | 16.0 | -12.4 (not locked) | 9.6 | reported | 7602a3b |
 | model_narrow (%) | at most 20 | 13.8 | 22.6 | 15.5 | unmet at ss | 7602a3b |
