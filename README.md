@@ -36,8 +36,7 @@ in the last column:
   configurations ended in SIGNOFF OPEN with every failure on the pending list, the three planted faults of
   `signoff/spora.toml` and the layout fault of `signoff/spora_cp.toml` were caught, and the pump's DRC and LVS
   passed, in 34 minutes on 8 cores. The commits after it change only the documents and the pending reasons. Its
-  other figures equal
-  those of the runs named below, whose circuits it shares (the oscillator bench now sets rshunt, failure note
+  other figures equal those of the runs named below, whose circuits it shares (the oscillator bench now sets rshunt, failure note
   1.22, which moved its figures by at most 0.2 %).
 - CI of bace33b: the same for commit bace33b, earlier on 2026-12-22 (34 minutes, SIGNOFF OPEN). CI of 4f42b13
   names an earlier such run, for blocks that have not changed since. The 20-sample phase spacing moved from
