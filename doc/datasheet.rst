@@ -458,60 +458,60 @@ reasons.
      - Run
    * - range_low: band 0 bottom (MHz)
      - at most 400
-     - 355.1
-     - 374.2
-     - 348.8
+     - 355.6
+     - 374.4
+     - 349.5
      - met
-     - b7541b4 (tt b3a70ef)
+     - CI of 1f9831e
    * - range_high: band 3 top (MHz)
      - at least 600
-     - 770.5
-     - 701.8
-     - 858.4
+     - 771.2
+     - 702.2
+     - 859.3
      - met
-     - b7541b4 (tt b3a70ef)
+     - CI of 1f9831e
    * - band_overlap (%)
      - at least 5
-     - 28.1
-     - 13.56
-     - 41.5
+     - 28.0
+     - 13.51
+     - 41.2
      - met
-     - b7541b4 (tt b3a70ef)
+     - CI of 1f9831e
    * - range_low_search, project (MHz)
      - at most 387
-     - 355.1
-     - 374.2
-     - 348.8
+     - 355.6
+     - 374.4
+     - 349.5
      - met
-     - b7541b4 (tt b3a70ef)
+     - CI of 1f9831e
    * - range_high_search, project (MHz)
      - at least 638
-     - 770.5
-     - 701.8
-     - 858.4
+     - 771.2
+     - 702.2
+     - 859.3
      - met
-     - b7541b4 (tt b3a70ef)
+     - CI of 1f9831e
    * - band_overlap_search, project (%)
      - at least 9.5
-     - 28.1
-     - 13.56
-     - 41.5
+     - 28.0
+     - 13.51
+     - 41.2
      - met
-     - b7541b4 (tt b3a70ef)
+     - CI of 1f9831e
    * - kvco_ratio, project
      - at most 2
      - 1.31
      - 1.44
      - 1.28
      - met
-     - b7541b4 (tt b3a70ef)
+     - CI of 1f9831e
    * - vco_settled, vco_record, project
      - at most 0
      - 0, 0
      - 0, 0
      - 0, 0
      - met
-     - b7541b4 (tt b3a70ef)
+     - CI of 1f9831e
    * - startup (us)
      - at most 1
      - 0.107
@@ -547,6 +547,13 @@ reasons.
      - 262.5 to 287.5
      - met
      - CI of 4f42b13
+   * - pump_offset_drawn: extracted pump, nominal (ps)
+     - at most 50
+     - 67.8
+     - 48.6
+     - 52.4
+     - unmet at tt, ff
+     - CI of 1f9831e
    * - pump_offset, worst of 20 samples (ps)
      - at most 50
      - 94.8 (8 samples above 50)
@@ -607,9 +614,9 @@ reasons.
      - at most 12
      - 29.2
      - 35.5
-     - 22.9
+     - 22.6
      - unmet
-     - tt 7602a3b, ss and ff a58b235
+     - CI of 1f9831e
    * - lock_typical, lock_corners: settling run locked
      - at least 1
      - 1
