@@ -4,6 +4,8 @@
 
 PYTHON     ?= python3
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM     := xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist
+XSCHEMTCL  := set undo_type memory; set top_is_subckt 1
 CONFIG     := signoff/spora.toml
 TYPICAL    := tt_1p20V_27C
 QUICK      := signoff/typical/spora_typical.toml
@@ -31,18 +33,14 @@ netlist: $(NETLISTS) build/netlist/spora_cp_lvs.spice
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
-	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1' \
-	    -o $(CURDIR)/build/netlist -N $*.spice $*.sch
+	cd xschem && $(XSCHEM) --tcl '$(XSCHEMTCL)' -N $*.spice $*.sch
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
 
 # The pump's LVS netlist leaves out its estimated wire loads (lvs_ignore),
 # which the drawn pump's extraction replaces.
 build/netlist/spora_cp_lvs.spice: xschem/spora_cp.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
-	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	    --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
-	    -o $(CURDIR)/build/netlist -N spora_cp_lvs.spice spora_cp.sch
+	cd xschem && $(XSCHEM) --tcl '$(XSCHEMTCL); set lvs_ignore 1' -N spora_cp_lvs.spice spora_cp.sch
 	@test -s $@ && grep -q '^\.subckt spora_cp ' $@ && ! grep -q cparasitic $@ || \
 	    { echo "xschem wrote no LVS netlist of spora_cp"; rm -f $@; exit 1; }
 
@@ -64,9 +62,9 @@ build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_KL) layout/extblock.py $@ || { rm -f $@; exit 1; }
 
-# The benches simulate signoff's extraction with its parallel fingers merged
-# and couplings under 0.1 fF moved to ground on both nets, because the full
-# netlist took about eight times the CPU of the schematic in the pump bench.
+# The drawn pump's bench simulates signoff's extraction with its parallel
+# fingers merged and couplings under 0.1 fF moved to ground on both nets,
+# because the full netlist took about eight times the CPU of the schematic.
 # A separate configuration is used here since signoff extract returns the
 # extracted key's file once the cell has one. The rule stays out of make
 # layout, because the extraction refuses a layout that fails LVS and the

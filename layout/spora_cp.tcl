@@ -308,7 +308,6 @@ set guard_x    0.9
 set guard_y    0.9
 set spacing    60
 set margin     200
-set via        40
 
 # ------------------------------------------------------------------------------
 #  Device cells
@@ -350,9 +349,7 @@ proc make_cell {key} {
     lassign $key kind width length count
     set cell [string map {. p " " x} "cp_${kind}_${width}_${length}_${count}"]
     switch $kind {
-        n {set device sg13_lv_nmos
-           set options [list w $width l $length nf $count m 1 guard 1 topc 1 botc 0]}
-        p {set device sg13_lv_pmos
+        n - p {set device [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
            set options [list w $width l $length nf $count m 1 guard 1 topc 1 botc 0]}
         r {set device rppd
            set options [list w $width l $length nx $count snake 1 bar 0 guard 0 m 1]}
