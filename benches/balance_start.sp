@@ -41,7 +41,7 @@ Rref    0         ref_in   1k
 Rfb     0         fb_in    1k
 xbref   ref       ref_in   vdd 0  sg13g2_buf_2
 xbfb    fb        fb_in    vdd 0  sg13g2_buf_2
-xpfd    ref fb up upb dn dnb vdd 0  spora_pfd
+xpfd    ref fb up dn vdd 0  spora_pfd
 .nodeset v(xpfd.q_up)=0 v(xpfd.q_dn)=0 v(xpfd.rstb)={vdd}
 
 * ------------------------------------------------------------------------------
@@ -51,7 +51,7 @@ xpfd    ref fb up upb dn dnb vdd 0  spora_pfd
 * solved with vnsub held at 0 V and the filter at mid-supply, the lock point,
 * and both are released at the start of the transient.
 
-xcp     up upb dn dnb wide en scale1 scale0 ib_cp vpump vdd 0  spora_cp
+xcp     up dn wide en scale1 scale0 ib_cp vpump vdd 0  spora_cp
 Vsense  vpump     vctrl 0
 xlpf    wide preset level1 level0 vctrl vdd 0  spora_lpf
 xload   vctrl     0     cparasitic c=50f

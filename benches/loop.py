@@ -95,7 +95,7 @@ def edge_deck(corner):
 {pll.supplies(vdd)}
 {pll.clock_source("ref", vdd, REF_DELAY_S)}
 {behavioural_divider(vdd, 0.25, 0)}
-xpfd ref fb up upb dn dnb vdd 0 spora_pfd
+xpfd ref fb up dn vdd 0 spora_pfd
 xpwd up dn ref quiet wpulse vdd 0 spora_pwd
 xrelease release releaseb ref 0 vdd vdd 0 sg13g2_dfrbp_1
 

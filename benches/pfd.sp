@@ -1,6 +1,6 @@
-SPORA PFD bench: reset delay, output skew and correction sign at 50 MHz
+SPORA PFD bench: reset delay and correction sign at 50 MHz
 * ==============================================================================
-*  pfd.sp                    PFD pulse width, skew and sign
+*  pfd.sp                    PFD pulse width and sign
 * ==============================================================================
 
 .include ../build/netlist/spora_pfd.spice
@@ -39,22 +39,21 @@ xbclk   clk       clk_in   vdd vss sg13g2_buf_2
 *  PFD and its loads
 * ------------------------------------------------------------------------------
 
-xpfd    ref fb up upb dn dnb vdd vss spora_pfd
+xpfd    ref fb up dn vdd vss spora_pfd
 xpwd    up dn clk quiet wide vdd vss spora_pwd
 
-* pump inputs: one nor gate input (4/0.13 n, 8/0.13 p) and 3 fF of route each
+* pump inputs: its complement inverter and one nor gate input on each line
+* (8/0.13 p, 4/0.13 n each), and 3 fF of route
 xld_up   vctrl up   vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 xln_up   vctrl up   vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xld_upb  vctrl upb  vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xln_upb  vctrl upb  vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xld_up2  vctrl up   vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xln_up2  vctrl up   vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xld_dn   vctrl dn   vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 xln_dn   vctrl dn   vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xld_dnb  vctrl dnb  vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xln_dnb  vctrl dnb  vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xld_dn2  vctrl dn   vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xln_dn2  vctrl dn   vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xw_up    up   vss   cparasitic c=3f
-xw_upb   upb  vss   cparasitic c=3f
 xw_dn    dn   vss   cparasitic c=3f
-xw_dnb   dnb  vss   cparasitic c=3f
 
 * The latches hold either state with ref and fb low, which the operating point
 * cannot decide at the slow corner when cold. Start them cleared.
@@ -74,8 +73,6 @@ xw      wide_in  wide  vdd vss sg13g2_inv_1
 * that moved earlier.
 .control
 compose phase values 0 20 (-20)
-let skew_up = 0
-let skew_dn = 0
 let td_ref = 1e-9
 let td_fb  = 1e-9
 let width_up = vector(3) * 0
@@ -107,12 +104,8 @@ while k lt 3
   * edges of this cycle
   meas tran ur  when v(up)=$&vh  rise=1 td=$&t0
   meas tran uf  when v(up)=$&vh  fall=1 td=$&t0
-  meas tran ubf when v(upb)=$&vh fall=1 td=$&t0
-  meas tran ubr when v(upb)=$&vh rise=1 td=$&t0
   meas tran dr  when v(dn)=$&vh  rise=1 td=$&t0
   meas tran df  when v(dn)=$&vh  fall=1 td=$&t0
-  meas tran dbf when v(dnb)=$&vh fall=1 td=$&t0
-  meas tran dbr when v(dnb)=$&vh rise=1 td=$&t0
   let t1 = t0 + 3e-9
   meas tran up_peak max v(up) from=$&t0 to=$&t1
   meas tran dn_peak max v(dn) from=$&t0 to=$&t1
@@ -124,30 +117,16 @@ while k lt 3
     let low = dn_peak
   end
   let peak[k] = 100 * low / vs
-  let skews = vector(4) * 0
-  let skews[0] = abs(ur - ubf) * 1e12
-  let skews[1] = abs(uf - ubr) * 1e12
-  let skews[2] = abs(dr - dbf) * 1e12
-  let skews[3] = abs(df - dbr) * 1e12
-  if vecmax(skews[0,1]) gt skew_up
-    let skew_up = vecmax(skews[0,1])
-  end
-  if vecmax(skews[2,3]) gt skew_dn
-    let skew_dn = vecmax(skews[2,3])
-  end
   let k = k + 1
 end
 
-* figures: widths and skews at vdd/2, skews the worst of both edges in cycles
-* 1 to 3, swing the lower UP or DN peak of the 0 ps cycle
+* figures: widths at vdd/2, swing the lower UP or DN peak of the 0 ps cycle
 let reset_delay_ps = width_up[0]
 let swing_pct      = peak[0]
-let skew_up_ps     = skew_up
-let skew_dn_ps     = skew_dn
 let net_zero_ps    = width_up[0] - width_dn[0]
 let net_plus20_ps  = width_up[1] - width_dn[1]
 let net_minus20_ps = width_up[2] - width_dn[2]
-print reset_delay_ps swing_pct skew_up_ps skew_dn_ps
+print reset_delay_ps swing_pct
 print net_zero_ps net_plus20_ps net_minus20_ps
 .endc
 

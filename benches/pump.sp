@@ -63,7 +63,7 @@ Rref    sref      ref_in   1k
 Rfb     sfb       fb_in    1k
 xbref   ref       ref_in   vdd 0  sg13g2_buf_2
 xbfb    fb        fb_in    vdd 0  sg13g2_buf_2
-xpfd    ref fb up upb dn dnb vdd 0  spora_pfd
+xpfd    ref fb up dn vdd 0  spora_pfd
 .nodeset v(xpfd.q_up)=0 v(xpfd.q_dn)=0 v(xpfd.rstb)={vdd}
 
 * PWD input gates on up and dn
@@ -81,7 +81,7 @@ xwdn    dn        0     cparasitic c=5f
 * so vctrl stays where the operating point put it, as in lock. Chold is an
 * ideal 2 pF, so the charge read from its voltage is exact.
 
-xcp     up upb dn dnb wide en scale1 scale0 ib_cp vctrl vdd 0  spora_cp
+xcp     up dn wide en scale1 scale0 ib_cp vctrl vdd 0  spora_cp
 Vhold   vset      0     0.6
 Rhold   vset      vctrl 10k
 Chold   vctrl     0     2p

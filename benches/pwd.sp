@@ -39,22 +39,21 @@ xbclk   clk       clk_in   vdd vss sg13g2_buf_2
 *  PFD, PWD and their loads
 * ------------------------------------------------------------------------------
 
-xpfd    ref fb up upb dn dnb vdd vss spora_pfd
+xpfd    ref fb up dn vdd vss spora_pfd
 xpwd    up dn clk quiet wide vdd vss spora_pwd
 
-* pump inputs: one nor gate input (4/0.13 n, 8/0.13 p) and 3 fF of route each
+* pump inputs: its complement inverter and one nor gate input on each line
+* (8/0.13 p, 4/0.13 n each), and 3 fF of route
 xld_up   vctrl up   vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 xln_up   vctrl up   vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xld_upb  vctrl upb  vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xln_upb  vctrl upb  vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xld_up2  vctrl up   vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xln_up2  vctrl up   vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xld_dn   vctrl dn   vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
 xln_dn   vctrl dn   vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-xld_dnb  vctrl dnb  vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
-xln_dnb  vctrl dnb  vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xld_dn2  vctrl dn   vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 m=1
+xln_dn2  vctrl dn   vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
 xw_up    up   vss   cparasitic c=3f
-xw_upb   upb  vss   cparasitic c=3f
 xw_dn    dn   vss   cparasitic c=3f
-xw_dnb   dnb  vss   cparasitic c=3f
 
 * The PFD latches hold either state with ref and fb low, which the operating
 * point cannot decide at the slow corner when cold. Start them cleared.

@@ -18,14 +18,14 @@
 + up dn quiet wpulse vctrl ib_vco vdd vss
 
 xbias  pd ib_cp ib_vco vdd vss                          spora_bias
-xpfd   ref fb up upb dn dnb vdd vss                     spora_pfd
+xpfd   ref fb up dn vdd vss                             spora_pfd
 xpwd   up dn ref quiet wpulse vdd vss                   spora_pwd
 
 * pump enable, retimed to the idle PFD
 xidle  idle up dn vdd vss                               sg13g2_nor2_1
 xen    en_pump vdd idle en vdd vss                      sg13g2_dlhrq_1
 
-xcp    up upb dn dnb wide en_pump scale1 scale0 ib_cp icp vdd vss  spora_cp
+xcp    up dn wide en_pump scale1 scale0 ib_cp icp vdd vss  spora_cp
 vprobe icp vctrl 0
 xlpf   wide preset level1 level0 vctrl vdd vss          spora_lpf
 

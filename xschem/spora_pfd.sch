@@ -10,9 +10,7 @@ T {=============================================================================
 C {ipin.sym} 0 -300 0 0 {name=p1 lab=ref}
 C {ipin.sym} 0 -270 0 0 {name=p2 lab=fb}
 C {opin.sym} 0 -240 0 0 {name=p3 lab=up}
-C {opin.sym} 0 -210 0 0 {name=p4 lab=upb}
 C {opin.sym} 0 -180 0 0 {name=p5 lab=dn}
-C {opin.sym} 0 -150 0 0 {name=p6 lab=dnb}
 C {iopin.sym} 0 -120 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 0 -90 0 0 {name=p8 lab=vss}
 T {The reset delay is the difference of two RC ramps built alike, one with a
@@ -575,25 +573,13 @@ C {lab_pin.sym} 1120 2170 2 0 {name=lOU1s lab=vdd}
 C {lab_pin.sym} 1080 2200 0 0 {name=lOU1g lab=xbu}
 C {lab_pin.sym} 1120 2230 2 0 {name=lOU1d lab=up}
 C {lab_pin.sym} 1120 2200 2 0 {name=lOU1b lab=vdd}
-T {8/0.13: drives the pump's nor pair and the PWD} 1040 2250 0 0 0.16 0.16 {}
+T {8/0.13: drives the pump and the PWD} 1040 2250 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2200 0 0 {name=MOU2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 2170 2 0 {name=lOU2d lab=up}
 C {lab_pin.sym} 1280 2200 0 0 {name=lOU2g lab=xbu}
 C {lab_pin.sym} 1320 2230 2 0 {name=lOU2s lab=vss}
 C {lab_pin.sym} 1320 2200 2 0 {name=lOU2b lab=vss}
 T {4/0.13: as MOU1} 1240 2250 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2200 0 0 {name=MOU3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2170 2 0 {name=lOU3s lab=vdd}
-C {lab_pin.sym} 1480 2200 0 0 {name=lOU3g lab=up}
-C {lab_pin.sym} 1520 2230 2 0 {name=lOU3d lab=upb}
-C {lab_pin.sym} 1520 2200 2 0 {name=lOU3b lab=vdd}
-T {8/0.13: complement, one stage later} 1440 2250 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2200 0 0 {name=MOU4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 2170 2 0 {name=lOU4d lab=upb}
-C {lab_pin.sym} 1680 2200 0 0 {name=lOU4g lab=up}
-C {lab_pin.sym} 1720 2230 2 0 {name=lOU4s lab=vss}
-C {lab_pin.sym} 1720 2200 2 0 {name=lOU4b lab=vss}
-T {4/0.13: as MOU3} 1640 2250 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 2400 0 0 {name=MGD1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 2370 2 0 {name=lGD1s lab=vdd}
 C {lab_pin.sym} 280 2400 0 0 {name=lGD1g lab=qdd}
@@ -630,21 +616,6 @@ C {lab_pin.sym} 1280 2400 0 0 {name=lOD2g lab=xbd}
 C {lab_pin.sym} 1320 2430 2 0 {name=lOD2s lab=vss}
 C {lab_pin.sym} 1320 2400 2 0 {name=lOD2b lab=vss}
 T {4/0.13: as MOU2} 1240 2450 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 2400 0 0 {name=MOD3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 2370 2 0 {name=lOD3s lab=vdd}
-C {lab_pin.sym} 1480 2400 0 0 {name=lOD3g lab=dn}
-C {lab_pin.sym} 1520 2430 2 0 {name=lOD3d lab=dnb}
-C {lab_pin.sym} 1520 2400 2 0 {name=lOD3b lab=vdd}
-T {8/0.13: as MOU3} 1440 2450 0 0 0.16 0.16 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2400 0 0 {name=MOD4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 2370 2 0 {name=lOD4d lab=dnb}
-C {lab_pin.sym} 1680 2400 0 0 {name=lOD4g lab=dn}
-C {lab_pin.sym} 1720 2430 2 0 {name=lOD4s lab=vss}
-C {lab_pin.sym} 1720 2400 2 0 {name=lOD4b lab=vss}
-T {4/0.13: as MOU4} 1640 2450 0 0 0.16 0.16 {}
-T {upb and dnb lag up and dn by one inverter in both channels alike. The pump
-takes its source pulse from up and upb and its sink pulse from dn and dnb in the
-same way, so the lag does not unbalance the pump.} 300 2490 0 0 0.16 0.16 {}
 T {----------------------------------------
  Estimated wire loads
 ----------------------------------------} 1300 -330 0 0 0.25 0.25 {font=monospace}
@@ -652,18 +623,10 @@ C {sg13g2_pr/cap_cpara.sym} 1400 -180 0 0 {name=C1 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 1400 -210 0 0 {name=lC1a lab=up}
 C {lab_pin.sym} 1400 -150 0 0 {name=lC1b lab=vss}
 T {2 fF: about 20 um of wire} 1360 -120 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 -180 0 0 {name=C2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1560 -210 0 0 {name=lC2a lab=upb}
-C {lab_pin.sym} 1560 -150 0 0 {name=lC2b lab=vss}
-T {2 fF: about 20 um of wire} 1520 -120 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cpara.sym} 1720 -180 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1720 -210 0 0 {name=lC3a lab=dn}
 C {lab_pin.sym} 1720 -150 0 0 {name=lC3b lab=vss}
 T {2 fF: about 20 um of wire} 1680 -120 0 0 0.16 0.16 {}
-C {sg13g2_pr/cap_cpara.sym} 1880 -180 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1880 -210 0 0 {name=lC4a lab=dnb}
-C {lab_pin.sym} 1880 -150 0 0 {name=lC4b lab=vss}
-T {2 fF: about 20 um of wire} 1840 -120 0 0 0.16 0.16 {}
 T {----------------------------------------
  Latch output buffers
 ----------------------------------------} 200 2570 0 0 0.25 0.25 {font=monospace}

@@ -39,11 +39,10 @@ GUESS_MARGIN    = 1.1
 # The pump's ibias input is a diode-connected PMOS in every ring deck
 PUMP_INPUT      = "xcpload ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=2u ng=2"
 
-# Pump switch states as (up, upb, dn, dnb, wide). The steering latches take
-# each pair complementary only, so every state has one main and one sub leg
-# on (see pump_table).
-PUMP_STATES     = {"up": (1, 0, 0, 1, 0), "down": (0, 1, 1, 0, 0), "idle": (0, 1, 0, 1, 0),
-                   "up_wide": (1, 0, 0, 1, 1), "down_wide": (0, 1, 1, 0, 1)}
+# Pump switch states as (up, dn, wide). The pump makes upb and dnb itself, so
+# every state has one main and one sub leg on (see pump_table).
+PUMP_STATES     = {"up": (1, 0, 0), "down": (0, 1, 0), "idle": (0, 0, 0),
+                   "up_wide": (1, 0, 1), "down_wide": (0, 1, 1)}
 SUB_SHARE       = 4 / 25
 SCALE_CODES     = 4
 PUMP_POINTS     = 5
@@ -124,7 +123,7 @@ def ring_deck(corner, label, band, vctrl, stop, step, vectors, ratio=None, extra
     if ratio:
         p2, p1, p0 = pll.divider_bits(ratio)
         divider = (f"xdiv ph0 {rail(p2)} {rail(p1)} {rail(p0)} fb vdd 0 spora_divider\n"
-                   f"xpfd 0 fb up upb dn dnb vdd 0 spora_pfd\n")
+                   f"xpfd 0 fb up dn vdd 0 spora_pfd\n")
         start += [f"v(xdiv.{node})={share * vdd:.4f}" for node, share in pll.DIVIDER_START]
         start += [f"v(xpfd.{node})={share * vdd:.4f}" for node, share in pll.PFD_START]
     initial = ".ic " + "\n+ ".join(" ".join(start[index:index + 4]) for index in range(0, len(start), 4))
@@ -306,7 +305,7 @@ def pump_current_deck(corner, vctrls):
     low, high = min(vctrls), max(vctrls)
     spacing = (high - low) / (len(vctrls) - 1)
     states = [(code, bits) for code in range(SCALE_CODES) for bits in PUMP_STATES.values()]
-    inputs = ("up", "upb", "dn", "dnb", "wide", "s1", "s0")
+    inputs = ("up", "dn", "wide", "s1", "s0")
     decoders = []
     for position, name in enumerate(inputs):
         terms = [f"u(0.5-abs(v(state)-{number}))" for number, (code, bits) in enumerate(states)
@@ -324,7 +323,7 @@ xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 * switch and code levels from the state number
 vstate state 0 0
 {newline.join(decoders)}
-xcp up upb dn dnb wide vdd s1 s0 ib_cp icp vdd 0 spora_cp
+xcp up dn wide vdd s1 s0 ib_cp icp vdd 0 spora_cp
 vhold icp 0 {(low + high) / 2:.6f}
 
 * At the slow corner a state change leaves a filter node of the pump without
@@ -455,9 +454,9 @@ xfbbuf fb fbin vdd 0 sg13g2_buf_2
 * PFD, PWD, pump in narrow mode and controller inputs
 xbias 0 ib_cp ib_vco vdd 0 spora_bias
 xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=8u l=2u ng=2
-xpfd ref fb up upb dn dnb vdd 0 spora_pfd
+xpfd ref fb up dn vdd 0 spora_pfd
 xpwd up dn clk quiet wpulse vdd 0 spora_pwd
-xcp up upb dn dnb 0 vdd {rail(code >> 1)} {rail(code & 1)} ib_cp icp vdd 0 spora_cp
+xcp up dn 0 vdd {rail(code >> 1)} {rail(code & 1)} ib_cp icp vdd 0 spora_cp
 vhold hold 0 {vctrl:.6f}
 rhold hold icp 1k
 xchold icp 0 cap_cmim w=31.6e-6 l=31.6e-6

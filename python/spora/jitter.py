@@ -588,15 +588,15 @@ def bias_frequency_noise(folder):
 # Each kit buffer of the reference path is read at its trip point, and its
 # voltage noise becomes time noise through its own edge rate.
 
-PUMP_IDLE       = (0, 1, 0, 1)
-PUMP_PULSE      = (1, 0, 1, 0)
+PUMP_IDLE       = (0, 0)
+PUMP_PULSE      = (1, 1)
 
 
 def pump_noise_deck(corner, vctrl, code):
     vdd = corner["vdd"]
     lines = []
     for plot, state in enumerate((PUMP_IDLE, PUMP_PULSE)):
-        lines += [f"alter v{name} dc = {vdd * bit}" for name, bit in zip(("up", "upb", "dn", "dnb"), state)]
+        lines += [f"alter v{name} dc = {vdd * bit}" for name, bit in zip(("up", "dn"), state)]
         lines += [noise_line("v(pump_a)", "vhold"),
                   f"setplot noise{2 * plot + 1}", f"write pump{plot}.raw", "setplot const"]
     newline = "\n"
@@ -607,10 +607,8 @@ def pump_noise_deck(corner, vctrl, code):
 xbias 0 ib_cp ib_vco vdd 0 spora_bias
 xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=8u l=2u ng=2
 vup up 0 0
-vupb upb 0 {vdd}
 vdn dn 0 0
-vdnb dnb 0 {vdd}
-xcp up upb dn dnb 0 vdd {blocks.rail(code >> 1)} {blocks.rail(code & 1)} ib_cp icp vdd 0 spora_cp
+xcp up dn 0 vdd {blocks.rail(code >> 1)} {blocks.rail(code & 1)} ib_cp icp vdd 0 spora_cp
 vhold icp 0 dc {vctrl:.6f} ac 0
 hpump pump_a 0 vhold 1
 .options rshunt=1e12
@@ -710,8 +708,8 @@ def reference_deck(corner):
 
 * the same buffers switching into PFD inputs
 {newline.join(moving)}
-xpfdref refe 0 uref ubref dref dbref vdd 0 spora_pfd
-xpfdfb 0 fbe ufb ubfb dfb dbfb vdd 0 spora_pfd
+xpfdref refe 0 uref dref vdd 0 spora_pfd
+xpfdfb 0 fbe ufb dfb vdd 0 spora_pfd
 .ic v(xpfdref.q_up)=0 v(xpfdref.q_dn)=0 v(xpfdfb.q_up)=0 v(xpfdfb.q_dn)=0
 
 .control
