@@ -207,6 +207,181 @@ commit 4f42b13 unless the row names another run.
      - R 9.99 kOhm narrow and 2.51 kOhm wide, C1 60.0 pF, C2
        1.55 pF
 
+3.1 Phase distribution
+----------------------
+
+The eight phases reach the four lanes through one shielded bus, fed at its
+centre. The PLL is placed behind the lane row, midway between lanes 2 and 3,
+with the phase buffers on its edge nearest the lanes. Each phase leaves its
+buffer through a 40 um fan-in in Metal3 and a 120 um riser in Metal4, and
+reaches the bus at its own tee. From the tee 360 um of Metal3 runs each way
+along the lane row, with taps at the lane centres, 120 um (lanes 2 and 3)
+and 360 um (lanes 1 and 4) from the centre line. A 24 um Metal4 stub joins
+every tap to its sampler input. The shorter fan-ins and riser tracks are
+folded, so every phase has the same length in each layer.
+
+The lane pitch is taken as 240 um, three 80 um pad cells of the kit's IO
+library (sg13g2_IOPadAnalog) for each lane. Two pads carry the lane's
+differential input and the third is a ground pad that separates it from its
+neighbour. A wire-bonded receiver of this kind is pad-limited, so the lanes'
+front ends and samplers follow the pad pitch.
+
+Every phase line is 0.5 um wide and has a vss shield 1.0 um away on each
+side in its own layer, with a vss plane in Metal1 below the bus and the
+riser. The bus and the riser each hold eight lines and nine shields, with
+the phases on a 3 um pitch (ph0 at the bottom of the bus and at the left of
+the riser), and are 24.5 um wide. The outer shields give the edge tracks the
+same neighbours as the inner ones. Since phase k turns into the bus at its
+own riser track, its tee lies 3 um further right than that of phase k - 1,
+so one branch is up to 10.5 um longer than the other while their sum stays
+720 um. The load model takes both branches as 360 um. Each lane's eight
+samplers are stepped by the track pitch, so every stub is 24 um long.
+
+The table below gives the floorplan. Positions are in um from the centre of
+the bus midway between lanes 2 and 3, with x along the lane row and y
+towards the lanes. Outlines are estimates before layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block
+     - x (um)
+     - y (um)
+     - Outline (um)
+   * - Sampler inputs of lanes 1 to 4
+     - -360, -120, 120, 360
+     - 13.5 to 34.5
+     - lane pitch 240
+   * - Phase bus, Metal3
+     - -360 to 360
+     - -12.25 to 12.25
+     - 720 x 24.5
+   * - Riser, Metal4
+     - -12.25 to 12.25
+     - -109.5 to 12.25
+     - 24.5 x 122
+   * - Fan-in, Metal3
+     - -48 to 48
+     - -112 to -109.5
+     - 96 x 2.5
+   * - Phase buffers ph0 to ph7
+     - -42 to 42, 12 um pitch
+     - -120
+     - 96 x 16
+   * - Ring, four stages
+     - -36 to 36, 24 um pitch
+     - -150
+     - 96 x 30
+   * - Divider (on ph0)
+     - -90
+     - -150
+     - 40 x 30
+   * - Oscillator bias (spora_vco_bias)
+     - 90
+     - -150
+     - 60 x 40
+   * - Bias (spora_bias)
+     - 90
+     - -230
+     - 60 x 60
+   * - PFD, PWD, pumps, filter, controller
+     - -150 to 150
+     - below -270
+     - filter about 200 x 200
+
+The wire figures come from the kit's Magic extraction rules (nominal
+variant). Metal3 and Metal4 have 88 mOhm/sq, so a 0.5 um line has
+0.176 Ohm/um, and a via3 has 9 Ohm a cut (two cuts are used). Metal3 has
+23.122 aF/um2 of area and 37.009 aF/um of fringe capacitance to Metal1 and a
+sidewall coupling of 37.679 aF/um over the spacing less 0.045 um. Metal4 has
+13.962 aF/um2 and 32.162 aF/um to Metal1 and 49.526 aF/um over the spacing
+plus 0.004 um. With shields on both sides this gives 0.1645 fF/um on Metal3
+and 0.1700 fF/um on Metal4. The full fringe to the plane is kept although
+the shields take part of it, so C is an upper estimate. Each stub adds
+0.27 fF where it crosses the bus (67.225 aF/um2 from Metal4 to Metal3).
+Coupling to the shields is to vss, so no phase sees another.
+
+The routes are modelled in ``spice/spora_sampler_load.spice`` as ten pi
+sections (two for the feed and two for every tap segment) and four stubs,
+using the kit's Rparasitic and cparasitic elements. The table below gives
+each route. The sampler input is the gate of an sg13g2_inv_4, 11.2 fF in the
+kit's typical Liberty file, and the previous generic estimate was 600 um of
+Metal3 with 120 fF and 104 Ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 24 10 14 14 12
+
+   * - Phase
+     - Length (um)
+     - Layers
+     - Width (um)
+     - R to lanes 2, 3 (Ohm)
+     - R to lanes 1, 4 (Ohm)
+     - Wire C (fF)
+   * - ph0
+     - 976
+     - Metal3 760, Metal4 216
+     - 0.5
+     - 67.0
+     - 109.2
+     - 153.4
+   * - ph1
+     - 976
+     - Metal3 760, Metal4 216
+     - 0.5
+     - 67.0
+     - 109.2
+     - 153.4
+   * - ph2
+     - 976
+     - Metal3 760, Metal4 216
+     - 0.5
+     - 67.0
+     - 109.2
+     - 153.4
+   * - ph3
+     - 976
+     - Metal3 760, Metal4 216
+     - 0.5
+     - 67.0
+     - 109.2
+     - 153.4
+   * - ph4
+     - 976
+     - Metal3 760, Metal4 216
+     - 0.5
+     - 67.0
+     - 109.2
+     - 153.4
+   * - ph5
+     - 976
+     - Metal3 760, Metal4 216
+     - 0.5
+     - 67.0
+     - 109.2
+     - 153.4
+   * - ph6
+     - 976
+     - Metal3 760, Metal4 216
+     - 0.5
+     - 67.0
+     - 109.2
+     - 153.4
+   * - ph7
+     - 976
+     - Metal3 760, Metal4 216
+     - 0.5
+     - 67.0
+     - 109.2
+     - 153.4
+
+With the four sampler inputs each buffer drives 198.3 fF, against 164.9 fF
+with the generic estimate. In a hand run at typical with a kit buffer
+(sg13g2_buf_8) driving one route, the near samplers crossed vdd/2 8.9 ps
+after the route's input and the far ones 10.4 ps after it.
+
 4. Loop parameters
 ==================
 
