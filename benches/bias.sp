@@ -68,11 +68,13 @@ etail   tail_drain 0 xring.xs0.tail 0 1
 * the last sample more than 5 % from its final current, read on a copy of a
 * ring tail, since the filtered legs settle after the reference does. The
 * ring counts once its differential swing at stage 0 reaches 80 % of the
-* final peak. The record is void if the start-up window is still open
-* 80 ns before the end, or if the tail current of the last 30 ns differs by
-* more than 1 % from that of the 30 ns ending 60 ns earlier, which a filter
-* still drifting after the window would show. The 60 ps step limit keeps
-* 40 steps a cycle at the band 0 bottom, which is enough to see the swing.
+* final peak. The record is void if the start-up window, the bias or the
+* ring is still starting 80 ns before the end, if the ring's swing over the
+* last 30 ns does not reach below minus half its peak, or if the tail
+* current of the last 30 ns differs by more than 1 % from that of the 30 ns
+* ending 60 ns earlier, which a filter still drifting after the window would
+* show. The 60 ps step limit keeps 40 steps a cycle at the band 0 bottom,
+* which is enough to see the swing.
 
 .tran 20p {tend} 0 60p
 
@@ -109,14 +111,27 @@ if t_window > t_end - 80e-9
   let settled = 0
 end
 
+* A stopped ring holds a DC difference that the 80 % level would also
+* cross, hence the trough. A crossing that is not found leaves t_ring at -1.
 let swing = v(xring.a1) - v(xring.b1)
 meas tran swing_final_v max swing from=$&t_final to=$&t_end
+meas tran swing_trough_v min swing from=$&t_final to=$&t_end
+if swing_trough_v > -0.5 * swing_final_v
+  let settled = 0
+end
 let level = 0.8 * swing_final_v
+let t_ring = -1
 meas tran t_ring when swing=$&level rise=1
+if t_ring < 0
+  let settled = 0
+end
 
 let t_ready = t_bias
 if t_ring > t_ready
   let t_ready = t_ring
+end
+if t_ready > t_end - 80e-9
+  let settled = 0
 end
 let startup_us = (t_ready - t_ramp) * 1e6
 let bias_settle_us = (t_bias - t_ramp) * 1e6
