@@ -172,14 +172,27 @@ while stage lt 5
 end
 
 * figures, ref leading first, then fb leading
-let quiet_threshold_ps = (low[0] + high[0]) / 2
-print quiet_threshold_ps
-let quiet_threshold_ps = (low[1] + high[1]) / 2
-print quiet_threshold_ps
-let wide_threshold_ps = (low[2] + high[2]) / 2
-print wide_threshold_ps
-let wide_threshold_ps = (low[3] + high[3]) / 2
-print wide_threshold_ps
+* Each kind is given only if the check cycles at both ends of its bracket
+* hold it inside for both signs, because the bisection cannot leave the
+* bracket, and a wide threshold beyond 350 ps would read 337.5 ps.
+let quiet_inside = quiet_at[1] and quiet_at[2] and not quiet_at[3] and not quiet_at[4]
+let wide_inside = wide_at[5] and wide_at[6] and not wide_at[3] and not wide_at[4]
+if quiet_inside
+  let quiet_threshold_ps = (low[0] + high[0]) / 2
+  print quiet_threshold_ps
+  let quiet_threshold_ps = (low[1] + high[1]) / 2
+  print quiet_threshold_ps
+else
+  echo "quiet threshold outside 50 to 150 ps: quiet_threshold_ps not given"
+end
+if wide_inside
+  let wide_threshold_ps = (low[2] + high[2]) / 2
+  print wide_threshold_ps
+  let wide_threshold_ps = (low[3] + high[3]) / 2
+  print wide_threshold_ps
+else
+  echo "wide threshold outside 150 to 350 ps: wide_threshold_ps not given"
+end
 let quiet_0ps = quiet_at[0]
 let wide_0ps = wide_at[0]
 print quiet_0ps wide_0ps
