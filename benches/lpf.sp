@@ -104,9 +104,13 @@ let v_top = v(vb)
 set vtop = "$&v_top"
 
 * settling from top to bottom and back
+* A step that does not settle within its 2 us finds no crossing and leaves
+* its time at -1, which would otherwise lose to the other step.
 tran 1n 4.2u 0 5n
 let down = abs(v(vc) - $vbot) / $vbot
 let up = abs(v(vc) - $vtop) / $vtop
+let t_down = -1
+let t_up = -1
 meas tran t_down when down=0.01 cross=last from=0.2u to=2.2u
 meas tran t_up when up=0.01 cross=last from=2.2u to=4.2u
 let settle_down = t_down - 0.2e-6
@@ -115,6 +119,7 @@ let settle = vector(2)
 let settle[0] = settle_down
 let settle[1] = settle_up
 let preset_settle_us = vecmax(settle) * 1e6
+let preset_settled = (t_down gt 0) and (t_up gt 0)
 let c2_pf = $c2n * 1e12
 
 echo "r_narrow_kohm = $rn"
@@ -125,7 +130,11 @@ echo "v_bottom = $vbot"
 echo "v_middle = $vmid"
 echo "v_top = $vtop"
 echo "v_level3 = $vlv3"
-echo "preset_settle_us = $&preset_settle_us"
+if preset_settled
+  echo "preset_settle_us = $&preset_settle_us"
+else
+  echo "preset does not settle within 2 us: preset_settle_us not given"
+end
 .endc
 
 .end
