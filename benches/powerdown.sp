@@ -67,7 +67,9 @@ xload7  ph7 vrx 0  spora_sampler_load
 * The run starts from the operating point with pd high and the PFD idle. The
 * first reference edge leaves up high for good, since fb stands still. The
 * current is the mean over the last 10 reference cycles and is given only if
-* it lies within 1 % of the mean over the 10 cycles before them.
+* it lies within 1 % of the mean over the 10 cycles before them and the
+* record reaches 505 ns, because an average stops at the end of a shorter
+* record without an error.
 
 .ic v(xcore.xpath.xpfd.q_up)=0 v(xcore.xpath.xpfd.q_dn)=0
 .tran 0.5n 505n 0 0.5n
@@ -81,6 +83,9 @@ let current_ua = -late_a * 1e6
 let drift_pct  = 100 * abs(late_a - early_a) / abs(late_a)
 let unsettled  = 0
 if drift_pct > 1
+  let unsettled = 1
+end
+if time[length(time) - 1] < 505e-9
   let unsettled = 1
 end
 echo "drift_pct = $&drift_pct"
