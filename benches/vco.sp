@@ -262,9 +262,11 @@ foreach band 3 2 1 0
     let lock_band = $band
   end
 end
+let found = 1
 if lock_band < 0
   echo "no band reaches 531.25 MHz: lock point not found"
   let lock_band = 3
+  let found = 0
 end
 let f_low  = freq[lock_band * 3]
 let f_mid  = freq[lock_band * 3 + 1]
@@ -281,6 +283,9 @@ echo "lock_vctrl_v = $&lock_vctrl"
 echo "kvco_lock_mhz_per_v = $&kvco_lock"
 if abs(place) > 1
   echo "500 MHz lies outside the chosen band: lock point not found"
+  let found = 0
+end
+if found = 0
   let kvco_lock = 0
 end
 
