@@ -236,8 +236,16 @@ foreach band 0 1 2
     let overlap = share
   end
 end
-let kvco_ratio = k_most / k_least
-echo "kvco_ratio = $&kvco_ratio"
+
+* The gain ratio is given only if every band rises with vctrl, since a
+* falling band makes it zero or negative.
+if k_least > 0
+  let kvco_ratio = k_most / k_least
+  echo "kvco_ratio = $&kvco_ratio"
+else
+  echo "a band does not rise with vctrl: kvco_ratio not given"
+end
+
 echo "fmin_mhz = $&fmin_mhz"
 echo "fmax_mhz = $&fmax_mhz"
 echo "overlap_pct = $&overlap"

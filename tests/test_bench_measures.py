@@ -276,6 +276,16 @@ class OscillatorBands(BenchCase):
         self.assertNear(run, "kvco_ratio", 360 / 220, 0.001)
         self.assertNear(run, "overlap_pct", 100 * 40 / 640, 0.005)
 
+    def test_falling_band_gives_no_gain_ratio(self):
+        for band in (0, 3):
+            falling = dict(BANDS)
+            falling[band] = BANDS[band][::-1]
+            run = self.clean(self.simulate(**table(falling)))
+            self.assertNear(run, f"kvco_b{band}_mhz_per_v", -(BANDS[band][2] - BANDS[band][0]) / 0.5, 0.05)
+            self.assertAbsent(run, "kvco_ratio")
+        falling = {band: row[::-1] for band, row in BANDS.items()}
+        self.assertAbsent(self.clean(self.simulate(**table(falling))), "kvco_ratio")
+
     def test_lock_point(self):
         # band 1 is the lowest whose top reaches 531.25 MHz; x solves
         # 480 + 62.5 x + 2.5 x^2 = 500 on the band's parabola
