@@ -22,6 +22,8 @@ Model detector readback on a PFD and PWD stub of known timing
 *  PFD
 * ------------------------------------------------------------------------------
 
+* The delay lines get small rel and abs so that they set breakpoints at the
+* delayed edges. With the defaults the widths read 8 ps long.
 Eclk    clk       0     clksrc  0  1
 Bboth   both      0     V = min(v(refsrc), v(fbsrc))
 Tup     both      0     up_far  0  z0=50 td={reset} rel=1e-3 abs=1e-3
