@@ -67,6 +67,10 @@ module spora_pll_model (
     real t_wide;
     real t_div;
 
+    // Charge (fC, positive into the filter) that the switch to narrow mode
+    // leaves on vctrl. It is optional in the parameter file and 0 without it.
+    real kick_fc = 0.0;
+
     // sub-pump imbalance that gives t_offset in narrow lock, per scale code
     real i_imbalance [0:3];
 
@@ -100,6 +104,7 @@ module spora_pll_model (
     logic up;
     logic dn;
     bit   pump_on = 1'b0;
+    logic wide_before = 1'b1;
     bit   resetting;
     real  up_start;
     real  dn_start;
@@ -162,8 +167,11 @@ module spora_pll_model (
         real   value;
         real   values [0:PARAM_COUNT-1];
         bit    seen [0:PARAM_COUNT-1];
+        bit    kick_seen;
 
         for (int i = 0; i < PARAM_COUNT; i++) seen[i] = 1'b0;
+        kick_seen = 1'b0;
+        kick_fc   = 0.0;
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "model: cannot open parameter file %s", path);
 
@@ -174,6 +182,12 @@ module spora_pll_model (
             if (is_blank(line)) continue;
             items = $sscanf(line, "%s %f %s", name, value, extra);
             if (items != 2) $fatal(1, "model: %s line %0d not parsed: %s", path, line_number, line);
+            if (name == "kick_fc") begin
+                if (kick_seen) $fatal(1, "model: %s line %0d: kick_fc given twice", path, line_number);
+                kick_seen = 1'b1;
+                kick_fc   = value;
+                continue;
+            end
             index = -1;
             for (int i = 0; i < PARAM_COUNT; i++)
                 if (names[i] == name) index = i;
@@ -238,6 +252,7 @@ module spora_pll_model (
                    t_reset, t_quiet, t_wide);
         if (!(t_div >= 0.0 && t_div < period / 2)) $fatal(1, "model: t_div = %g s out of range", t_div);
         if (!(t_offset > -period / 8 && t_offset < period / 8)) $fatal(1, "model: t_offset = %g s out of range", t_offset);
+        if (!(kick_fc > -1000.0 && kick_fc < 1000.0)) $fatal(1, "model: kick_fc = %g fC out of range", kick_fc);
 
         for (int k = 0; k < 4; k++) begin
             if (!(i_sub[k] > 0.0 && i_sub[k] < i_main[k] && i_main[k] < i_wide[k] && i_wide[k] < 1e-2))
@@ -628,8 +643,26 @@ module spora_pll_model (
         end
     end
 
+    // The kick lands on C2 at once, which steps vctrl by kick / C2 and
+    // leaves C1 where it was. Delivered over the pump's 200 ns it would
+    // disturb the phase a little less.
+    task automatic mode_kick();
+        real kick;
+        if (wide_before === 1'b1 && bw_wide === 1'b0) begin
+            kick   = kick_fc * 1e-15;
+            charge = charge + kick;
+            split  = split + kick / c2;
+        end
+        wide_before = bw_wide;
+    endtask
+
     always @(pd, pump_en, bw_wide, preset, level, band, cp_scale)
-        if (ready) refresh();
+        if (ready) begin
+            advance();
+            mode_kick();
+            update_conditions();
+            predict();
+        end
 
     // ==========================================================================
     //  Start and state
@@ -658,6 +691,7 @@ module spora_pll_model (
         fb           = 1'b0;
         quiet        = 1'b0;
         wide_pulse   = 1'b0;
+        wide_before  = bw_wide;
         ratio        = (^div_code === 1'bx) ? 8 : 8 + int'(div_code);
         period_start = 0.0;
         next_target  = ratio;
