@@ -10,8 +10,14 @@ from pathlib import Path
 
 ROOT    = Path(__file__).resolve().parents[1]
 VVP     = ROOT / "build" / "rtl" / "spora_logic_tb.vvp"
-PARAMS  = ROOT / "tests" / "cases" / "model_typical.params"
+CASES   = ROOT / "tests" / "cases"
 FIGURES = ("failures", "unknown_outputs")
+
+# the design values and the model bench's fits at the three corners
+PARAMETER_FILES = (CASES / "model_typical.params",
+                   CASES / "model_tt_1p20V_27C.params",
+                   CASES / "model_ss_1p14V_125C.params",
+                   CASES / "model_ff_1p26V_m40C.params")
 
 
 def figures(lines):
@@ -31,27 +37,51 @@ def figures(lines):
     return found
 
 
-def main():
-    if not VVP.is_file():
-        sys.exit(f"logic: {VVP} is missing, run make rtl")
-    run = subprocess.run(["vvp", "-n", str(VVP), f"+params={PARAMS}"], cwd=ROOT, capture_output=True, text=True)
+def run_file(params):
+    """One run of every case on one parameter file; its counts, or an error text."""
+    run = subprocess.run(["vvp", "-n", str(VVP), f"+params={params}"], cwd=ROOT, capture_output=True, text=True)
     lines = run.stdout.splitlines()
 
     # case lines and failed checks, for the record
     for line in lines:
         if line.startswith(("case ", "FAIL", "ASSERTION")):
-            print(line)
+            print(f"{params.stem}: {line}")
     if run.returncode != 0:
         sys.stderr.write(run.stdout[-2000:] + run.stderr[-2000:])
-        sys.exit(f"logic: testbench exited with {run.returncode}")
+        return None, sum(line.startswith("case ") for line in lines), f"testbench exited with {run.returncode}"
     try:
         counts = figures(lines)
     except ValueError as error:
-        sys.exit(f"logic: {error}")
+        return None, 0, str(error)
+    return counts, sum(line.startswith("case ") for line in lines), None
 
-    print(f"cases = {sum(line.startswith('case ') for line in lines)}")
+
+def main():
+    if not VVP.is_file():
+        sys.exit(f"logic: {VVP} is missing, run make rtl")
+    missing = [str(path) for path in PARAMETER_FILES if not path.is_file()]
+    if missing:
+        sys.exit(f"logic: parameter file missing: {', '.join(missing)}")
+
+    totals = dict.fromkeys(FIGURES, 0)
+    cases = 0
+    errors = []
+    for params in PARAMETER_FILES:
+        counts, ran, error = run_file(params)
+        cases += ran
+        if error:
+            errors.append(f"{params.name}: {error}")
+            continue
+        print(f"# {params.name}: {ran} cases, {counts['failures']} failed checks, "
+              f"{counts['unknown_outputs']} unknown outputs")
+        for name in FIGURES:
+            totals[name] += counts[name]
+    if errors:
+        sys.exit("logic: " + "; ".join(errors))
+
+    print(f"cases = {cases}")
     for name in FIGURES:
-        print(f"{name} = {counts[name]}")
+        print(f"{name} = {totals[name]}")
 
 
 if __name__ == "__main__":

@@ -6,13 +6,28 @@
 
 module spora_logic_tb;
 
-    localparam real LOCK_WINDOW  = 20e-12;
-    localparam real COUNT_GUARD  = 0.05;
-    localparam real VCTRL_MARGIN = 0.02;
-    localparam real LOCK_HOLD_NS = 2000.0;
-    localparam real RELOCK_NS    = 3000.0;
-    localparam int  FINAL_PAIRS  = 50;
-    localparam time TIMEOUT      = 5ms;
+    localparam real LOCK_WINDOW    = 20e-12;
+    localparam real COUNT_GUARD    = 0.05;
+    localparam real VCTRL_MARGIN   = 0.02;
+    localparam real LOCK_HOLD_NS   = 2000.0;
+    localparam real RELOCK_NS      = 3000.0;
+    localparam int  FINAL_PAIRS    = 50;
+    localparam int  CASE_CYCLES    = 10000;
+    localparam int  RESTART_CYCLES = 200;
+    localparam int  LOSS_CYCLES    = 16;
+    localparam int  HOLD_CYCLES    = 1000;
+    localparam int  WINDOW_LIMIT   = 1000;
+    localparam real KICK_FC        = 20.0;
+    localparam real LOSS_STEP_NS   = 2.0;
+    localparam real FORCED_BELOW   = 0.03;
+    localparam int  RAMP_CYCLES    = 50;
+    localparam int  RAMP_LIMIT     = 5000;
+
+    localparam logic [2:0] OFF    = 3'd0;
+    localparam logic [2:0] BIAS   = 3'd1;
+    localparam logic [2:0] SEARCH = 3'd2;
+    localparam logic [2:0] TRACK  = 3'd4;
+    localparam logic [2:0] FAIL   = 3'd5;
 
     // ==========================================================================
     //  Controller and model
@@ -109,9 +124,13 @@ module spora_logic_tb;
         end
     end
 
-    initial begin
-        #TIMEOUT;
-        $fatal(1, "logic bench time-out in case %s", case_name);
+    // Every case must end within CASE_CYCLES reference cycles.
+    int case_cycles = 0;
+
+    always @(posedge reference) begin
+        case_cycles++;
+        if (case_cycles > CASE_CYCLES)
+            $fatal(1, "logic bench: case %s ran past %0d reference cycles", case_name, CASE_CYCLES);
     end
 
     // ==========================================================================
@@ -120,16 +139,20 @@ module spora_logic_tb;
 
     // Rules that every case must keep, checked at every falling edge against
     // the controller's state before the edge: lock after exactly 32 quiet
-    // cycles, loss after 4 wide pulses within 16 cycles, the bandwidth mode
-    // from lock unless forced, the preset on while powered up with the pumps
-    // off and only then, no pumps after cal_fail, and outputs that change on
-    // the falling edge only.
+    // cycles and only while tracking, loss after 4 wide pulses within 16
+    // cycles, lol_sticky set by each loss and cleared by a status write, the
+    // bandwidth mode from lock unless forced, the preset on while powered up
+    // with the pumps off and only then, no pumps after cal_fail, the count
+    // window open only in the search, and outputs that change on the falling
+    // edge only.
     int   quiet_run = 0;
     logic [15:0] wide_history = '0;
     bit   force_wide_mode = 1'b0;
     bit   bw_forced       = 1'b0;
     int   mode_changes    = 0;
     int   lock_losses     = 0;
+    int   restarts        = 0;
+    bit   search_seen     = 1'b0;
     real  last_fall       = -1.0;
 
     always @(negedge reference) begin
@@ -138,7 +161,11 @@ module spora_logic_tb;
         logic       sampled_quiet;
         logic       sampled_wide;
         logic       wrote_control;
+        logic       wrote_status;
         logic       was_wide;
+        logic       was_sticky;
+        logic       lost;
+        logic [2:0] was_state;
         logic [15:0] window;
         int         wide_count;
 
@@ -146,9 +173,12 @@ module spora_logic_tb;
         was_locked    = lock;
         was_tracking  = pump_en;
         was_wide      = bw_wide;
+        was_sticky    = ctrl.lol_sticky;
+        was_state     = ctrl.state;
         sampled_quiet = quiet;
         sampled_wide  = wide_pulse;
         wrote_control = reg_write && reg_addr == 2'd0;
+        wrote_status  = reg_write && reg_addr == 2'd2;
         #1;
 
         if (reset_seen && rst_n && ctrl.reset_n) begin
@@ -169,6 +199,15 @@ module spora_logic_tb;
             end
             wide_history = (was_locked && wide_count < 4) ? window : '0;
             if (was_locked && !lock) lock_losses++;
+            if (lock) check("lock only while tracking", pump_en === 1'b1);
+
+            lost = was_locked && was_tracking && !wrote_control && wide_count >= 4;
+            check("lol_sticky set by a loss and cleared by a status write",
+                  ctrl.lol_sticky === (lost ? 1'b1 : wrote_status ? 1'b0 : was_sticky));
+
+            if (ctrl.window_en === 1'b1) check("count window open outside the search", ctrl.state == SEARCH);
+            if (ctrl.state == SEARCH) search_seen = 1'b1;
+            if (ctrl.state == BIAS && was_state != BIAS) restarts++;
 
             if (!bw_forced) check("bandwidth mode follows lock", bw_wide === !lock);
             else            check("forced bandwidth mode", bw_wide === force_wide_mode);
@@ -225,6 +264,7 @@ module spora_logic_tb;
     real nominal_c1 [0:3];
     real nominal_c2 [0:3];
     real nominal_offset;
+    real nominal_kick;
 
     task automatic save_params();
         for (int k = 0; k < 4; k++) begin
@@ -233,6 +273,7 @@ module spora_logic_tb;
             nominal_c2[k] = model.band_c2[k];
         end
         nominal_offset = model.t_offset;
+        nominal_kick   = model.kick_fc;
     endtask
 
     // every band curve scaled by the same factor
@@ -243,11 +284,20 @@ module spora_logic_tb;
             model.band_c2[k] = factor * nominal_c2[k];
         end
         model.t_offset = nominal_offset;
+        model.kick_fc  = nominal_kick;
     endtask
 
-    // band k moved so that its window top lies at top_hz
+    // Band k and every band below it scaled so that band k's window top lies
+    // at top_hz. Scaling keeps the fitted curves positive and in order where
+    // a shift would not.
     task automatic set_band_top(input int k, input real top_hz);
-        model.band_c0[k] += top_hz - model.band_freq(k, model.v_top);
+        real factor;
+        factor = top_hz / model.band_freq(k, model.v_top);
+        for (int j = 0; j <= k; j++) begin
+            model.band_c0[j] = factor * model.band_c0[j];
+            model.band_c1[j] = factor * model.band_c1[j];
+            model.band_c2[j] = factor * model.band_c2[j];
+        end
     endtask
 
     // ==========================================================================
@@ -288,6 +338,13 @@ module spora_logic_tb;
             default: return (three_path && may_miss(3, target)) ||
                             (zero_path && bottom_count(target) > 32.0 - COUNT_GUARD);
         endcase
+    endfunction
+
+    // lowest band that reaches at every start phase, or 4 for none
+    function automatic int sure_band(input real target);
+        for (int k = 0; k < 4; k++)
+            if (!may_miss(k, target)) return k;
+        return 4;
     endfunction
 
     // vctrl at which band k gives the target, or -1 outside the supply
@@ -335,6 +392,7 @@ module spora_logic_tb;
     task automatic begin_case(input string name);
         case_name     = name;
         case_failures = 0;
+        case_cycles   = 0;
         override      = 1'b0;
         period_ns     = 1e9 / model.f_ref;
         model.check_params();
@@ -356,16 +414,18 @@ module spora_logic_tb;
         pair_errors.delete();
         mode_changes = 0;
         lock_losses  = 0;
+        restarts     = 0;
+        search_seen  = 1'b0;
     endtask
 
-    // Band 1 forced. Before the edge that enables the pumps, the ring is set
+    // The band of the count rule at N = 10 forced. Before the edge that enables the pumps, the ring is set
     // so that fb rises lag_ns after the reference, which gives an UP pulse
     // across that edge when lag_ns exceeds half a period.
     task automatic enable_against_pulse(input real lag_ns);
         real next_rise;
         real pulse_end;
         real held;
-        write_register(2'd1, 8'h03);
+        write_register(2'd1, {5'b00000, 2'(sure_band(10.0e9 / period_ns)), 1'b1});
         enable(10);
         do begin
             @(negedge reference);
@@ -465,6 +525,142 @@ module spora_logic_tb;
         check($sformatf("relock in %0.2f us", relock_ns * 1e-3), relock_ns <= RELOCK_NS);
     endtask
 
+    // The reference edges after the step come step_ns later, so a positive
+    // step leaves fb early.
+    task automatic phase_step(input real step_ns);
+        @(negedge reference);
+        period_ns = period_ns + step_ns;
+        @(posedge reference);
+        #1;
+        period_ns = period_ns - step_ns;
+    endtask
+
+    // falling edges until lock changes to wanted, at most limit
+    task automatic count_to_lock(input logic wanted, input int limit, output int cycles);
+        cycles = 0;
+        while (lock !== wanted && cycles < limit) begin
+            @(negedge reference);
+            #1;
+            cycles++;
+        end
+    endtask
+
+    // falling edges until count window number which of this search has
+    // opened, then offset more
+    task automatic await_window(input int which, input int offset);
+        int   opened;
+        int   cycles;
+        logic was_open;
+        opened = 0;
+        cycles = 0;
+        was_open = ctrl.window_en;
+        while (opened < which && cycles < WINDOW_LIMIT) begin
+            @(negedge reference);
+            #1;
+            cycles++;
+            if (ctrl.window_en === 1'b1 && was_open !== 1'b1) opened++;
+            was_open = ctrl.window_en;
+        end
+        check($sformatf("count window %0d opened", which), opened == which);
+        repeat (offset) @(negedge reference);
+    endtask
+
+    // Lock in narrow mode, then a phase step that must clear lock within
+    // LOSS_CYCLES; returns the cycles from the loss to the next lock.
+    task automatic lose_lock(input real step_ns, output int relock_cycles);
+        int cycles;
+        check("locked before the phase step", lock === 1'b1 && bw_wide === 1'b0);
+        phase_step(step_ns);
+        count_to_lock(1'b0, LOSS_CYCLES, cycles);
+        check($sformatf("lock lost %0d cycles after a %0.1f ns phase step", cycles, step_ns), lock === 1'b0);
+        count_to_lock(1'b1, RESTART_CYCLES + 100, relock_cycles);
+    endtask
+
+    // largest error of the recorded pairs, either sign
+    function automatic real peak_error();
+        real peak;
+        peak = 0.0;
+        foreach (pair_errors[i])
+            if ($abs(pair_errors[i]) > peak) peak = $abs(pair_errors[i]);
+        return peak;
+    endfunction
+
+    // Cold start to the first switch to narrow mode, then HOLD_CYCLES in
+    // which wide must not rise again.
+    task automatic first_lock(input int ratio, input real kick_fc);
+        int cycles;
+        int rises;
+        int drops;
+        int pulses;
+        model.kick_fc = kick_fc;
+        enable(ratio);
+        cycles = 0;
+        while (!(bw_wide === 1'b0 && lock === 1'b1) && cal_fail !== 1'b1 && cycles < 1000) begin
+            @(negedge reference);
+            #1;
+            cycles++;
+        end
+        check("narrow mode reached", bw_wide === 1'b0 && lock === 1'b1);
+        pair_times.delete();
+        pair_errors.delete();
+        rises  = 0;
+        drops  = 0;
+        pulses = 0;
+        for (int i = 0; i < HOLD_CYCLES; i++) begin
+            @(negedge reference);
+            if (wide_pulse === 1'b1) pulses++;
+            #1;
+            if (bw_wide !== 1'b0) rises++;
+            if (lock !== 1'b1 || pump_en !== 1'b1 || ctrl.state != TRACK) drops++;
+        end
+        $display("      %s: band %0d, first lock after %0d cycles, peak error %0.1f ps, %0d wide pulses (%0.1f ps)",
+                 case_name, band, cycles, peak_error() * 1e12, pulses, (model.t_wide - model.t_reset) * 1e12);
+        check($sformatf("wide in %0d of %0d cycles after the first lock", rises, HOLD_CYCLES), rises == 0);
+        check($sformatf("lock or tracking lost in %0d of %0d cycles", drops, HOLD_CYCLES), drops == 0);
+    endtask
+
+    // A loss that lasts under 200 cycles must leave the sequence alone.
+    task automatic short_loss(input real step_ns, input real kick_fc);
+        logic [1:0] band_before;
+        int         relock_cycles;
+        int         drops;
+        model.kick_fc = kick_fc;
+        enable(10);
+        expect_search(10, 15000.0);
+        band_before = band;
+        restarts    = 0;
+        lose_lock(step_ns, relock_cycles);
+        $display("      %s: relock %0d cycles after the loss", case_name, relock_cycles);
+        check($sformatf("relock %0d cycles after the loss, under %0d", relock_cycles, RESTART_CYCLES),
+              lock === 1'b1 && relock_cycles < RESTART_CYCLES);
+        check("no restart, same band", restarts == 0 && band === band_before && ctrl.state == TRACK);
+        check_register("lol_sticky after the loss", 2'd2, {TRACK, band_before, 1'b1, 1'b0, 1'b1});
+        drops = 0;
+        mode_changes = 0;
+        repeat (HOLD_CYCLES) begin
+            @(negedge reference);
+            #1;
+            if (lock !== 1'b1 || pump_en !== 1'b1 || bw_wide !== 1'b0) drops++;
+        end
+        check($sformatf("lock, pumps or narrow mode lost in %0d of %0d cycles after the relock", drops, HOLD_CYCLES),
+              drops == 0 && restarts == 0);
+    endtask
+
+    // A register write at a random cycle of count window 1 or 2.
+    task automatic write_in_window(input logic [1:0] address, input logic [7:0] data);
+        await_window(1 + $urandom % 2, $urandom % 28);
+        write_register(address, data);
+    endtask
+
+    // checks after a write that stops or restarts the sequence
+    task automatic check_stopped(input string name, input logic [2:0] wanted);
+        check({name, ": state"}, ctrl.state == wanted);
+        check({name, ": count window closed"}, ctrl.window_en === 1'b0);
+        check({name, ": pumps off, no lock, no cal_fail"},
+              pump_en === 1'b0 && lock === 1'b0 && cal_fail === 1'b0 && bw_wide === 1'b1);
+        check({name, ": power-down and preset"}, pd === (wanted == OFF) && preset === (wanted != OFF));
+    endtask
+
     // ==========================================================================
     //  Cases
     // ==========================================================================
@@ -473,9 +669,20 @@ module spora_logic_tb;
     int    ratios [0:2] = '{8, 10, 12};
     real   factors [0:1] = '{0.85, 1.15};
     real   margins [0:2] = '{0.5, 1.5, 3.0};
+    real   kicks [0:2];
+    string kick_names [0:2] = '{"file", "plus_20", "minus_20"};
+    string signs [0:1] = '{"plus", "minus"};
     real   held_since;
     real   relock_ns;
     real   target;
+    real   factor;
+    real   charge_before;
+    real   vctrl_before;
+    real   kick;
+    int    chosen;
+    int    cycles;
+    int    steps;
+    int    loss_cycles;
     int    seed;
 
     initial begin
@@ -484,6 +691,12 @@ module spora_logic_tb;
         void'($urandom(seed));
         model.load_params(params_path);
         save_params();
+        kicks = '{nominal_kick, KICK_FC, -KICK_FC};
+        $display("params %s, kick %0.1f fC", params_path, nominal_kick);
+
+        // ======================================================================
+        //  Band search
+        // ======================================================================
 
         // band curves 15 % slow and fast
         foreach (factors[f]) begin
@@ -504,7 +717,7 @@ module spora_logic_tb;
         check("cal_fail set", cal_fail === 1'b1);
         repeat (100) @(posedge reference);
         check("cal_fail holds with the pumps off", cal_fail === 1'b1 && pump_en === 1'b0 && preset === 1'b1);
-        check_register("status reads the failed state", 2'd2, {3'd5, band, 1'b0, 1'b1, 1'b0});
+        check_register("status reads the failed state", 2'd2, {FAIL, band, 1'b0, 1'b1, 1'b0});
         end_case();
 
         // a write after cal_fail starts again
@@ -514,17 +727,20 @@ module spora_logic_tb;
         expect_search(8, 8000.0);
         check("cal_fail set", cal_fail === 1'b1);
         enable(8);
-        check("cal_fail cleared by a write", cal_fail === 1'b0 && ctrl.state == 3'd1);
+        check("cal_fail cleared by a write", cal_fail === 1'b0 && ctrl.state == BIAS);
         expect_search(8, 8000.0);
         check("cal_fail set again", cal_fail === 1'b1);
         end_case();
 
-        // band margins just above the target, random start phases; the search
-        // must pass over the marginal band and the loop must follow a 1 % step
+        // The band that the rule picks at N = 10 made marginal, random start
+        // phases; the search must pass over it and the loop must follow a 1 %
+        // step.
         foreach (margins[m]) begin
             for (int trial = 0; trial < 3; trial++) begin
                 set_bands(1.0);
-                set_band_top(1, 500e6 * (1.0 + margins[m] / 100.0));
+                chosen = sure_band(500e6);
+                check("a band above the marginal one", chosen < 3);
+                set_band_top(chosen, 500e6 * (1.0 + margins[m] / 100.0));
                 begin_case($sformatf("margin_%0.1f_percent_seed%0d", margins[m], trial));
                 enable(10);
                 expect_search(10, 15000.0);
@@ -535,23 +751,6 @@ module spora_logic_tb;
             end
         end
 
-        // static offset of 50 ps held in narrow mode for 10 us
-        for (int sign = 0; sign < 2; sign++) begin
-            set_bands(1.0);
-            model.t_offset = sign == 0 ? 50e-12 : -50e-12;
-            begin_case(sign == 0 ? "offset_plus_50_ps" : "offset_minus_50_ps");
-            enable(10);
-            expect_search(10, 15000.0);
-            mode_changes = 0;
-            lock_losses  = 0;
-            #(10000.0);
-            check($sformatf("%0d mode changes in 10 us", mode_changes), mode_changes == 0);
-            check("lock held for 10 us", lock_losses == 0 && lock === 1'b1 && bw_wide === 1'b0);
-            check($sformatf("offset %0.1f ps", mean_error(FINAL_PAIRS) * 1e12),
-                  $abs(mean_error(FINAL_PAIRS) - model.t_offset) < 2e-12);
-            end_case();
-        end
-
         // ratio changes restart from the search
         for (int change = 0; change < 2; change++) begin
             set_bands(1.0);
@@ -559,7 +758,7 @@ module spora_logic_tb;
             enable(change == 0 ? 8 : 12);
             expect_search(change == 0 ? 8 : 12, 15000.0);
             enable(change == 0 ? 12 : 8);
-            check("restart on a write of N", ctrl.state == 3'd1 && pump_en === 1'b0 && lock === 1'b0);
+            check("restart on a write of N", ctrl.state == BIAS && pump_en === 1'b0 && lock === 1'b0);
             pair_times.delete();
             pair_errors.delete();
             expect_search(change == 0 ? 12 : 8, 15000.0);
@@ -567,29 +766,223 @@ module spora_logic_tb;
             end_case();
         end
 
-        // A reference step that leaves the band restarts after 200 cycles.
-        // Band 1 reaches 585 MHz where the pumps run out of headroom.
+        // ratios outside 8 to 12: below 8 the divider stays at 8, and 15 asks
+        // 750 MHz, which the search must refuse unless band 3 reaches it
+        set_bands(1.0);
+        begin_case("ratio_3_runs_at_8");
+        enable(3);
+        expect_search(8, 15000.0);
+        check("cp_scale of N = 8", cp_scale === 2'd0);
+        end_case();
+
+        set_bands(1.0);
+        begin_case("ratio_15");
+        enable(15);
+        expect_search(15, 15000.0);
+        if (!may_reach(3, 750e6)) check("cal_fail set", cal_fail === 1'b1 && pump_en === 1'b0);
+        end_case();
+
+        // ======================================================================
+        //  Register writes during the search
+        // ======================================================================
+
+        // A write of the control register restarts the sequence and closes
+        // the count window at once.
+        set_bands(1.0);
+        begin_case("search_write_same_n");
+        enable(10);
+        write_in_window(2'd0, {3'b000, 4'd10, 1'b1});
+        check_stopped("write of N = 10 in a count window", BIAS);
+        search_seen = 1'b0;
+        expect_search(10, 15000.0);
+        check("search run again", search_seen);
+        end_case();
+
+        set_bands(1.0);
+        begin_case("search_write_new_n");
+        enable(8);
+        write_in_window(2'd0, {3'b000, 4'd12, 1'b1});
+        check_stopped("write of N = 12 in a count window", BIAS);
+        search_seen = 1'b0;
+        expect_search(12, 15000.0);
+        check("search run again", search_seen);
+        end_case();
+
+        set_bands(1.0);
+        begin_case("search_disable");
+        enable(10);
+        write_in_window(2'd0, {3'b000, 4'd10, 1'b0});
+        check_stopped("enable cleared in a count window", OFF);
+        repeat (RESTART_CYCLES) @(negedge reference);
+        #1;
+        check("still off", ctrl.state == OFF && pd === 1'b1 && ctrl.window_en === 1'b0);
+        search_seen = 1'b0;
+        enable(10);
+        expect_search(10, 15000.0);
+        check("search run again", search_seen);
+        end_case();
+
+        // a status write leaves the search running
+        set_bands(1.0);
+        begin_case("search_write_status");
+        enable(10);
+        write_in_window(2'd2, 8'hff);
+        check("still searching, window open", ctrl.state == SEARCH && ctrl.window_en === 1'b1);
+        expect_search(10, 15000.0);
+        check("no restart", restarts == 1);
+        end_case();
+
+        // Band forced early in the search. The bands are scaled so that the
+        // forced band holds 500 MHz FORCED_BELOW under the window top, where
+        // it counts under 34 and the search alone would pass over it.
+        set_bands(1.0);
+        chosen = sure_band(500e6);
+        factor = 500e6 / model.band_freq(chosen, model.v_top - FORCED_BELOW);
+        set_bands(factor);
+        begin_case("search_force_band");
+        check("forced band counts under 34", top_count(chosen, 500e6) < 34.0);
+        enable(10);
+        while (ctrl.state != SEARCH && case_cycles < WINDOW_LIMIT) @(negedge reference);
+        repeat ($urandom % 8) @(negedge reference);
+        write_register(2'd1, {5'b00000, 2'(chosen), 1'b1});
+        await_lock(15000.0, held_since);
+        check($sformatf("forced band %0d used", chosen), band === 2'(chosen));
+        check("no cal_fail", cal_fail === 1'b0);
+        check("lock and narrow mode held", held_since >= 0.0);
+        end_case();
+
+        // ======================================================================
+        //  Lock, loss of lock and mode switch
+        // ======================================================================
+
+        // No mode change after the first lock, with the file's own kick and
+        // with the row's limit in both signs
+        foreach (kicks[k]) begin
+            foreach (ratios[r]) begin
+                set_bands(1.0);
+                begin_case($sformatf("first_lock_kick_%s_n%0d", kick_names[k], ratios[r]));
+                first_lock(ratios[r], kicks[k]);
+                end_case();
+            end
+        end
+
+        // static offset of 50 ps held in narrow mode for 10 us, kicked both ways
+        for (int sign = 0; sign < 2; sign++) begin
+            for (int direction = 0; direction < 2; direction++) begin
+                set_bands(1.0);
+                model.t_offset = sign == 0 ? 50e-12 : -50e-12;
+                model.kick_fc  = direction == 0 ? KICK_FC : -KICK_FC;
+                begin_case($sformatf("offset_%s_50_ps_kick_%s_20", signs[sign], signs[direction]));
+                enable(10);
+                expect_search(10, 15000.0);
+                mode_changes = 0;
+                lock_losses  = 0;
+                #(10000.0);
+                check($sformatf("%0d mode changes in 10 us", mode_changes), mode_changes == 0);
+                check("lock held for 10 us", lock_losses == 0 && lock === 1'b1 && bw_wide === 1'b0);
+                check($sformatf("offset %0.1f ps", mean_error(FINAL_PAIRS) * 1e12),
+                      $abs(mean_error(FINAL_PAIRS) - model.t_offset) < 2e-12);
+                end_case();
+            end
+        end
+
+        // a loss of lock that ends within 200 cycles, each sign
+        set_bands(1.0);
+        begin_case("short_loss_late_reference");
+        short_loss(LOSS_STEP_NS, KICK_FC);
+        end_case();
+
+        set_bands(1.0);
+        begin_case("short_loss_early_reference");
+        short_loss(-LOSS_STEP_NS, -KICK_FC);
+        end_case();
+
+        // lol_sticky cleared in lock and set again only by the next loss
+        set_bands(1.0);
+        model.kick_fc = -KICK_FC;
+        begin_case("lol_sticky_clear");
+        enable(10);
+        expect_search(10, 15000.0);
+        check_register("no lol_sticky after the first lock", 2'd2, {TRACK, band, 1'b0, 1'b0, 1'b1});
+        lose_lock(LOSS_STEP_NS, cycles);
+        check("relocked", lock === 1'b1 && cycles < RESTART_CYCLES);
+        check_register("lol_sticky after the loss", 2'd2, {TRACK, band, 1'b1, 1'b0, 1'b1});
+        write_register(2'd2, 8'h00);
+        #1;
+        check_register("lol_sticky cleared, lock kept", 2'd2, {TRACK, band, 1'b0, 1'b0, 1'b1});
+        lock_losses = 0;
+        repeat (HOLD_CYCLES) @(negedge reference);
+        #1;
+        check_register("lol_sticky still clear after 1000 locked cycles", 2'd2, {TRACK, band, 1'b0, 1'b0, 1'b1});
+        check("no loss while clear", lock_losses == 0);
+        lose_lock(-LOSS_STEP_NS, cycles);
+        check("relocked", lock === 1'b1 && cycles < RESTART_CYCLES);
+        check_register("lol_sticky set by the second loss", 2'd2, {TRACK, band, 1'b1, 1'b0, 1'b1});
+        write_register(2'd2, 8'hff);
+        #1;
+        check_register("lol_sticky cleared by a write of ones", 2'd2, {TRACK, band, 1'b0, 1'b0, 1'b1});
+        end_case();
+
+        // A loss that lasts 200 cycles restarts the sequence. The reference
+        // rises in 1 % steps every RAMP_CYCLES while the loop holds lock, and
+        // stays where it is once lock is lost, until the band runs out. A
+        // single step that far would give pulses longer than a period before
+        // the fourth wide pulse clears lock.
         set_bands(1.0);
         begin_case("reference_leaves_band");
         enable(10);
         expect_search(10, 15000.0);
-        check("band 1 at 500 MHz", band === 2'd1);
-        @(negedge reference);
-        period_ns = period_ns / 1.2;
-        held_since = $realtime;
-        while (lock === 1'b1 && $realtime - held_since < 2000.0) @(negedge reference);
-        check("lock lost", lock === 1'b0);
-        held_since = $realtime;
-        while (pump_en === 1'b1 && $realtime - held_since < 8000.0) @(negedge reference);
-        #1;
-        check_register("lol_sticky in the status", 2'd2, {3'd1, band, 1'b1, 1'b0, 1'b0});
-        check($sformatf("restart %0.1f cycles after the loss", ($realtime - 1.0 - held_since) / period_ns),
-              pump_en === 1'b0 && $abs(($realtime - 1.0 - held_since) / period_ns - 200.0) < 0.01);
+        chosen = band;
+        check("a band above the one in use", chosen < 3);
+        cycles = 0;
+        steps  = 0;
+        while (pump_en === 1'b1 && cycles < RAMP_LIMIT) begin
+            if (lock === 1'b1 && cycles % RAMP_CYCLES == 0) begin
+                period_ns = period_ns / 1.01;
+                steps++;
+            end
+            if (lock === 1'b1) loss_cycles = 0;
+            else               loss_cycles++;
+            @(negedge reference);
+            #1;
+            cycles++;
+        end
+        $display("      %s: restart at %0.1f MHz after %0d steps, %0d cycles after the loss",
+                 case_name, 1e3 / period_ns, steps, loss_cycles);
+        check_register("lol_sticky in the status", 2'd2, {BIAS, band, 1'b1, 1'b0, 1'b0});
+        check($sformatf("restart %0d cycles after the loss", loss_cycles),
+              pump_en === 1'b0 && loss_cycles == RESTART_CYCLES);
         pair_times.delete();
         pair_errors.delete();
         expect_search(10, 15000.0);
-        check("band 3 at 600 MHz", band === 2'd3);
+        check("a higher band after the ramp", cal_fail === 1'b1 || band > 2'(chosen));
         end_case();
+
+        // enable dropped in lock, and during a loss of lock
+        for (int during_loss = 0; during_loss < 2; during_loss++) begin
+            set_bands(1.0);
+            begin_case(during_loss == 0 ? "disable_in_lock" : "disable_after_loss");
+            enable(10);
+            expect_search(10, 15000.0);
+            if (during_loss == 1) begin
+                phase_step(LOSS_STEP_NS);
+                count_to_lock(1'b0, LOSS_CYCLES, cycles);
+                check("lock lost", lock === 1'b0);
+            end
+            write_register(2'd0, {3'b000, 4'd10, 1'b0});
+            check_stopped("enable cleared", OFF);
+            check("pumps off in the model", model.pump_on === 1'b0);
+            check_register("status off", 2'd2, {OFF, band, 1'(during_loss), 1'b0, 1'b0});
+            repeat (2 * RESTART_CYCLES) @(negedge reference);
+            #1;
+            check("still off, no lock", ctrl.state == OFF && lock === 1'b0 && pump_en === 1'b0);
+            search_seen = 1'b0;
+            restarts    = 0;
+            enable(10);
+            expect_search(10, 15000.0);
+            check("search run again, one start", search_seen && restarts == 1);
+            end_case();
+        end
 
         // pump enable inside and outside a PFD pulse
         set_bands(1.0);
@@ -605,7 +998,7 @@ module spora_logic_tb;
         // lock counter at exactly 32 cycles, with the PWD results driven here
         set_bands(1.0);
         begin_case("lock_counter_32");
-        write_register(2'd1, 8'h03);
+        write_register(2'd1, {5'b00000, 2'(sure_band(500e6)), 1'b1});
         enable(10);
         while (pump_en !== 1'b1) @(posedge reference);
         override = 1'b1;
@@ -636,20 +1029,38 @@ module spora_logic_tb;
         override = 1'b0;
         end_case();
 
-        // ratios outside 8 to 12: below 8 the divider stays at 8, and 15 asks
-        // 750 MHz, which no band reaches, so the search must end in cal_fail
-        set_bands(1.0);
-        begin_case("ratio_3_runs_at_8");
-        enable(3);
-        expect_search(8, 15000.0);
-        check("cp_scale of N = 8", cp_scale === 2'd0);
-        end_case();
+        // ======================================================================
+        //  Model kick and reset
+        // ======================================================================
 
+        // With the pumps and the preset off, only the kick moves the filter's
+        // charge: exactly kick_fc at a fall of wide and nothing at a rise.
         set_bands(1.0);
-        begin_case("ratio_15_cal_fail");
-        enable(15);
-        expect_search(15, 15000.0);
-        check("cal_fail set", cal_fail === 1'b1 && pump_en === 1'b0);
+        begin_case("kick_known_answer");
+        foreach (kicks[k]) begin
+            if (k == 0) continue;
+            model.kick_fc = kicks[k];
+            kick          = kicks[k] * 1e-15;
+            write_register(2'd1, 8'h18);
+            @(posedge reference);
+            #0.1;
+            charge_before = model.charge;
+            vctrl_before  = model.vctrl_now();
+            write_register(2'd1, 8'h08);
+            repeat (50) @(negedge reference);
+            @(posedge reference);
+            #0.1;
+            check($sformatf("charge moved %0.2f fC by a %0.1f fC kick", (model.charge - charge_before) * 1e15,
+                            kicks[k]), $abs(model.charge - charge_before - kick) < 1e-3 * $abs(kick));
+            check($sformatf("vctrl moved %0.3f mV", (model.vctrl_now() - vctrl_before) * 1e3),
+                  $abs(model.vctrl_now() - vctrl_before - kick / (model.c1 + model.c2)) < 0.01 * $abs(kick) / model.c2);
+            charge_before = model.charge;
+            write_register(2'd1, 8'h18);
+            repeat (5) @(posedge reference);
+            #0.1;
+            check("no kick at a rise of wide", model.charge == charge_before);
+        end
+        write_register(2'd1, 8'h00);
         end_case();
 
         // reset while locked leaves no unknown output
