@@ -287,8 +287,14 @@ module spora_ctrl #(
                     timer_next = TIMER_BITS'(SETTLE_CYCLES - 1);
                 end
 
+            // A band forced during the search ends it, because every later
+            // count would be taken on the forced band and could end in
+            // cal_fail.
             SEARCH:
-                case (phase)
+                if (band_force) begin
+                    state_next = PRESET;
+                    timer_next = TIMER_BITS'(PRESET_CYCLES - 1);
+                end else case (phase)
                     SETTLING:
                         if (done) begin
                             phase_next  = COUNTING;
@@ -414,8 +420,10 @@ module spora_ctrl #(
             if (!tracking || lock || restart) lost_count <= '0;
             else if (was_locked)              lost_count <= lost_count + 1'b1;
 
-            if (write_status)              lol_sticky <= 1'b0;
-            else if (tracking && lock_clear) lol_sticky <= 1'b1;
+            // A loss in the cycle of a status write sets the flag, so that
+            // the write cannot hide it.
+            if (tracking && lock_clear) lol_sticky <= 1'b1;
+            else if (write_status)      lol_sticky <= 1'b0;
         end
     end
 

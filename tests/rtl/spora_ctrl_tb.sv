@@ -137,6 +137,22 @@ module spora_ctrl_tb;
         repeat (count) cycle(1'b0, 1'b0);
     endtask
 
+    // a register write in the same cycle as a PWD result
+    task automatic cycle_write(input logic q, input logic w, input logic [1:0] address, input logic [7:0] data);
+        @(posedge clk);
+        quiet      = 1'bx;
+        wide_pulse = 1'bx;
+        #(VALID_DELAY);
+        quiet      = q;
+        wide_pulse = w;
+        reg_write  = 1'b1;
+        reg_addr   = address;
+        reg_wdata  = data;
+        @(negedge clk);
+        #1;
+        reg_write = 1'b0;
+    endtask
+
     // sampled on the falling edge, like every other input
     task automatic write_register(input logic [1:0] address, input logic [7:0] data);
         @(posedge clk);
@@ -250,6 +266,22 @@ module spora_ctrl_tb;
         search(20, 25, 30, 33, 16, 0, 1'b1);
         search(36, 40, 44, 48, 33, 0, 1'b1);
 
+        // A band forced during the search ends it. Every band counts 33, so
+        // the search alone would end in cal_fail.
+        top_counts   = '{33, 33, 33, 33};
+        bottom_count = 20;
+        write_register(2'd1, 8'h00);
+        write_register(2'd0, {3'b000, 4'd10, 1'b1});
+        wait_state(SEARCH, BIAS_CYCLES + 2);
+        middle_cycles(15);
+        check("counting when the force is written", dut.state === SEARCH && dut.window_en === 1'b1);
+        write_register(2'd1, 8'h05);
+        middle_cycles(1);
+        check("forced band ends the search", dut.state === PRESET && dut.window_en === 1'b0 && band === 2'd2);
+        check("middle level, no cal_fail", level === 2'b01 && cal_fail === 1'b0);
+        wait_state(TRACK, PRESET_CYCLES + 2);
+        check("tracking in the forced band", pump_en === 1'b1 && band === 2'd2 && cal_fail === 1'b0);
+
         // a write after cal_fail starts again
         search(20, 25, 30, 36, 16, 3, 1'b0);
         wait_state(TRACK, PRESET_CYCLES + 2);
@@ -293,6 +325,18 @@ module spora_ctrl_tb;
         check_register("lol_sticky set", 2'd2, {TRACK, 2'd2, 1'b1, 1'b0, 1'b0});
         write_register(2'd2, 8'h00);
         check_register("lol_sticky cleared by a write", 2'd2, {TRACK, 2'd2, 1'b0, 1'b0, 1'b0});
+
+        // A status write in the cycle of a new loss must not hide it.
+        quiet_cycles(LOCK_CYCLES);
+        check("relocked before the clear", lock === 1'b1);
+        repeat (3) cycle(1'b0, 1'b1);
+        cycle_write(1'b0, 1'b1, 2'd2, 8'h00);
+        check("lock cleared by the pulse that comes with the write", lock === 1'b0);
+        check_register("lol_sticky set by the loss beside the write", 2'd2, {TRACK, 2'd2, 1'b1, 1'b0, 1'b0});
+        write_register(2'd2, 8'h04);
+        check_register("lol_sticky cleared out of lock", 2'd2, {TRACK, 2'd2, 1'b0, 1'b0, 1'b0});
+        middle_cycles(40);
+        check_register("lol_sticky stays clear without a loss", 2'd2, {TRACK, 2'd2, 1'b0, 1'b0, 1'b0});
 
         // quiet count restarts after loss of lock
         quiet_cycles(LOCK_CYCLES - 1);
