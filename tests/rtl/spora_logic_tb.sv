@@ -418,9 +418,10 @@ module spora_logic_tb;
         search_seen  = 1'b0;
     endtask
 
-    // The band of the count rule at N = 10 forced. Before the edge that enables the pumps, the ring is set
-    // so that fb rises lag_ns after the reference, which gives an UP pulse
-    // across that edge when lag_ns exceeds half a period.
+    // The band of the count rule at N = 10 forced. Before the edge that
+    // enables the pumps, the ring is set so that fb rises lag_ns after the
+    // reference, which gives an UP pulse across that edge when lag_ns
+    // exceeds half a period.
     task automatic enable_against_pulse(input real lag_ns);
         real next_rise;
         real pulse_end;
