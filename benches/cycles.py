@@ -9,13 +9,12 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from spora import charge, edges, fit, ngspice, pll, power, spur, timing  # noqa: E402
+from spora import blocks, correction, fit, ngspice, pll, power, spur  # noqa: E402
 
 RATIO           = 12
 TARGET_HZ       = RATIO * pll.REFERENCE_HZ
 PERIOD_S        = 1 / pll.REFERENCE_HZ
 OFFSET_S        = 20e-12
-SHRINK_FACTOR   = 3
 SEED_STOP_S     = 20e-9
 SEED_SETTLE_S   = 8e-9
 SEED_TOP_HZ     = 800e6
@@ -100,6 +99,10 @@ def main():
     ref = pll.rising(free, "v(ref)", vdd, 1)
     path_delay = ref[0] - REF_START_S - pll.EDGE_S / 2
 
+    # I_eff is the pump's DC net current (I_M - I_S) at the lock vctrl and this N's scale code
+    scale1, scale0 = pll.pump_scale(RATIO)
+    i_eff = blocks.at_vctrl(blocks.pump_currents(corner), "main_net", 2 * scale1 + scale0, vctrl)
+
     # First feedback edge with the pumps enabled from the start and the PFD idle. Until the
     # first reference edge the loop runs exactly as in the two runs below. It takes the same
     # step, because the ring's phase at this edge moves with the step by more than 10 ps.
@@ -117,56 +120,77 @@ def main():
         ngspice.finish(handle)
         runs[name] = pll.waves.read_table(Path(folder) / f"{name}.txt", TRACED)
 
-    # count, sign and convergence
-    results = {}
+    # per-cycle records, and the ring edges and power over the judged cycles
+    records, extras = [], {}
     for name, table in runs.items():
         ref_edges = pll.rising(table, "v(ref)", vdd, 2)
         fb_edges = pll.rising(table, "v(fb)", vdd, 2)
-        ref_edges = ref_edges[(ref_edges > judged - PERIOD_S / 2) & (ref_edges < stop - 0.5e-9)][:CYCLES + 1]
-        errors = timing.time_error(ref_edges, fb_edges)
+        ring_edges = pll.rising(table, "v(ph0)", vdd, 2)
+        records.append(correction.cycle_run(name, table["time"], table[PROBE], ref_edges, fb_edges, ring_edges,
+                                            judged, CYCLES, PERIOD_S))
         frames = fb_edges[(fb_edges > judged - PERIOD_S / 2)][:CYCLES + 1]
-        counts = edges.counts_between(pll.rising(table, "v(ph0)", vdd, 2), frames)
-        first_charge = charge.net_charge(table["time"], table[PROBE], judged - 1e-9, judged + PERIOD_S - 1e-9)
-        phases = pll.rising(table, "v(ph0)", vdd, 2)
-        phases = phases[(phases >= frames[0]) & (phases < frames[-1])]
+        phases = ring_edges[(ring_edges >= frames[0]) & (ring_edges < frames[-1])]
         watts = power.mean_power(table["time"], table["i(vdd)"], vdd, frames[0], frames[-1])
-        results[name] = {"errors": errors, "counts": counts, "charge": first_charge, "phases": phases, "watts": watts}
+        extras[name] = {"phases": phases, "watts": watts}
 
     # A late feedback edge needs a faster ring: charge of the tuning slope's sign
-    early, late = results["early"], results["late"]
-    if early["errors"].size != late["errors"].size:
-        raise ngspice.SimulationError("the two runs differ in judged reference cycles")
-    right_sign = all(slope * result["charge"] * result["errors"][0] > 0 for result in results.values())
-    difference = early["errors"] - late["errors"]
-    shrinks = timing.converges(difference, SHRINK_FACTOR)
-    counted = all(np.all(result["counts"] == RATIO) for result in results.values())
-    ok = right_sign and shrinks and counted
+    record = correction.Record(records, i_eff, RATIO, sense=int(slope), apart=2 * OFFSET_S)
+    correction.write_record(Path(folder) / "cycles_record.txt", record,
+                            f"Written by benches/cycles.py at {corner['name']}.")
+    verdict = correction.judge(record, CYCLES)
+    early, late = record.runs
+    standing = float(np.mean((early.errors + late.errors) / 2))
 
-    standing = float(np.mean((early["errors"] + late["errors"]) / 2))
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.6f}")
     print(f"ring_mhz = {ring_hz / 1e6:.6f}")
-    for name, result in results.items():
-        print(f"te_first_{name}_ps = {result['errors'][0] * 1e12:.3f}")
-        print(f"te_last_{name}_ps = {result['errors'][-1] * 1e12:.3f}")
-        print(f"charge_first_{name}_fc = {result['charge'] * 1e15:.4f}")
-        print(f"count_min_{name} = {int(result['counts'].min())}")
-        print(f"count_max_{name} = {int(result['counts'].max())}")
-    print(f"charge_difference_fc = {(early['charge'] - late['charge']) * 1e15:.4f}")
-    print(f"difference_first_ps = {difference[0] * 1e12:.3f}")
-    print(f"difference_last_ps = {difference[-1] * 1e12:.3f}")
+    print(f"i_eff_ua = {i_eff * 1e6:.4f}")
+    print(f"tuning_sign = {record.sense}")
+    for run in record.runs:
+        print(f"te_first_{run.name}_ps = {run.errors[0] * 1e12:.3f}")
+        print(f"te_last_{run.name}_ps = {run.errors[-1] * 1e12:.3f}")
+        print(f"charge_first_{run.name}_fc = {run.charges[0] * 1e15:.4f}")
+        print(f"count_min_{run.name} = {int(run.counts.min())}")
+        print(f"count_max_{run.name} = {int(run.counts.max())}")
+    print("# cycle   te_early_ps   te_late_ps   difference_ps   charge_early_fc   charge_late_fc")
+    for cycle in range(CYCLES + 1):
+        charges = (f"{early.charges[cycle] * 1e15:17.4f} {late.charges[cycle] * 1e15:16.4f}"
+                   if cycle < CYCLES else "")
+        print(f"# {cycle:5d} {early.errors[cycle] * 1e12:13.3f} {late.errors[cycle] * 1e12:12.3f} "
+              f"{verdict.difference[cycle] * 1e12:15.3f} {charges}".rstrip())
+    print(f"difference_first_ps = {verdict.difference[0] * 1e12:.3f}")
+    print(f"difference_last_ps = {verdict.difference[-1] * 1e12:.3f}")
+    print(f"charge_difference_fc = {verdict.charge_difference * 1e15:.4f}")
+    print(f"gain_bound_fc = {verdict.gain_bound * 1e15:.4f}")
+    print(f"static_charge_fc = {verdict.static * 1e15:.4f}")
+    print(f"drift_charge_fc = {verdict.drift * 1e15:.4f}")
+    print(f"charge_bound_fc = {verdict.charge_bound * 1e15:.4f}")
+    if np.isfinite(verdict.lock_point):
+        print(f"lock_point_ps = {verdict.lock_point * 1e12:.2f}")
+    print(f"# started: first errors {record.apart * 1e12:.0f} ps apart within {correction.APART_TOLERANCE:.0%}; "
+          f"counted: {RATIO} ring cycles in every feedback period")
+    print("# sign: tuning_sign x charge_difference x difference_first > 0; gain: |charge_difference| at least "
+          "gain_bound, half of I_eff x |difference_first|")
+    print(f"# static, drift: within charge_bound, I_eff x {correction.STATIC_TIME_S * 1e12:.0f} ps; "
+          f"lock_point: within {correction.LOCK_POINT_MAX_S * 1e12:.0f} ps; "
+          f"shrinks: difference within 1/{correction.SHRINK_FACTOR} of its start, once reached, on its own side")
+    for name, passed in verdict.tests.items():
+        print(f"test_{name} = {int(passed)}")
+    for failure in verdict.failures:
+        print(f"# fails: {failure}")
     print(f"standing_error_ps = {standing * 1e12:.3f}")
-    print(f"power_mw = {(early['watts'] + late['watts']) / 2 * 1e3:.4f}")
+    print(f"power_mw = {(extras['early']['watts'] + extras['late']['watts']) / 2 * 1e3:.4f}")
 
     # spur from the mean periodic time error, void above 50 ps of standing error
     if abs(standing) <= STANDING_MAX_S:
-        if early["phases"].size != late["phases"].size:
+        phases = [extras[name]["phases"] for name in ("early", "late")]
+        if phases[0].size != phases[1].size:
             raise ngspice.SimulationError("the two runs differ in ring edges over the judged cycles")
-        mean = spur.mean_time_error([spur.edge_time_error(early["phases"]), spur.edge_time_error(late["phases"])])
-        level = spur.reference_spur(early["phases"], pll.REFERENCE_HZ, mean)
+        mean = spur.mean_time_error([spur.edge_time_error(edges) for edges in phases])
+        level = spur.reference_spur(phases[0], pll.REFERENCE_HZ, mean)
         # The loop benches simulate the pump's schematic, so this is not spur_dbc.
         print(f"spur_schematic_dbc = {level:.3f}")
-    print(f"ok = {int(ok)}")
+    print(f"ok = {int(verdict.ok)}")
 
 
 if __name__ == "__main__":
