@@ -108,6 +108,36 @@ class Records(unittest.TestCase):
         self.assertTrue(correction.judge(read("cut_short"), CYCLES - 2).tests["static"])
 
 
+class TypicalRun(unittest.TestCase):
+    """The record that the cycles bench wrote in signoff sim of commit cfe5e70 at tt, and the
+    figures that it printed."""
+
+    def test_printed_figures(self):
+        verdict = correction.judge(read("tt"), CYCLES)
+        self.assertTrue(verdict.ok, verdict.failures)
+        for figure, printed, unit in (("charge_difference", 0.8921, FC), ("gain_bound", 0.3082, FC),
+                                      ("static", 0.1265, FC), ("drift", 0.1221, FC), ("charge_bound", 0.7731, FC),
+                                      ("lock_point", -5.47, PS)):
+            with self.subTest(figure=figure):
+                self.assertAlmostEqual(getattr(verdict, figure) / unit, printed, delta=0.00006 if unit == FC else 0.006)
+        self.assertAlmostEqual(verdict.difference[0] / PS, 39.868, delta=0.0006)
+        self.assertAlmostEqual(verdict.difference[-1] / PS, 5.934, delta=0.0006)
+
+    def test_reversed_pump_fails(self):
+        record = read("tt")
+        for run in record.runs:
+            run.charges[:] = -run.charges
+        verdict = correction.judge(record, CYCLES)
+        self.assertFalse(verdict.ok)
+        self.assertIn("sign", failing(verdict))
+
+    def test_common_charge_of_a_dead_main_sink_fails(self):
+        record = read("tt")
+        for run in record.runs:
+            run.charges[:] = run.charges + 1.87 * FC
+        self.assertEqual(failing(correction.judge(record, CYCLES)), {"static", "drift", "lock_point"})
+
+
 # ------------------------------------------------------------------------------
 #  Bounds, from stated numbers
 # ------------------------------------------------------------------------------
