@@ -108,11 +108,11 @@ class Records(unittest.TestCase):
         self.assertTrue(correction.judge(read("cut_short"), CYCLES - 2).tests["static"])
 
 
-class TypicalRun(unittest.TestCase):
-    """The record that the cycles bench wrote in signoff sim of commit cfe5e70 at tt, and the
-    figures that it printed."""
+class BenchRuns(unittest.TestCase):
+    """Records that the cycles bench wrote in signoff sim at tt (commit cfe5e70) and ss (commit
+    1493fd2, the same bench and circuits), and the figures that it printed."""
 
-    def test_printed_figures(self):
+    def test_typical_corner_passes(self):
         verdict = correction.judge(read("tt"), CYCLES)
         self.assertTrue(verdict.ok, verdict.failures)
         for figure, printed, unit in (("charge_difference", 0.8921, FC), ("gain_bound", 0.3082, FC),
@@ -122,6 +122,18 @@ class TypicalRun(unittest.TestCase):
                 self.assertAlmostEqual(getattr(verdict, figure) / unit, printed, delta=0.00006 if unit == FC else 0.006)
         self.assertAlmostEqual(verdict.difference[0] / PS, 39.868, delta=0.0006)
         self.assertAlmostEqual(verdict.difference[-1] / PS, 5.934, delta=0.0006)
+
+    def test_slow_corner_fails_on_static_charge(self):
+        # signoff sim of commit 1493fd2 at ss: the first cycles give 39 nA a ps of error against
+        # 13.4 uA of DC net current, so the lock point (-31.1 ps) lies within 50 ps while the
+        # static charge (1.22 fC) does not lie within I_eff times 50 ps.
+        verdict = correction.judge(read("ss"), CYCLES)
+        self.assertEqual(failing(verdict), {"static"})
+        for figure, printed, unit in (("charge_difference", 1.6510, FC), ("gain_bound", 0.2810, FC),
+                                      ("static", 1.2209, FC), ("drift", 0.4131, FC), ("charge_bound", 0.6689, FC),
+                                      ("lock_point", -31.10, PS)):
+            with self.subTest(figure=figure):
+                self.assertAlmostEqual(getattr(verdict, figure) / unit, printed, delta=0.00006 if unit == FC else 0.006)
 
     def test_reversed_pump_fails(self):
         record = read("tt")
