@@ -109,8 +109,8 @@ class Records(unittest.TestCase):
 
 
 class BenchRuns(unittest.TestCase):
-    """Records that the cycles bench wrote in signoff sim at tt (commit cfe5e70) and ss (commit
-    1493fd2, the same bench and circuits), and the figures that it printed."""
+    """Records that the cycles bench wrote in signoff sim at tt (commit cfe5e70), ss (commit 1493fd2)
+    and ff (commit 1410796), all with the same bench and circuits, and the figures that it printed."""
 
     def test_typical_corner_passes(self):
         verdict = correction.judge(read("tt"), CYCLES)
@@ -132,6 +132,16 @@ class BenchRuns(unittest.TestCase):
         for figure, printed, unit in (("charge_difference", 1.6510, FC), ("gain_bound", 0.2810, FC),
                                       ("static", 1.2209, FC), ("drift", 0.4131, FC), ("charge_bound", 0.6689, FC),
                                       ("lock_point", -31.10, PS)):
+            with self.subTest(figure=figure):
+                self.assertAlmostEqual(getattr(verdict, figure) / unit, printed, delta=0.00006 if unit == FC else 0.006)
+
+    def test_fast_corner_fails_on_gain(self):
+        # At ff the first cycle gives 7.2 nA a ps of error against 18.2 uA of DC net current.
+        verdict = correction.judge(read("ff"), CYCLES)
+        self.assertEqual(failing(verdict), {"gain"})
+        for figure, printed, unit in (("charge_difference", 0.2870, FC), ("gain_bound", 0.3607, FC),
+                                      ("static", 0.0596, FC), ("drift", -0.0235, FC), ("charge_bound", 0.9097, FC),
+                                      ("lock_point", -11.90, PS)):
             with self.subTest(figure=figure):
                 self.assertAlmostEqual(getattr(verdict, figure) / unit, printed, delta=0.00006 if unit == FC else 0.006)
 
@@ -260,6 +270,7 @@ class Inputs(unittest.TestCase):
         cases = {"one run": lambda: correction.Record(runs[:1], I_EFF, 12),
                  "three runs": lambda: correction.Record(runs + runs[:1], I_EFF, 12),
                  "same names": lambda: correction.Record((runs[0], runs[0]), I_EFF, 12),
+                 "not runs": lambda: correction.Record(([0.0, 1.0], [0.0, 1.0]), I_EFF, 12),
                  "no current": lambda: correction.Record(runs, 0.0, 12),
                  "current not finite": lambda: correction.Record(runs, float("nan"), 12),
                  "ratio": lambda: correction.Record(runs, I_EFF, 13),

@@ -71,8 +71,10 @@ class Record:
 
     def __post_init__(self):
         self.runs = tuple(self.runs)
-        if len(self.runs) != 2 or not all(isinstance(run, Run) for run in self.runs):
+        if len(self.runs) != 2:
             raise ValueError(f"two runs are needed, {len(self.runs)} given")
+        if not all(isinstance(run, Run) for run in self.runs):
+            raise ValueError("each run must be a Run record")
         if self.runs[0].name == self.runs[1].name:
             raise ValueError(f"both runs are named {self.runs[0].name}")
         if not np.isfinite(self.i_eff) or self.i_eff <= 0:
@@ -281,8 +283,8 @@ def judge(record, cycles):
     # convergence
     tests["shrinks"] = bool(difference[0]) and converges(difference, SHRINK_FACTOR)
     if not tests["shrinks"]:
-        failures.append(f"the error difference goes from {difference[0] * 1e12:+.2f} to {difference[-1] * 1e12:+.2f} ps "
-                        f"and does not stay within 1/{SHRINK_FACTOR} of its start")
+        failures.append(f"the error difference goes from {difference[0] * 1e12:+.2f} to "
+                        f"{difference[-1] * 1e12:+.2f} ps and does not stay within 1/{SHRINK_FACTOR} of its start")
 
     tests = {name: bool(tests[name]) for name in TESTS}
     return Judgement(all(tests.values()), tests, failures, difference, float(charge_difference), gain_bound,
