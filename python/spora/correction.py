@@ -224,7 +224,6 @@ def judge(record, cycles):
     for run in record.runs:
         if run.charges.size < cycles:
             raise ValueError(f"run {run.name} holds {run.charges.size} cycles, {cycles} judged")
-    first, second = record.runs
     errors = [run.errors[:cycles + 1] for run in record.runs]
     charges = [run.charges[:cycles] for run in record.runs]
     counts = [run.counts[:cycles] for run in record.runs]
