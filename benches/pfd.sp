@@ -13,7 +13,9 @@ SPORA PFD bench: reset delay, pulse match and correction sign at 50 MHz
 .include sg13g2_stdcell.spice
 .param vdd=1.2
 
-.options num_threads=1 trtol=1
+* trtol 1.5 keeps every width within 0.5 ps of a run at 5 ps steps at tt, ss
+* and ff, and keeps the pulse match of the mismatch run to within 0.1 ps.
+.options num_threads=1 trtol=1.5
 
 * ------------------------------------------------------------------------------
 *  Supplies and clocks
