@@ -13,13 +13,15 @@ C {opin.sym} 3760 230 0 0 {name=p3 lab=up}
 C {opin.sym} 3760 2030 0 0 {name=p5 lab=dn}
 C {iopin.sym} 40 -260 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 40 -220 0 0 {name=p8 lab=vss}
-T {The pulse width is the difference of two RC ramps built alike, one pair of
-3.45 um and one pair of 0.5 um resistors. Their gate delays cancel except for
-the kill inverter, so the width follows the rppd and gate-oxide corners
-(reset_delay on the pfd bench).} 1200 -300 0 0 0.2 0.2 {}
+T {The pulse width is set by two RC ramps with 3.45 um resistors in the reset
+path against copies with 0.5 um resistors in each replica. Most gate delay
+cancels. What remains, from the replicas' doubled caps and the kill inverter,
+is balanced against the rppd corners by the resistor length (reset_delay on
+the pfd bench).} 1200 -340 0 0 0.2 0.2 {}
 T {Every device from ref and fb to the edges of up and dn that is not shared by
-both channels is sized for matching, with lengths of 0.18 um or more where the
-edge is timed. Both channels are the same cell (net_zero_ps on the pfd bench).} 2500 -300 0 0 0.2 0.2 {}
+both channels is sized for matching. Timed devices take 0.18 um or more, except
+in the output nors, whose fixed load favours width over length. Both channels
+are the same cell (pulse_match on the pfd bench).} 2500 -340 0 0 0.2 0.2 {}
 T {----------------------------------------
  Input and set pulse, up
 ----------------------------------------} 160 -200 0 0 0.25 0.25 {font=monospace}
