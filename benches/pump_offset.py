@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-#  pump_offset.py           static offset from the pump bench records
+#  pump_offset.py           static offset and sub ratio from pump records
 # ==============================================================================
 
 import os
@@ -17,6 +17,13 @@ COLUMNS = ["v(vctrl)", "v(xcp.dump)", "v(xcp.wdump)", "i(vhold)"]
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    rails = pump.read_rails(folder / "pump_rails.txt")
+    source_ratio, sink_ratio = pump.sub_ratios(**rails)
+    print(f"sub_ratio_source = {source_ratio:.4f}")
+    print(f"sub_ratio_sink = {sink_ratio:.4f}")
+    print(f"sub_ratio = {pump.worst_ratio([source_ratio, sink_ratio]):.4f}")
+
     offsets, currents, dumps, wide_dumps, statics = {}, {}, [], [], {}
     for index, name in enumerate(POINTS):
         record = waves.read_table(folder / f"pump_point{index}.txt", COLUMNS)

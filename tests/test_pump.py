@@ -1,8 +1,9 @@
 # ==============================================================================
-#  test_pump.py             pump bench offset from held-vctrl records
+#  test_pump.py             pump bench offset and sub-pump ratio
 # ==============================================================================
 
 import unittest
+from pathlib import Path
 
 import numpy as np
 
@@ -30,9 +31,11 @@ def record(offset=12 * PS, current=15 * UA, drift=0.0, stop=None, leak=3e-9, dum
         charge = -current * (offset + drift * index)
         if index == pump.CYCLES - 1:
             charge += current * pump.ERROR
-        edge = pump.FIRST_EDGE + index * pump.PERIOD
-        width = 200e-12
-        injected[(time >= edge) & (time < edge + width)] += charge / width
+        # place the pulse by sample index, since a mask on float times
+        # can drop one of its samples
+        first = int(round((pump.FIRST_EDGE + index * pump.PERIOD) / STEP))
+        samples = int(round(200e-12 / STEP))
+        injected[first:first + samples] += charge / (samples * STEP)
 
     vctrl = np.empty_like(time)
     vctrl[0] = SUPPLY + leak * pump.HOLD_RESISTANCE
@@ -68,19 +71,19 @@ class Offset(unittest.TestCase):
 
     def test_drift_allowed_in_share_of_a_large_offset(self):
         # The drift runs on into the late cycle, so the net current reads
-        # 197.6 / 200 of its value and the offset -82.8 ps reads -83.8 ps.
+        # 197.6 / 200 of its value and the offset -85.2 ps reads -86.2 ps.
         offset, _ = measure(*record(offset=-90 * PS, leak=0.0, drift=2.4 * PS)[:3])
-        self.assertAlmostEqual(offset / PS, -83.8, delta=0.2)
+        self.assertAlmostEqual(offset / PS, -86.2, delta=0.2)
         with self.assertRaisesRegex(ValueError, "not settled"):
             measure(*record(offset=-20 * PS, leak=0.0, drift=2.4 * PS)[:3])
 
     def test_small_drift_passes(self):
         offset, _ = measure(*record(drift=0.5 * PS)[:3])
-        self.assertAlmostEqual(offset / PS, 9.5, delta=0.2)
+        self.assertAlmostEqual(offset / PS, 9.0, delta=0.2)
 
     def test_cut_short_record_fails(self):
-        with self.assertRaisesRegex(ValueError, "before cycle 4"):
-            measure(*record(stop=90e-9)[:3])
+        with self.assertRaisesRegex(ValueError, "before cycle 3"):
+            measure(*record(stop=70e-9)[:3])
 
     def test_pump_that_does_not_correct_fails(self):
         time, vctrl, returned, _ = record(current=-15 * UA)
@@ -128,3 +131,51 @@ class DumpError(unittest.TestCase):
         time, vctrl, _, dump = record(stop=30e-9)
         with self.assertRaises(ValueError):
             pump.dump_error(time, vctrl, dump)
+
+
+class SubRatio(unittest.TestCase):
+
+    CASES = Path(__file__).resolve().parent / "cases"
+
+    def test_known_ratio(self):
+        source, sink = pump.sub_ratios(0.8e-6, 10.8e-6, -0.8e-6, -10.8e-6)
+        self.assertAlmostEqual(source, 1.0, places=9)
+        self.assertAlmostEqual(sink, 1.0, places=9)
+
+    def test_doubled_sub_and_halved_main(self):
+        source, sink = pump.sub_ratios(1.6e-6, 10.8e-6, -0.8e-6, -21.6e-6)
+        self.assertAlmostEqual(source, 2.0, places=9)
+        self.assertAlmostEqual(sink, 0.5, places=9)
+
+    def test_worse_side_in_both_orders(self):
+        self.assertEqual(pump.worst_ratio([0.9, 1.12]), 1.12)
+        self.assertEqual(pump.worst_ratio([1.12, 0.9]), 1.12)
+        self.assertEqual(pump.worst_ratio([0.88, 1.1]), 0.88)
+        self.assertEqual(pump.worst_ratio([1.1, 0.88]), 0.88)
+
+    def test_dead_sub_side_reads_zero(self):
+        source, sink = pump.sub_ratios(0.8e-6, 10.8e-6, -1e-12, -10.8e-6)
+        self.assertAlmostEqual(pump.worst_ratio([source, sink]), 0.0, delta=1e-4)
+        source, sink = pump.sub_ratios(0.0, 10.8e-6, -0.8e-6, -10.8e-6)
+        self.assertEqual(pump.worst_ratio([source, sink]), 0.0)
+
+    def test_dead_or_reversed_main_fails(self):
+        with self.assertRaisesRegex(ValueError, "main source"):
+            pump.sub_ratios(0.8e-6, 0.0, -0.8e-6, -10.8e-6)
+        with self.assertRaisesRegex(ValueError, "main sink"):
+            pump.sub_ratios(0.8e-6, 10.8e-6, -0.8e-6, 10.8e-6)
+
+    def test_rail_file(self):
+        rails = pump.read_rails(self.CASES / "pump_rails_good.txt")
+        source, sink = pump.sub_ratios(**rails)
+        self.assertAlmostEqual(source, 0.805906 / 10.8634 * 27 / 2, places=6)
+        self.assertAlmostEqual(sink, 0.808889 / 10.8552 * 27 / 2, places=6)
+
+    def test_missing_or_garbled_rail_file_fails(self):
+        for name in ("pump_rails_missing.txt", "pump_rails_garbled.txt", "no_such_file.txt"):
+            with self.subTest(name=name), self.assertRaises(ValueError):
+                pump.read_rails(self.CASES / name)
+        with self.assertRaises(ValueError):
+            pump.worst_ratio([])
+        with self.assertRaises(ValueError):
+            pump.sub_ratios(0.8e-6, np.nan, -0.8e-6, -10.8e-6)

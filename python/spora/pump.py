@@ -1,5 +1,5 @@
 # ==============================================================================
-#  pump.py                  pump static offset from held-vctrl records
+#  pump.py                  pump static offset and sub-pump ratio
 # ==============================================================================
 
 import numpy as np
@@ -15,7 +15,7 @@ FIRST_EDGE = 2e-9
 ERROR = 200e-12
 HOLD_CAPACITANCE = 2e-12
 HOLD_RESISTANCE = 10e3
-CYCLES = 5
+CYCLES = 4
 GUARD = 1e-9
 
 # Two in-phase cycles are settled when their offsets differ by less than the
@@ -55,7 +55,7 @@ def cycle_charges(time, vctrl, current, cycles=CYCLES, period=PERIOD, first_edge
 def offset(charges, error=ERROR, settled=SETTLED, share=SETTLED_SHARE):
     """Static phase offset (s) and net pump current (A) from the cycle charges of one point.
 
-    The first cycles leave the operating point and are not used, the two
+    The first cycle leaves the operating point and is not used, the two
     before the last run in phase, and the last has the feedback edge error
     seconds late. The offset is the phase error at which the net
     charge is zero, positive for a feedback edge after the reference edge.
@@ -96,3 +96,76 @@ def dump_error(time, vctrl, dump, cycles=CYCLES, period=PERIOD, first_edge=FIRST
         difference = np.interp(instant, time, dump) - np.interp(instant, time, vctrl)
         worst = max(worst, abs(difference))
     return worst
+
+
+# ------------------------------------------------------------------------------
+#  Sub-pump ratio from the rail runs
+# ------------------------------------------------------------------------------
+# At a working vctrl every switch state steers one main and one sub leg into
+# vctrl, so the pump's current there only shows differences. With vctrl held
+# at a rail the legs of the other polarity have no headroom and carry nothing:
+# at 0 V the idle state gives the sub source and up = dn = 1 the main source,
+# at vdd the same states give minus the sub and main sinks.
+
+SUB_DESIGN_RATIO = 2 / 27
+RAIL_NAMES = ("source_sub", "source_main", "sink_sub", "sink_main")
+
+
+def read_rails(path, names=RAIL_NAMES):
+    """Currents (A) into vctrl from a file of 'name = value' lines, one for each name."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            text = handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise ValueError(f"{path}: cannot be read ({error})") from error
+
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or name not in names:
+            raise ValueError(f"{path}, line {number}: {line.strip()!r} is not 'name = value' "
+                             f"for one of {', '.join(names)}")
+        if name in values:
+            raise ValueError(f"{path}, line {number}: {name} is given twice")
+        try:
+            values[name] = float(value)
+        except ValueError as error:
+            raise ValueError(f"{path}, line {number}: {error}") from error
+        if not np.isfinite(values[name]):
+            raise ValueError(f"{path}, line {number}: {name} is not finite")
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+def sub_ratios(source_sub, source_main, sink_sub, sink_main, design=SUB_DESIGN_RATIO):
+    """I_S / I_M over the design ratio for the source and the sink side.
+
+    The arguments are the currents into vctrl from the rail runs, so the sink
+    currents are negative. A dead sub side reads near 0 and a sub side of the
+    wrong polarity below 0, and both are returned as measured. A main side
+    that does not conduct leaves no ratio to form and fails.
+    """
+    currents = np.array([source_sub, source_main, sink_sub, sink_main], dtype=float)
+    if not np.all(np.isfinite(currents)):
+        raise ValueError(f"finite currents needed, got {currents!r}")
+    if source_main <= 0:
+        raise ValueError(f"the main source gave {source_main * 1e6:.3f} uA into vctrl at 0 V, "
+                         "so no ratio can be formed")
+    if sink_main >= 0:
+        raise ValueError(f"the main sink gave {sink_main * 1e6:.3f} uA into vctrl at vdd, "
+                         "so no ratio can be formed")
+    return source_sub / source_main / design, sink_sub / sink_main / design
+
+
+def worst_ratio(ratios):
+    """The ratio farthest from 1, with its value."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 1 or ratios.size == 0 or not np.all(np.isfinite(ratios)):
+        raise ValueError(f"finite ratios needed, got {ratios!r}")
+    return float(ratios[np.argmax(np.abs(ratios - 1))])
