@@ -39,23 +39,27 @@ xbias   pd ib_cp ib_vco vdd 0  spora_bias
 * ------------------------------------------------------------------------------
 *  Reference and feedback
 * ------------------------------------------------------------------------------
-* Four cycles: the first leaves the operating point, the next two run in
+* Five cycles: the first two leave the operating point, the next two run in
 * phase and are compared for settling, and in the last the feedback edge comes
-* 200 ps late, which gives the net pump current.
+* 200 ps late, which gives the net pump current. The dump follower takes about
+* two cycles to settle from the operating point to the pulses' charge.
 
 .param r0 = {start}
 .param r1 = {start + period}
 .param r2 = {start + 2 * period}
 .param r3 = {start + 3 * period}
+.param r4 = {start + 4 * period}
 .param h  = {period / 2}
 Vref    sref      0     PWL(0 0 {r0} 0 {r0 + edge} {vdd} {r0 + h} {vdd} {r0 + h + edge} 0
 +                           {r1} 0 {r1 + edge} {vdd} {r1 + h} {vdd} {r1 + h + edge} 0
 +                           {r2} 0 {r2 + edge} {vdd} {r2 + h} {vdd} {r2 + h + edge} 0
-+                           {r3} 0 {r3 + edge} {vdd} {r3 + h} {vdd} {r3 + h + edge} 0)
++                           {r3} 0 {r3 + edge} {vdd} {r3 + h} {vdd} {r3 + h + edge} 0
++                           {r4} 0 {r4 + edge} {vdd} {r4 + h} {vdd} {r4 + h + edge} 0)
 Vfb     sfb       0     PWL(0 0 {r0} 0 {r0 + edge} {vdd} {r0 + h} {vdd} {r0 + h + edge} 0
 +                           {r1} 0 {r1 + edge} {vdd} {r1 + h} {vdd} {r1 + h + edge} 0
 +                           {r2} 0 {r2 + edge} {vdd} {r2 + h} {vdd} {r2 + h + edge} 0
-+                           {r3 + error} 0 {r3 + error + edge} {vdd} {r3 + h} {vdd} {r3 + h + edge} 0)
++                           {r3} 0 {r3 + edge} {vdd} {r3 + h} {vdd} {r3 + h + edge} 0
++                           {r4 + error} 0 {r4 + error + edge} {vdd} {r4 + h} {vdd} {r4 + h + edge} 0)
 Rref    sref      ref_in   1k
 Rfb     sfb       fb_in    1k
 xbref   ref       ref_in   vdd 0  sg13g2_buf_2
@@ -131,7 +135,7 @@ alter Rhold = 10e3
 
 * offset over the window
 alter Vhold dc = 0.35
-tran 10p 82n 0 400p
+tran 10p 102n 0 400p
 wrdata pump_point0.txt v(vctrl) v(xcp.dump) v(xcp.wdump) i(Vhold)
 let middle = $vsupply / 2
 let top = $vsupply - 0.35
@@ -139,11 +143,11 @@ set vmiddle = "$&middle"
 set vtop = "$&top"
 
 alter Vhold dc = $vmiddle
-tran 10p 82n 0 400p
+tran 10p 102n 0 400p
 wrdata pump_point1.txt v(vctrl) v(xcp.dump) v(xcp.wdump) i(Vhold)
 
 alter Vhold dc = $vtop
-tran 10p 82n 0 400p
+tran 10p 102n 0 400p
 wrdata pump_point2.txt v(vctrl) v(xcp.dump) v(xcp.wdump) i(Vhold)
 .endc
 

@@ -71,19 +71,19 @@ class Offset(unittest.TestCase):
 
     def test_drift_allowed_in_share_of_a_large_offset(self):
         # The drift runs on into the late cycle, so the net current reads
-        # 197.6 / 200 of its value and the offset -85.2 ps reads -86.2 ps.
+        # 197.6 / 200 of its value and the offset -82.8 ps reads -83.8 ps.
         offset, _ = measure(*record(offset=-90 * PS, leak=0.0, drift=2.4 * PS)[:3])
-        self.assertAlmostEqual(offset / PS, -86.2, delta=0.2)
+        self.assertAlmostEqual(offset / PS, -83.8, delta=0.2)
         with self.assertRaisesRegex(ValueError, "not settled"):
             measure(*record(offset=-20 * PS, leak=0.0, drift=2.4 * PS)[:3])
 
     def test_small_drift_passes(self):
         offset, _ = measure(*record(drift=0.5 * PS)[:3])
-        self.assertAlmostEqual(offset / PS, 9.0, delta=0.2)
+        self.assertAlmostEqual(offset / PS, 9.5, delta=0.2)
 
     def test_cut_short_record_fails(self):
-        with self.assertRaisesRegex(ValueError, "before cycle 3"):
-            measure(*record(stop=70e-9)[:3])
+        with self.assertRaisesRegex(ValueError, "before cycle 4"):
+            measure(*record(stop=90e-9)[:3])
 
     def test_pump_that_does_not_correct_fails(self):
         time, vctrl, returned, _ = record(current=-15 * UA)
@@ -166,7 +166,7 @@ class SubRatio(unittest.TestCase):
             pump.sub_ratios(0.8e-6, 10.8e-6, -0.8e-6, 10.8e-6)
 
     def test_rail_file(self):
-        rails = pump.read_rails(self.CASES / "pump_rails_good.txt")
+        rails = pump.read_values(self.CASES / "pump_rails_good.txt", pump.RAIL_NAMES)
         source, sink = pump.sub_ratios(**rails)
         self.assertAlmostEqual(source, 0.805906 / 10.8634 * 27 / 2, places=6)
         self.assertAlmostEqual(sink, 0.808889 / 10.8552 * 27 / 2, places=6)
@@ -174,8 +174,61 @@ class SubRatio(unittest.TestCase):
     def test_missing_or_garbled_rail_file_fails(self):
         for name in ("pump_rails_missing.txt", "pump_rails_garbled.txt", "no_such_file.txt"):
             with self.subTest(name=name), self.assertRaises(ValueError):
-                pump.read_rails(self.CASES / name)
+                pump.read_values(self.CASES / name, pump.RAIL_NAMES)
         with self.assertRaises(ValueError):
             pump.worst_ratio([])
         with self.assertRaises(ValueError):
             pump.sub_ratios(0.8e-6, np.nan, -0.8e-6, -10.8e-6)
+
+
+class ModeKick(unittest.TestCase):
+
+    START = 35e-9
+
+    def kick_run(self, step=0.0, pulse=0.0, drift=0.0, stop=240e-9):
+        """A run whose filter takes step volts 20 ns after START, of which pulse C come from the pump,
+        on top of drift volts a reference period."""
+        time = np.linspace(0, stop, int(round(stop / 0.1e-9)) + 1)
+        rise = np.clip((time - self.START - 20e-9) / 10e-9, 0, 1)
+        current = np.where((time >= self.START + 20e-9) & (time < self.START + 30e-9), pulse / 10e-9, 0.0)
+        wide = np.where(time < self.START, 1.2, 0.0)
+        level = 0.6 + step * rise + drift * time / pump.PERIOD
+        return {"time": time, "wide": wide, "vctrl": level, "vc1": level.copy(), "current": current}
+
+    def test_known_kick(self):
+        charge, step, pumped = pump.mode_kick(self.kick_run(1e-3, 50e-15), self.kick_run(stop=80e-9),
+                                              60e-12, 1.5e-12, self.START)
+        self.assertAlmostEqual(charge / 1e-15, 61.5, delta=0.01)
+        self.assertAlmostEqual(step / 1e-3, 1.0, delta=1e-6)
+        self.assertAlmostEqual(pumped / 1e-15, 50.0, delta=1.0)
+
+    def test_narrow_run_is_scaled_to_the_window_and_taken_out(self):
+        # 0.1 mV a period runs in both, 1 mV over the window
+        charge, step, _ = pump.mode_kick(self.kick_run(-1e-3, drift=0.1e-3), self.kick_run(drift=0.1e-3, stop=80e-9),
+                                         60e-12, 1.5e-12, self.START)
+        self.assertAlmostEqual(charge / 1e-15, -61.5, delta=0.01)
+        self.assertAlmostEqual(step / 1e-3, -1.0, delta=1e-6)
+        charge, _, _ = pump.mode_kick(self.kick_run(drift=0.1e-3), self.kick_run(stop=80e-9),
+                                      60e-12, 1.5e-12, self.START)
+        self.assertAlmostEqual(charge / 1e-15, 61.5, delta=0.01)
+
+    def test_switch_time(self):
+        run = self.kick_run()
+        self.assertAlmostEqual(pump.switch_time(run["time"], run["wide"], 1.2) / 1e-9, 35.0, delta=0.15)
+        with self.assertRaises(ValueError):
+            pump.switch_time(run["time"], np.full_like(run["time"], 1.2), 1.2)
+        twice = np.where((run["time"] > 100e-9) & (run["time"] < 120e-9), 1.2, run["wide"])
+        with self.assertRaises(ValueError):
+            pump.switch_time(run["time"], twice, 1.2)
+
+    def test_short_record_or_bad_capacitance_fails(self):
+        with self.assertRaises(ValueError):
+            pump.mode_kick(self.kick_run(stop=200e-9), self.kick_run(), 60e-12, 1.5e-12, self.START)
+        with self.assertRaises(ValueError):
+            pump.mode_kick(self.kick_run(), self.kick_run(stop=60e-9), 60e-12, 1.5e-12, self.START)
+        with self.assertRaises(ValueError):
+            pump.mode_kick(self.kick_run(), self.kick_run(), 0.0, 1.5e-12, self.START)
+        garbled = self.kick_run()
+        garbled["vc1"][500] = np.nan
+        with self.assertRaises(ValueError):
+            pump.mode_kick(garbled, self.kick_run(), 60e-12, 1.5e-12, self.START)

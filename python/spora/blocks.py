@@ -43,7 +43,7 @@ PUMP_INPUT      = "xcpload ib_cp ib_cp vdd vdd sg13_lv_pmos w=8u l=2u ng=2"
 # every state has one main and one sub leg on (see pump_table).
 PUMP_STATES     = {"up": (1, 0, 0), "down": (0, 1, 0), "idle": (0, 0, 0),
                    "up_wide": (1, 0, 1), "down_wide": (0, 1, 1)}
-SUB_SHARE       = 4 / 25
+SUB_SHARE       = 2 / 25
 SCALE_CODES     = 4
 PUMP_POINTS     = 5
 

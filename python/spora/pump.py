@@ -1,10 +1,10 @@
 # ==============================================================================
-#  pump.py                  pump static offset and sub-pump ratio
+#  pump.py                  pump offset, sub-pump ratio and mode kick
 # ==============================================================================
 
 import numpy as np
 
-from . import waves
+from . import edges, waves
 
 # ------------------------------------------------------------------------------
 #  Record layout of the pump bench
@@ -15,7 +15,7 @@ FIRST_EDGE = 2e-9
 ERROR = 200e-12
 HOLD_CAPACITANCE = 2e-12
 HOLD_RESISTANCE = 10e3
-CYCLES = 4
+CYCLES = 5
 GUARD = 1e-9
 
 # Two in-phase cycles are settled when their offsets differ by less than the
@@ -55,7 +55,7 @@ def cycle_charges(time, vctrl, current, cycles=CYCLES, period=PERIOD, first_edge
 def offset(charges, error=ERROR, settled=SETTLED, share=SETTLED_SHARE):
     """Static phase offset (s) and net pump current (A) from the cycle charges of one point.
 
-    The first cycle leaves the operating point and is not used, the two
+    The first cycles leave the operating point and are not used, the two
     before the last run in phase, and the last has the feedback edge error
     seconds late. The offset is the phase error at which the net
     charge is zero, positive for a feedback edge after the reference edge.
@@ -111,8 +111,8 @@ SUB_DESIGN_RATIO = 2 / 27
 RAIL_NAMES = ("source_sub", "source_main", "sink_sub", "sink_main")
 
 
-def read_rails(path, names=RAIL_NAMES):
-    """Currents (A) into vctrl from a file of 'name = value' lines, one for each name."""
+def read_values(path, names):
+    """Values from a file of 'name = value' lines, exactly one for each name."""
     try:
         with open(path, encoding="ascii") as handle:
             text = handle.read()
@@ -169,3 +169,51 @@ def worst_ratio(ratios):
     if ratios.ndim != 1 or ratios.size == 0 or not np.all(np.isfinite(ratios)):
         raise ValueError(f"finite ratios needed, got {ratios!r}")
     return float(ratios[np.argmax(np.abs(ratios - 1))])
+
+
+# ------------------------------------------------------------------------------
+#  Mode switch kick
+# ------------------------------------------------------------------------------
+# The charge that reaches the filter is read from its two capacitors, so that
+# the filter's own wide switch counts as well as the pump.
+
+KICK_WINDOW = 200e-9
+KICK_NAMES = ("c1", "c2")
+
+
+def switch_time(time, wide, vdd):
+    """The one falling crossing of vdd / 2 (s) of the wide control."""
+    times = edges.crossings(time, wide, vdd / 2, "fall")
+    if times.size != 1:
+        raise ValueError(f"wide falls {times.size} times, once expected")
+    return float(times[0])
+
+
+def change(time, value, start, stop):
+    """value at stop less value at start, inside the data."""
+    time, value = waves.check_trace(time, value)
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"window {start:.9g} to {stop:.9g} s lies outside the data "
+                         f"({time[0]:.9g} to {time[-1]:.9g} s)")
+    return float(np.interp(stop, time, value) - np.interp(start, time, value))
+
+
+def mode_kick(switched, narrow, c1, c2, start, window=KICK_WINDOW, period=PERIOD, periods=2):
+    """Filter charge (C), settled vctrl step (V) and pump charge (C) of the switch at start (s).
+
+    switched and narrow map time, vctrl, vc1 (the node of C1) and current
+    (the pump's current into the filter) to arrays of one run each. The
+    narrow run stands for the same window without the switch: its charge over
+    periods whole reference periods from start is scaled to the window.
+    """
+    if not (np.isfinite(c1) and np.isfinite(c2) and c1 > 0 and c2 > 0):
+        raise ValueError(f"filter capacitances {c1!r} and {c2!r} F are not both positive")
+    figures = []
+    for run, span, scale in ((switched, window, 1.0), (narrow, periods * period, window / (periods * period))):
+        stop = start + span
+        stored = (c1 * change(run["time"], run["vc1"], start, stop)
+                  + c2 * change(run["time"], run["vctrl"], start, stop))
+        pumped = waves.integral(run["time"], run["current"], start, stop)
+        figures.append(scale * np.array([stored, pumped]))
+    charge, pumped = figures[0] - figures[1]
+    return float(charge), float(charge / (c1 + c2)), float(pumped)
