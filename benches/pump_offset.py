@@ -18,7 +18,7 @@ COLUMNS = ["v(vctrl)", "v(xcp.dump)", "v(xcp.wdump)", "i(vhold)"]
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-    rails = pump.read_rails(folder / "pump_rails.txt")
+    rails = pump.read_values(folder / "pump_rails.txt", pump.RAIL_NAMES)
     source_ratio, sink_ratio = pump.sub_ratios(**rails)
     print(f"sub_ratio_source = {source_ratio:.4f}")
     print(f"sub_ratio_sink = {sink_ratio:.4f}")
