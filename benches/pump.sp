@@ -1,6 +1,6 @@
 SPORA charge pump static offset over the control window, narrow mode
 * ==============================================================================
-*  pump.sp                   pump static offset and dump error
+*  pump.sp                   pump static offset, dump error and sub ratio
 * ==============================================================================
 
 .include ../build/netlist/spora_bias.spice
@@ -41,7 +41,8 @@ xbias   pd ib_cp ib_vco vdd 0  spora_bias
 * ------------------------------------------------------------------------------
 * Five cycles: the first two leave the operating point, the next two run in
 * phase and are compared for settling, and in the last the feedback edge comes
-* 200 ps late, which gives the net pump current.
+* 200 ps late, which gives the net pump current. The dump follower takes about
+* two cycles to settle from the operating point to the pulses' charge.
 
 .param r0 = {start}
 .param r1 = {start + period}
@@ -74,6 +75,13 @@ xpwdnd  0 dn 0   0    sg13_lv_nmos w=4u l=0.13u ng=1
 xwup    up        0     cparasitic c=5f
 xwdn    dn        0     cparasitic c=5f
 
+* Rail runs only: Rforce ties up and dn to Vforce and overrides the PFD's
+* output stage, so the pump can be held with both pulses high. The transient
+* runs see 1 TOhm here.
+Vforce  force     0     0
+Rfup    force     up    1e12
+Rfdn    force     dn    1e12
+
 * ------------------------------------------------------------------------------
 *  Pump under test and vctrl hold
 * ------------------------------------------------------------------------------
@@ -90,7 +98,8 @@ Chold   vctrl     0     2p
 *  Runs
 * ------------------------------------------------------------------------------
 * Each vctrl point starts from its own operating point. The records go to
-* pump_point<k>.txt, for benches/pump_offset.py.
+* pump_point<k>.txt and the rail currents to pump_rails.txt, for
+* benches/pump_offset.py.
 
 .control
 set num_threads=1
@@ -98,12 +107,38 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
+* sub-pump ratio: vctrl held at each rail, idle and with up = dn = 1
+let supply = @vdd[dc]
+set vsupply = "$&supply"
+alter Rhold = 1
+alter Vhold dc = 0
+op
+let current = i(Vhold)
+echo "source_sub = $&current" > pump_rails.txt
+alter Rfup = 1
+alter Rfdn = 1
+alter Vforce dc = $vsupply
+op
+let current = i(Vhold)
+echo "source_main = $&current" >> pump_rails.txt
+alter Vhold dc = $vsupply
+op
+let current = i(Vhold)
+echo "sink_main = $&current" >> pump_rails.txt
+alter Vforce dc = 0
+alter Rfup = 1e12
+alter Rfdn = 1e12
+op
+let current = i(Vhold)
+echo "sink_sub = $&current" >> pump_rails.txt
+alter Rhold = 10e3
+
+* offset over the window
 alter Vhold dc = 0.35
 tran 10p 102n 0 400p
 wrdata pump_point0.txt v(vctrl) v(xcp.dump) v(xcp.wdump) i(Vhold)
-let supply = v(vdd)[0]
-let middle = supply / 2
-let top = supply - 0.35
+let middle = $vsupply / 2
+let top = $vsupply - 0.35
 set vmiddle = "$&middle"
 set vtop = "$&top"
 
