@@ -111,11 +111,11 @@ class Pumps(unittest.TestCase):
         return np.array(table)
 
     def test_legs_and_codes(self):
-        # 26 uA net, of which the sub pump's design share is 4/25
+        # 26 uA net, of which the sub pump's design share is 2/25
         result = blocks.pump_table(self.rows(), self.VCTRL)
         np.testing.assert_allclose(result["main_net"][:, 1], [20.8e-6, 23.4e-6, 27.3e-6, 31.2e-6])
         np.testing.assert_allclose(result["main"][0] - result["sub"][0], 20.8e-6)
-        np.testing.assert_allclose(result["sub"][3], 1.2 * 26e-6 * 4 / 25)
+        np.testing.assert_allclose(result["sub"][3], 1.2 * 26e-6 * 2 / 25)
         np.testing.assert_allclose(result["wide"][2] - result["sub"][2], 1.05 * 396e-6)
         np.testing.assert_allclose(result["sub_imbalance"], 0, atol=1e-18)
         np.testing.assert_allclose(result["main_imbalance"], 0, atol=1e-18)
