@@ -266,8 +266,13 @@ def model_parameters(corner, band, coeffs, tops, lock_vctrl, divider_delay):
     currents = blocks.pump_currents(corner)
     detected = blocks.detector(corner, lock_vctrl, code)
     filtered = blocks.filter_values(corner)
-    t_offset = blocks.static_offset(currents, code, lock_vctrl, detected["t_reset"])
-    values = blocks.model_parameters(corner, curves, currents, detected, filtered, t_offset, divider_delay)
+
+    # pump transfer one mode at a time, beside the settling run
+    transferred = blocks.pump_transfer(corner, lock_vctrl, code, band, jobs=1)
+    for line in blocks.transfer_figures(transferred, currents, code, lock_vctrl):
+        print(line)
+    values = blocks.model_parameters(corner, curves, currents, detected, filtered, transferred, divider_delay,
+                                     code, lock_vctrl)
     path = Path(corner["folder"]) / "model.params"
     blocks.write_parameters(path, values, f"SPORA loop model parameters at {corner['name']}, written by the loop\n"
                                           f"bench. Band {band} is fitted, the others are its curve moved to\n"
@@ -357,6 +362,7 @@ def main():
         print(f"model_error_{mode}_pct = {difference * 100:.2f}")
     if values is not None:
         print(f"model_t_offset_ps = {values['t_offset'] * 1e12:.2f}")
+        print(f"model_t_offset_wide_ps = {values['t_offset_wide'] * 1e12:.2f}")
         print(f"model_t_reset_ps = {values['t_reset'] * 1e12:.1f}")
 
     # CPU of the bench and its runs

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from spora import blocks, jitter, loopgain, model, ngspice, pll  # noqa: E402
+from spora import blocks, jitter, loopgain, model, ngspice, pll, transfer  # noqa: E402
 
 JOBS            = 2
 NOMINAL_RATIO   = 10
@@ -48,17 +48,25 @@ def measure_blocks(corner):
 
     # pumps, PFD and PWD, filter
     currents = blocks.pump_currents(corner)
-    code = 2
+    code = scale_code(NOMINAL_RATIO)
     for leg in ("main", "sub", "wide"):
         for scale in range(blocks.SCALE_CODES):
             print(f"block_i_{leg}{scale}_ua = {1e6 * blocks.at_vctrl(currents, leg, scale, vdd / 2):.3f}")
     detected = blocks.detector(corner, vctrl, code)
     t_offset = blocks.static_offset(currents, code, vctrl, detected["t_reset"])
     filtered = blocks.filter_values(corner)
+    dc_point(corner, vctrl, code)
+    before = cpu_minutes()
+    transferred = blocks.pump_transfer(corner, vctrl, code, band, jobs=JOBS)
+    for line in blocks.transfer_figures(transferred, currents, code, vctrl):
+        print(line)
+    print(f"# transfer_*: pump path on transistors, {transfer.CYCLES} cycles at each error, judged on the last "
+          f"{transfer.SETTLE_CYCLES}; {cpu_minutes() - before:.2f} CPU-minutes")
     print(f"block_reset_delay_ps = {detected['t_reset'] * 1e12:.1f}")
     print(f"block_quiet_threshold_ps = {detected['t_quiet'] * 1e12:.1f}")
     print(f"block_wide_threshold_ps = {detected['t_wide'] * 1e12:.1f}")
     print(f"block_static_offset_dc_ps = {t_offset * 1e12:.2f}")
+    print(f"block_static_offset_ps = {transferred['narrow']['fit'].lock * 1e12:.2f}")
     print(f"block_r_narrow_kohm = {filtered['r_narrow'] / 1e3:.4f}")
     print(f"block_r_wide_kohm = {filtered['r_wide'] / 1e3:.4f}")
     print(f"block_c1_pf = {filtered['c1'] * 1e12:.3f}")
@@ -66,12 +74,34 @@ def measure_blocks(corner):
     print(f"block_r_preset_kohm = {filtered['r_preset'] / 1e3:.3f}")
 
     # parameter file
-    values = blocks.model_parameters(corner, curves, currents, detected, filtered, t_offset, t_div)
+    values = blocks.model_parameters(corner, curves, currents, detected, filtered, transferred, t_div, code, vctrl)
     path = Path(corner["folder"]) / "model.params"
     blocks.write_parameters(path, values, f"SPORA loop model parameters at {corner['name']}\n"
                                           f"written by benches/model.py from the block runs beside it")
     return {"curves": curves, "points": points, "currents": currents, "detected": detected,
-            "filtered": filtered, "params": path, "values": values}
+            "filtered": filtered, "params": path, "values": values, "transferred": transferred,
+            "transfer_point": (code, vctrl)}
+
+
+def dc_point(corner, vctrl, code):
+    """Net pump currents at the lock point against the absolute currents read at the rails."""
+    measured = blocks.pump_dc_point(corner, vctrl, code)
+    errors = {}
+    for mode, result in measured.items():
+        for name, value in result["rails"].items():
+            print(f"pump_dc_{mode}_{name}_ua = {value * 1e6:.4f}")
+        print(f"pump_dc_{mode}_up_ua = {result['up'] * 1e6:.4f}")
+        print(f"pump_dc_{mode}_down_ua = {result['down'] * 1e6:.4f}")
+        rails = result["rails"]
+        share = (rails["sub_source"] + rails["sub_sink"]) / (rails["main_source"] + rails["main_sink"])
+        print(f"pump_dc_{mode}_sub_share = {share:.4f}")
+        for side, value in result["errors"].items():
+            print(f"pump_dc_{mode}_{side}_error_pct = {100 * value:.3f}")
+            errors[f"{mode} {side}"] = value
+    case, value = transfer.worst(errors)
+    print(f"# pump_dc_error_pct: DC run of the pump at the N = {NOMINAL_RATIO} lock point, net current with only up "
+          f"or only dn high against I_M - I_S from the rails, worst of both modes and sides ({case})")
+    print(f"pump_dc_error_pct = {100 * abs(value):.3f}")
 
 
 def scale_code(ratio):
@@ -104,22 +134,27 @@ def run_model(corner, measured):
     return {ratio: int(results[f"cold_n{ratio}"]["band"]) for ratio in RATIOS}
 
 
+def small_signal_gain(measured, mode, ratio, vctrl):
+    """Small-signal pump gain (A) of a mode at N and its lock vctrl."""
+    return blocks.small_signal_gain(measured["currents"], measured["transferred"], mode, scale_code(ratio), vctrl,
+                                    *measured["transfer_point"])
+
+
 def loop_margins(corner, measured, bands):
-    """Phase margins at N = 8, 10 and 12 and the loop-gain ratio over N = 8 to 12, both modes."""
+    """Phase margins at N = 8, 10 and 12 and the loop gain over N = 8 to 12, both modes, on the
+    small-signal pump gain."""
     vdd = corner["vdd"]
-    filtered, currents, curves = measured["filtered"], measured["currents"], measured["curves"]
+    filtered, curves = measured["filtered"], measured["curves"]
     delay = 1 / (2 * pll.REFERENCE_HZ)
-    modes = {"narrow": ("main", filtered["r_narrow"], loopgain.NOMINAL_NARROW),
-             "wide": ("wide", filtered["r_wide"], loopgain.NOMINAL_WIDE)}
+    modes = {"narrow": (filtered["r_narrow"], loopgain.NOMINAL_NARROW),
+             "wide": (filtered["r_wide"], loopgain.NOMINAL_WIDE)}
     margins = {mode: {} for mode in modes}
     ratios = {mode: {} for mode in modes}
     for ratio in range(8, 13):
         band = bands.get(ratio, measured["points"][ratio][0])
         vctrl, kvco = blocks.lock_point(curves, band, ratio, vdd)
-        code = scale_code(ratio)
-        sub = blocks.at_vctrl(currents, "sub", code, vctrl)
-        for mode, (leg, resistance, nominal) in modes.items():
-            i_eff = blocks.at_vctrl(currents, leg, code, vctrl) - sub
+        for mode, (resistance, nominal) in modes.items():
+            i_eff = small_signal_gain(measured, mode, ratio, vctrl)
             ratios[mode][ratio] = loopgain.gain_ratio(i_eff, resistance, kvco, ratio, nominal)
             if ratio in RATIOS:
                 margins[mode][ratio] = loopgain.margin(i_eff, resistance, filtered["c1"], filtered["c2"],
@@ -133,6 +168,11 @@ def loop_margins(corner, measured, bands):
         for ratio, (frequency, degrees) in margins[mode].items():
             print(f"model_crossover_{mode}_n{ratio}_mhz = {frequency / 1e6:.3f}")
             print(f"model_margin_{mode}_n{ratio}_deg = {degrees:.2f}")
+    every = [value for mode in modes for value in ratios[mode].values()]
+    print("# loop_gain_min and loop_gain_max: I_eff R K_VCO / N over its design value with the small-signal "
+          "pump gain, K_VCO at the lock point of the model's band, N = 8 to 12 in both modes")
+    print(f"loop_gain_min = {min(every):.3f}")
+    print(f"loop_gain_max = {max(every):.3f}")
     print("# pm_narrow_deg and pm_wide_deg: continuous-time loop of the model's parameters with the T/2 "
           "sampling delay, at the band the model's search took and its lock point, worst of N = 8, 10 and 12")
     print(f"pm_narrow_deg = {loopgain.worst(margins['narrow'])[1][1]:.2f}")
@@ -146,10 +186,9 @@ def jitter_budget(corner, measured, bands):
     ratio = NOMINAL_RATIO
     band = bands[ratio]
     vctrl, kvco = blocks.lock_point(measured["curves"], band, ratio, vdd)
-    code = scale_code(ratio)
-    currents, filtered = measured["currents"], measured["filtered"]
-    i_eff = blocks.at_vctrl(currents, "main", code, vctrl) - blocks.at_vctrl(currents, "sub", code, vctrl)
-    loop = {"i_eff": i_eff, "r": filtered["r_narrow"], "c1": filtered["c1"], "c2": filtered["c2"],
+    filtered = measured["filtered"]
+    loop = {"i_eff": small_signal_gain(measured, "narrow", ratio, vctrl), "r": filtered["r_narrow"],
+            "c1": filtered["c1"], "c2": filtered["c2"],
             "kvco": kvco, "ratio": ratio, "delay": 1 / (2 * pll.REFERENCE_HZ)}
     result = jitter.estimate(corner, band, vctrl, loop, measured["detected"]["t_reset"], jobs=JOBS)
     jitter.write_table(Path(corner["folder"]) / "phase_noise.txt", result, corner["name"])
@@ -201,7 +240,8 @@ def main():
     jitter_budget(corner, measured, bands)
     spent.append(cpu_minutes())
     print(f"# CPU minutes: block runs {spent[0]:.2f}, model runs {spent[1] - spent[0]:.2f}, "
-          f"jitter runs {spent[2] - spent[1]:.2f}, in all {spent[2]:.2f}")
+          f"jitter runs {spent[2] - spent[1]:.2f}")
+    print(f"cpu_minutes = {spent[2]:.2f}")
 
 
 if __name__ == "__main__":

@@ -24,7 +24,8 @@ module spora_pll_model (
     //  Parameters
     // ==========================================================================
 
-    localparam int PARAM_COUNT = 39;
+    localparam int PARAM_COUNT = 48;
+    localparam int TABLE_SIZE  = 8;
 
     // The cascoded pumps lose their current within this distance of a rail,
     // 0.1 V outside the control window.
@@ -38,12 +39,17 @@ module spora_pll_model (
         "f_ref", "vdd", "v_bottom", "v_middle", "v_top", "r_preset",
         "band0_c0", "band0_c1", "band0_c2", "band1_c0", "band1_c1", "band1_c2",
         "band2_c0", "band2_c1", "band2_c2", "band3_c0", "band3_c1", "band3_c2",
-        "i_main0", "i_main1", "i_main2", "i_main3",
-        "i_sub0", "i_sub1", "i_sub2", "i_sub3",
-        "i_wide0", "i_wide1", "i_wide2", "i_wide3",
+        "g_narrow0", "g_narrow1", "g_narrow2", "g_narrow3",
+        "g_wide0", "g_wide1", "g_wide2", "g_wide3",
         "t_offset", "r_narrow", "r_wide", "c1", "c2",
-        "t_reset", "t_quiet", "t_wide", "t_div"
+        "t_reset", "t_quiet", "t_wide", "t_div", "t_offset_wide",
+        "x_narrow_m200", "x_narrow_m100", "x_narrow_m50", "x_narrow_p50", "x_narrow_p100", "x_narrow_p200",
+        "x_wide_m200", "x_wide_m100", "x_wide_m50", "x_wide_p50", "x_wide_p100", "x_wide_p200"
     };
+
+    // Errors (s) of the excess table. The pump follows its small-signal line
+    // between the two inner points, where the excess is zero.
+    real table_errors [0:TABLE_SIZE-1] = '{-200e-12, -100e-12, -50e-12, -20e-12, 20e-12, 50e-12, 100e-12, 200e-12};
 
     real f_ref;
     real vdd;
@@ -54,10 +60,10 @@ module spora_pll_model (
     real band_c0 [0:3];
     real band_c1 [0:3];
     real band_c2 [0:3];
-    real i_main [0:3];
-    real i_sub [0:3];
-    real i_wide [0:3];
+    real g_narrow [0:3];
+    real g_wide [0:3];
     real t_offset;
+    real t_offset_wide;
     real r_narrow;
     real r_wide;
     real c1;
@@ -67,8 +73,13 @@ module spora_pll_model (
     real t_wide;
     real t_div;
 
-    // sub-pump imbalance that gives t_offset in narrow lock, per scale code
-    real i_imbalance [0:3];
+    // charge beyond the small-signal line (s of error at the gain), by mode
+    real excess_narrow [0:TABLE_SIZE-1];
+    real excess_wide [0:TABLE_SIZE-1];
+
+    // steady current that puts each mode's lock at its offset, per scale code
+    real imbalance_narrow [0:3];
+    real imbalance_wide [0:3];
 
     // ==========================================================================
     //  State
@@ -194,22 +205,34 @@ module spora_pll_model (
         v_top    = values[4];
         r_preset = values[5];
         for (int k = 0; k < 4; k++) begin
-            band_c0[k] = values[6 + 3 * k];
-            band_c1[k] = values[7 + 3 * k];
-            band_c2[k] = values[8 + 3 * k];
-            i_main[k]  = values[18 + k];
-            i_sub[k]   = values[22 + k];
-            i_wide[k]  = values[26 + k];
+            band_c0[k]  = values[6 + 3 * k];
+            band_c1[k]  = values[7 + 3 * k];
+            band_c2[k]  = values[8 + 3 * k];
+            g_narrow[k] = values[18 + k];
+            g_wide[k]   = values[22 + k];
         end
-        t_offset = values[30];
-        r_narrow = values[31];
-        r_wide   = values[32];
-        c1       = values[33];
-        c2       = values[34];
-        t_reset  = values[35];
-        t_quiet  = values[36];
-        t_wide   = values[37];
-        t_div    = values[38];
+        t_offset      = values[26];
+        r_narrow      = values[27];
+        r_wide        = values[28];
+        c1            = values[29];
+        c2            = values[30];
+        t_reset       = values[31];
+        t_quiet       = values[32];
+        t_wide        = values[33];
+        t_div         = values[34];
+        t_offset_wide = values[35];
+
+        // table rows at -200, -100 and -50 ps, zeros at -20 and 20 ps, then 50, 100 and 200 ps
+        for (int i = 0; i < TABLE_SIZE; i++) begin
+            excess_narrow[i] = 0.0;
+            excess_wide[i]   = 0.0;
+        end
+        for (int i = 0; i < 3; i++) begin
+            excess_narrow[i]     = values[36 + i];
+            excess_narrow[i + 5] = values[39 + i];
+            excess_wide[i]       = values[42 + i];
+            excess_wide[i + 5]   = values[45 + i];
+        end
         check_params();
     endtask
 
@@ -238,11 +261,18 @@ module spora_pll_model (
                    t_reset, t_quiet, t_wide);
         if (!(t_div >= 0.0 && t_div < period / 2)) $fatal(1, "model: t_div = %g s out of range", t_div);
         if (!(t_offset > -period / 8 && t_offset < period / 8)) $fatal(1, "model: t_offset = %g s out of range", t_offset);
+        if (!(t_offset_wide > -period / 8 && t_offset_wide < period / 8))
+            $fatal(1, "model: t_offset_wide = %g s out of range", t_offset_wide);
+        for (int i = 0; i < TABLE_SIZE; i++)
+            if (!(excess_narrow[i] > -period / 4 && excess_narrow[i] < period / 4 &&
+                  excess_wide[i] > -period / 4 && excess_wide[i] < period / 4))
+                $fatal(1, "model: pump excess at %0.0f ps out of range (narrow %g, wide %g s)",
+                       table_errors[i] * 1e12, excess_narrow[i], excess_wide[i]);
 
         for (int k = 0; k < 4; k++) begin
-            if (!(i_sub[k] > 0.0 && i_sub[k] < i_main[k] && i_main[k] < i_wide[k] && i_wide[k] < 1e-2))
-                $fatal(1, "model: pump currents at scale code %0d not ordered (sub %g, main %g, wide %g A)",
-                       k, i_sub[k], i_main[k], i_wide[k]);
+            if (!(g_narrow[k] > 0.0 && g_narrow[k] < g_wide[k] && g_wide[k] < 1e-2))
+                $fatal(1, "model: pump gains at scale code %0d not ordered (narrow %g, wide %g A)",
+                       k, g_narrow[k], g_wide[k]);
 
             // positive over the supply, rising over the window
             vertex = band_c2[k] != 0.0 ? -band_c1[k] / (2.0 * band_c2[k]) : -1.0;
@@ -255,9 +285,10 @@ module spora_pll_model (
                           band_freq(k, v_top) <= band_freq(k - 1, v_top)))
                 $fatal(1, "model: band %0d not above band %0d", k, k - 1);
 
-            // Balance the charge of a cycle at t_offset in narrow mode: the
-            // sub pump's sink runs t_offset longer than its source.
-            i_imbalance[k] = -t_offset * (i_main[k] - i_sub[k]) / (period - t_reset - t_offset / 2.0);
+            // Balance the charge of a cycle at each mode's offset: the steady
+            // current flows while its side of the PFD is idle.
+            imbalance_narrow[k] = -t_offset * g_narrow[k] / (period - t_reset - t_offset / 2.0);
+            imbalance_wide[k]   = -t_offset_wide * g_wide[k] / (period - t_reset - t_offset_wide / 2.0);
         end
     endtask
 
@@ -459,13 +490,13 @@ module spora_pll_model (
     // pump current, filter and ring for the present inputs
     task automatic update_conditions();
         int  scale;
-        real main;
-        real sub;
+        real gain;
+        real imbalance;
         real v;
 
-        scale = (^cp_scale === 1'bx) ? 0 : int'(cp_scale);
-        main  = (bw_wide === 1'b0) ? i_main[scale] : i_wide[scale];
-        sub   = i_sub[scale];
+        scale     = (^cp_scale === 1'bx) ? 0 : int'(cp_scale);
+        gain      = (bw_wide === 1'b0) ? g_narrow[scale] : g_wide[scale];
+        imbalance = (bw_wide === 1'b0) ? imbalance_narrow[scale] : imbalance_wide[scale];
 
         // The pump path latches pump_en only while the PFD is idle, and
         // clears it at once.
@@ -474,10 +505,10 @@ module spora_pll_model (
 
         current = 0.0;
         if (pump_on) begin
-            if (up)  current += main;
-            if (dn)  current -= main;
-            if (!up) current += sub + i_imbalance[scale] / 2.0;
-            if (!dn) current -= sub - i_imbalance[scale] / 2.0;
+            if (up)  current += gain;
+            if (dn)  current -= gain;
+            if (!up) current += imbalance / 2.0;
+            if (!dn) current += imbalance / 2.0;
         end
         // The margin keeps an edge rounded to the time step from firing again.
         v = vctrl_now();
@@ -557,6 +588,36 @@ module spora_pll_model (
     //  PFD and PWD
     // ==========================================================================
 
+    function automatic real excess_entry(input bit wide, input int i);
+        return wide ? excess_wide[i] : excess_narrow[i];
+    endfunction
+
+    // excess (s of error) at a pair's error, held beyond the outer points
+    function automatic real excess_at(input bit wide, input real error);
+        if (error <= table_errors[0]) return excess_entry(wide, 0);
+        for (int i = 1; i < TABLE_SIZE; i++)
+            if (error <= table_errors[i])
+                return excess_entry(wide, i - 1) + (excess_entry(wide, i) - excess_entry(wide, i - 1))
+                       * (error - table_errors[i - 1]) / (table_errors[i] - table_errors[i - 1]);
+        return excess_entry(wide, TABLE_SIZE - 1);
+    endfunction
+
+    // The charge beyond the small-signal line goes into C2 when the pulse
+    // pair ends, the first moment its error is known.
+    task automatic deliver_excess(input real error);
+        int  scale;
+        bit  wide;
+        real dq;
+        real v;
+        scale = (^cp_scale === 1'bx) ? 0 : int'(cp_scale);
+        wide  = bw_wide !== 1'b0;
+        dq    = (wide ? g_wide[scale] : g_narrow[scale]) * excess_at(wide, error);
+        v     = vctrl_now();
+        if ((dq > 0.0 && v >= vdd - HEADROOM) || (dq < 0.0 && v <= HEADROOM)) return;
+        charge += dq;
+        split  += dq / c2;
+    endtask
+
     task automatic start_reset();
         resetting = 1'b1;
         reset_serial++;
@@ -605,6 +666,7 @@ module spora_pll_model (
             pair_time  = ref_edge;
             pair_error = fb_edge - ref_edge;
             pair_width = last_width;
+            if (pump_on) deliver_excess(pair_error);
             if (lock === 1'b1 && last_width > ref_period) begin
                 assertion_failures++;
                 $display("ASSERTION  model: %0.3f ns pulse while locked at %0.3f ns", last_width * 1e9, $realtime);

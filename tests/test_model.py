@@ -85,5 +85,45 @@ class Run(unittest.TestCase):
             model.run(Path(folder) / "none.params", "cold", folder, "cold")
 
 
+class Table(unittest.TestCase):
+
+    # The pump's charge beyond its small-signal line comes from the excess
+    # table. A positive excess at large errors pulls a late feedback edge in
+    # faster, a negative one slower, and inside 20 ps the table has no say.
+
+    def step(self, folder, name, phase_ps, excess_ps):
+        text = (CASES / "model_typical.params").read_text()
+        lines = []
+        for line in text.splitlines():
+            fields = line.split()
+            if len(fields) == 2 and fields[0] in ("x_narrow_p50", "x_narrow_p100", "x_narrow_p200"):
+                line = f"{fields[0]} {excess_ps * 1e-12:g}"
+            lines.append(line)
+        path = Path(folder) / f"{name}.params"
+        path.write_text("\n".join(lines) + "\n")
+        values = model.run(path, "step", folder, name, ratio=10, trace=True,
+                           plusargs=("mode=narrow", f"phase_ps={phase_ps}", "cycles=200"))
+        return values["trace"]["error"]
+
+    def test_excess_sign_at_large_errors(self):
+        with tempfile.TemporaryDirectory() as folder:
+            plain = self.step(folder, "plain", 200, 0)
+            more = self.step(folder, "more", 200, 60)
+            less = self.step(folder, "less", 200, -60)
+        self.assertAlmostEqual(plain[0], more[0], delta=1e-15)
+        self.assertLess(more[1], plain[1])
+        self.assertGreater(less[1], plain[1])
+
+    def test_no_excess_inside_20_ps(self):
+        with tempfile.TemporaryDirectory() as folder:
+            plain = self.step(folder, "plain", 15, 0)
+            more = self.step(folder, "more", 15, 60)
+        np.testing.assert_allclose(more, plain, rtol=0, atol=1e-16)
+
+    def test_out_of_range_excess_fails(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(model.ModelError):
+            self.step(folder, "wild", 200, 20000)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import edges, fit, ngspice, pll, waves
+from . import edges, fit, ngspice, pll, timing, transfer, waves
 
 # ------------------------------------------------------------------------------
 #  Settings
@@ -406,6 +406,225 @@ def at_vctrl(currents, leg, code, vctrl):
 
 
 # ------------------------------------------------------------------------------
+#  Pump transfer
+# ------------------------------------------------------------------------------
+# The pump path of the core (bias, PFD, PWD, pump enable, pumps, filter) with
+# the mode forced, its filter charged to the lock vctrl and the replica bias
+# as its load. Reference and feedback come through 1 kOhm into kit buffers,
+# with edges placed cycle by cycle by the error plan. The pump's charge is
+# read at the path's ammeter, and the error at the PFD inputs.
+
+TRANSFER_START  = 6e-9
+TRANSFER_STEP   = 0.25e-9
+TRANSFER_TRTOL  = 1
+PROBE           = "i(v.xpath.vprobe)"
+TRANSFER_TRACED = [PROBE, "v(ref)", "v(fb)", "v(vctrl)"]
+MODES           = ("narrow", "wide")
+
+
+def edge_source(name, vdd, rises, period):
+    """A clock with rising edges at the given times (s), through 1 kOhm into a kit buffer."""
+    corners = ["0 0"]
+    for rise in rises:
+        fall = rise + period / 2
+        corners += [f"{rise - pll.EDGE_S / 2:.6e} 0", f"{rise + pll.EDGE_S / 2:.6e} {vdd}",
+                    f"{fall - pll.EDGE_S / 2:.6e} {vdd}", f"{fall + pll.EDGE_S / 2:.6e} 0"]
+    lines = [f"v{name}src {name}src 0 pwl("]
+    for index in range(0, len(corners), 6):
+        lines.append("+ " + " ".join(corners[index:index + 6]))
+    lines[-1] += ")"
+    return "\n".join(lines) + (f"\nr{name}src {name}src {name}in {pll.SOURCE_OHM}"
+                               f"\nx{name}buf {name} {name}in vdd 0 sg13g2_buf_2")
+
+
+def transfer_edges(period=1 / pll.REFERENCE_HZ):
+    """Reference and feedback source edges (s) of the error plan, and each cycle's nominal error."""
+    nominals = np.array(transfer.plan())
+    ref = TRANSFER_START + period * np.arange(nominals.size)
+    return ref, ref + nominals, nominals
+
+
+def transfer_deck(corner, mode, vctrl, code, band, step=TRANSFER_STEP, tolerance=TRANSFER_TRTOL):
+    vdd = corner["vdd"]
+    period = 1 / pll.REFERENCE_HZ
+    ref, fb, _ = transfer_edges(period)
+    levels = {"pd": 0, "en": 1, "wide": int(mode == "wide"), "preset": 0, "level1": 0, "level0": 1,
+              "scale1": code >> 1, "scale0": code & 1, "band1": band >> 1, "band0": band & 1}
+    controls = "\n".join(f"v{node} {node} 0 {vdd * level}" for node, level in levels.items())
+    stop = ref[-1] + 0.8 * period
+    return f"""* pump transfer, {mode} mode
+{pll.includes(corner, "spora_core")}
+
+{pll.supplies(vdd)}
+
+* reference and feedback by the error plan
+{edge_source("ref", vdd, ref, period)}
+{edge_source("fb", vdd, fb, period)}
+
+* controls held: pumps on, mode forced, no preset
+{controls}
+
+* pump path, replica bias as the filter's load
+xpath ref fb pd en wide preset level1 level0 scale1 scale0 up dn quiet wpulse vctrl ib_vco vdd 0 spora_pump_path
+xvcobias vctrl band1 band0 pd ib_vco vbp vbn vdd 0 spora_vco_bias
+
+{pll.initial_conditions("xpath", vctrl, vdd)}
+.option trtol={tolerance}
+.tran 10p {stop:.6e} 0 {step:.3e}
+
+{control(f"transfer_{mode}", TRANSFER_TRACED, "run")}"""
+
+
+def transfer_record(table, vdd, period=1 / pll.REFERENCE_HZ):
+    """Nominal errors, PFD-input errors (s) and pump charges (C) of every cycle of a transfer run."""
+    ref_sources, _, nominals = transfer_edges(period)
+    ref = pll.rising(table, "v(ref)", vdd, nominals.size)
+    fb = pll.rising(table, "v(fb)", vdd, nominals.size)
+    if ref.size != nominals.size or fb.size != nominals.size:
+        raise ngspice.SimulationError(f"transfer run gave {ref.size} reference and {fb.size} feedback edges, "
+                                      f"{nominals.size} expected")
+    errors = timing.time_error(ref, fb)
+    charges = transfer.cycle_charges(table["time"], table[PROBE], ref_sources, period)
+    return nominals, errors, charges
+
+
+def pump_transfer(corner, vctrl, code, band, jobs=2, modes=MODES):
+    """Pump charge a cycle against phase error in each mode, fitted.
+
+    Returns {mode: {"record", "fit", "excess", "table", "unsettled", "skew",
+    "scatter", "drift"}}. A line with no gain or with a residual above its
+    bound, or a lock point far outside the small-signal points, raises.
+    Points whose charge has not settled are listed, for the bench to judge.
+    """
+    folder, vdd = Path(corner["folder"]), corner["vdd"]
+    decks = {f"transfer_{mode}": transfer_deck(corner, mode, vctrl, code, band) for mode in modes}
+    run_all(decks, folder, jobs)
+
+    results = {}
+    for mode in modes:
+        table = waves.read_table(folder / f"transfer_{mode}.txt", TRANSFER_TRACED)
+        nominals, errors, charges = transfer_record(table, vdd)
+        record = transfer.points(nominals, errors, charges)
+        fitted = transfer.small_signal(record)
+        try:
+            transfer.check(fitted)
+        except ValueError as error:
+            raise ngspice.SimulationError(f"{mode} pump transfer: {error}") from None
+        offsets = errors - nominals
+        quiet = np.interp(transfer_edges()[0] + 0.75 / pll.REFERENCE_HZ, table["time"], table["v(vctrl)"])
+        results[mode] = {"record": record, "fit": fitted, "excess": transfer.excess(record, fitted),
+                         "table": transfer.table(record, fitted),
+                         "unsettled": transfer.unsettled(record, fitted.gain), "skew": float(np.mean(offsets)),
+                         "scatter": float(np.max(np.abs(offsets - np.mean(offsets)))),
+                         "drift": float(np.ptp(quiet))}
+    return results
+
+
+def transfer_figures(transferred, currents, code, vctrl):
+    """Printable figures of a pump transfer, as `name = value` lines."""
+    lines = []
+    for mode, result in transferred.items():
+        fitted = result["fit"]
+        leg = "main" if mode == "narrow" else "wide"
+        direct = at_vctrl(currents, leg, code, vctrl) - at_vctrl(currents, "sub", code, vctrl)
+        name = f"transfer_{mode}"
+        lines += [f"{name}_gain_ua = {fitted.gain * 1e6:.4f}",
+                  f"{name}_gain_over_dc = {fitted.gain / direct:.4f}",
+                  f"{name}_lock_ps = {fitted.lock * 1e12:.3f}",
+                  f"{name}_residual_pct = {100 * fitted.residual:.3f}",
+                  f"{name}_all_points_gain_ua = {transfer.all_points_gain(result['record']) * 1e6:.4f}",
+                  f"{name}_skew_ps = {result['skew'] * 1e12:.3f}",
+                  f"{name}_vctrl_drift_mv = {result['drift'] * 1e3:.3f}",
+                  f"{name}_unsettled_points = {len(result['unsettled'])}"]
+        for point in result["record"]:
+            tag = TABLE_TAGS.get(round(point.nominal * 1e12), f"{'m' if point.nominal < 0 else 'p'}"
+                                                              f"{abs(round(point.nominal * 1e12))}")
+            drift, scatter, _ = transfer.settling(point, fitted.gain)
+            lines += [f"{name}_{tag}_error_ps = {point.error * 1e12:.3f}",
+                      f"{name}_{tag}_charge_fc = {point.charge * 1e15:.4f}",
+                      f"{name}_{tag}_drift_ps = {drift * 1e12:.3f}"]
+        for nominal, value in result["table"].items():
+            lines.append(f"{name}_x_{TABLE_TAGS[nominal]}_ps = {value * 1e12:.3f}")
+        if result["unsettled"]:
+            lines.append(f"# {mode} transfer not settled at {', '.join(f'{value} ps' for value in result['unsettled'])}")
+    lines.append(f"transfer_unsettled_points = {sum(len(result['unsettled']) for result in transferred.values())}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+#  DC point
+# ------------------------------------------------------------------------------
+# Every switch state steers one main and one sub leg into vctrl, so at the
+# lock point only differences show. With vctrl at a rail the opposite side
+# carries no current: at vdd the idle state gives the sub sink and up and dn
+# both high the main sink, and at 0 V the same states give the sources.
+
+DC_STATES       = {"idle": (0, 0), "both": (1, 1), "up": (1, 0), "down": (0, 1)}
+
+
+def dc_point_deck(corner, vctrl, code):
+    vdd = corner["vdd"]
+    cases = []
+    for mode in MODES:
+        for place, level, states in (("top", vdd, ("idle", "both")), ("bottom", 0.0, ("idle", "both")),
+                                     ("lock", vctrl, ("up", "down"))):
+            cases += [(f"{mode}_{state}_{place}", int(mode == "wide"), *DC_STATES[state], level)
+                      for state in states]
+    lines = []
+    for name, wide, up, dn, level in cases:
+        lines += [f"alter vwide dc = {vdd * wide}", f"alter vup dc = {vdd * up}", f"alter vdn dc = {vdd * dn}",
+                  f"alter vhold dc = {level:.6f}", "op", f"let current = i(vhold)", f'echo "{name} = $&current"']
+    body = "\n".join(lines)
+    return f"""* pump DC point
+{pll.includes(corner)}
+
+{pll.supplies(vdd)}
+xbias 0 ib_cp ib_vco vdd 0 spora_bias
+xvcoload ib_vco ib_vco vdd vdd sg13_lv_pmos w=8u l=2u ng=2
+
+* switch levels, vctrl held
+vup up 0 0
+vdn dn 0 0
+vwide wide 0 0
+xcp up dn wide vdd {rail(code >> 1)} {rail(code & 1)} ib_cp icp vdd 0 spora_cp
+vhold icp 0 {vctrl:.6f}
+
+* as in the pump current sweep, for the slow corner's singular matrix
+.options rshunt=1e12
+
+.control
+set num_threads=1
+{body}
+.endc
+.end
+"""
+
+
+def pump_dc_point(corner, vctrl, code):
+    """Absolute pump currents from the rails and the net currents at vctrl, both modes.
+
+    Returns {mode: {"rails": {...}, "up": A, "down": A, "errors": {...}}},
+    currents into vctrl positive.
+    """
+    log = ngspice.run(dc_point_deck(corner, vctrl, code), Path(corner["folder"]), "dc_point")
+    names = [f"{mode}_{state}_{place}" for mode in MODES
+             for state, place in (("idle", "top"), ("both", "top"), ("idle", "bottom"), ("both", "bottom"),
+                                  ("up", "lock"), ("down", "lock"))]
+    values = printed(log, names)
+    result = {}
+    for mode in MODES:
+        rails = {"sub_sink": -values[f"{mode}_idle_top"], "main_sink": -values[f"{mode}_both_top"],
+                 "sub_source": values[f"{mode}_idle_bottom"], "main_source": values[f"{mode}_both_bottom"]}
+        up, down = values[f"{mode}_up_lock"], values[f"{mode}_down_lock"]
+        try:
+            errors = transfer.dc_errors(rails, up, down)
+        except ValueError as error:
+            raise ngspice.SimulationError(f"{mode} pump DC point: {error}") from None
+        result[mode] = {"rails": rails, "up": up, "down": down, "errors": errors}
+    return result
+
+
+# ------------------------------------------------------------------------------
 #  PFD reset delay and PWD thresholds
 # ------------------------------------------------------------------------------
 # One transient serves both. The PFD drives the PWD and the pump, which runs
@@ -737,30 +956,48 @@ def filter_values(corner):
 #  Parameter file
 # ------------------------------------------------------------------------------
 
+TABLE_TAGS      = {-200: "m200", -100: "m100", -50: "m50", 50: "p50", 100: "p100", 200: "p200"}
 PARAMETER_NAMES = (["f_ref", "vdd", "v_bottom", "v_middle", "v_top", "r_preset"]
                    + [f"band{band}_c{order}" for band in range(BANDS) for order in range(3)]
-                   + [f"i_{leg}{code}" for leg in ("main", "sub", "wide") for code in range(SCALE_CODES)]
-                   + ["t_offset", "r_narrow", "r_wide", "c1", "c2", "t_reset", "t_quiet", "t_wide", "t_div"])
+                   + [f"g_{mode}{code}" for mode in MODES for code in range(SCALE_CODES)]
+                   + ["t_offset", "r_narrow", "r_wide", "c1", "c2", "t_reset", "t_quiet", "t_wide", "t_div",
+                      "t_offset_wide"]
+                   + [f"x_{mode}_{tag}" for mode in MODES for tag in TABLE_TAGS.values()])
 
 
-def model_parameters(corner, curves, currents, detected, filtered, t_offset, t_div):
+def small_signal_gain(currents, transferred, mode, code, vctrl, transfer_code, transfer_vctrl):
+    """Small-signal pump gain (A) of a mode at a scale code and vctrl.
+
+    The transfer run gives it at one code and vctrl. Other points follow the
+    DC net current of that mode's legs, since the scale code and vctrl move
+    the pump's currents and leave the PFD's and switches' timing as it is.
+    """
+    leg = "main" if mode == "narrow" else "wide"
+    net = [at_vctrl(currents, leg, point[0], point[1]) - at_vctrl(currents, "sub", point[0], point[1])
+           for point in ((code, vctrl), (transfer_code, transfer_vctrl))]
+    return transferred[mode]["fit"].gain * net[0] / net[1]
+
+
+def model_parameters(corner, curves, currents, detected, filtered, transferred, t_div, code, vctrl):
     """The model's parameters from the block measurements, keyed as in the parameter file.
 
-    Pump currents are taken at the middle of the control window.
+    transferred is the pump transfer at scale code and vctrl. The other
+    scale codes' gains follow it at the same vctrl.
     """
     vdd = corner["vdd"]
-    middle = vdd / 2
     values = {"f_ref": pll.REFERENCE_HZ, "vdd": vdd, "v_bottom": filtered["v_bottom"],
               "v_middle": filtered["v_middle"], "v_top": filtered["v_top"], "r_preset": filtered["r_preset"]}
     for band in range(BANDS):
         for order, coefficient in enumerate(curves[band]["coeffs"]):
             values[f"band{band}_c{order}"] = coefficient
-    for leg in ("main", "sub", "wide"):
-        for code in range(SCALE_CODES):
-            values[f"i_{leg}{code}"] = at_vctrl(currents, leg, code, middle)
-    values.update(t_offset=t_offset, r_narrow=filtered["r_narrow"], r_wide=filtered["r_wide"],
-                  c1=filtered["c1"], c2=filtered["c2"], t_reset=detected["t_reset"],
-                  t_quiet=detected["t_quiet"], t_wide=detected["t_wide"], t_div=t_div)
+    for mode in MODES:
+        for other in range(SCALE_CODES):
+            values[f"g_{mode}{other}"] = small_signal_gain(currents, transferred, mode, other, vctrl, code, vctrl)
+        for nominal, tag in TABLE_TAGS.items():
+            values[f"x_{mode}_{tag}"] = transferred[mode]["table"][nominal]
+    values.update(t_offset=transferred["narrow"]["fit"].lock, t_offset_wide=transferred["wide"]["fit"].lock,
+                  r_narrow=filtered["r_narrow"], r_wide=filtered["r_wide"], c1=filtered["c1"], c2=filtered["c2"],
+                  t_reset=detected["t_reset"], t_quiet=detected["t_quiet"], t_wide=detected["t_wide"], t_div=t_div)
     return values
 
 
@@ -775,7 +1012,7 @@ def write_parameters(path, values, title):
         value = float(values[name])
         if not math.isfinite(value):
             raise ValueError(f"parameter {name} is not finite")
-        lines.append(f"{name:<12}{value:.9g}")
+        lines.append(f"{name:<14} {value:.9g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
