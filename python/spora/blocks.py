@@ -492,9 +492,9 @@ def pump_transfer(corner, vctrl, code, band, jobs=2, modes=MODES):
     """Pump charge a cycle against phase error in each mode, fitted.
 
     Returns {mode: {"record", "fit", "excess", "table", "unsettled", "skew",
-    "scatter", "drift"}}. A line with no gain or with a residual above its
-    bound, or a lock point far outside the small-signal points, raises.
-    Points whose charge has not settled are listed, for the bench to judge.
+    "scatter", "drift"}}. A line with no gain, or a lock point far outside
+    the small-signal points, raises. The residual and the points whose
+    charge has not settled are left for the bench to judge.
     """
     folder, vdd = Path(corner["folder"]), corner["vdd"]
     decks = {f"transfer_{mode}": transfer_deck(corner, mode, vctrl, code, band) for mode in modes}
@@ -548,6 +548,7 @@ def transfer_figures(transferred, currents, code, vctrl):
         if result["unsettled"]:
             lines.append(f"# {mode} transfer not settled at {', '.join(f'{value} ps' for value in result['unsettled'])}")
     lines.append(f"transfer_unsettled_points = {sum(len(result['unsettled']) for result in transferred.values())}")
+    lines.append(f"transfer_residual_pct = {100 * max(result['fit'].residual for result in transferred.values()):.3f}")
     return lines
 
 
