@@ -55,6 +55,8 @@ def measure_blocks(corner):
     detected = blocks.detector(corner, vctrl, code)
     t_offset = blocks.static_offset(currents, code, vctrl, detected["t_reset"])
     filtered = blocks.filter_values(corner)
+
+    # pump DC point and charge transfer at the N = 10 lock point
     dc_point(corner, vctrl, code)
     before = cpu_minutes()
     transferred = blocks.pump_transfer(corner, vctrl, code, band, jobs=JOBS)
@@ -62,6 +64,7 @@ def measure_blocks(corner):
         print(line)
     print(f"# transfer_*: pump path on transistors, {transfer.CYCLES} cycles at each error, judged on the last "
           f"{transfer.SETTLE_CYCLES}; {cpu_minutes() - before:.2f} CPU-minutes")
+
     print(f"block_reset_delay_ps = {detected['t_reset'] * 1e12:.1f}")
     print(f"block_quiet_threshold_ps = {detected['t_quiet'] * 1e12:.1f}")
     print(f"block_wide_threshold_ps = {detected['t_wide'] * 1e12:.1f}")

@@ -23,8 +23,9 @@ LEAD_CYCLES     = 3
 SETTLE_CYCLES   = 5
 
 # A point is settled when the line through its last SETTLE_CYCLES charges
-# moves less than SETTLE_ERROR_S of error at the small-signal gain over those
-# cycles and no charge lies further than that from their mean.
+# moves less than SETTLE_ERROR_S of error at the small-signal gain, or
+# SETTLE_SHARE of the point's own error if that is more, over those cycles,
+# and no charge lies further than that from their mean.
 SETTLE_ERROR_S  = 1e-12
 SETTLE_SHARE    = 0.01
 
