@@ -595,6 +595,344 @@ The reviewer found the reduced simulation netlist adequate: with every
 resistance shorted, its RC control netlist gave 67.29 ps against 67.33 ps on
 the reduced netlist at tt.
 
+1.4 Review of the blocks after the corners
+------------------------------------------
+
+With eight rows still open after the corners, four reviews read the pump, the
+ring with its bias and buffers, the model with the controller, and the
+verification, and ran one pump bench and one hand ring deck at tt. Their
+findings are numbered 54 to 67. Findings 60 to 62 concern the ring, its bias
+and the phase buffers, whose rebuild is later work, so their rows stay in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - pump_offset was 94.8 ps worst of 20 at tt, with 8 samples above
+       50 ps and no figure at ss and ff. The balance amplifier's 2/2 mirror
+       gave about 1.8 mV of offset sigma, which reached vctrl through the sub
+       pump and the replica's 312 kOhm, about 25 ps of offset sigma. With the
+       balance loop disabled the sub pump was 571 nA off, because its mirrors
+       were built at other ratios than the main pump's.
+     - high
+     - The balance loop is removed. The sub pump is built from the main
+       pump's own unit devices on the same masters (27 units main, 2 units a
+       sub side), with cascodes at the same current density.
+     - Row pump_offset at three corners (schematic) with its stretch rows of
+       means and sigmas, and row pump_offset_drawn (spora_cp configuration).
+   * - 55
+     - The tt means ran 17, -9.5 and -28.7 ps from the bottom to the top of
+       the window, and 68 to -19 ps on the drawn pump. The gate lines were
+       driven by unequal inverters, two 8/0.13 PMOS in series on gmv and gmd
+       and 4/0.13 and 5/0.13 on hmv and hmd.
+     - high
+     - The four gate lines take identical final inverters sized for about
+       45 fF (25 fF of estimated wire each), the latches drive only
+       pre-drivers, and upb and dnb are made inside the pump.
+     - Stretch rows pump_offset_mean_low, _mid and _high, and row
+       pump_offset_drawn.
+   * - 56
+     - At ss the PFD's mismatch and the two kit buffers before it gave about
+       26 ps of offset sigma, so even a perfect pump left the worst of 20
+       near 59 ps.
+     - medium
+     - Matched up and dn paths with equal output stages (failure note 3.9):
+       an input inverter pair, timed devices 0.18 um long, nor outputs on
+       one kill inverter.
+     - Stretch row pulse_match (pfd bench, 20 samples at ss) and row
+       pump_offset at ss.
+   * - 57
+     - At ss the lock point was -20.5 ps, so the run started 20 ps late
+       began at the lock point and its first charge took a random sign. The
+       same flip made the drawn pump and the routed sampler load fail
+       cycles_typical at tt.
+     - high
+     - The correction is judged on the difference of the two runs, with the
+       static charge, the drift over ten cycles and the interpolated lock
+       point bounded (failure note 5.24).
+     - Rows cycles_typical and cycles_corners, and the judgement's
+       known-answer tests in ``tests/test_correction.py`` (records of a wrong
+       sign and a dead pump).
+   * - 58
+     - At ss the first switch to narrow mode stepped vctrl by about 1 mV
+       (68 fC), and the error ran to -393 ps against a wide threshold of
+       315 ps, so lock fell. The wide cascodes shared the 2 uA lines of the
+       main and sub cascodes.
+     - high
+     - The wide leg's cascodes have bias lines of their own (vcpw, vcnw).
+       Project row mode_kick holds the charge that reaches the filter within
+       200 ns of the switch under 20 fC.
+     - Rows mode_kick and lock_corners, and the logic bench's first-lock
+       cases with a 20 fC kick at each corner's fitted parameters.
+   * - 59
+     - model_narrow was 13.8, 22.6 and 15.5 % and model_wide 8.7, 21.2 and
+       21.7 % at tt, ss and ff, because the model's pumps ran on DC current.
+     - high
+     - The model bench measures the charge per cycle against the phase error
+       from a transient run of the pump path, and the model takes the
+       small-signal gain and a table of larger errors from it.
+     - Rows model_narrow and model_wide at three corners.
+   * - 60
+     - phase_spacing was 42.6, 46.1 and 41.6 ps against 10 ps. At 600 MHz
+       the ring's latch cancels most of its load, the nodes swing 0.26 V
+       with a crossing slope of about 1 mV/ps, and the phase buffers decide
+       620 ps after their input crossing.
+     - high
+     - None yet. The ring stage, its bias and the phase buffers are to be
+       rebuilt.
+     - Row phase_spacing, unmet and pending.
+   * - 61
+     - The jitter estimate's reference term divides each kit buffer's output
+       noise at a DC trip point by its output edge rate, which counts the
+       buffer's small-signal gain, about 40 dB too much at tt.
+     - medium
+     - None yet. To be estimated from input-referred noise over the input
+       edge rate, band-limited.
+     - Row jitter, unmet and pending.
+   * - 62
+     - The ring's own devices give 18.8 ps and the bias chain 20.3 ps of
+       jitter at tt, about 12 dB above the bound for this ring's power.
+     - high
+     - None yet. The ring rebuild of finding 60.
+     - Row jitter, unmet and pending.
+   * - 63
+     - The datasheet counted the swapped-pump patch as a fifth planted fault
+       on a pump that it had not run on, and it had no fault entry.
+     - medium
+     - The count and its text are corrected. The loop benches now simulate
+       the extracted pump, which a patch of the schematic does not reach,
+       so the swapped-pump patch gets no fault entry. It stays in
+       ``tests/faults/`` for the hand run of section 2 on the schematic.
+     - Section 2's run of the cycles bench on the patched schematic of the
+       present pump.
+   * - 64
+     - The logic bench closed the controller's loops around one typical
+       parameter file without a mode-switch kick, so the loss of lock at ss
+       could not happen in it.
+     - medium
+     - The bench runs on the typical file and the three corners' fitted
+       files, with a kick of 20 fC of either sign at the fall of wide, and
+       with cases for a register write during the search, enable dropped
+       while locked, lol_sticky cleared in lock, a short loss that relocks
+       and no mode change after the first lock. Two controller faults that
+       these cases found are mended (failure notes 6.14 and 6.15).
+     - Row logic_bench.
+   * - 65
+     - loop_gain_range read 0.65 to 1.64 from DC currents, while the
+       transient pump gains differ from DC by up to 48 %.
+     - low
+     - The loop gain is judged with the small-signal gain of the transfer
+       run.
+     - Project rows loop_gain_low and loop_gain_high on the model bench.
+   * - 66
+     - About sixteen rows took their figure from .control code in the
+       benches, and the model's filter and detector readback came from
+       Python, all without a test of the arithmetic.
+     - medium
+     - Known-answer decks with the circuit replaced by sources for every
+       bench measurement, and tests of the readback on synthetic records.
+       They found six measurement faults (failure note 7.2).
+     - ``tests/test_bench_measures.py``, ``tests/test_block_readback.py`` and
+       ``tests/test_pfd_measure.py``, run by ``make test``.
+   * - 67
+     - The README's results table started after 26 lines of run notes.
+     - low
+     - The table follows the block diagram and the notes follow it.
+     - The README.
+
+1.5 Review of the plan's redesign
+---------------------------------
+
+Two reviewers with no part in the redesign read the plan's section on the
+pump, ring and model changes against the specification and the pending
+figures, by hand calculation. Their findings are numbered 68 to 77. Findings
+68, 70, 71 and 73 to 75 concern the ring, its bias, the buffers and the
+jitter estimate, which are rebuilt after the pump, so their rows stay in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 68
+     - The jitter budget's 7.6 ps ring and 7.4 ps bias terms were tt
+       figures. Both grow 1.21 times at ss, so the total reached 13.9 ps
+       against 12.
+     - high
+     - None yet. The budget is to be held at ss (ring 6, bias 6, pump 3,
+       filter 3, reference and PFD 1 ps), which needs ring and bias near
+       5 ps each at tt.
+     - Row jitter, unmet and pending.
+   * - 69
+     - A least-squares line through errors up to 200 ps turned the pumps'
+       one-sided excess at ss into a gain 34 % above the small-signal gain,
+       and absorbed a dead sub pump (+8 %) or a sub pump driven from up and
+       dn (+16 %).
+     - high
+     - The small-signal gain is the line through 0 and +-20 ps about the
+       lock point, with a residual bound. The charge at larger errors is a
+       table. A DC point with up high and dn low must read I_M - I_S within
+       3 %, and the loop gain is judged on the small-signal gain.
+     - Project rows transfer_linear, pump_dc_error, loop_gain_low and
+       loop_gain_high of the model bench, and ``tests/test_transfer.py``
+       with a dead sub pump in the net current.
+   * - 70
+     - A 32-cycle count at N = 12 and ss gives a slope of 7.7 counts, so
+       one count either way sets the pump current 0.79 to 1.35 times its
+       aim.
+     - medium
+     - None yet. The slope is to be counted on a prescaler tap of about
+       90 counts and scaled by N, with the ring rebuild.
+     - Not covered (pending item loop_gain_range).
+   * - 71
+     - The split of the 12.85 mW added to 12.65 mW, and with the routed
+       load the redesign came to about 14.1 mW against 14.
+     - medium
+     - The benches drive the routed sampler load of datasheet section
+       3.1. The power split by block comes with the ring rebuild.
+     - Row power at three corners with the routed load. The split by
+       block is not covered yet.
+   * - 72
+     - With the main sink dead the two runs' charges still differed by
+       0.18 fC against 0.20 fC, while the static charge of +1.87 fC a cycle
+       cancelled in the difference.
+     - high
+     - The mean of the two first-cycle charges and the mean drift over the
+       ten cycles must each stay within I_eff times 50 ps.
+     - ``tests/test_correction.py`` with a record of a dead main sink, and
+       rows cycles_typical and cycles_corners.
+   * - 73
+     - With the latch at a third of the stage current only the pair's
+       0.77 mA slews a node of 0.44 to 0.5 pF, 1.5 to 1.7 mV/ps, short of
+       the 2.2 mV/ps that the spacing budget needs.
+     - high
+     - None yet. The latch is to take a fifth of the stage current.
+     - Row phase_spacing, unmet and pending.
+   * - 74
+     - Eight final inverters on 0.2 pF, preamplifiers at 0.3 mA and
+       class-A converters come to 3.9 to 4.7 mW, over the buffers' 3.5 mW.
+     - high
+     - None yet. Preamplifiers near 0.2 mA and converters at 40 uA or less.
+     - Row power, and pending item phase_distribution.
+   * - 75
+     - Input-referred noise integrated up to 20 GHz again inflates the
+       reference and PFD terms.
+     - medium
+     - None yet. The noise is to be band-limited to the edge's bandwidth.
+     - Row jitter, unmet and pending.
+   * - 76
+     - A 30 ps dead zone would pass a least-squares line as 0.80 of the
+       nominal gain with zero offset.
+     - high
+     - The small-signal gain within 20 ps of the lock point with a residual
+       bound, and the transfer table for the larger errors. The slope tap
+       for the pump code comes with the ring rebuild.
+     - ``tests/test_transfer.py`` (a record with a step at 50 ps and one
+       with a 30 ps dead zone), rows transfer_linear, model_narrow and
+       model_wide.
+   * - 77
+     - With the whole sub pump dead the offset fell to about 0.5 ps and the
+       cycles bench still passed, and with only the sub source dead the lock
+       point moved by about 1.5 ns while the difference tests passed.
+     - medium
+     - The pump bench holds I_S / I_M to its design ratio within 15 %, a
+       planted fault holds the sub pump's switches off, and the cycles bench
+       bounds the interpolated lock point to 50 ps.
+     - Project row sub_ratio, the fault sub_pump_off, and
+       ``tests/test_correction.py`` with a record of a dead sub source.
+
+1.6 Review of the pump and PFD as built
+---------------------------------------
+
+One reviewer with no part in the pump or the PFD read the specification,
+the plan and the design notes of both blocks, with the schematics of commit
+c9810c8 and the mismatch records of the pump bench, and ran hand decks of
+the pump at tt. Its findings are numbered 78 to 82. The offsets are the pump
+bench's at the bottom, middle and top of the control window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 78
+     - The threshold mismatch of the main switch pairs (8/0.13) steps the
+       switch nodes by about 4.4 mV sigma on 50 fF (sink) and 42 fF
+       (source), about 11 ps a mV at vctrl. From the switches alone the
+       offset sigma at tt is 13.8, 5.0 and 26.3 ps, which sets the spread
+       at the window's ends. Larger mirror units do not change it.
+     - high
+     - None in this work. pump_offset has its three recorded attempts on
+       this pump's redesign and stays pending until the rest of the
+       specification is built. The next attempt is transmission-gate
+       switches (the PMOS on its p line beside an NMOS on the n line, the
+       PMOS well on its cascode node), whose two thresholds move the node
+       in opposite directions.
+     - Row pump_offset and its stretch rows of means and sigmas, 20
+       samples at three corners.
+   * - 79
+     - Mirror units at four times the area (16/16 PMOS, 8/32 NMOS), tried
+       on a development branch to take the sub pump's imbalance under
+       0.4 %, slow the mirror gate lines to a time constant of 1.44 to
+       1.88 us, 1 % at 8.4 to 9.8 us against 3.1 us today, which delays
+       the first lock. They still miss 0.4 % at ff.
+     - high
+     - The units stay at 8/8 and 4/16. The sub pump's imbalance sigma is
+       then 0.53, 0.65 and 0.84 % at ss, tt and ff by hand from the kit's
+       A_VT and A_beta, against the 0.4 % aim (pending row
+       sub_imbalance).
+     - Not covered by a run. The development branch was not merged.
+   * - 80
+     - At K_VCO of 720 MHz/V, N = 8 and 400 MHz, 20 fC at the switch to
+       narrow mode gives about 302 ps of peak error, so the 20 fC limit of
+       mode_kick does not by itself keep the error under the wide
+       threshold. The measured 11.1 fC gives about 167 ps.
+     - medium
+     - The row stands as specified. The logic bench's first-lock cases
+       apply a 20 fC kick of either sign at the fall of wide on each
+       corner's fitted parameters and require no mode change after the
+       first lock.
+     - Row mode_kick at three corners and row logic_bench.
+   * - 81
+     - The NMOS unit 4/16 lies beyond the kit model's fitted length of
+       10 um. A hand deck at tt gave 4.41 uA for 4/16 against 4.09 uA for
+       two 4/8 in series at Vgs 0.5 V, 7 % more, and 13 % at 0.35 V.
+     - low
+     - None. Every NMOS mirror device of the pump is this unit, so the
+       ratios hold. The absolute current moves the loop gain, which the
+       model bench measures from the transistors.
+     - Rows pump_dc_error and loop_gain_low and loop_gain_high on the
+       transistor pump.
+   * - 82
+     - The reset delay's spread over the crossing corners needs a ratio of
+       1.36 between its ends, against the 1.33 of a 150 to 200 ps window,
+       so no recentring meets it at every crossing corner.
+     - low
+     - None. reset_delay is met at the three sign-off corners.
+     - Row reset_delay, and pending item crossing_misses.
+
+The reviewer found sound: the sub pump's imbalance estimate with units of
+one size, the phase margins (64 to 67 deg narrow, 50 to 56 deg wide), the
+loop-gain spread of 1.74 inside 2.0, a start-up of the mirror lines in
+3.1 us, and a reference spur near -49 dBc at 50 ps of static offset.
+
+
 2. Cycles bench on a copy with the main pump's inputs swapped
 =============================================================
 

@@ -290,6 +290,17 @@ block, in the order the blocks were built.
    period and judges the next two each on its own, so a drifting or
    unsettled record fails.
 
+2.5 Feedback edge moved by the PFD's state
+   On the pump without its balance loop and the matched PFD, the cycles
+   bench at tt failed its start test: the two runs' first errors lay
+   44.41 ps apart against 40 ps within 10 % (signoff sim of commit
+   12cc931). Read from the runs' edges, the feedback edge at the PFD input
+   came 3.6 ps later when the reference edge had arrived first, because the
+   divider's sg13g2_buf_1 drove the PFD's input pair and the switching
+   latch behind it pulled on the slow edge. The feedback buffer is now an
+   sg13g2_buf_2, as on the reference side and in the pump transfer run, and
+   the runs start 40.06 ps apart (cycles at tt, ok = 1, 12.1 CPU minutes).
+
 3. PFD and pulse-width detector
 ===============================
 

@@ -13,7 +13,7 @@ xcell1   out0  p1  mod2  mod1  out1  vdd vss  spora_tspc23
 xcell2   out1  p2  vdd   mod2  out2  vdd vss  spora_tspc23
 
 * feedback buffer
-xbuffer  fb    mod0  vdd vss  sg13g2_buf_1
+xbuffer  fb    mod0  vdd vss  sg13g2_buf_2
 
 * wire estimates between cells
 xwire0   out0  vss  cparasitic c=2f

@@ -671,7 +671,7 @@ def filter_voltage_noise(folder):
     return table[:, names.index("frequency")], {device: f + o for device, (f, o) in shares.items()}
 
 
-REFERENCE_BUFFERS = (("ref", "sg13g2_buf_2"), ("fb", "sg13g2_buf_1"))
+REFERENCE_BUFFERS = (("ref", "sg13g2_buf_2"), ("fb", "sg13g2_buf_2"))
 EDGE_HIGH       = 20e9
 
 
