@@ -1008,12 +1008,20 @@ of failure note 6.11) with the patch applied before the build.
 The swapped copy again gives the wrong sign in both runs, and the runs move
 265.6 ps apart in ten cycles, so ok = 0.
 
-The pump was redesigned afterwards (findings 14 to 16). The patch was
-written again for the new schematic, where it moves the main pump's PMOS and
-NMOS gates to each other's drive, and a DC operating point of the patched copy
-at typical and scale code 0 shows the up state's current reversed (-15.33 uA
-becomes +20.25 uA). The cycles bench has not been run on the patched new
-pump, so the record above stands for the first-cut pump only.
+The pump was redesigned afterwards (findings 14 to 16), and again without
+its balance loop (findings 54 and 55). The patch now drives the main pump's
+PMOS switches from the n lines' final-inverter inputs and its NMOS switches
+from the p lines'. On a clone of commit 12cc931 with the patch applied
+before the build, ``signoff sim signoff/typical/spora_typical.toml cycles
+--corner tt_1p20V_27C`` stopped before its two runs: the bench's DC sweep of
+the pump found the main pump's net source and sink both reversed (-11.60 and
+-11.64 uA at code 0 and 0.350 V) and refused to compute I_eff, so the bench
+gave no ok (6.6 CPU minutes). The correct pump on the same schematic gave
+ok = 1 with the feedback buffer of failure note 2.5 (commit f0cae88, 12.1 CPU
+minutes). The patch gets no fault entry, because the loop benches now
+simulate the extracted pump, which a patch of the schematic does not reach,
+and because a bench that stops with an error is no catch.
+
 
 3. Bench CPU minutes at each corner
 ===================================

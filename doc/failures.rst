@@ -299,7 +299,8 @@ block, in the order the blocks were built.
    divider's sg13g2_buf_1 drove the PFD's input pair and the switching
    latch behind it pulled on the slow edge. The feedback buffer is now an
    sg13g2_buf_2, as on the reference side and in the pump transfer run, and
-   the runs start 40.06 ps apart (cycles at tt, ok = 1, 12.1 CPU minutes).
+   the runs start 40.06 ps apart (cycles at tt on commit f0cae88, ok = 1,
+   12.1 CPU minutes).
 
 3. PFD and pulse-width detector
 ===============================
