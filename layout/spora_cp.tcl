@@ -1,347 +1,390 @@
 # ==============================================================================
 #  spora_cp.tcl             charge pump layout, Magic batch script
 # ==============================================================================
-# Run from build/layout with the kit's magicrc:
-#   magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc spora_cp.tcl
-# Every coordinate below is in Magic internal units of 5 nm.
+# Run from build/layout with the kit's magicrc (make layout):
+#   SPORA_CP_NETLIST=spora_cp_lvs.spice magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc spora_cp.tcl
+# Every device's type, size and nets come from the LVS netlist. This file
+# holds only the placement and the wiring scheme. Coordinates are in Magic
+# internal units of 5 nm.
 
 units internal
 set topcell spora_cp
+set netlist ../netlist/spora_cp_lvs.spice
+if {[info exists env(SPORA_CP_NETLIST)]} {set netlist $env(SPORA_CP_NETLIST)}
 
 # ------------------------------------------------------------------------------
-#  Devices
+#  Floorplan
 # ------------------------------------------------------------------------------
-# MOS:       name type w l ng      d g s b   (w is the total width in um)
-# rppd:      name r    w l         a b
-# cap_cmim:  name c    w l nx ny   top bottom (an array of nx by ny units of w by l)
-# The kit's generator draws MIM units of 30 um at most, so the 80 and 40 um
-# squares of the schematic are arrays of 20 um units with the same area.
+# Matched arrays: name, strips, devices. The devices of one array share their
+# source, bulk and unit size, and are spread over the strips in common
+# centroid, two units to a drain column, with a dummy at each strip end.
 
-set devices {
-    MPB     p       8     4   1  ibias    ibias    vdd      vdd
-    MPB2    p     1.6     4   1  vnb      ibias    vdd      vdd
-    MNB     n       1     4   1  vnb      vnb      vss      vss
-    MPB3    p     1.6     4   1  vcn      ibias    vdd      vdd
-    MNCB    n     2.5     1   1  vcn      vcn      cnr      vss
-    RCN     r 0.5 192  cnr vss
-    MNB4    n       1     4   1  vcp      vnb      vss      vss
-    MPCB    p     4.5   0.5   1  vcp      vcp      cpr      vdd
-    RCP     r 0.5 192  vdd cpr
-    RD1     r 0.5 577  vdd vr
-    RD2     r 0.5 385  vr vss
-    MCR     n      10    10   1  vss      vr       vss      vss
-    MA1     p       8     2   1  ga       vr       ta       vdd
-    MA2     p       8     2   1  ad       vx       ta       vdd
-    MAT     p     1.6     4   1  ta       ibias    vdd      vdd
-    MA3     n       2     4   1  ad       ad       vss      vss
-    MA4     n       2     4   1  ga       ad       vss      vss
-    MCGA    p      20    10   2  vdd      ga       vdd      vdd
-    MPX     p      16     4   2  vx       ga       vdd      vdd
-    RR      r 1 466  vx vss
-    MS0     p      16     4   2  s0       ga       vdd      vdd
-    MS0C    p    13.6   0.5   2  vnm      vcp      s0       vdd
-    MS1     p       2     4   1  s1       ga       vdd      vdd
-    MS1C    p     1.7   0.5   1  s1c      vcp      s1       vdd
-    MS1S    p       1  0.13   1  vnm      t1b      s1c      vdd
-    MS2     p       3     4   1  s2       ga       vdd      vdd
-    MS2C    p    2.55   0.5   1  s2c      vcp      s2       vdd
-    MS2S    p       1  0.13   1  vnm      t2b      s2c      vdd
-    MS3     p       3     4   1  s3       ga       vdd      vdd
-    MS3C    p    2.55   0.5   1  s3c      vcp      s3       vdd
-    MS3S    p       1  0.13   1  vnm      t3b      s3c      vdd
-    MD1     p       2  0.13   1  dm1      scale[1] vdd      vdd
-    MD2     p       2  0.13   1  t1b      scale[0] dm1      vdd
-    MD3     n     0.5  0.13   1  t1b      scale[1] vss      vss
-    MD4     n     0.5  0.13   1  t1b      scale[0] vss      vss
-    MD5     p       1  0.13   1  t2b      scale[1] vdd      vdd
-    MD6     n     0.5  0.13   1  t2b      scale[1] vss      vss
-    MD7     p       1  0.13   1  t3b      scale[1] vdd      vdd
-    MD8     p       1  0.13   1  t3b      scale[0] vdd      vdd
-    MD9     n       1  0.13   1  t3b      scale[1] dm3      vss
-    MD10    n       1  0.13   1  dm3      scale[0] vss      vss
-    MNM0    n      40    16  10  nmm      vnm      vss      vss
-    MNM0C   n      10     1   1  vnm      vcn      nmm      vss
-    MNC     n      40    16  10  ncm      vnm      vss      vss
-    MNCC    n      10     1   1  vpm      vcn      ncm      vss
-    MPM0    p      80     8  10  pmm      vpm      vdd      vdd
-    MPM0C   p      18   0.5   2  vpm      vcp      pmm      vdd
-    MPS     p      56    14   4  psm      vpm      vdd      vdd
-    MPSC    p     7.2   0.5   1  psa      vcp      psm      vdd
-    MPSV    p       2  0.13   1  vctrl    gmd      psa      psa
-    MPSD    p       2  0.13   1  dump     gmv      psa      psa
-    MNS     n      28    28   4  nsm      vnsub    vss      vss
-    MNSC    n       4     1   1  nsa      vcn      nsm      vss
-    MNSV    n       2  0.13   1  vctrl    hmd      nsa      vss
-    MNSD    n       2  0.13   1  dump     hmv      nsa      vss
-    MPSR    p      56    14   4  psrm     vpm      vdd      vdd
-    MPSRC   p     7.2   0.5   1  psra     vcp      psrm     vdd
-    MPSRW   p       2  0.13   1  rsub     vss      psra     psra
-    MNSR    n      28    28   4  nsrm     vnsub    vss      vss
-    MNSRC   n       4     1   1  nsra     vcn      nsrm     vss
-    MNSRW   n       2  0.13   1  rsub     vdd      nsra     vss
-    MCSUB   n      20    10   2  vss      vnsub    vss      vss
-    CSUBM   c 20 20 4 4  vnsub vss
-    MBN1    n       8     4   2  bal_dp1  vctrlf   bal_tn   vss
-    MBN2    n       8     4   2  bal_dp2  rsub     bal_tn   vss
-    MBNT    n     0.5     8   1  bal_tn   vnb      vss      vss
-    MBP1    p       8     2   2  vnsub    vctrlf   bal_tp   vdd
-    MBP2    p       8     2   2  bal_xx   rsub     bal_tp   vdd
-    MBPT    p     0.5     4   1  bal_tp   ibias    vdd      vdd
-    MBD1    p       4     2   1  bal_dp1  bal_dp1  bal_sd1  vdd
-    MBD2    p       4     2   1  bal_dp2  bal_dp2  bal_sd2  vdd
-    MBMA    p       4     2   1  bal_xx   bal_dp1  bal_sma  vdd
-    MBMB    p       4     2   1  vnsub    bal_dp2  bal_smb  vdd
-    RBD1    r 1 50  vdd bal_sd1
-    RBD2    r 1 50  vdd bal_sd2
-    RBMA    r 1 50  vdd bal_sma
-    RBMB    r 1 50  vdd bal_smb
-    MBDN    n       2     2   1  bal_xx   bal_xx   bal_xs   vss
-    MBMN    n       2     2   1  vnsub    bal_xx   bal_os   vss
-    RBDN    r 1 50  bal_xs vss
-    RBMN    r 1 50  bal_os vss
-    RSB     r 0.5 600  rsub vctrlf
-    MPM     p     232     8  29  pmn      vpm      vdd      vdd
-    MPMC    p    52.2   0.5   6  pma      vcp      pmn      vdd
-    MPMV    p       8  0.13   2  vctrl    gmv      pma      pma
-    MPMD    p       8  0.13   2  dump     gmd      pma      pma
-    MNM     n     116    16  29  nmn      vnm      vss      vss
-    MNMC    n      29     1   1  nma      vcn      nmn      vss
-    MNMV    n       8  0.13   2  vctrl    hmv      nma      vss
-    MNMD    n       8  0.13   2  dump     hmd      nma      vss
-    MWF     p      80     8  10  wfs      vpm      vdd      vdd
-    MWFS    p       1  0.13   1  vwn      wideb    wfs      vdd
-    MWNO    n       1  0.13   1  vwn      wideb    vss      vss
-    MWN0    n     2.5     1   2  wnm      vwn      vss      vss
-    MWN0C   n      10     1   1  vwn      vcn      wnm      vss
-    MWPF    n      40    16  10  wps      vnm      vss      vss
-    MWPS    n       1  0.13   1  vwp      wide     wps      vss
-    MWPO    p       1  0.13   1  vwp      wide     vdd      vdd
-    MWFX    p       1  0.13   1  vss      wide     wfs      vdd
-    MWPX    n       1  0.13   1  vdd      wideb    wps      vss
-    MWP0    p      10     1   2  wpm      vwp      vdd      vdd
-    MWP0C   p      18   0.5   2  vwp      vcp      wpm      vdd
-    MPW     p     375     1  75  pwm      vwp      vdd      vdd
-    MPWC    p     675   0.5  75  pwa      vcp      pwm      vdd
-    MPWV    p      16  0.13   4  vctrl    gwv      pwa      vdd
-    MPWD    p      16  0.13   4  wdump    gwd      pwa      vdd
-    MNW     n   93.75     1  75  nwm      vwn      vss      vss
-    MNWC    n     375     1  25  nwa      vcn      nwm      vss
-    MNWV    n       8  0.13   4  vctrl    hwv      nwa      vss
-    MNWD    n       8  0.13   4  wdump    hwd      nwa      vss
-    MG1P1   p       8  0.13   1  g1m      up       vdd      vdd
-    MG1P2   p       8  0.13   1  gmv      gmd      g1m      vdd
-    MG1PE   p       1  0.13   1  gmv      en       vdd      vdd
-    MG1N1   n       4  0.13   1  gmv      up       g1s      vss
-    MG1N2   n       4  0.13   1  gmv      gmd      g1s      vss
-    MG1NE   n       8  0.13   1  g1s      en       vss      vss
-    MG2P1   p       8  0.13   1  g2m      upb      vdd      vdd
-    MG2P2   p       8  0.13   1  gmd      gmv      g2m      vdd
-    MG2PE   p       1  0.13   1  gmd      vdd      vdd      vdd
-    MG2N1   n       4  0.13   1  gmd      upb      g2s      vss
-    MG2N2   n       4  0.13   1  gmd      gmv      g2s      vss
-    MG2NE   n       8  0.13   1  g2s      vdd      vss      vss
-    MH1P1   p       8  0.13   1  h1m      dn       vdd      vdd
-    MH1P2   p       8  0.13   1  nv       nd2      h1m      vdd
-    MH1PE   p       1  0.13   1  nv       en       vdd      vdd
-    MH1N1   n       4  0.13   1  nv       dn       h1s      vss
-    MH1N2   n       4  0.13   1  nv       nd2      h1s      vss
-    MH1NE   n       8  0.13   1  h1s      en       vss      vss
-    MH2P1   p       8  0.13   1  h2m      dnb      vdd      vdd
-    MH2P2   p       8  0.13   1  nd2      nv       h2m      vdd
-    MH2PE   p       1  0.13   1  nd2      vdd      vdd      vdd
-    MH2N1   n       4  0.13   1  nd2      dnb      h2s      vss
-    MH2N2   n       4  0.13   1  nd2      nv       h2s      vss
-    MH2NE   n       8  0.13   1  h2s      vdd      vss      vss
-    MH3P    p       4  0.13   1  hmv      nv       vdd      vdd
-    MH3N    n       5  0.13   1  hmv      nv       vss      vss
-    MH4P    p       4  0.13   1  hmd      nd2      vdd      vdd
-    MH4N    n       5  0.13   1  hmd      nd2      vss      vss
-    MIWP    p       1  0.13   1  wideb    wide     vdd      vdd
-    MIWN    n     0.5  0.13   1  wideb    wide     vss      vss
-    MW1P    p       1  0.13   1  gmvb     gmv      vdd      vdd
-    MW1N    n     0.5  0.13   1  gmvb     gmv      vss      vss
-    MW2P    p       1  0.13   1  gmdb     gmd      vdd      vdd
-    MW2N    n     0.5  0.13   1  gmdb     gmd      vss      vss
-    MW3P1   p       1  0.13   1  gwv      gmvb     vdd      vdd
-    MW3P2   p       1  0.13   1  gwv      wide     vdd      vdd
-    MW3N1   n       1  0.13   1  gwv      gmvb     w3m      vss
-    MW3N2   n       1  0.13   1  w3m      wide     vss      vss
-    MW4P1   p       2  0.13   1  w4m      gmdb     vdd      vdd
-    MW4P2   p       2  0.13   1  gwd      wideb    w4m      vdd
-    MW4N1   n     0.5  0.13   1  gwd      gmdb     vss      vss
-    MW4N2   n     0.5  0.13   1  gwd      wideb    vss      vss
-    MW5P1   p       1  0.13   1  hwvb     hmv      vdd      vdd
-    MW5P2   p       1  0.13   1  hwvb     wide     vdd      vdd
-    MW5N1   n       1  0.13   1  hwvb     hmv      w5m      vss
-    MW5N2   n       1  0.13   1  w5m      wide     vss      vss
-    MW6P    p       1  0.13   1  hwv      hwvb     vdd      vdd
-    MW6N    n     0.5  0.13   1  hwv      hwvb     vss      vss
-    MW7P1   p       2  0.13   1  w7m      hmd      vdd      vdd
-    MW7P2   p       2  0.13   1  hwdb     wideb    w7m      vdd
-    MW7N1   n     0.5  0.13   1  hwdb     hmd      vss      vss
-    MW7N2   n     0.5  0.13   1  hwdb     wideb    vss      vss
-    MW8P    p       1  0.13   1  hwd      hwdb     vdd      vdd
-    MW8N    n     0.5  0.13   1  hwd      hwdb     vss      vss
-    MFMN1   n      80    10   8  fm_dp1   vctrlf   fm_tn    vss
-    MFMN2   n      80    10   8  fm_dp2   dump     fm_tn    vss
-    MFMNT   n       2     4   1  fm_tn    vnb      vss      vss
-    MFMP1   p      48     5   8  fm_o1    vctrlf   fm_tp    vdd
-    MFMP2   p      48     5   8  fm_xx    dump     fm_tp    vdd
-    MFMPT   p       4     4   1  fm_tp    ibias    vdd      vdd
-    MFMD1   p      16     4   1  fm_dp1   fm_dp1   fm_sd1   vdd
-    MFMD2   p      16     4   1  fm_dp2   fm_dp2   fm_sd2   vdd
-    MFMMA   p      16     4   1  fm_xx    fm_dp1   fm_sma   vdd
-    MFMMB   p      16     4   1  fm_o1    fm_dp2   fm_smb   vdd
-    RFMD1   r 1 100  vdd fm_sd1
-    RFMD2   r 1 100  vdd fm_sd2
-    RFMMA   r 1 100  vdd fm_sma
-    RFMMB   r 1 100  vdd fm_smb
-    MFMDN   n       8     8   1  fm_xx    fm_xx    fm_xs    vss
-    MFMMN   n       8     8   1  fm_o1    fm_xx    fm_os    vss
-    RFMDN   r 1 100  fm_xs vss
-    RFMMN   r 1 100  fm_os vss
-    MFMO1   n      18     8   1  dump     fm_o1    fm_so    vss
-    RFMO1   r 1 44  fm_so vss
-    MFMX    n      18     8   1  fm_ox    fm_xx    fm_sx    vss
-    RFMX    r 1 44  fm_sx vss
-    MFMOD   p       8     2   1  fm_ox    fm_ox    vdd      vdd
-    RFMOX   r 0.5 400  fm_ox fm_oxf
-    MFMCOX  p      10    10   1  vdd      fm_oxf   vdd      vdd
-    MFMO2   p       8     2   1  dump     fm_oxf   vdd      vdd
-    RFMZ    r 0.5 60  fm_o1 fm_oz
-    CFMC    c 20 20 4 4  fm_oz dump
-    MFWN1   n       8     2   2  fw_dp1   vctrlf   fw_tn    vss
-    MFWN2   n       8     2   2  fw_dp2   wdump    fw_tn    vss
-    MFWNT   n       2     4   1  fw_tn    vnb      vss      vss
-    MFWP1   p       8     1   2  fw_o1    vctrlf   fw_tp    vdd
-    MFWP2   p       8     1   2  fw_xx    wdump    fw_tp    vdd
-    MFWPT   p       4     4   1  fw_tp    ibias    vdd      vdd
-    MFWD1   p       4     1   1  fw_dp1   fw_dp1   fw_sd1   vdd
-    MFWD2   p       4     1   1  fw_dp2   fw_dp2   fw_sd2   vdd
-    MFWMA   p       4     1   1  fw_xx    fw_dp1   fw_sma   vdd
-    MFWMB   p       4     1   1  fw_o1    fw_dp2   fw_smb   vdd
-    RFWD1   r 1 50  vdd fw_sd1
-    RFWD2   r 1 50  vdd fw_sd2
-    RFWMA   r 1 50  vdd fw_sma
-    RFWMB   r 1 50  vdd fw_smb
-    MFWDN   n       2     2   1  fw_xx    fw_xx    fw_xs    vss
-    MFWMN   n       2     2   1  fw_o1    fw_xx    fw_os    vss
-    RFWDN   r 1 50  fw_xs vss
-    RFWMN   r 1 50  fw_os vss
-    MFWO1   n       8     2   1  wdump    fw_o1    fw_so    vss
-    RFWO1   r 1 12  fw_so vss
-    MFWX    n       8     2   1  fw_ox    fw_xx    fw_sx    vss
-    RFWX    r 1 12  fw_sx vss
-    MFWOD   p      16     2   2  fw_ox    fw_ox    vdd      vdd
-    RFWOX   r 0.5 400  fw_ox fw_oxf
-    MFWCOX  p      10    10   1  vdd      fw_oxf   vdd      vdd
-    MFWO2   p      16     2   2  wdump    fw_oxf   vdd      vdd
-    RFWZ    r 0.5 30  fw_o1 fw_oz
-    CFWC    c 20 20 2 2  fw_oz wdump
-    RISO    r 0.5 200  vctrl vctrlf
-    CDU     c 20 20 1 1  dump vss
-    CDW     c 20 20 1 1  wdump vss
+set arrays {
+    AN   {11  {MNM MNS MNM0 MNC MWPF}}
+    AP   { 5  {MPM MPS MPM0 MWF}}
+    AWN  { 3  {MNW MWN0}}
+    AWP  { 3  {MPW MWP0}}
+    FMN  { 2  {MFMN1 MFMN2}}
+    FMP  { 1  {MFMP1 MFMP2}}
+    FWN  { 1  {MFWN1 MFWN2}}
+    FWP  { 1  {MFWP1 MFWP2}}
 }
 
-# ------------------------------------------------------------------------------
-#  Placement, bottom row first
-# ------------------------------------------------------------------------------
-# NAME:k is k fingers of NAME, ~NAME a one-finger dummy of NAME tied to its rail.
-# Matched groups are split into chunks in a common-centroid order.
+# Rows, bottom first. An entry is a device in a ring of its own, a braced
+# group of devices in one ring, @NAME for the next strip of an array, or a
+# resistor (braced resistors have their segments interleaved). A leading !
+# turns a device or strip upside down, so that its gates face down.
 
 set rows {
-    {~MNM MNM:4 MNM0:2 MNC:3 MWPF:2 MNM:4 ~MNM}
-    {~MNM MNM:3 MWPF:3 MNM0:3 MNC:2 MNM:4 ~MNM}
-    {~MNM MNM:4 MNC:2 MNM0:3 MWPF:3 MNM:3 ~MNM}
-    {~MNM MNM:4 MWPF:2 MNC:3 MNM0:2 MNM:3 ~MNM}
-    {~MNS MNS:2 MNSR:4 MNS:2 ~MNS MCSUB MNMC MNM0C MNCC MNSC MNSRC MWN0C MWN0 MNWC}
-    {~MPM MPM:4 MPM0:3 MWF:2 MPM:6 MWF:3 MPM0:2 MPM:4 ~MPM}
-    {~MPM MPM:4 MWF:3 MPM0:2 MPM:7 MPM0:3 MWF:2 MPM:4 ~MPM}
-    {~MPS MPS:2 MPSR:4 MPS:2 ~MPS MPMC MPM0C MPSC MPSRC MWP0 MWP0C}
-    {MPWV:2 MPWD:4 MPWV:2 MPWC MPW}
-    {MPMV:1 MPMD:2 MPMV:1 MPSV MPSD MNW MNSV MNSD MNMV:1 MNMD:2 MNMV:1
-     MNWV:2 MNWD:4 MNWV:2 MPSRW MNSRW}
-    {MG1P1 MG1NE MG1PE MG1N1 MG1P2 MG1N2 MW2P MW2N MW1P MW1N MG2P2 MG2N2
-     MG2PE MG2N1 MG2P1 MG2NE
-     MH1P1 MH1P2 MH1PE MH1N1 MH1N2 MH1NE MH2P1 MH2P2 MH2PE MH2N1 MH2N2 MH2NE
-     MH3P MH3N MH4P MH4N MW5P1 MW5P2 MW5N1 MW5N2 MW7P1 MW7P2 MW7N1 MW7N2
-     MIWP MIWN MW3P1 MW3P2 MW3N1 MW3N2 MW4P1 MW4P2 MW4N1 MW4N2 MW6P MW6N
-     MW8P MW8N}
-    {MD1 MD2 MD3 MD4 MD5 MD6 MD7 MD8 MD9 MD10 MWFS MWNO MWPS MWPO MWFX MWPX
-     MPB MPB2 MPB3 MAT MBPT MFMPT MFWPT MNB MNB4 MNCB MPCB MCR MA1 MA2 MA3 MA4}
-    {MCGA ~MS0 MS0:1 MPX:2 MS0:1 ~MS0 MS0C MS1 MS1C MS1S MS2 MS2C MS2S MS3 MS3C MS3S}
-    {MBN1:1 MBN2:2 MBN1:1 MBNT MBP1:1 MBP2:2 MBP1:1 MBD1 MBD2 MBMA MBMB MBDN MBMN
-     MFWN1:1 MFWN2:2 MFWN1:1 MFWNT MFWP1:1 MFWP2:2 MFWP1:1 MFWD1 MFWD2 MFWMA MFWMB
-     MFWDN MFWMN MFWO1 MFWX MFWOD MFWCOX MFWO2}
-    {MFMN1:4 MFMN2:8 MFMN1:4 MFMNT MFMP1:4 MFMP2:8 MFMP1:4}
-    {MFMD1 MFMD2 MFMMA MFMMB MFMDN MFMMN MFMO1 MFMX MFMOD MFMCOX MFMO2}
-    {RCN RCP RD1 RD2 RR RSB RISO}
-    {RBD1 RBD2 RBMA RBMB RBDN RBMN RFMD1 RFMD2 RFMMA RFMMB RFMDN RFMMN RFMO1 RFMX
-     RFMOX RFMZ RFWD1 RFWD2 RFWMA RFWMB RFWDN RFWMN RFWO1 RFWX RFWOX RFWZ}
-    {CSUBM CFMC CFWC CDU CDW}
+    {@AN}
+    {@AN}
+    {@AN}
+    {@AN}
+    {@AN}
+    {@AN}
+    {@AN}
+    {@AN}
+    {@AN}
+    {@AN}
+    {@AN}
+    {{!MNMC !MNSC !MNM0C !MNCC} {!MWN0C !MNWC} @AWN {MNB MNB4 MNB5 MNCB MNCBW}
+     {MFMNT MFWNT MFMDN MFMMN MFWDN MFWMN}}
+    {{MNMV MNSD MNSV MNMD} {MNWV MNWD} @AWN
+     {!MGV2P !MGD2P !MG1P1 !MG1P2 !MG1PE !MG2P1 !MG2P2 !MG2PE !MIUP}
+     {!MGV2N !MGD2N !MG1N1 !MG1N2 !MG1NE !MG2N1 !MG2N2 !MG2NE !MIUN} {MFMO1 MFMX MFWO1 MFWX}}
+    {{!MGV3P MHV4P MW1P !MW5P} {!MGV3N MHV4N MW1N !MW5N} {!MW7N MW2N MHD4N !MGD3N} {!MW7P MW2P MHD4P !MGD3P}
+     @AWN {!MW3P1 !MW3P2 !MW4P1 !MW4P2 MW6P1 MW6P2 MW8P1 MW8P2 MIWP MWPO MWFS MWFX}
+     {!MW3N1 !MW3N2 !MW4N1 !MW4N2 MW6N1 MW6N2 MW8N1 MW8N2 MIWN MWNO MWPS MWPX}}
+    {{!MPMV} {!MPSD !MPSV} {!MPMD} {!MPWV !MPWD}
+     {MHV2P MHV3P MHD2P MHD3P MH1P1 MH1P2 MH1PE MH2P1 MH2P2 MH2PE MIDP}
+     {MHV2N MHV3N MHD2N MHD3N MH1N1 MH1N2 MH1NE MH2N1 MH2N2 MH2NE MIDN}}
+    {{MPMC MPSC MPM0C} {MWP0C MPWC} {MFMD1 MFMD2 MFMMA MFMMB MFMOD MFMO2}}
+    {!@AP @AWP {MFWD1 MFWD2 MFWMA MFWMB MFWOD MFWO2}}
+    {!@AP @AWP @FMP @FWP}
+    {!@AP @AWP @FMN @FWN}
+    {!@AP @FMN {MFMPT MFWPT}}
+    {!@AP {MD1 MD2 MD5 MD7 MD8} {MD3 MD4 MD6 MD9 MD10}}
+    {{MPB MPB2 MPB3 MPB5 MPCB MPCBW MAT} {MA1 MA2} {MA3 MA4} {MCGA MPX MS0 MS1 MS2 MS3}
+     {MS0C MS1C MS2C MS3C MS1S MS2S MS3S} MCR}
+    {{MFMCOX MFWCOX}}
+    {{RD1 RD2} RR {RCN RCNW} {RCP RCPW} RISO {RFMD1 RFMD2} {RFMMA RFMMB} {RFMDN RFMMN} {RFMO1 RFMX}
+     RFMOX RFMZ {RFWD1 RFWD2} {RFWMA RFWMB} {RFWDN RFWMN} {RFWO1 RFWX} RFWOX RFWZ}
+}
+
+# MIM capacitors lie over the named array, left to right, with their
+# terminals on the tracks below and above it.
+set capacitors {
+    CFMC  AN
+    CFWC  AN
+    CDU   AN
+    CDW   AN
 }
 
 # ------------------------------------------------------------------------------
-#  Wiring widths
+#  Wiring classes and widths
 # ------------------------------------------------------------------------------
-# Track (Metal3) and trunk (Metal4) widths; the pump current paths carry up
-# to 1 mA in wide mode.
+# Sensitive lines keep 2 um from switching lines in every channel and between
+# trunks. Switching lines are every gate net of the short-channel devices.
 
-set heavy {vctrl dump wdump pwa pwm nwa nwm pma pmn nma nmn}
-set rails {vdd vss}
-set ports {up upb dn dnb wide en scale[1] scale[0] ibias vctrl vdd vss}
+set rails     {vdd vss}
+set heavy     {vctrl dump wdump pwa pwm nwa nwm}
+set sensitive {vctrl vctrlf dump wdump vcp vcn vcpw vcnw vpm vnm vwp vwn vr vx ga ad ta ibias vnb}
 
 proc track_width {net} {
-    if {$net in $::rails} {return 300}
-    if {$net in $::heavy} {return 200}
+    if {$net in $::rails} {return 200}
+    if {$net in $::heavy} {return 120}
     return 40
 }
 
 proc trunk_width {net} {
-    if {$net in $::rails} {return 800}
-    if {$net in $::heavy} {return 400}
+    if {$net in $::rails} {return 600}
+    if {$net in $::heavy} {return 160}
     return 60
 }
 
-set gap        300
-set guard_x    0.9
-set guard_y    0.9
+set cell_gap   160
+set group_gap  300
+set clear      180
+set ring_width 120
+set well_over  60
 set spacing    60
-set margin     200
+set apart      400
+set margin     60
+set segment    16000
 
 # ------------------------------------------------------------------------------
-#  Device cells
+#  Devices from the LVS netlist
 # ------------------------------------------------------------------------------
+
+proc microns {text} {
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)$} $text -> number suffix]} {
+        error "unparsed number $text"
+    }
+    set scale [dict get {"" 1e6 m 1e3 u 1.0 n 1e-3 p 1e-6} [string tolower $suffix]]
+    return [expr {$number * $scale}]
+}
+
+set file [open $netlist]
+set lines {}
+foreach line [split [read $file] \n] {
+    if {[string index $line 0] eq "+" && [llength $lines]} {
+        lset lines end "[lindex $lines end] [string range $line 1 end]"
+    } else {
+        lappend lines $line
+    }
+}
+close $file
 
 set table [dict create]
-set fields [regexp -all -inline {\S+} $devices]
-set index 0
-while {$index < [llength $fields]} {
-    set name [lindex $fields $index]
-    set kind [lindex $fields [expr {$index + 1}]]
-    switch $kind {
-        n - p {
-            dict set table $name [lrange $fields [expr {$index + 1}] [expr {$index + 8}]]
-            incr index 9
-        }
-        r {
-            dict set table $name [lrange $fields [expr {$index + 1}] [expr {$index + 5}]]
-            incr index 6
-        }
-        c {
-            dict set table $name [lrange $fields [expr {$index + 1}] [expr {$index + 7}]]
-            incr index 8
-        }
+set ports {}
+set inside 0
+foreach line $lines {
+    set words [regexp -all -inline {\S+} $line]
+    set first [string tolower [lindex $words 0]]
+    if {$first eq ".subckt"} {
+        set inside [expr {[lindex $words 1] eq $topcell}]
+        if {$inside} {set ports [lrange $words 2 end]}
+        continue
     }
+    if {$first eq ".ends"} {set inside 0}
+    if {!$inside || [string index $first 0] ne "x"} {continue}
+    set at [lsearch -regexp $words {^(sg13_lv_nmos|sg13_lv_pmos|rppd|cap_cmim)$}]
+    if {$at < 0} {error "unknown device: $line"}
+    set values [dict create ng 1]
+    foreach word [lrange $words [expr {$at + 1}] end] {
+        lassign [split $word =] key value
+        dict set values [string tolower $key] $value
+    }
+    set name [string range [lindex $words 0] 1 end]
+    set nets [lrange $words 1 [expr {$at - 1}]]
+    set w [microns [dict get $values w]]
+    set l [microns [dict get $values l]]
+    switch [lindex $words $at] {
+        sg13_lv_nmos {dict set table $name [list n $w $l [dict get $values ng] $nets]}
+        sg13_lv_pmos {dict set table $name [list p $w $l [dict get $values ng] $nets]}
+        rppd         {dict set table $name [list r $w $l 1 [lrange $nets 0 1]]}
+        cap_cmim     {dict set table $name [list c $w $l 1 $nets]}
+    }
+}
+if {![dict size $table]} {error "no devices of $topcell in $netlist"}
+
+proc device {name} {
+    if {![dict exists $::table $name]} {error "device $name is placed but not in the netlist"}
+    return [dict get $::table $name]
 }
 
 proc snap {value} {
     return [format %.3f [expr {round($value * 200.0) / 200.0}]]
 }
 
-# One cell for each distinct item, named after its sizes.  The kit's own
-# gencell names come from a short hash that two sizes here share, so the cells
-# are created by name and drawn with the kit's generator procedures.
+# switching class: gate nets of the short-channel devices
+set switching {up dn wide en}
+foreach name [dict keys $table] {
+    lassign [device $name] kind w l count nets
+    if {$kind in {n p} && $l < 0.2} {lappend switching [lindex $nets 1]}
+}
+foreach port $ports {if {[string match scale* $port]} {lappend switching $port}}
+set switching [lsort -unique [lmap net $switching {
+    expr {$net in $rails || $net in $sensitive ? [continue] : $net}
+}]]
+
+proc net_class {net} {
+    if {$net in $::sensitive} {return sensitive}
+    if {$net in $::switching} {return switching}
+    return neutral
+}
+
+proc clash {a b} {
+    expr {[lsort [list $a $b]] eq {sensitive switching}}
+}
+
+# ------------------------------------------------------------------------------
+#  Array patterns
+# ------------------------------------------------------------------------------
+# Units pair up on a shared drain column. Pair slots are filled in mirrored
+# couples about the array centre, closest first, with the devices taken in
+# turn by their share. A device with an odd number of pairs puts one in the
+# centre slot or shares a couple with another. An odd unit sits at a strip
+# end, where its dummy is tied to its own drain.
+
+proc array_plan {array} {
+    lassign [dict get $::arrays $array] strips members
+    set first [device [lindex $members 0]]
+    lassign $first kind w0 l0 n0 nets0
+    set source [lindex $nets0 2]
+    set bulk [lindex $nets0 3]
+    set finger [snap [expr {$w0 / $n0}]]
+    set pairs [dict create]
+    set singles {}
+    set gate [dict create]
+    set drain [dict create]
+    foreach name $members {
+        lassign [device $name] k w l count nets
+        lassign $nets d g s b
+        if {$k ne $kind || $s ne $source || $b ne $bulk || [snap [expr {$w / $count}]] != $finger || $l != $l0} {
+            error "array $array: $name differs in kind, source, bulk or unit size"
+        }
+        dict set pairs $name [expr {$count / 2}]
+        if {$count % 2} {lappend singles $name}
+        dict set gate $name $g
+        dict set drain $name $d
+    }
+
+    # slots per strip: odd when an odd device wants the centre
+    set odd [lsort -command [list by_value $pairs] [lmap name $members {
+        expr {[dict get $pairs $name] % 2 ? $name : [continue]}
+    }]]
+    set total [tcl::mathop::+ {*}[dict values $pairs]]
+    # The centre slot is taken only if it costs less than a slot per strip.
+    set plain [expr {$total + [llength $odd] % 2}]
+    set per [expr {($plain + $strips - 1) / $strips}]
+    set centre 0
+    if {[llength $odd] && $strips % 2} {
+        set wanted [expr {$total + ([llength $odd] - 1) % 2}]
+        set odd_per [expr {($wanted + $strips - 1) / $strips}]
+        if {$odd_per % 2 == 0} {incr odd_per}
+        if {$odd_per == $per || ($odd_per - $per) * $strips < $strips} {
+            set per $odd_per
+            set centre 1
+        }
+    }
+
+    # couples by distance from the centre
+    set pitch_x [expr {2 * ($l0 + 0.38)}]
+    set pitch_y [expr {$finger + 4.0}]
+    set couples {}
+    set middle {}
+    for {set r 0} {$r < $strips} {incr r} {
+        for {set p 0} {$p < $per} {incr p} {
+            set mr [expr {$strips - 1 - $r}]
+            set mp [expr {$per - 1 - $p}]
+            set dx [expr {($p - ($per - 1) / 2.0) * $pitch_x}]
+            set dy [expr {($r - ($strips - 1) / 2.0) * $pitch_y}]
+            if {$r == $mr && $p == $mp} {
+                set middle [list $r $p]
+            } elseif {$r * $per + $p < $mr * $per + $mp} {
+                lappend couples [list [expr {$dx * $dx + $dy * $dy}] $r $p $mr $mp]
+            }
+        }
+    }
+    set couples [lsort -real -index 0 $couples]
+
+    set slot [dict create]
+    set left $pairs
+    if {$centre} {
+        set name [lindex $odd 0]
+        dict set slot $middle $name
+        dict incr left $name -1
+        set odd [lrange $odd 1 end]
+    } elseif {[llength $middle]} {
+        dict set slot $middle ~
+    }
+    set next 0
+    while {[llength $odd]} {
+        lassign [lindex $couples $next] distance r p mr mp
+        set a [lindex $odd 0]
+        set b [expr {[llength $odd] > 1 ? [lindex $odd 1] : "~"}]
+        dict set slot [list $r $p] $a
+        dict set slot [list $mr $mp] $b
+        dict incr left $a -1
+        if {$b ne "~"} {dict incr left $b -1}
+        set odd [lrange $odd 2 end]
+        incr next
+    }
+    set quota [dict create]
+    foreach name $members {dict set quota $name [expr {[dict get $left $name] / 2}]}
+    set count [tcl::mathop::+ {*}[dict values $quota]]
+    set given [dict create]
+    foreach name $members {dict set given $name 0}
+    for {set k 0} {$k < $count} {incr k} {
+        set best ""
+        foreach name $members {
+            set lag [expr {[dict get $quota $name] * ($k + 1.0) / $count - [dict get $given $name]}]
+            if {[dict get $given $name] < [dict get $quota $name] && ($best eq "" || $lag > $most)} {
+                set best $name
+                set most $lag
+            }
+        }
+        lassign [lindex $couples $next] distance r p mr mp
+        dict set slot [list $r $p] $best
+        dict set slot [list $mr $mp] $best
+        dict incr given $best
+        incr next
+    }
+
+    # odd units at strip ends, from the centre strip outward
+    set ends {}
+    set rc [expr {$strips / 2}]
+    for {set d 0} {$d < $strips} {incr d} {
+        foreach r [list [expr {$rc - $d}] [expr {$rc + $d}]] {
+            if {$r >= 0 && $r < $strips && [list $r left] ni $ends} {
+                lappend ends [list $r left] [list $r right]
+            }
+        }
+    }
+    set tail [dict create]
+    foreach name $singles end [lrange $ends 0 [expr {[llength $singles] - 1}]] {
+        dict set tail $end $name
+    }
+
+    # strips: column nets and finger gates
+    set plan {}
+    set longest 0
+    for {set r 0} {$r < $strips} {incr r} {
+        if {[dict exists $tail [list $r left]]} {
+            set name [dict get $tail [list $r left]]
+            set columns [list [dict get $drain $name] [dict get $drain $name] $source]
+            set gates [list [dict get $drain $name] [dict get $gate $name]]
+        } else {
+            set columns [list $source $source]
+            set gates [list $source]
+        }
+        for {set p 0} {$p < $per} {incr p} {
+            set name ~
+            if {[dict exists $slot [list $r $p]]} {set name [dict get $slot [list $r $p]]}
+            if {$name eq "~"} {
+                lappend columns $source $source
+                lappend gates $source $source
+            } else {
+                lappend columns [dict get $drain $name] $source
+                lappend gates [dict get $gate $name] [dict get $gate $name]
+            }
+        }
+        if {[dict exists $tail [list $r right]]} {
+            set name [dict get $tail [list $r right]]
+            lappend columns [dict get $drain $name] [dict get $drain $name]
+            lappend gates [dict get $gate $name] [dict get $drain $name]
+        } else {
+            lappend columns $source
+            lappend gates $source
+        }
+        lappend plan [list $columns $gates]
+        set longest [expr {max($longest, [llength $gates])}]
+    }
+    set strips_out {}
+    foreach strip $plan {
+        lassign $strip columns gates
+        while {[llength $gates] < $longest} {
+            lappend gates [lindex $columns end]
+            lappend columns [lindex $columns end]
+        }
+        lappend strips_out [list $columns $gates]
+    }
+    return [list $kind $finger $l0 $bulk $strips_out]
+}
+
+proc by_value {values a b} {
+    expr {[dict get $values $a] - [dict get $values $b]}
+}
+
+# ------------------------------------------------------------------------------
+#  Device cells
+# ------------------------------------------------------------------------------
+# One cell for each distinct size, named after it. The kit's own gencell
+# names come from a short hash that two sizes here share, so the cells are
+# created by name and drawn with the kit's generator procedures. Rings are
+# drawn for whole groups further down, never by the generator.
+
 array set made {}
 proc make_cell {key} {
     global made
@@ -350,17 +393,14 @@ proc make_cell {key} {
     set cell [string map {. p " " x} "cp_${kind}_${width}_${length}_${count}"]
     switch $kind {
         n - p {set device [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-           set options [list w $width l $length nf $count m 1 guard 1 topc 1 botc 0]}
+           set options [list w $width l $length nf $count m 1 guard 0 topc 1 botc 0]}
         r {set device rppd
-           set options [list w $width l $length nx $count snake 1 bar 0 guard 0 m 1]}
+           set options [list w $width l $length nx 1 snake 0 bar 0 guard 0 m 1]}
         c {set device cap_cmim
            set options [list w $width l $length nx [lindex $count 0] ny [lindex $count 1] m 1]}
     }
     set parameters [magic::gencell_defaults $device sg13g2 [dict create {*}$options]]
     if {$kind in {n p}} {
-        # ring moved out so that its implant clears the gate by 0.3 um (pSD.i, pSD.j)
-        dict set parameters set_x_to_guard $::guard_x
-        dict set parameters set_y_to_guard $::guard_y
         # short gates side by side: one poly bar, or their contacts touch (M1.b)
         if {$length < 0.3 && $count > 1} {dict set parameters conn_gates 1}
         # narrow fingers: the gate via is moved up out of the dogbone (M2.b)
@@ -381,74 +421,155 @@ proc make_cell {key} {
     return $cell
 }
 
-# items of the placement: instance, cell key and the nets of its terminals
+# ------------------------------------------------------------------------------
+#  Items
+# ------------------------------------------------------------------------------
+# An item is one placed cell: instance, cell key, nets by terminal (c k for
+# column k, g k for finger k, t k for a resistor or capacitor end), the group
+# that shares its ring, and whether it is upside down.
+
+proc interleave {names} {
+    # segments of matched resistors in a mirrored order: the first half is
+    # dealt by share and repeated backwards, an odd segment in the middle
+    set counts {}
+    foreach name $names {
+        lassign [device $name] kind w l
+        lappend counts [expr {int(ceil($l * 200.0 / $::segment))}]
+    }
+    set halves [lmap count $counts {expr {$count / 2}}]
+    set total [tcl::mathop::+ {*}$halves]
+    set first {}
+    set placed [lrepeat [llength $names] 0]
+    for {set k 0} {$k < $total} {incr k} {
+        set best -1
+        for {set i 0} {$i < [llength $names]} {incr i} {
+            set lag [expr {[lindex $halves $i] * ($k + 0.5) / $total - [lindex $placed $i]}]
+            if {[lindex $placed $i] < [lindex $halves $i] && ($best < 0 || $lag > $most)} {
+                set best $i
+                set most $lag
+            }
+        }
+        lappend first [lindex $names $best]
+        lset placed $best [expr {[lindex $placed $best] + 1}]
+    }
+    set middle {}
+    foreach name $names count $counts {
+        if {$count % 2} {lappend middle $name}
+    }
+    return [concat $first $middle [lreverse $first]]
+}
+
+set strip_next [dict create]
+set plans [dict create]
+foreach array [dict keys $arrays] {dict set strip_next $array 0}
+
 set items {}
 set serial 0
+set group_serial 0
 foreach row $rows {
     set placed {}
     foreach entry $row {
-        set dummy 0
-        if {[string index $entry 0] eq "~"} {
-            set dummy 1
-            set entry [string range $entry 1 end]
+        set group "g[incr group_serial]"
+        if {[string match @* $entry] || [string match !@* $entry]} {
+            set flip [string match !* $entry]
+            set array [string trimleft $entry !@]
+            if {![dict exists $plans $array]} {dict set plans $array [array_plan $array]}
+            lassign [dict get $plans $array] kind finger length bulk strips
+            set index [dict get $strip_next $array]
+            dict incr strip_next $array
+            lassign [lindex $strips $index] columns gates
+            set nets [dict create]
+            for {set k 0} {$k < [llength $columns]} {incr k} {dict set nets "c $k" [lindex $columns $k]}
+            for {set k 0} {$k < [llength $gates]} {incr k} {dict set nets "g $k" [lindex $gates $k]}
+            lappend placed [list "${array}_$index" [list $kind $finger $length [llength $gates]] $nets $array $flip $bulk]
+            continue
         }
-        lassign [split $entry :] name part
-        set spec [dict get $table $name]
-        set kind [lindex $spec 0]
-        switch $kind {
-            n - p {
-                lassign $spec kind width length count d g s b
-                set finger [snap [expr {$width / $count}]]
-                if {$dummy} {
-                    set part 1
-                    set rail [expr {$kind eq "n" ? "vss" : "vdd"}]
-                    lassign [list $rail $rail $rail $rail] d g s b
-                } elseif {$part eq ""} {
-                    set part $count
-                }
-                set key [list $kind $finger $length $part]
-                set nets [list $d $g $s $b]
-            }
-            r {
-                # Straight segments in series, joined in Metal2 at alternate
-                # ends: Magic does not read its own snake rppd back from GDS.
-                lassign $spec kind width length a b
-                set segments [expr {int(ceil($length / 50.0))}]
+        set first [string trimleft [lindex $entry 0] !]
+        set kind [lindex [device $first] 0]
+        if {$kind eq "r"} {
+            # Straight segments in series, joined at alternate ends: Magic
+            # does not read its own snake rppd back from GDS.
+            set order [interleave [lmap name $entry {string trimleft $name !}]]
+            set done [dict create]
+            set bottom [dict create]
+            foreach name $order {
+                lassign [device $name] kind width length count nets
+                set segments [expr {int(ceil($length * 200.0 / $segment))}]
                 set key [list r $width [snap [expr {double($length) / $segments}]] 1]
-                set bottom $a
-                for {set i 1} {$i <= $segments} {incr i} {
-                    set next [expr {$i == $segments ? $b : "$name.$i"}]
-                    if {$i % 2} {
-                        set nets [list $next $bottom]
-                    } else {
-                        set nets [list $bottom $next]
-                    }
-                    lappend placed [list "${name}_[incr serial]" $key $nets]
-                    set bottom $next
+                dict incr done $name
+                set i [dict get $done $name]
+                if {$i == 1} {dict set bottom $name [lindex $nets 0]}
+                set from [dict get $bottom $name]
+                set next [expr {$i == $segments ? [lindex $nets 1] : "$name.$i"}]
+                if {$i % 2} {
+                    set ends [dict create "t 0" $next "t 1" $from]
+                } else {
+                    set ends [dict create "t 0" $from "t 1" $next]
                 }
-                continue
+                dict set bottom $name $next
+                lappend placed [list "${name}_[incr serial]" $key $ends $group 0 ""]
             }
-            c {
-                lassign $spec kind width length nx ny top bottom
-                set key [list c $width $length [list $nx $ny]]
-                set nets [list $top $bottom]
-            }
+            continue
         }
-        lappend placed [list "${name}_[incr serial]" $key $nets]
+        foreach member $entry {
+            set flip [string match !* $member]
+            set name [string trimleft $member !]
+            lassign [device $name] kind width length count nets
+            if {$kind ni {n p}} {error "$name in a MOS group"}
+            lassign $nets d g s b
+            set nets [dict create]
+            for {set k 0} {$k <= $count} {incr k} {dict set nets "c $k" [expr {$k % 2 ? $s : $d}]}
+            for {set k 0} {$k < $count} {incr k} {dict set nets "g $k" $g}
+            set key [list $kind [snap [expr {$width / $count}]] $length $count]
+            lappend placed [list "${name}_[incr serial]" $key $nets $group $flip $b]
+        }
     }
     lappend items $placed
+}
+
+dict for {array spec} $arrays {
+    lassign $spec strips members
+    if {[dict get $strip_next $array] != $strips} {
+        error "array $array has $strips strips but [dict get $strip_next $array] are placed"
+    }
+}
+
+# every device placed once
+set seen [dict create]
+foreach row $items {
+    foreach item $row {
+        regexp {^(.*)_[0-9]+$} [lindex $item 0] -> base
+        dict set seen $base 1
+    }
+}
+dict for {array spec} $arrays {
+    foreach name [lindex $spec 1] {dict set seen $name 1}
+}
+foreach {name array} $capacitors {dict set seen $name 1}
+foreach name [dict keys $table] {
+    if {![dict exists $seen $name]} {error "device $name is not placed"}
+}
+
+set cap_items {}
+foreach {name array} $capacitors {
+    lassign [device $name] kind width length count nets
+    set units [expr {int(ceil($width / 25.0))}]
+    set across [expr {int(ceil($length / 25.0))}]
+    set key [list c [snap [expr {$width / $units}]] [snap [expr {$length / $across}]] [list $units $across]]
+    lappend cap_items [list "${name}_[incr serial]" $key [dict create "t 0" [lindex $nets 0] "t 1" [lindex $nets 1]] $array]
 }
 
 foreach row $items {
     foreach item $row {make_cell [lindex $item 1]}
 }
+foreach item $cap_items {make_cell [lindex $item 1]}
 writeall force
 
 # ------------------------------------------------------------------------------
 #  Cell geometry from the saved views
 # ------------------------------------------------------------------------------
-# Each cell is read back from its .mag file: its extent and the Metal2 pads of
-# its terminals (connected via1 and metal2 pieces).
+# Each cell is read back from its .mag file: its extent without wells, and
+# the Metal2 pads of its terminals (connected via1 and metal2 pieces).
 
 proc read_cell {cell} {
     set scale 2
@@ -462,7 +583,7 @@ proc read_cell {cell} {
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} {
             set rect [list [expr {$x1 * $scale}] [expr {$y1 * $scale}] \
                           [expr {$x2 * $scale}] [expr {$y2 * $scale}]]
-            if {$layer ne "checkpaint"} {
+            if {$layer ni {checkpaint nwell}} {
                 set extent [merge_box $extent $rect]
                 lappend shapes $layer $rect
             }
@@ -519,7 +640,7 @@ proc groups {shapes layers} {
     return [lsort -integer -index 0 [dict values $boxes]]
 }
 
-# terminals of a cell: {net-index direction x1 x2 y layer} relative to the cell
+# terminals of a cell: {terminal direction x1 x2 y layer pad}, relative to the cell
 array set geometry {}
 proc cell_terminals {key} {
     global geometry made
@@ -541,50 +662,45 @@ proc cell_terminals {key} {
                     lappend extras [list via1 [list [expr {$xc - 20}] [expr {$y2 + 26}] [expr {$xc + 20}] [expr {$y2 + 66}]]]
                     lappend extras [list metal2 [list [expr {$xc - 20}] [expr {$y2 + 16}] [expr {$xc + 20}] [expr {$y2 + 76}]]]
                     lappend pads [list [expr {$xc - 20}] [expr {$y2 + 16}] [expr {$xc + 20}] [expr {$y2 + 66}]]
+                    set extent [merge_box $extent [list [expr {$xc - 30}] $y2 [expr {$xc + 30}] [expr {$y2 + 76}]]]
                 }
             }
-            set strips {}
-            foreach pad $pads {
+            set gates {}
+            set columns {}
+            foreach pad [lsort -integer -index 0 $pads] {
                 lassign $pad x1 y1 x2 y2
-                if {$y1 > 0} {
-                    set xc [expr {($x1 + $x2) / 2}]
-                    if {[lindex $key 2] < 0.3 && [lindex $key 3] > 1} {
-                        # joined short gates: the stub covers the whole bar and its notches
-                        lappend terminals [list 1 up $x1 $x2 [expr {$y2 - 10}] m2]
-                        continue
-                    }
-                    lappend terminals [list 1 up [expr {$xc - 20}] [expr {$xc + 20}] [expr {$y2 - 10}] m2]
+                if {$y1 > 0} {lappend gates $pad} else {lappend columns $pad}
+            }
+            set count [lindex $key 3]
+            if {[llength $columns] != $count + 1} {error "$cell: [llength $columns] columns for $count fingers"}
+            set k 0
+            foreach pad $gates {
+                lassign $pad x1 y1 x2 y2
+                set xc [expr {($x1 + $x2) / 2}]
+                if {[lindex $key 2] < 0.3 && $count > 1} {
+                    # joined short gates: the stub covers the whole bar and its notches
+                    lappend terminals [list "g 0" up $x1 $x2 [expr {$y2 - 10}] m2]
                 } else {
-                    lappend strips $pad
+                    lappend terminals [list "g $k" up [expr {$xc - 20}] [expr {$xc + 20}] [expr {$y2 - 10}] m2]
                 }
+                incr k
             }
-            set side 0
-            foreach pad [lsort -integer -index 0 $strips] {
+            set k 0
+            foreach pad $columns {
                 lassign $pad x1 y1 x2 y2
-                lappend terminals [list [expr {$side ? 2 : 0}] down $x1 $x2 [expr {$y1 + 10}] m2]
-                set side [expr {1 - $side}]
+                lappend terminals [list "c $k" down $x1 $x2 [expr {$y1 + 10}] m2]
+                incr k
             }
-            # bulk: via1 on the lower left of the guard ring
-            set ring [groups $shapes {psubdiffcont nsubdiffcont metal1}]
-            set outer {}
-            foreach box $ring {set outer [merge_box $outer $box]}
-            lassign $outer rx1 ry1 rx2 ry2
-            set yc [expr {$ry1 + 16}]
-            set x1 [expr {$rx1 + 10}]
-            lappend extras [list metal1 [list $rx1 [expr {$yc - 24}] [expr {$rx1 + 60}] [expr {$yc + 24}]]]
-            lappend extras [list via1 [list $x1 [expr {$yc - 20}] [expr {$x1 + 40}] [expr {$yc + 20}]]]
-            lappend extras [list metal2 [list $x1 [expr {$yc - 20}] [expr {$x1 + 40}] [expr {$yc + 30}]]]
-            lappend terminals [list 3 down $x1 [expr {$x1 + 40}] [expr {$yc + 10}] m2]
         }
         r {
             # top end first, then bottom end
             set pads [lsort -integer -decreasing -index 1 [groups $shapes {metal2 via1}]]
             lassign [lindex $pads 0] x1 y1 x2 y2
             set xc [expr {($x1 + $x2) / 2}]
-            lappend terminals [list 0 up [expr {$xc - 20}] [expr {$xc + 20}] [expr {$y2 - 10}] m2 [lindex $pads 0]]
+            lappend terminals [list "t 0" up [expr {$xc - 20}] [expr {$xc + 20}] [expr {$y2 - 10}] m2 [lindex $pads 0]]
             lassign [lindex $pads 1] x1 y1 x2 y2
             set xc [expr {($x1 + $x2) / 2}]
-            lappend terminals [list 1 down [expr {$xc - 20}] [expr {$xc + 20}] [expr {$y1 + 10}] m2 [lindex $pads 1]]
+            lappend terminals [list "t 1" down [expr {$xc - 20}] [expr {$xc + 20}] [expr {$y1 + 10}] m2 [lindex $pads 1]]
         }
         c {
             # top plate: Metal6 tab up, TopVia1 onto a Metal5 pad, via4 beside it
@@ -616,7 +732,7 @@ proc cell_terminals {key} {
             lappend extras [list metal5 [list [expr {$xc - 100}] [expr {$y2 + 540}] [expr {$xc + 500}] [expr {$y2 + 800}]]]
             lappend extras [list via5 [list [expr {$xc - 62}] [expr {$y2 + 580}] [expr {$xc + 62}] [expr {$y2 + 760}]]]
             lappend extras [list via4 [list [expr {$xc + 380}] [expr {$y2 + 650}] [expr {$xc + 420}] [expr {$y2 + 690}]]]
-            lappend terminals [list 0 up [expr {$xc + 380}] [expr {$xc + 420}] [expr {$y2 + 640}] m4]
+            lappend terminals [list "t 0" up [expr {$xc + 370}] [expr {$xc + 430}] [expr {$y2 + 640}] m4]
             set extent [merge_box $extent [list [expr {$xc - 164}] $y2 [expr {$xc + 500}] [expr {$y2 + 900}]]]
             # bottom plate: Metal5 tab down to a via4
             set bottom {}
@@ -644,7 +760,7 @@ proc cell_terminals {key} {
             set xc [expr {([lindex $bottom 0] + [lindex $bottom 2]) / 2}]
             lappend extras [list metal5 [list [expr {$xc - 100}] [expr {$y1 - 500}] [expr {$xc + 100}] [expr {$y1 - 70}]]]
             lappend extras [list via4 [list [expr {$xc - 20}] [expr {$y1 - 480}] [expr {$xc + 20}] [expr {$y1 - 440}]]]
-            lappend terminals [list 1 down [expr {$xc - 20}] [expr {$xc + 20}] [expr {$y1 - 430}] m4]
+            lappend terminals [list "t 1" down [expr {$xc - 30}] [expr {$xc + 30}] [expr {$y1 - 430}] m4]
             set extent [merge_box $extent [list [expr {$xc - 100}] [expr {$y1 - 500}] [expr {$xc + 100}] $y1]]
         }
     }
@@ -652,62 +768,258 @@ proc cell_terminals {key} {
     return $geometry($key)
 }
 
+# geometry of a placed cell, upside down if flipped: extent and terminals
+proc oriented {key flip} {
+    lassign [cell_terminals $key] extent terminals extras
+    if {!$flip} {return [list $extent $terminals $extras]}
+    lassign $extent x1 y1 x2 y2
+    set turned {}
+    foreach terminal $terminals {
+        lassign $terminal which direction a b y layer pad
+        set direction [expr {$direction eq "up" ? "down" : "up"}]
+        if {$pad ne ""} {
+            lassign $pad p1 q1 p2 q2
+            set pad [list $p1 [expr {-$q2}] $p2 [expr {-$q1}]]
+        }
+        lappend turned [list $which $direction $a $b [expr {-$y}] $layer $pad]
+    }
+    set moved {}
+    foreach extra $extras {
+        lassign $extra layer rect
+        lassign $rect p1 q1 p2 q2
+        lappend moved [list $layer [list $p1 [expr {-$q2}] $p2 [expr {-$q1}]]]
+    }
+    return [list [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]] $turned $moved]
+}
+
 # ------------------------------------------------------------------------------
-#  Rows and channels
+#  Placement in x
 # ------------------------------------------------------------------------------
-# Channel k lies below row k.  Its lower half holds the tracks reached upward
-# from row k-1 (gates, top plates), its upper half the tracks reached downward
-# from row k (sources, drains, bulks, resistor ends, bottom plates).
+# Cells of a group sit side by side; a group with a ring keeps its margin
+# on both sides. A group over several rows (an array) starts where every one
+# of its rows is free.
 
 set nrows [llength $items]
-set placement {}
+set ring_margin [expr {$clear + $ring_width}]
+set group_rows [dict create]
+set group_bulk [dict create]
+set group_kind [dict create]
+for {set k 0} {$k < $nrows} {incr k} {
+    foreach item [lindex $items $k] {
+        lassign $item instance key nets group flip bulk
+        if {![dict exists $group_rows $group] || $k ni [dict get $group_rows $group]} {
+            dict lappend group_rows $group $k
+        }
+        dict set group_bulk $group $bulk
+        dict set group_kind $group [lindex $key 0]
+    }
+}
+dict for {group rows_of} $group_rows {
+    set sorted [lsort -integer $rows_of]
+    if {[lindex $sorted end] - [lindex $sorted 0] != [llength $sorted] - 1} {
+        error "group $group is not on consecutive rows"
+    }
+}
+
+for {set k 0} {$k < $nrows} {incr k} {
+    set cursor($k) 0
+    set queue($k) {}
+    foreach item [lindex $items $k] {
+        if {[lindex $item 3] ni $queue($k)} {lappend queue($k) [lindex $item 3]}
+    }
+}
+set group_x [dict create]
+set group_width [dict create]
+set placed_cells [dict create]
+set progress 1
+while {$progress} {
+    set progress 0
+    for {set k 0} {$k < $nrows} {incr k} {
+        if {![llength $queue($k)]} {continue}
+        set group [lindex $queue($k) 0]
+        set ready 1
+        foreach r [dict get $group_rows $group] {
+            if {[lindex $queue($r) 0] ne $group} {set ready 0}
+        }
+        if {!$ready} {continue}
+        set progress 1
+        set ringed [expr {[dict get $group_kind $group] in {n p}}]
+        set inset [expr {$ringed ? $ring_margin : 0}]
+        set start 0
+        foreach r [dict get $group_rows $group] {set start [expr {max($start, $cursor($r))}]}
+        set widest 0
+        foreach r [dict get $group_rows $group] {
+            set x [expr {$start + $inset}]
+            set first 1
+            foreach other [lindex $items $r] {
+                if {[lindex $other 3] ne $group} {continue}
+                lassign [oriented [lindex $other 1] [lindex $other 4]] extent
+                lassign $extent ex1 ey1 ex2 ey2
+                if {!$first} {incr x $cell_gap}
+                set first 0
+                dict set placed_cells [lindex $other 0] [list [expr {$x - $ex1}] $r]
+                set x [expr {$x + $ex2 - $ex1}]
+            }
+            set widest [expr {max($widest, $x + $inset - $start)}]
+        }
+        dict set group_x $group $start
+        dict set group_width $group $widest
+        foreach r [dict get $group_rows $group] {
+            set cursor($r) [expr {$start + $widest + $group_gap}]
+            set queue($r) [lrange $queue($r) 1 end]
+        }
+    }
+}
+for {set k 0} {$k < $nrows} {incr k} {
+    if {[llength $queue($k)]} {error "row $k: groups [join $queue($k)] cannot be placed in order"}
+}
+set widest 0
+for {set k 0} {$k < $nrows} {incr k} {set widest [expr {max($widest, $cursor($k))}]}
+
+# row heights from the cells, bottom aligned
+for {set k 0} {$k < $nrows} {incr k} {
+    set row_height($k) 0
+    foreach item [lindex $items $k] {
+        lassign [oriented [lindex $item 1] [lindex $item 4]] extent
+        lassign $extent ex1 ey1 ex2 ey2
+        set row_height($k) [expr {max($row_height($k), $ey2 - $ey1)}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+#  Stubs
+# ------------------------------------------------------------------------------
+# Channel k lies below row k. Its lower half holds the tracks reached upward
+# from row k-1 (gates, top plates), its upper half the tracks reached
+# downward from row k (sources, drains, resistor ends, bottom plates).
+
 set stubs {}
 for {set k 0} {$k <= $nrows} {incr k} {
     set lower($k) {}
     set upper($k) {}
 }
-
-set widest 0
 set bridges [dict create]
+
+proc add_stub {k channel direction net x1 x2 y layer instance} {
+    lappend ::stubs [list $k $channel $direction $net $x1 $x2 $y $layer $instance]
+    if {$direction eq "up"} {
+        if {$net ni $::lower($channel)} {lappend ::lower($channel) $net}
+    } else {
+        if {$net ni $::upper($channel)} {lappend ::upper($channel) $net}
+    }
+}
+
 for {set k 0} {$k < $nrows} {incr k} {
-    set x 0
-    set height 0
-    set placed {}
     foreach item [lindex $items $k] {
-        lassign $item instance key nets
-        lassign [cell_terminals $key] extent terminals extras
-        lassign $extent ex1 ey1 ex2 ey2
-        set ox [expr {$x - $ex1}]
-        lappend placed [list $instance $key $ox [expr {-$ey1}] $nets]
-        set height [expr {max($height, $ey2 - $ey1)}]
+        lassign $item instance key nets group flip bulk
+        lassign [oriented $key $flip] extent terminals extras
+        lassign [dict get $placed_cells $instance] ox
+        set ey1 [lindex $extent 1]
         foreach terminal $terminals {
             lassign $terminal which direction x1 x2 y layer pad
-            set net [lindex $nets $which]
+            set net [dict get $nets $which]
             if {[string first . $net] > 0} {
                 lassign $pad px1 py1 px2 py2
                 dict lappend bridges $net [list [expr {$ox + $px1}] [expr {$py1 - $ey1}] \
-                                               [expr {$ox + $px2}] [expr {$py2 - $ey1}] $k]
+                                               [expr {$ox + $px2}] [expr {$py2 - $ey1}] $k $direction $layer $instance \
+                                               [expr {$ox + $x1}] [expr {$ox + $x2}] [expr {$y - $ey1}]]
                 continue
             }
             set channel [expr {$direction eq "up" ? $k + 1 : $k}]
-            lappend stubs [list $k $channel $direction $net [expr {$ox + $x1}] [expr {$ox + $x2}] \
-                               [expr {$y - $ey1}] $layer $instance]
-            if {$direction eq "up"} {
-                if {$net ni $lower($channel)} {lappend lower($channel) $net}
-            } else {
-                if {$net ni $upper($channel)} {lappend upper($channel) $net}
-            }
+            add_stub $k $channel $direction $net [expr {$ox + $x1}] [expr {$ox + $x2}] [expr {$y - $ey1}] $layer $instance
         }
-        set x [expr {$x + $ex2 - $ex1 + $::gap}]
     }
-    set widest [expr {max($widest, $x)}]
-    set row_height($k) $height
-    lappend placement $placed
 }
 
-# track extents from the stubs that reach them
+# Resistor joints between neighbours are Metal2 bars; the others go through
+# the channel like any net.
+set bars {}
+dict for {net pads} $bridges {
+    lassign [lindex $pads 0] ax1 ay1 ax2 ay2 k direction layer instance sx1 sx2 sy
+    lassign [lindex $pads 1] bx1 by1 bx2 by2
+    set near 1
+    foreach row [lindex $items $k] {
+        lassign [dict get $placed_cells [lindex $row 0]] ox
+        if {[lindex $row 1 0] eq "r" && $ox > min($ax2, $bx2) && $ox < max($ax1, $bx1)} {set near 0}
+    }
+    if {$near} {
+        lappend bars [list $k [expr {min($ax1, $bx1)}] $ay1 [expr {max($ax2, $bx2)}] $ay2]
+        continue
+    }
+    foreach pad $pads {
+        lassign $pad px1 py1 px2 py2 k direction layer instance sx1 sx2 sy
+        set channel [expr {$direction eq "up" ? $k + 1 : $k}]
+        add_stub $k $channel $direction $net $sx1 $sx2 $sy $layer $instance
+    }
+}
+
+# Capacitors over arrays: packed left to right, their terminals on the
+# channels below and above the array.
+set cap_x [dict create]
+foreach item $cap_items {
+    lassign $item instance key nets array
+    set group ""
+    dict for {g rows_of} $group_rows {
+        foreach row [lindex $items [lindex $rows_of 0]] {
+            if {[lindex $row 3] eq $array && $group eq ""} {set group $array}
+        }
+    }
+    if {$group eq ""} {error "capacitor $instance over unknown array $array"}
+    if {![dict exists $cap_x $array]} {dict set cap_x $array [expr {[dict get $group_x $array] + $ring_margin}]}
+    lassign [cell_terminals $key] extent terminals extras
+    lassign $extent ex1 ey1 ex2 ey2
+    set ox [expr {[dict get $cap_x $array] - $ex1}]
+    dict set cap_x $array [expr {$ox + $ex2 + $group_gap}]
+    set rows_of [lsort -integer [dict get $group_rows $array]]
+    dict set placed_cells $instance [list $ox cap $array]
+    foreach terminal $terminals {
+        lassign $terminal which direction x1 x2 y layer
+        set channel [expr {$direction eq "up" ? [lindex $rows_of end] + 1 : [lindex $rows_of 0]}]
+        add_stub cap $channel $direction [dict get $nets $which] [expr {$ox + $x1}] [expr {$ox + $x2}] $y $layer $instance
+    }
+}
+
+# Ring ties: via1 and a Metal2 stub to the bulk track, at the first place
+# along the bottom edge clear of the stubs in the channel below.
+set ties {}
+dict for {group rows_of} $group_rows {
+    if {[dict get $group_kind $group] ni {n p}} {continue}
+    set k [lindex [lsort -integer $rows_of] 0]
+    set x1 [dict get $group_x $group]
+    set x2 [expr {$x1 + [dict get $group_width $group]}]
+    set busy {}
+    foreach stub $stubs {
+        lassign $stub sk channel direction net sx1 sx2
+        if {$channel == $k} {lappend busy [list $sx1 $sx2]}
+    }
+    set found 0
+    set x [expr {$x1 + 20}]
+    while {!$found && $x < $x2 - 80} {
+        set found 1
+        foreach span $busy {
+            lassign $span a b
+            if {$x < $b + 80 && $x + 40 > $a - 80} {
+                set found 0
+                set x [expr {$b + 80}]
+            }
+        }
+    }
+    if {!$found} {error "no place for the ring tie of group $group"}
+    set y [expr {-$clear - $ring_width / 2}]
+    add_stub $k $k down [dict get $group_bulk $group] $x [expr {$x + 40}] $y m2 "ring_$group"
+    lappend ties [list $group $k $x $y]
+}
+
+# ------------------------------------------------------------------------------
+#  Trunks
+# ------------------------------------------------------------------------------
+# Nets in more than one half-channel get a Metal4 trunk at the median of
+# their stubs, moved to the nearest place that clears the other trunks and
+# the capacitor stubs over the channels that it spans.
+
 set reach [dict create]
 set centres [dict create]
+set extent_of [dict create]
 foreach stub $stubs {
     lassign $stub k channel direction net x1 x2 y layer instance
     set key "$channel,$direction,$net"
@@ -718,14 +1030,26 @@ foreach stub $stubs {
         dict set reach $key [list $x1 $x2]
     }
     dict lappend centres $net [expr {($x1 + $x2) / 2}]
+    if {[dict exists $extent_of $net]} {
+        lassign [dict get $extent_of $net] lo hi
+        dict set extent_of $net [list [expr {min($lo, $channel)}] [expr {max($hi, $channel)}]]
+    } else {
+        dict set extent_of $net [list $channel $channel]
+    }
 }
 
-# Nets in more than one half-channel get a Metal4 trunk at the median of
-# their stubs, moved right until it clears the other trunks and the
-# capacitor stubs, the only other Metal4.
 set halves [dict create]
 for {set k 0} {$k <= $nrows} {incr k} {
     foreach net [concat $lower($k) $upper($k)] {dict incr halves $net}
+}
+set taken {}
+foreach stub $stubs {
+    lassign $stub k channel direction net x1 x2 y layer
+    if {$layer eq "m4"} {
+        set array [lindex [dict get $placed_cells [lindex $stub 8]] 2]
+        set rows_of [lsort -integer [dict get $group_rows $array]]
+        lappend taken [list $x1 $x2 [lindex $rows_of 0] [expr {[lindex $rows_of end] + 1}] [net_class $net]]
+    }
 }
 set wanted {}
 dict for {net count} $halves {
@@ -734,36 +1058,51 @@ dict for {net count} $halves {
         lappend wanted [list $net [lindex $xs [expr {[llength $xs] / 2}]]]
     }
 }
-set taken {}
-foreach stub $stubs {
-    lassign $stub k channel direction net x1 x2 y layer
-    if {$layer eq "m4"} {lappend taken [list $x1 $x2]}
-}
+
+# trunks of the widest nets first, then by position
+set order [lsort -command {apply {{a b} {
+    set wa [trunk_width [lindex $a 0]]
+    set wb [trunk_width [lindex $b 0]]
+    expr {$wa != $wb ? $wb - $wa : [lindex $a 1] - [lindex $b 1]}
+}}} $wanted]
 set trunk [dict create]
 set block_right $widest
-foreach item [lsort -integer -index 1 $wanted] {
+foreach item $order {
     lassign $item net x
     set w [trunk_width $net]
-    set x1 [expr {$x - $w / 2}]
-    set moved 1
-    while {$moved} {
-        set moved 0
-        foreach span $taken {
-            lassign $span a b
-            if {$x1 < $b + 100 && $x1 + $w + 100 > $a} {
-                set x1 [expr {$b + 100}]
-                set moved 1
-            }
-        }
+    lassign [dict get $extent_of $net] c1 c2
+    set class [net_class $net]
+    set blocks {}
+    foreach span $taken {
+        lassign $span a b t1 t2 other
+        if {$t2 < $c1 || $t1 > $c2} {continue}
+        set gap [expr {[clash $class $other] ? $apart : 100}]
+        lappend blocks [list [expr {$a - $gap - $w}] [expr {$b + $gap}]]
     }
-    dict set trunk $net [expr {$x1 + $w / 2}]
-    lappend taken [list $x1 [expr {$x1 + $w}]]
-    set block_right [expr {max($block_right, $x1 + $w)}]
+    # nearest free left edge to the wanted one
+    set want [expr {$x - $w / 2}]
+    set candidates [list $want]
+    foreach block $blocks {lappend candidates {*}$block}
+    set best ""
+    foreach c $candidates {
+        if {$c < -300} {continue}
+        set free 1
+        foreach block $blocks {
+            lassign $block a b
+            if {$c > $a && $c < $b} {set free 0; break}
+        }
+        if {$free && ($best eq "" || abs($c - $want) < abs($best - $want))} {set best $c}
+    }
+    dict set trunk $net [expr {$best + $w / 2}]
+    lappend taken [list $best [expr {$best + $w}] $c1 $c2 $class]
+    set block_right [expr {max($block_right, $best + $w)}]
 }
-set block_right [expr {$block_right + 1000}]
+set block_right [expr {$block_right + 600}]
 
-# x extent of a track: its stubs and, if it has one, its trunk
+# x extent of a track: its stubs and, if it has one, its trunk; rails run
+# across the block to the substrate ring
 proc span {k direction net} {
+    if {$net in $::rails} {return [list -500 [expr {$::block_right + 500}]]}
     lassign [dict get $::reach "$k,$direction,$net"] lo hi
     set lo [expr {$lo - 60}]
     set hi [expr {$hi + 60}]
@@ -776,9 +1115,23 @@ proc span {k direction net} {
     return [list $lo $hi]
 }
 
-# Tracks of one half-channel, packed left edge first: nets whose spans do
-# not overlap share a line.
-proc pack {k direction nets start} {
+# ------------------------------------------------------------------------------
+#  Channels
+# ------------------------------------------------------------------------------
+# Tracks of one half-channel are packed left edge first: nets whose spans do
+# not overlap share a line, unless one is sensitive and the other switching.
+# Lines are stacked switching first in the lower half and last in the upper
+# one, so sensitive lines sit at the outer edges, and a sensitive line next
+# to a switching one keeps 2 um.
+
+proc line_class {members} {
+    set classes [lsort -unique [lmap net $members {net_class $net}]]
+    if {"switching" in $classes} {return switching}
+    if {"sensitive" in $classes} {return sensitive}
+    return neutral
+}
+
+proc pack {k direction nets} {
     set spans {}
     foreach net $nets {lappend spans [concat $net [span $k $direction $net]]}
     set lines {}
@@ -787,7 +1140,7 @@ proc pack {k direction nets start} {
         set placed 0
         for {set i 0} {$i < [llength $lines]} {incr i} {
             lassign [lindex $lines $i] end height members
-            if {$lo > $end + 100} {
+            if {$lo > $end + 100 && ![clash [net_class $net] [line_class $members]]} {
                 lset lines $i [list $hi [expr {max($height, [track_width $net])}] [concat $members $net]]
                 set placed 1
                 break
@@ -795,22 +1148,72 @@ proc pack {k direction nets start} {
         }
         if {!$placed} {lappend lines [list $hi [track_width $net] [list $net]]}
     }
-    set y $start
-    set out {}
-    foreach line $lines {
-        lassign $line end height members
-        foreach net $members {lappend out $net [expr {$y + $height / 2}] $direction}
-        set y [expr {$y + $height + $::spacing}]
+    set rank {sensitive 0 neutral 1 switching 2}
+    if {$direction eq "down"} {set rank {switching 0 neutral 1 sensitive 2}}
+    return [lsort -command [list apply {{rank a b} {
+        expr {[dict get $rank [line_class [lindex $a 2]]] - [dict get $rank [line_class [lindex $b 2]]]}
+    }} $rank] $lines]
+}
+
+# ring space a row needs above and below it
+proc ring_space {k side} {
+    set space 0
+    foreach item [lindex $::items $k] {
+        lassign $item instance key nets group
+        if {[dict get $::group_kind $group] ni {n p}} {continue}
+        set rows_of [lsort -integer [dict get $::group_rows $group]]
+        if {($side eq "below" && [lindex $rows_of 0] == $k) || ($side eq "above" && [lindex $rows_of end] == $k)} {
+            set extra [expr {[dict get $::group_kind $group] eq "p" ? $::well_over : 0}]
+            set space [expr {max($space, $::ring_margin + $extra)}]
+        }
     }
-    return [list $out $y]
+    return $space
+}
+
+proc inner {k} {
+    # channel k lies inside a ring: both rows hold a strip of one group
+    if {$k == 0 || $k >= $::nrows} {return 0}
+    foreach item [lindex $::items $k] {
+        set group [lindex $item 3]
+        if {[dict get $::group_kind $group] in {n p} && [expr {$k - 1}] in [dict get $::group_rows $group]} {return 1}
+    }
+    return 0
 }
 
 set y 0
+set rungs {}
 for {set k 0} {$k <= $nrows} {incr k} {
-    lassign [pack $k up $lower($k) [expr {$y + $margin}]] low top
-    lassign [pack $k down $upper($k) [expr {$top + $margin}]] high top
-    set tracks($k) [concat $low $high]
-    set y [expr {$top + $margin}]
+    set stack {}
+    foreach line [pack $k up $lower($k)] {lappend stack [concat up $line]}
+    foreach line [pack $k down $upper($k)] {lappend stack [concat down $line]}
+    set needed [expr {2 * $margin}]
+    set previous ""
+    foreach line $stack {
+        lassign $line direction end height members
+        set class [line_class $members]
+        if {$previous ne ""} {incr needed [expr {[clash $previous $class] ? $apart : $spacing}]}
+        incr needed $height
+        set previous $class
+    }
+    set below [expr {$k > 0 ? [ring_space [expr {$k - 1}] above] : 0}]
+    set above [expr {$k < $nrows ? [ring_space $k below] : 0}]
+    set rings [expr {$below + $above + ($below && $above ? $group_gap : 0)}]
+    if {[inner $k]} {set rings [expr {max($rings, 2 * $clear + $ring_width)}]}
+    set height [expr {max($needed, $rings, 2 * $margin)}]
+    set ty [expr {$y + ($height - $needed) / 2 + $margin}]
+    set tracks($k) {}
+    set previous ""
+    foreach line $stack {
+        lassign $line direction end lineheight members
+        set class [line_class $members]
+        if {$previous ne ""} {incr ty [expr {[clash $previous $class] ? $apart : $spacing}]}
+        foreach net $members {lappend tracks($k) $net [expr {$ty + $lineheight / 2}] $direction}
+        incr ty $lineheight
+        set previous $class
+    }
+    if {[inner $k]} {lappend rungs [list $k [expr {$y + $height / 2}]]}
+    set channel_base($k) $y
+    set y [expr {$y + $height}]
     if {$k < $nrows} {
         set row_base($k) $y
         set y [expr {$y + $row_height($k)}]
@@ -839,29 +1242,58 @@ proc paint_box {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# instances and their own additions
-for {set k 0} {$k < $nrows} {incr k} {
-    foreach placed [lindex $placement $k] {
-        lassign $placed instance key ox oy nets
-        set px $ox
-        set py [expr {$row_base($k) + $oy}]
-        box values 0 0 0 0
-        getcell $made($key) child 0 0 parent $px $py
-        identify $instance
-        foreach extra [lindex $geometry($key) 2] {
-            lassign $extra layer rect
-            lassign $rect x1 y1 x2 y2
-            paint_box $layer [expr {$px + $x1}] [expr {$py + $y1}] [expr {$px + $x2}] [expr {$py + $y2}]
-        }
+proc cap_origin {instance} {
+    lassign [dict get $::placed_cells $instance] ox tag array
+    set rows_of [lsort -integer [dict get $::group_rows $array]]
+    set bottom $::row_base([lindex $rows_of 0])
+    set top [expr {$::row_base([lindex $rows_of end]) + $::row_height([lindex $rows_of end])}]
+    foreach item $::cap_items {
+        if {[lindex $item 0] eq $instance} {set key [lindex $item 1]}
     }
+    lassign [lindex [cell_terminals $key] 0] ex1 ey1 ex2 ey2
+    return [list $ox [expr {($bottom + $top - $ey1 - $ey2) / 2}]]
 }
 
-# joints between resistor segments
-dict for {net pads} $bridges {
-    lassign [lindex $pads 0] ax1 ay1 ax2 ay2 k
-    lassign [lindex $pads 1] bx1 by1 bx2 by2
-    paint_box metal2 [expr {min($ax1, $bx1)}] [expr {$row_base($k) + $ay1}] \
-                     [expr {max($ax2, $bx2)}] [expr {$row_base($k) + $ay2}]
+# instances and their own additions
+set cell_area 0.0
+set cap_area 0.0
+proc place {instance key flip px py} {
+    box values 0 0 0 0
+    if {$flip} {
+        getcell $::made($key) v child 0 0 parent $px $py
+    } else {
+        getcell $::made($key) child 0 0 parent $px $py
+    }
+    identify $instance
+    lassign [oriented $key $flip] extent terminals extras
+    foreach extra $extras {
+        lassign $extra layer rect
+        lassign $rect x1 y1 x2 y2
+        paint_box $layer [expr {$px + $x1}] [expr {$py + $y1}] [expr {$px + $x2}] [expr {$py + $y2}]
+    }
+    lassign $extent x1 y1 x2 y2
+    return [expr {($x2 - $x1) * ($y2 - $y1) * 25e-6}]
+}
+
+set group_box [dict create]
+for {set k 0} {$k < $nrows} {incr k} {
+    foreach item [lindex $items $k] {
+        lassign $item instance key nets group flip
+        lassign [dict get $placed_cells $instance] ox
+        lassign [oriented $key $flip] extent
+        set py [expr {$row_base($k) - [lindex $extent 1]}]
+        set cell_area [expr {$cell_area + [place $instance $key $flip $ox $py]}]
+    }
+}
+foreach item $cap_items {
+    lassign $item instance key
+    lassign [cap_origin $instance] ox oy
+    set cap_area [expr {$cap_area + [place $instance $key 0 $ox $oy]}]
+}
+
+foreach bar $bars {
+    lassign $bar k x1 y1 x2 y2
+    paint_box metal2 $x1 [expr {$row_base($k) + $y1}] $x2 [expr {$row_base($k) + $y2}]
 }
 
 # stubs with their vias
@@ -871,15 +1303,14 @@ foreach stub $stubs {
     foreach {name track_y track_direction} $tracks($channel) {
         if {$name eq $net && $track_direction eq $direction} {set ty $track_y}
     }
-    if {$direction eq "up"} {
-        set y [expr {$row_base($k) + $y}]
-        set ya $y
-        set yb [expr {$ty + 30}]
+    if {$k eq "cap"} {
+        lassign [cap_origin $instance] ox oy
+        set y [expr {$oy + $y}]
     } else {
         set y [expr {$row_base($k) + $y}]
-        set ya [expr {$ty - 30}]
-        set yb $y
     }
+    set ya [expr {min($y, $ty - 30)}]
+    set yb [expr {max($y, $ty + 30)}]
     set xc [expr {($x1 + $x2) / 2}]
     if {$layer eq "m2"} {
         paint_box metal2 $x1 $ya $x2 $yb
@@ -896,18 +1327,16 @@ for {set k 0} {$k <= $nrows} {incr k} {
     foreach {net ty direction} $tracks($k) {
         set w [track_width $net]
         lassign [span $k $direction $net] lo hi
+        paint_box metal3 $lo [expr {$ty - $w / 2}] $hi [expr {$ty + $w / 2}]
         if {[dict exists $trunk $net]} {
             set tx [dict get $trunk $net]
-            set tw [trunk_width $net]
-            set vw [expr {max(40, $tw - 40)}]
+            set vw [expr {max(40, [trunk_width $net] - 40)}]
             set vh [expr {max(40, $w - 40)}]
-            paint_box metal3 $lo [expr {$ty - $w / 2}] $hi [expr {$ty + $w / 2}]
             paint_box via3 [expr {$tx - $vw / 2}] [expr {$ty - $vh / 2}] [expr {$tx + $vw / 2}] [expr {$ty + $vh / 2}]
-        } else {
-            paint_box metal3 $lo [expr {$ty - $w / 2}] $hi [expr {$ty + $w / 2}]
         }
         if {$net in $ports && $net ni $labelled} {
-            box values $lo [expr {$ty - $w / 2}] [expr {$lo + 100}] [expr {$ty + $w / 2}]
+            set lx [expr {$net in $rails ? $lo + 600 : $lo}]
+            box values $lx [expr {$ty - $w / 2}] [expr {$lx + 100}] [expr {$ty + $w / 2}]
             label $net c metal3
             port make
             lappend labelled $net
@@ -923,15 +1352,67 @@ foreach net [dict keys $trunk] {
     set yhi [expr {[tcl::mathfunc::max {*}$ys] + $w / 2 + 40}]
     paint_box metal4 [expr {$tx - $tw / 2}] $ylo [expr {$tx + $tw / 2}] $yhi
 }
+foreach port $ports {
+    if {$port ni $labelled} {error "port $port has no track"}
+}
+
+# ------------------------------------------------------------------------------
+#  Rings
+# ------------------------------------------------------------------------------
+# One tap ring around each group, with a rung through every channel inside
+# it, so that no device lies more than 20 um from a tap (LU.a, LU.b). PMOS
+# groups sit in one n-well each.
+
+proc paint_tap {kind x1 y1 x2 y2} {
+    set diff [expr {$kind eq "p" ? "nsubdiff" : "psubdiff"}]
+    set cont [expr {$kind eq "p" ? "nsubdiffcont" : "psubdiffcont"}]
+    paint_box $diff $x1 $y1 $x2 $y2
+    paint_box $cont [expr {$x1 + 30}] [expr {$y1 + 30}] [expr {$x2 - 30}] [expr {$y2 - 30}]
+    paint_box metal1 [expr {$x1 + 20}] [expr {$y1 + 20}] [expr {$x2 - 20}] [expr {$y2 - 20}]
+}
+
+dict for {group rows_of} $group_rows {
+    set kind [dict get $group_kind $group]
+    if {$kind ni {n p}} {continue}
+    set rows_of [lsort -integer $rows_of]
+    set k1 [lindex $rows_of 0]
+    set k2 [lindex $rows_of end]
+    set x1 [dict get $group_x $group]
+    set x2 [expr {$x1 + [dict get $group_width $group]}]
+    set y1 [expr {$row_base($k1) - $ring_margin}]
+    set y2 [expr {$row_base($k2) + $row_height($k2) + $ring_margin}]
+    set w $ring_width
+    paint_tap $kind $x1 $y1 $x2 [expr {$y1 + $w}]
+    paint_tap $kind $x1 [expr {$y2 - $w}] $x2 $y2
+    paint_tap $kind $x1 $y1 [expr {$x1 + $w}] $y2
+    paint_tap $kind [expr {$x2 - $w}] $y1 $x2 $y2
+    foreach rung $rungs {
+        lassign $rung k ry
+        if {$k > $k1 && $k <= $k2} {
+            paint_tap $kind $x1 [expr {$ry - $w / 2}] $x2 [expr {$ry + $w / 2}]
+        }
+    }
+    if {$kind eq "p"} {
+        paint_box nwell [expr {$x1 - $well_over}] [expr {$y1 - $well_over}] [expr {$x2 + $well_over}] [expr {$y2 + $well_over}]
+    }
+    dict set group_box $group [list $x1 $y1 $x2 $y2]
+}
+foreach tie $ties {
+    lassign $tie group k x y
+    set y [expr {$row_base($k) + $y}]
+    paint_box metal1 [expr {$x - 20}] [expr {$y - 40}] [expr {$x + 60}] [expr {$y + 40}]
+    paint_box via1 $x [expr {$y - 20}] [expr {$x + 40}] [expr {$y + 20}]
+    paint_box metal2 $x [expr {$y - 80}] [expr {$x + 40}] [expr {$y + 80}]
+}
 
 # ------------------------------------------------------------------------------
 #  Substrate ring
 # ------------------------------------------------------------------------------
-# A p+ ring around the block, tied to vss through its own via stack.
+# A p+ ring around the block, tied to every vss rail that reaches it.
 
 set rx1 -1000
 set ry1 -1000
-set rx2 [expr {$block_right + 700}]
+set rx2 [expr {$block_right + 1000}]
 set ry2 [expr {$block_top + 1000}]
 foreach side [list \
         [list $rx1 $ry1 $rx2 [expr {$ry1 + 200}]] \
@@ -942,22 +1423,18 @@ foreach side [list \
     paint_box psubdiff $x1 $y1 $x2 $y2
     paint_box psubdiffcont [expr {$x1 + 60}] [expr {$y1 + 60}] [expr {$x2 - 60}] [expr {$y2 - 60}]
 }
-
-# ring to the lowest vss track, on the ring's left side
-set vy {}
-for {set k 0} {$k <= $nrows && $vy eq ""} {incr k} {
+for {set k 0} {$k <= $nrows} {incr k} {
     foreach {net ty direction} $tracks($k) {
-        if {$net eq "vss" && $vy eq ""} {
-            set vy $ty
-            lassign [span $k $direction vss] vlo vhi
+        if {$net ne "vss"} {continue}
+        foreach x [list [expr {$rx1 + 100}] [expr {$rx2 - 100}]] {
+            paint_box metal3 [expr {min($x, -500) - 100}] [expr {$ty - 100}] [expr {max($x, $block_right + 500) + 100}] [expr {$ty + 100}]
+            paint_box metal2 [expr {$x - 80}] [expr {$ty - 80}] [expr {$x + 80}] [expr {$ty + 80}]
+            paint_box via2 [expr {$x - 20}] [expr {$ty - 20}] [expr {$x + 20}] [expr {$ty + 20}]
+            paint_box via1 [expr {$x - 20}] [expr {$ty - 20}] [expr {$x + 20}] [expr {$ty + 20}]
+            paint_box metal1 [expr {$x - 80}] [expr {$ty - 80}] [expr {$x + 80}] [expr {$ty + 80}]
         }
     }
 }
-paint_box metal3 [expr {$rx1 + 180}] [expr {$vy - 150}] $vlo [expr {$vy + 150}]
-paint_box via2 [expr {$rx1 + 200}] [expr {$vy - 20}] [expr {$rx1 + 240}] [expr {$vy + 20}]
-paint_box metal2 [expr {$rx1 + 190}] [expr {$vy - 30}] [expr {$rx1 + 350}] [expr {$vy + 30}]
-paint_box via1 [expr {$rx1 + 300}] [expr {$vy - 20}] [expr {$rx1 + 340}] [expr {$vy + 20}]
-paint_box metal1 [expr {$rx1 + 100}] [expr {$vy - 60}] [expr {$rx1 + 420}] [expr {$vy + 60}]
 
 # ------------------------------------------------------------------------------
 #  Output
@@ -976,6 +1453,28 @@ dict for {net tx} $trunk {
     puts $file [format "trunk %-10s %9.3f" $net [expr {$tx * 0.005}]]
 }
 close $file
+
+# array patterns for review: columns and gates of every strip
+set file [open $topcell.arrays w]
+dict for {array plan} $plans {
+    lassign $plan kind finger length bulk strips
+    set k 0
+    foreach strip $strips {
+        lassign $strip columns gates
+        puts $file "$array strip $k columns: $columns"
+        puts $file "$array strip $k gates:   $gates"
+        incr k
+    }
+}
+close $file
+
+set block_area [expr {($rx2 - $rx1) * ($ry2 - $ry1) * 25e-6}]
+puts [format "layout: block %.1f by %.1f um, %.0f um2" [expr {($rx2 - $rx1) * 0.005}] \
+          [expr {($ry2 - $ry1) * 0.005}] $block_area]
+puts [format "layout: device cells %.0f um2 (MOS and resistors), MIM cells %.0f um2 over the arrays" \
+          $cell_area $cap_area]
+puts [format "layout: block over device cells %.2f, over device and MIM cells %.2f" \
+          [expr {$block_area / $cell_area}] [expr {$block_area / ($cell_area + $cap_area)}]]
 
 select top cell
 save $topcell
