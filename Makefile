@@ -54,11 +54,15 @@ PYTHON_KL  ?= $(or $(PYTHON_EXE),python3)
 layout: build/layout/spora_cp.gds
 
 # Magic writes its device cells beside the top cell, so the folder is emptied
-# first to keep cells of an older run out of the GDS.
-build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py
+# first to keep cells of an older run out of the GDS. The script saves the
+# cells and a second run writes the GDS from them (layout/spora_cp.tcl).
+build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py build/netlist/spora_cp_lvs.spice
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) \
-	    ../../layout/spora_cp.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	cd build/layout && SPORA_CP_NETLIST=../netlist/spora_cp_lvs.spice magic -dnull -noconsole \
+	    -rcfile $(MAGICRC) ../../layout/spora_cp.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+	cd build/layout && printf 'load spora_cp\ngds write spora_cp.gds\nquit -noprompt\n' | \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) > gds.log 2>&1 || { tail -20 gds.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
 	$(PYTHON_KL) layout/extblock.py $@ || { rm -f $@; exit 1; }
 

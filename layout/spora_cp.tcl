@@ -8,6 +8,8 @@
 # internal units of 5 nm.
 
 units internal
+drc off
+undo disable
 set topcell spora_cp
 set netlist ../netlist/spora_cp_lvs.spice
 if {[info exists env(SPORA_CP_NETLIST)]} {set netlist $env(SPORA_CP_NETLIST)}
@@ -22,10 +24,10 @@ if {[info exists env(SPORA_CP_NETLIST)]} {set netlist $env(SPORA_CP_NETLIST)}
 set arrays {
     AN   {11  {MNM MNS MNM0 MNC MWPF}}
     AP   { 5  {MPM MPS MPM0 MWF}}
-    AWN  { 3  {MNW MWN0}}
-    AWP  { 3  {MPW MWP0}}
-    FMN  { 2  {MFMN1 MFMN2}}
-    FMP  { 1  {MFMP1 MFMP2}}
+    AWN  { 1  {MNW MWN0}}
+    AWP  { 1  {MPW MWP0}}
+    FMN  { 4  {MFMN1 MFMN2}}
+    FMP  { 2  {MFMP1 MFMP2}}
     FWN  { 1  {MFWN1 MFWN2}}
     FWP  { 1  {MFWP1 MFWP2}}
 }
@@ -47,28 +49,28 @@ set rows {
     {@AN}
     {@AN}
     {@AN}
-    {{!MNMC !MNSC !MNM0C !MNCC} {!MWN0C !MNWC} @AWN {MNB MNB4 MNB5 MNCB MNCBW}
-     {MFMNT MFWNT MFMDN MFMMN MFWDN MFWMN}}
-    {{MNMV MNSD MNSV MNMD} {MNWV MNWD} @AWN
+    {{!MNMC !MNSC !MNM0C !MNCC} @AWN}
+    {{MNMV MNSD MNSV MNMD} {MNWV MNWD}
      {!MGV2P !MGD2P !MG1P1 !MG1P2 !MG1PE !MG2P1 !MG2P2 !MG2PE !MIUP}
-     {!MGV2N !MGD2N !MG1N1 !MG1N2 !MG1NE !MG2N1 !MG2N2 !MG2NE !MIUN} {MFMO1 MFMX MFWO1 MFWX}}
+     {!MGV2N !MGD2N !MG1N1 !MG1N2 !MG1NE !MG2N1 !MG2N2 !MG2NE !MIUN} {!MWN0C !MNWC} {MNB MNB4 MNB5 MNCB MNCBW}
+     {MA3 MA4} {MA1 MA2} {MS0C MS1C MS2C MS3C MS1S MS2S MS3S} {MD1 MD2 MD5 MD7 MD8} {MD3 MD4 MD6 MD9 MD10}}
     {{!MGV3P MHV4P MW1P !MW5P} {!MGV3N MHV4N MW1N !MW5N} {!MW7N MW2N MHD4N !MGD3N} {!MW7P MW2P MHD4P !MGD3P}
-     @AWN {!MW3P1 !MW3P2 !MW4P1 !MW4P2 MW6P1 MW6P2 MW8P1 MW8P2 MIWP MWPO MWFS MWFX}
-     {!MW3N1 !MW3N2 !MW4N1 !MW4N2 MW6N1 MW6N2 MW8N1 MW8N2 MIWN MWNO MWPS MWPX}}
+     {!MW3N1 !MW3N2 !MW4N1 !MW4N2 MW6N1 MW6N2 MW8N1 MW8N2 MIWN MWNO MWPS MWPX}
+     {!MW3P1 !MW3P2 !MW4P1 !MW4P2 MW6P1 MW6P2 MW8P1 MW8P2 MIWP MWPO MWFS MWFX}
+     {MPB MPB2 MPB3 MPB5 MPCB MPCBW MAT} @FMP @FWN}
     {{!MPMV} {!MPSD !MPSV} {!MPMD} {!MPWV !MPWD}
      {MHV2P MHV3P MHD2P MHD3P MH1P1 MH1P2 MH1PE MH2P1 MH2P2 MH2PE MIDP}
-     {MHV2N MHV3N MHD2N MHD3N MH1N1 MH1N2 MH1NE MH2N1 MH2N2 MH2NE MIDN}}
-    {{MPMC MPSC MPM0C} {MWP0C MPWC} {MFMD1 MFMD2 MFMMA MFMMB MFMOD MFMO2}}
-    {!@AP @AWP {MFWD1 MFWD2 MFWMA MFWMB MFWOD MFWO2}}
-    {!@AP @AWP @FMP @FWP}
-    {!@AP @AWP @FMN @FWN}
+     {MHV2N MHV3N MHD2N MHD3N MH1N1 MH1N2 MH1NE MH2N1 MH2N2 MH2NE MIDN}
+     {MFMNT MFWNT MFMDN MFMMN MFWDN MFWMN} @FMP {MFWD1 MFWD2 MFWMA MFWMB MFWOD MFWO2}}
+    {{MPMC MPSC MPM0C} {MWP0C MPWC} @AWP}
+    {!@AP {MFMD1 MFMD2 MFMMA MFMMB MFMOD MFMO2} {MFMO1 MFMX MFWO1 MFWX}}
     {!@AP @FMN {MFMPT MFWPT}}
-    {!@AP {MD1 MD2 MD5 MD7 MD8} {MD3 MD4 MD6 MD9 MD10}}
-    {{MPB MPB2 MPB3 MPB5 MPCB MPCBW MAT} {MA1 MA2} {MA3 MA4} {MCGA MPX MS0 MS1 MS2 MS3}
-     {MS0C MS1C MS2C MS3C MS1S MS2S MS3S} MCR}
-    {{MFMCOX MFWCOX}}
+    {!@AP @FMN}
+    {!@AP @FMN @FWP}
+    {!@AP @FMN}
     {{RD1 RD2} RR {RCN RCNW} {RCP RCPW} RISO {RFMD1 RFMD2} {RFMMA RFMMB} {RFMDN RFMMN} {RFMO1 RFMX}
-     RFMOX RFMZ {RFWD1 RFWD2} {RFWMA RFWMB} {RFWDN RFWMN} {RFWO1 RFWX} RFWOX RFWZ}
+     RFMOX RFMZ {RFWD1 RFWD2} {RFWMA RFWMB} {RFWDN RFWMN} {RFWO1 RFWX} RFWOX RFWZ
+     {MCGA MPX MS0 MS1 MS2 MS3} MCR {MFMCOX MFWCOX}}
 }
 
 # MIM capacitors lie over the named array, left to right, with their
@@ -110,7 +112,7 @@ set well_over  60
 set spacing    60
 set apart      400
 set margin     60
-set segment    16000
+set segment    8000
 
 # ------------------------------------------------------------------------------
 #  Devices from the LVS netlist
@@ -732,7 +734,7 @@ proc cell_terminals {key} {
             lappend extras [list metal5 [list [expr {$xc - 100}] [expr {$y2 + 540}] [expr {$xc + 500}] [expr {$y2 + 800}]]]
             lappend extras [list via5 [list [expr {$xc - 62}] [expr {$y2 + 580}] [expr {$xc + 62}] [expr {$y2 + 760}]]]
             lappend extras [list via4 [list [expr {$xc + 380}] [expr {$y2 + 650}] [expr {$xc + 420}] [expr {$y2 + 690}]]]
-            lappend terminals [list "t 0" up [expr {$xc + 370}] [expr {$xc + 430}] [expr {$y2 + 640}] m4]
+            lappend terminals [list "t 0" up [expr {$xc + 370}] [expr {$xc + 430}] [expr {$y2 + 670}] m4]
             set extent [merge_box $extent [list [expr {$xc - 164}] $y2 [expr {$xc + 500}] [expr {$y2 + 900}]]]
             # bottom plate: Metal5 tab down to a via4
             set bottom {}
@@ -760,7 +762,7 @@ proc cell_terminals {key} {
             set xc [expr {([lindex $bottom 0] + [lindex $bottom 2]) / 2}]
             lappend extras [list metal5 [list [expr {$xc - 100}] [expr {$y1 - 500}] [expr {$xc + 100}] [expr {$y1 - 70}]]]
             lappend extras [list via4 [list [expr {$xc - 20}] [expr {$y1 - 480}] [expr {$xc + 20}] [expr {$y1 - 440}]]]
-            lappend terminals [list "t 1" down [expr {$xc - 30}] [expr {$xc + 30}] [expr {$y1 - 430}] m4]
+            lappend terminals [list "t 1" down [expr {$xc - 30}] [expr {$xc + 30}] [expr {$y1 - 460}] m4]
             set extent [merge_box $extent [list [expr {$xc - 100}] [expr {$y1 - 500}] [expr {$xc + 100}] $y1]]
         }
     }
@@ -980,33 +982,49 @@ foreach item $cap_items {
 }
 
 # Ring ties: via1 and a Metal2 stub to the bulk track, at the first place
-# along the bottom edge clear of the stubs in the channel below.
+# along the bottom edge (or else the top edge) clear of the stubs in that
+# channel.
+proc free_spot {channel x1 x2} {
+    set busy {}
+    foreach stub $::stubs {
+        lassign $stub sk c direction net sx1 sx2
+        if {$c == $channel} {lappend busy [list $sx1 $sx2]}
+    }
+    set x [expr {$x1 + 20}]
+    while {$x < $x2 - 60} {
+        set moved 0
+        foreach span $busy {
+            lassign $span a b
+            if {$x < $b + 50 && $x + 40 > $a - 50} {
+                set x [expr {$b + 50}]
+                set moved 1
+            }
+        }
+        if {!$moved} {return $x}
+    }
+    return ""
+}
+
 set ties {}
 dict for {group rows_of} $group_rows {
     if {[dict get $group_kind $group] ni {n p}} {continue}
-    set k [lindex [lsort -integer $rows_of] 0]
+    set rows_of [lsort -integer $rows_of]
     set x1 [dict get $group_x $group]
     set x2 [expr {$x1 + [dict get $group_width $group]}]
-    set busy {}
-    foreach stub $stubs {
-        lassign $stub sk channel direction net sx1 sx2
-        if {$channel == $k} {lappend busy [list $sx1 $sx2]}
-    }
-    set found 0
-    set x [expr {$x1 + 20}]
-    while {!$found && $x < $x2 - 80} {
-        set found 1
-        foreach span $busy {
-            lassign $span a b
-            if {$x < $b + 80 && $x + 40 > $a - 80} {
-                set found 0
-                set x [expr {$b + 80}]
-            }
-        }
-    }
-    if {!$found} {error "no place for the ring tie of group $group"}
+    set k [lindex $rows_of 0]
+    set x [free_spot $k $x1 $x2]
     set y [expr {-$clear - $ring_width / 2}]
-    add_stub $k $k down [dict get $group_bulk $group] $x [expr {$x + 40}] $y m2 "ring_$group"
+    set direction down
+    set channel $k
+    if {$x eq ""} {
+        set k [lindex $rows_of end]
+        set channel [expr {$k + 1}]
+        set x [free_spot $channel $x1 $x2]
+        set y [expr {$row_height($k) + $clear + $ring_width / 2}]
+        set direction up
+    }
+    if {$x eq ""} {error "no place for the ring tie of group $group"}
+    add_stub $k $channel $direction [dict get $group_bulk $group] $x [expr {$x + 40}] $y m2 "ring_$group"
     lappend ties [list $group $k $x $y]
 }
 
@@ -1155,6 +1173,26 @@ proc pack {k direction nets} {
     }} $rank] $lines]
 }
 
+# A rail reached from both sides of a channel takes one line between the two
+# halves. Two such rails are stacked only if no stub to the upper one meets
+# a stub to the lower one.
+proc crossing {k lower_rail upper_rail} {
+    set rising {}
+    set falling {}
+    foreach stub $::stubs {
+        lassign $stub sk channel direction net x1 x2
+        if {$channel != $k} {continue}
+        if {$direction eq "up" && $net eq $upper_rail} {lappend rising [list $x1 $x2]}
+        if {$direction eq "down" && $net eq $lower_rail} {lappend falling [list $x1 $x2]}
+    }
+    foreach a $rising {
+        foreach b $falling {
+            if {[lindex $a 0] < [lindex $b 1] + 50 && [lindex $b 0] < [lindex $a 1] + 50} {return 1}
+        }
+    }
+    return 0
+}
+
 # ring space a row needs above and below it
 proc ring_space {k side} {
     set space 0
@@ -1183,9 +1221,24 @@ proc inner {k} {
 set y 0
 set rungs {}
 for {set k 0} {$k <= $nrows} {incr k} {
+    set middle [lmap net $rails {expr {$net in $lower($k) && $net in $upper($k) ? $net : [continue]}}]
+    if {[llength $middle] == 2} {
+        if {![crossing $k vss vdd]} {
+            set middle {vss vdd}
+        } elseif {![crossing $k vdd vss]} {
+            set middle {vdd vss}
+        } else {
+            set middle {vss}
+        }
+    }
     set stack {}
-    foreach line [pack $k up $lower($k)] {lappend stack [concat up $line]}
-    foreach line [pack $k down $upper($k)] {lappend stack [concat down $line]}
+    foreach line [pack $k up [lmap net $lower($k) {expr {$net in $middle ? [continue] : $net}}]] {
+        lappend stack [concat up $line]
+    }
+    foreach net $middle {lappend stack [list both 0 [track_width $net] $net]}
+    foreach line [pack $k down [lmap net $upper($k) {expr {$net in $middle ? [continue] : $net}}]] {
+        lappend stack [concat down $line]
+    }
     set needed [expr {2 * $margin}]
     set previous ""
     foreach line $stack {
@@ -1297,11 +1350,12 @@ foreach bar $bars {
 }
 
 # stubs with their vias
+set landed [dict create]
 foreach stub $stubs {
     lassign $stub k channel direction net x1 x2 y layer instance
     set ty {}
     foreach {name track_y track_direction} $tracks($channel) {
-        if {$name eq $net && $track_direction eq $direction} {set ty $track_y}
+        if {$name eq $net && $track_direction in [list $direction both]} {set ty $track_y}
     }
     if {$k eq "cap"} {
         lassign [cap_origin $instance] ox oy
@@ -1309,12 +1363,24 @@ foreach stub $stubs {
     } else {
         set y [expr {$row_base($k) + $y}]
     }
-    set ya [expr {min($y, $ty - 30)}]
-    set yb [expr {max($y, $ty + 30)}]
+    set ya [expr {min($y - ($layer eq "m4" ? 30 : 0), $ty - 30)}]
+    set yb [expr {max($y + ($layer eq "m4" ? 30 : 0), $ty + 30)}]
     set xc [expr {($x1 + $x2) / 2}]
     if {$layer eq "m2"} {
         paint_box metal2 $x1 $ya $x2 $yb
-        paint_box via2 [expr {$xc - 20}] [expr {$ty - 20}] [expr {$xc + 20}] [expr {$ty + 20}]
+        # Stubs from both sides of a shared rail may land side by side: they
+        # are joined in Metal2 and share one via.
+        set near ""
+        foreach via [dict get [dict merge [dict create "$channel,$net" {}] $landed] "$channel,$net"] {
+            lassign $via vx vy
+            if {$vy == $ty && abs($vx - $xc) < 120} {set near $vx}
+        }
+        if {$near ne ""} {
+            paint_box metal2 [expr {min($near, $xc) - 20}] [expr {$ty - 30}] [expr {max($near, $xc) + 20}] [expr {$ty + 30}]
+        } else {
+            paint_box via2 [expr {$xc - 20}] [expr {$ty - 20}] [expr {$xc + 20}] [expr {$ty + 20}]
+            dict lappend landed "$channel,$net" [list $xc $ty]
+        }
     } else {
         paint_box metal4 $x1 $ya $x2 $yb
         paint_box via3 [expr {$xc - 20}] [expr {$ty - 20}] [expr {$xc + 20}] [expr {$ty + 20}]
@@ -1468,6 +1534,28 @@ dict for {array plan} $plans {
 }
 close $file
 
+# cells for review: instance, row, x, width, height (um)
+set file [open $topcell.cells w]
+for {set k 0} {$k < $nrows} {incr k} {
+    foreach item [lindex $items $k] {
+        lassign $item instance key nets group flip
+        lassign [oriented $key $flip] extent
+        lassign $extent x1 y1 x2 y2
+        lassign [dict get $placed_cells $instance] ox
+        puts $file [format "%-12s %2d %8.3f %8.3f %8.3f" $instance $k [expr {($ox + $x1) * 0.005}] \
+                        [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+    }
+}
+close $file
+
+# rows for review: channel height below, row height, row width (um)
+set file [open $topcell.rows w]
+for {set k 0} {$k < $nrows} {incr k} {
+    puts $file [format "%2d %8.3f %8.3f %8.3f" $k [expr {($row_base($k) - $channel_base($k)) * 0.005}] \
+                    [expr {$row_height($k) * 0.005}] [expr {$cursor($k) * 0.005}]]
+}
+close $file
+
 set block_area [expr {($rx2 - $rx1) * ($ry2 - $ry1) * 25e-6}]
 puts [format "layout: block %.1f by %.1f um, %.0f um2" [expr {($rx2 - $rx1) * 0.005}] \
           [expr {($ry2 - $ry1) * 0.005}] $block_area]
@@ -1476,7 +1564,8 @@ puts [format "layout: device cells %.0f um2 (MOS and resistors), MIM cells %.0f 
 puts [format "layout: block over device cells %.2f, over device and MIM cells %.2f" \
           [expr {$block_area / $cell_area}] [expr {$block_area / ($cell_area + $cap_area)}]]
 
-select top cell
+# make layout writes the GDS from the saved views in a second Magic run,
+# because writing it from the cells painted here crashed Magic 8.3 on the
+# larger mirror units.
 save $topcell
-gds write $topcell.gds
 quit -noprompt
