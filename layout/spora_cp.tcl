@@ -49,20 +49,20 @@ set rows {
     {@AN}
     {@AN}
     {@AN}
-    {{!MNMC !MNSC !MNM0C !MNCC} @AWN}
-    {{MNMV MNSD MNSV MNMD} {MNWV MNWD}
+    {{!MNMC !MNSC !MNM0C !MNCC} {MNB MNB4 MNB5 MNCB MNCBW} @AWN}
+    {{MNWV MNWD} {MNMV} {MNSD MNSV} {MNMD}
      {!MGV2P !MGD2P !MG1P1 !MG1P2 !MG1PE !MG2P1 !MG2P2 !MG2PE !MIUP}
-     {!MGV2N !MGD2N !MG1N1 !MG1N2 !MG1NE !MG2N1 !MG2N2 !MG2NE !MIUN} {!MWN0C !MNWC} {MNB MNB4 MNB5 MNCB MNCBW}
-     {MA3 MA4} {MA1 MA2} {MS0C MS1C MS2C MS3C MS1S MS2S MS3S} {MD1 MD2 MD5 MD7 MD8} {MD3 MD4 MD6 MD9 MD10}}
+     {!MGV2N !MGD2N !MG1N1 !MG1N2 !MG1NE !MG2N1 !MG2N2 !MG2NE !MIUN} {!MWN0C !MNWC}
+     {MA3 MA4} {MA1 MA2} {MD1 MD2 MD5 MD7 MD8} {MD3 MD4 MD6 MD9 MD10}}
     {{!MGV3P MHV4P MW1P !MW5P} {!MGV3N MHV4N MW1N !MW5N} {!MW7N MW2N MHD4N !MGD3N} {!MW7P MW2P MHD4P !MGD3P}
      {!MW3N1 !MW3N2 !MW4N1 !MW4N2 MW6N1 MW6N2 MW8N1 MW8N2 MIWN MWNO MWPS MWPX}
-     {!MW3P1 !MW3P2 !MW4P1 !MW4P2 MW6P1 MW6P2 MW8P1 MW8P2 MIWP MWPO MWFS MWFX}
-     {MPB MPB2 MPB3 MPB5 MPCB MPCBW MAT} @FMP @FWN}
-    {{!MPMV} {!MPSD !MPSV} {!MPMD} {!MPWV !MPWD}
+     {!MW3P1 !MW3P2 !MW4P1 !MW4P2 MW6P1 MW6P2 MW8P1 MW8P2 MIWP MWPO MWFS MWFX} @FMP @FWN}
+    {{!MPWV !MPWD} {!MPMV} {!MPSD !MPSV} {!MPMD}
      {MHV2P MHV3P MHD2P MHD3P MH1P1 MH1P2 MH1PE MH2P1 MH2P2 MH2PE MIDP}
      {MHV2N MHV3N MHD2N MHD3N MH1N1 MH1N2 MH1NE MH2N1 MH2N2 MH2NE MIDN}
      {MFMNT MFWNT MFMDN MFMMN MFWDN MFWMN} @FMP {MFWD1 MFWD2 MFWMA MFWMB MFWOD MFWO2}}
-    {{MPMC MPSC MPM0C} {MWP0C MPWC} @AWP}
+    {{MPMC MPSC MPM0C} {MPB MPB2 MPB3 MPB5 MPCB MPCBW MAT} {MS0C MS1C MS2C MS3C MS1S MS2S MS3S}
+     {MWP0C MPWC} @AWP}
     {!@AP {MFMD1 MFMD2 MFMMA MFMMB MFMOD MFMO2} {MFMO1 MFMX MFWO1 MFWX}}
     {!@AP @FMN {MFMPT MFWPT}}
     {!@AP @FMN}
@@ -395,7 +395,7 @@ proc make_cell {key} {
     set cell [string map {. p " " x} "cp_${kind}_${width}_${length}_${count}"]
     switch $kind {
         n - p {set device [expr {$kind eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-           set options [list w $width l $length nf $count m 1 guard 0 topc 1 botc 0]}
+           set options [list w $width l $length nf $count m 1 guard 0 topc 1 botc 0 viasrc +40 viadrn +40]}
         r {set device rppd
            set options [list w $width l $length nx 1 snake 0 bar 0 guard 0 m 1]}
         c {set device cap_cmim
@@ -982,13 +982,12 @@ foreach item $cap_items {
 }
 
 # Ring ties: via1 and a Metal2 stub to the bulk track, at the first place
-# along the bottom edge (or else the top edge) clear of the stubs in that
-# channel.
-proc free_spot {channel x1 x2} {
+# along the bottom or top edge clear of the stubs in that half-channel.
+proc free_spot {channel side x1 x2} {
     set busy {}
     foreach stub $::stubs {
         lassign $stub sk c direction net sx1 sx2
-        if {$c == $channel} {lappend busy [list $sx1 $sx2]}
+        if {$c == $channel && $direction eq $side} {lappend busy [list $sx1 $sx2]}
     }
     set x [expr {$x1 + 20}]
     while {$x < $x2 - 60} {
@@ -1011,20 +1010,21 @@ dict for {group rows_of} $group_rows {
     set rows_of [lsort -integer $rows_of]
     set x1 [dict get $group_x $group]
     set x2 [expr {$x1 + [dict get $group_width $group]}]
-    set k [lindex $rows_of 0]
-    set x [free_spot $k $x1 $x2]
-    set y [expr {-$clear - $ring_width / 2}]
-    set direction down
-    set channel $k
-    if {$x eq ""} {
-        set k [lindex $rows_of end]
-        set channel [expr {$k + 1}]
-        set x [free_spot $channel $x1 $x2]
-        set y [expr {$row_height($k) + $clear + $ring_width / 2}]
-        set direction up
+    set bulk [dict get $group_bulk $group]
+    set bottom [lindex $rows_of 0]
+    set top [lindex $rows_of end]
+    # the side where the bulk net has a track already comes first
+    set sides [list [list $bottom $bottom down [expr {-$clear - $ring_width / 2}]] \
+                    [list $top [expr {$top + 1}] up [expr {$row_height($top) + $clear + $ring_width / 2}]]]
+    if {$bulk ni $upper($bottom) && $bulk in $lower([expr {$top + 1}])} {set sides [lreverse $sides]}
+    set x ""
+    foreach side $sides {
+        lassign $side k channel direction y
+        set x [free_spot $channel $direction $x1 $x2]
+        if {$x ne ""} {break}
     }
     if {$x eq ""} {error "no place for the ring tie of group $group"}
-    add_stub $k $channel $direction [dict get $group_bulk $group] $x [expr {$x + 40}] $y m2 "ring_$group"
+    add_stub $k $channel $direction $bulk $x [expr {$x + 40}] $y m2 "ring_$group"
     lappend ties [list $group $k $x $y]
 }
 
