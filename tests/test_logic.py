@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import importlib.util
+import re
 import tempfile
 import unittest
 from pathlib import Path
@@ -117,8 +118,8 @@ class GarbledParameters(unittest.TestCase):
 
     def test_garbled_files_fail(self):
         typical = (logic.CASES / "model_typical.params").read_text()
-        cases = {"not a number": typical.replace("c1          60e-12", "c1          sixty"),
-                 "a name left out": typical.replace("t_div       200e-12", ""),
+        cases = {"not a number": re.sub(r"^c1(\s+)60e-12$", r"c1\1sixty", typical, flags=re.MULTILINE),
+                 "a name left out": re.sub(r"^t_div\s+200e-12$", "", typical, flags=re.MULTILINE),
                  "kick given twice": typical + "kick_fc 20\nkick_fc -20\n",
                  "kick out of range": typical + "kick_fc 5000\n",
                  "empty": ""}
