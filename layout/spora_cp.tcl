@@ -236,6 +236,16 @@ proc array_plan {array} {
     set odd [lsort -command [list by_value $pairs] [lmap name $members {
         expr {[dict get $pairs $name] % 2 ? $name : [continue]}
     }]]
+    # A device of one pair that cannot have the centre is split into two
+    # units at mirrored strip ends, so that a pair of such devices reads ABBA.
+    set doubles {}
+    foreach name [lrange $odd [expr {$strips % 2}] end] {
+        if {[dict get $pairs $name] == 1} {
+            lappend doubles $name
+            dict set pairs $name 0
+        }
+    }
+    set odd [lmap name $odd {expr {$name in $doubles ? [continue] : $name}}]
     set total [tcl::mathop::+ {*}[dict values $pairs]]
     # The centre slot is taken only if it costs less than a slot per strip.
     set plain [expr {$total + [llength $odd] % 2}]
@@ -314,18 +324,23 @@ proc array_plan {array} {
         incr next
     }
 
-    # odd units at strip ends, from the centre strip outward
-    set ends {}
+    # units at strip ends, in mirrored pairs from the centre strip outward
     set rc [expr {$strips / 2}]
-    for {set d 0} {$d < $strips} {incr d} {
-        foreach r [list [expr {$rc - $d}] [expr {$rc + $d}]] {
-            if {$r >= 0 && $r < $strips && [list $r left] ni $ends} {
-                lappend ends [list $r left] [list $r right]
-            }
-        }
+    set ends {}
+    for {set d 0} {$d <= $rc} {incr d} {
+        set low [expr {$rc - $d}]
+        set high [expr {$strips - 1 - $low}]
+        lappend ends [list $low left] [list $high right]
+        if {$d} {lappend ends [list $high left] [list $low right]}
     }
     set tail [dict create]
-    foreach name $singles end [lrange $ends 0 [expr {[llength $singles] - 1}]] {
+    set units {}
+    foreach name $doubles {lappend units $name $name}
+    foreach name $units end [lrange $ends 0 [expr {[llength $units] - 1}]] {
+        dict set tail $end $name
+    }
+    set spare [lrange $ends [llength $units] end]
+    foreach name $singles end [lrange $spare 0 [expr {[llength $singles] - 1}]] {
         dict set tail $end $name
     }
 
