@@ -24,8 +24,8 @@ if {[info exists env(SPORA_CP_NETLIST)]} {set netlist $env(SPORA_CP_NETLIST)}
 set arrays {
     AN   {11  {MNM MNS MNM0 MNC MWPF}}
     AP   { 5  {MPM MPS MPM0 MWF}}
-    AWN  { 1  {MNW MWN0}}
-    AWP  { 1  {MPW MWP0}}
+    AWN  { 5  {MNW MWN0}}
+    AWP  { 5  {MPW MWP0}}
     FMN  { 4  {MFMN1 MFMN2}}
     FMP  { 2  {MFMP1 MFMP2}}
     FWN  { 1  {MFWN1 MFWN2}}
@@ -38,22 +38,22 @@ set arrays {
 # turns a device or strip upside down, so that its gates face down.
 
 set rows {
+    {@AN @AWN}
+    {@AN @AWN}
+    {@AN @AWN}
+    {@AN @AWN}
+    {@AN @AWN}
     {@AN}
-    {@AN}
-    {@AN}
-    {@AN}
-    {@AN}
-    {@AN}
-    {@AN}
-    {@AN}
-    {@AN}
-    {@AN}
-    {@AN}
-    {{!MNMC !MNSC !MNM0C !MNCC} {MNB MNB4 MNB5 MNCB MNCBW} @AWN}
+    {@AN @AWP}
+    {@AN @AWP}
+    {@AN @AWP}
+    {@AN @AWP}
+    {@AN @AWP}
+    {{!MNMC !MNSC !MNM0C !MNCC} {MNB MNB4 MNB5 MNCB MNCBW}}
     {{MNWV MNWD} {MNMV} {MNSD MNSV} {MNMD}
      {!MGV2P !MGD2P !MG1P1 !MG1P2 !MG1PE !MG2P1 !MG2P2 !MG2PE !MIUP}
      {!MGV2N !MGD2N !MG1N1 !MG1N2 !MG1NE !MG2N1 !MG2N2 !MG2NE !MIUN} {!MWN0C !MNWC}
-     {MA3 MA4} {MA1 MA2} {MD1 MD2 MD5 MD7 MD8} {MD3 MD4 MD6 MD9 MD10}}
+     {MA3 MA4} {MA1 MA2} {MD1 MD2 MD5 MD7 MD8} {MD3 MD4 MD6 MD9 MD10} MCR {MPB MPB2 MPB3 MPB5 MPCB MPCBW MAT}}
     {{!MGV3P MHV4P MW1P !MW5P} {!MGV3N MHV4N MW1N !MW5N} {!MW7N MW2N MHD4N !MGD3N} {!MW7P MW2P MHD4P !MGD3P}
      {!MW3N1 !MW3N2 !MW4N1 !MW4N2 MW6N1 MW6N2 MW8N1 MW8N2 MIWN MWNO MWPS MWPX}
      {!MW3P1 !MW3P2 !MW4P1 !MW4P2 MW6P1 MW6P2 MW8P1 MW8P2 MIWP MWPO MWFS MWFX} @FMP @FWN}
@@ -61,16 +61,16 @@ set rows {
      {MHV2P MHV3P MHD2P MHD3P MH1P1 MH1P2 MH1PE MH2P1 MH2P2 MH2PE MIDP}
      {MHV2N MHV3N MHD2N MHD3N MH1N1 MH1N2 MH1NE MH2N1 MH2N2 MH2NE MIDN}
      {MFMNT MFWNT MFMDN MFMMN MFWDN MFWMN} @FMP {MFWD1 MFWD2 MFWMA MFWMB MFWOD MFWO2}}
-    {{MPMC MPSC MPM0C} {MPB MPB2 MPB3 MPB5 MPCB MPCBW MAT} {MS0C MS1C MS2C MS3C MS1S MS2S MS3S}
-     {MWP0C MPWC} @AWP}
+    {{MPMC MPSC MPM0C} {MS0C MS1C MS2C MS3C MS1S MS2S MS3S}
+     {MWP0C MPWC} {MCGA MPX MS0 MS1 MS2 MS3}}
     {!@AP {MFMD1 MFMD2 MFMMA MFMMB MFMOD MFMO2} {MFMO1 MFMX MFWO1 MFWX}}
-    {!@AP @FMN {MFMPT MFWPT}}
     {!@AP @FMN}
+    {!@AP @FMN {MFMPT MFWPT}}
     {!@AP @FMN @FWP}
     {!@AP @FMN}
     {{RD1 RD2} RR {RCN RCNW} {RCP RCPW} RISO {RFMD1 RFMD2} {RFMMA RFMMB} {RFMDN RFMMN} {RFMO1 RFMX}
      RFMOX RFMZ {RFWD1 RFWD2} {RFWMA RFWMB} {RFWDN RFWMN} {RFWO1 RFWX} RFWOX RFWZ
-     {MCGA MPX MS0 MS1 MS2 MS3} MCR {MFMCOX MFWCOX}}
+     {MFMCOX MFWCOX}}
 }
 
 # MIM capacitors lie over the named array, left to right, with their
@@ -78,8 +78,8 @@ set rows {
 set capacitors {
     CFMC  AN
     CFWC  AN
-    CDU   AN
-    CDW   AN
+    CDU   AP
+    CDW   AP
 }
 
 # ------------------------------------------------------------------------------
@@ -105,8 +105,9 @@ proc trunk_width {net} {
 }
 
 set cell_gap   160
-set group_gap  300
-set clear      180
+set resistor_gap 100
+set group_gap  260
+set clear      140
 set ring_width 120
 set well_over  60
 set spacing    60
@@ -872,7 +873,7 @@ while {$progress} {
                 if {[lindex $other 3] ne $group} {continue}
                 lassign [oriented [lindex $other 1] [lindex $other 4]] extent
                 lassign $extent ex1 ey1 ex2 ey2
-                if {!$first} {incr x $cell_gap}
+                if {!$first} {incr x [expr {[lindex $other 1 0] eq "r" ? $resistor_gap : $cell_gap}]}
                 set first 0
                 dict set placed_cells [lindex $other 0] [list [expr {$x - $ex1}] $r]
                 set x [expr {$x + $ex2 - $ex1}]
@@ -1130,7 +1131,7 @@ foreach item $order {
     lappend taken [list $best [expr {$best + $w}] $c1 $c2 $class]
     set block_right [expr {max($block_right, $best + $w)}]
 }
-set block_right [expr {$block_right + 600}]
+set block_right [expr {$block_right + 300}]
 
 # x extent of a track: its stubs and, if it has one, its trunk; rails run
 # across the block to the substrate ring
@@ -1491,10 +1492,10 @@ foreach tie $ties {
 # ------------------------------------------------------------------------------
 # A p+ ring around the block, tied to every vss rail that reaches it.
 
-set rx1 -1000
-set ry1 -1000
-set rx2 [expr {$block_right + 1000}]
-set ry2 [expr {$block_top + 1000}]
+set rx1 -700
+set ry1 -700
+set rx2 [expr {$block_right + 700}]
+set ry2 [expr {$block_top + 700}]
 foreach side [list \
         [list $rx1 $ry1 $rx2 [expr {$ry1 + 200}]] \
         [list $rx1 [expr {$ry2 - 200}] $rx2 $ry2] \

@@ -15,11 +15,11 @@ import klayout.lay as lay
 
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                       "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH = 1000
+SIDE = 1000
 LIMIT = 200_000
 
 
-def render(gds, png, window=None, width=WIDTH):
+def render(gds, png, window=None, side=SIDE):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -30,7 +30,10 @@ def render(gds, png, window=None, width=WIDTH):
         box = db.DBox(*window)
     else:
         box = view.active_cellview().layout().top_cell().dbbox().enlarged(2.0, 2.0)
-    height = max(1, int(width * box.height() / box.width()))
+    # the longer side gets the pixels, so a tall block stays under the size limit
+    scale = side / max(box.width(), box.height())
+    width = max(1, int(box.width() * scale))
+    height = max(1, int(box.height() * scale))
     view.resize(width, height)
     view.zoom_box(box)
     view.save_image(str(png), width, height)
@@ -42,12 +45,12 @@ def main():
     parser.add_argument("png", type=Path)
     parser.add_argument("--window", type=float, nargs=4, metavar=("X1", "Y1", "X2", "Y2"),
                         help="area in um instead of the whole cell")
-    parser.add_argument("--width", type=int, default=WIDTH)
+    parser.add_argument("--side", type=int, default=SIDE, help="pixels on the longer side")
     args = parser.parse_args()
     if not args.gds.is_file():
         sys.exit(f"no layout {args.gds}")
     args.png.parent.mkdir(parents=True, exist_ok=True)
-    render(args.gds, args.png, args.window, args.width)
+    render(args.gds, args.png, args.window, args.side)
     size = args.png.stat().st_size
     if not args.window and size > LIMIT:
         sys.exit(f"{args.png} is {size} bytes, above {LIMIT}")
