@@ -29,20 +29,12 @@ all: netlist layout simnet rtl model
 
 # xschem batch runs that start together need a .xschem folder in HOME and
 # undo kept in memory, or some exit with no netlist.
-netlist: $(NETLISTS) build/netlist/spora_cp_lvs.spice
+netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/netlist
 	cd xschem && $(XSCHEM) --tcl '$(XSCHEMTCL)' -N $*.spice $*.sch
 	@test -s $@ && grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $*"; rm -f $@; exit 1; }
-
-# The pump's LVS netlist leaves out its estimated wire loads (lvs_ignore),
-# which the drawn pump's extraction replaces.
-build/netlist/spora_cp_lvs.spice: xschem/spora_cp.sch
-	@mkdir -p $(HOME)/.xschem build/netlist
-	cd xschem && $(XSCHEM) --tcl '$(XSCHEMTCL); set lvs_ignore 1' -N spora_cp_lvs.spice spora_cp.sch
-	@test -s $@ && grep -q '^\.subckt spora_cp ' $@ && ! grep -q cparasitic $@ || \
-	    { echo "xschem wrote no LVS netlist of spora_cp"; rm -f $@; exit 1; }
 
 # ------------------------------------------------------------------------------
 #  Charge pump layout
@@ -56,9 +48,9 @@ layout: build/layout/spora_cp.gds
 # Magic writes its device cells beside the top cell, so the folder is emptied
 # first to keep cells of an older run out of the GDS. The script saves the
 # cells and a second run writes the GDS from them (layout/spora_cp.tcl).
-build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py build/netlist/spora_cp_lvs.spice
+build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py build/netlist/spora_cp.spice
 	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && SPORA_CP_NETLIST=../netlist/spora_cp_lvs.spice magic -dnull -noconsole \
+	cd build/layout && magic -dnull -noconsole \
 	    -rcfile $(MAGICRC) ../../layout/spora_cp.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
 	cd build/layout && printf 'load spora_cp\ngds write spora_cp.gds\nquit -noprompt\n' | \
@@ -75,12 +67,12 @@ build/layout/spora_cp.gds: layout/spora_cp.tcl layout/extblock.py build/netlist/
 # layout fault must still build.
 simnet: build/simnet/spora_cp.spice
 
-build/simnet/spora_cp.spice: build/layout/spora_cp.gds build/netlist/spora_cp_lvs.spice \
+build/simnet/spora_cp.spice: build/layout/spora_cp.gds build/netlist/spora_cp.spice \
                              layout/spora_cp_extract.toml python/spora/simnet.py
 	@mkdir -p build/simnet
 	signoff extract layout/spora_cp_extract.toml spora_cp
 	PYTHONPATH=python $(PYTHON) -m spora.simnet build/extracted/spora_cp.spice \
-	    build/netlist/spora_cp_lvs.spice $@ --cell spora_cp --coupling 0.1e-15
+	    build/netlist/spora_cp.spice $@ --cell spora_cp --coupling 0.1e-15
 
 layout-plot: doc/img/pump_layout.png
 

@@ -2,8 +2,8 @@
 #  spora_cp.tcl             charge pump layout, Magic batch script
 # ==============================================================================
 # Run from build/layout with the kit's magicrc (make layout):
-#   SPORA_CP_NETLIST=spora_cp_lvs.spice magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc spora_cp.tcl
-# Every device's type, size and nets come from the LVS netlist. This file
+#   magic -dnull -noconsole -rcfile ihp-sg13g2.magicrc spora_cp.tcl
+# Every device's type, size and nets come from the schematic's netlist. This file
 # holds only the placement and the wiring scheme. Coordinates are in Magic
 # internal units of 5 nm.
 
@@ -11,8 +11,7 @@ units internal
 drc off
 undo disable
 set topcell spora_cp
-set netlist ../netlist/spora_cp_lvs.spice
-if {[info exists env(SPORA_CP_NETLIST)]} {set netlist $env(SPORA_CP_NETLIST)}
+set netlist ../netlist/spora_cp.spice
 
 # ------------------------------------------------------------------------------
 #  Floorplan
@@ -116,7 +115,7 @@ set margin     60
 set segment    8000
 
 # ------------------------------------------------------------------------------
-#  Devices from the LVS netlist
+#  Devices from the netlist
 # ------------------------------------------------------------------------------
 
 proc microns {text} {
