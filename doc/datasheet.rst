@@ -1087,13 +1087,16 @@ The benches are listed below. Their CPU minutes at each corner are in the design
        corners with a 5 % derate
 
 The settling run and the ten cycles replace a full closed loop on
-transistors, which would take hours a corner. Five planted faults check that
-the benches can fail: the wide-mode bypass of the filter cut (margin_wide),
-the lock counter accepting 31 quiet cycles (logic_bench), the oscillator's
-tail diode drawn at minimum length (range_low), the via between the sub pump
-and vctrl left out of the layout (LVS of spora_cp), and the main pump's
-inputs swapped, which CI does not run. The cycles bench gave ok = 0 on it with the
-first-cut pump and with the present one (design review, section 2).
+transistors, which would take hours a corner. Five planted faults, each a
+patch applied to a copy of the project, check that the benches can fail: the
+wide-mode bypass of the filter cut (margin_wide), the lock counter accepting
+31 quiet cycles (logic_bench), the oscillator's tail diode drawn at minimum
+length (range_low), the sub pump's switches held off (sub_ratio), and the
+via between the sub pump and vctrl left out of the layout (LVS of
+spora_cp). A sixth patch swaps the main pump's inputs and is not run by CI.
+On the present pump it stops the cycles bench at its DC sweep (design
+review, section 2).
+
 
 11. Plots
 =========
