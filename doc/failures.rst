@@ -359,6 +359,37 @@ block, in the order the blocks were built.
    At ss a lagging pulse of 150 ps did not set the stretch latch, and the wide
    threshold fell to 113 ps. The latch's set devices are now 4 um wide.
 
+3.9 Pulse widths unmatched at the slow corner
+   The pump bench at ss spread its offset mostly through the PFD (note
+   4.21). Twenty mismatch samples of the pfd bench at ss gave a sigma of
+   the net pulse width of 10.1 ps (commit 08f3f83), because the up and dn
+   paths used output stages of different size and the lagging input saw
+   one gate more. Fix: each input drives an inverter pair of equal size,
+   the timed devices are 0.18 um long, and up and dn come from equal nor
+   stages on one shared kill inverter. The sigma at ss is now 4.10 ps
+   (stretch row pulse_match, commit 45868ca).
+
+3.10 Latch left set by the operating point
+   The pfd bench's operating point could leave one of the edge latches
+   set, so its first pulse was a full period wide and the measurement
+   read it as skew. The bench now clears the latches by an initial
+   condition on their outputs and judges only pulses after a full reset.
+
+3.11 Mismatch draw moved by the order of devices
+   Renaming and reordering devices in the PFD, with no change of size,
+   moved pulse_match at ss from 4.00 to 4.10 ps, because the kit draws
+   each device's mismatch in netlist order from the fixed seed. Every
+   mismatch figure therefore names the commit that made it.
+
+3.12 Reset delay at ss and -40 C (crossing corner, unmet)
+   reset_delay is met at the three sign-off corners (174.4, 196.2 and
+   154.9 ps, commit 45868ca) but reads 210.5 ps at ss, 1.14 V and -40 C.
+   Its spread over the crossing corners needs 1.36 between its ends
+   against the 1.33 of the 150 to 200 ps window (design review finding
+   82). Three attempts: reset ramps of 3.6 um (ff then below 150 ps), the
+   reset path's devices matched to the output stages (203.5 ps), and ramps
+   of 3.45 um (210.5 ps). The miss stays in pending item crossing_misses.
+
 4. Charge pump and filter
 =========================
 
@@ -557,6 +588,51 @@ block, in the order the blocks were built.
    the bias wait and the band search, during which the pumps are off. With
    the compensation the loop locks at tt and ff, and at ss the first
    switch to narrow mode now loses lock (pending row lock_corners).
+
+4.23 Offset spread at the window's ends with small main switches
+   With the balance loop removed and 2/0.13 main switches, the 20-sample
+   pump run at tt gave an offset sigma of 12.7 ps in the middle of the
+   window and 18.9 and 25.6 ps at its ends (worst 68.4 ps, commit
+   d63e3ab). Near the rails the switches run close to threshold, and
+   their threshold mismatch moves the cascode nodes pma and nma between
+   the idle and the pulse state. Fix: main switches 8/0.13 in two fingers
+   (commit d3d58bd), which gave 54.9, 46.8 and 60.6 ps at tt, ss and ff
+   (commit 030ff1d).
+
+4.24 Samples unsettled after one in-phase cycle
+   With the 8/0.13 switches 2 of 20 samples at tt moved 2.5 ps between
+   the in-phase cycles when the bench ran only one cycle to leave its
+   operating point. The bench keeps two settling cycles before the two in
+   phase, five cycles a point in all.
+
+4.25 Nominal offset rising at the top of the window
+   With 1/1 sink cascode units the offset without mismatch rose to about
+   13 ps at the top of the window at every corner, since the short
+   cascodes left the sink's output resistance low near vdd. Sink cascodes
+   of 2/2 units at the mirrors' current density hold it within about 6 ps
+   over the window at tt, ss and ff (commit c9810c8). The p master and
+   its n feed went to 20 units in the same change, which halves the
+   master path's share of the sub source's mismatch.
+
+4.26 Pump offset above 50 ps in one sample at tt (unmet)
+   The pump without its balance loop gives RESULT_PUMP. The spread at the
+   window's ends comes from the main switches' threshold mismatch (design
+   review finding 78), and the sub pump's imbalance sigma, 0.53 to 0.84 %
+   by hand from the kit's A_VT and A_beta, stays above the 0.4 % aim.
+   Three recorded attempts on this design: 2/0.13 main switches (68.4 ps
+   at tt, commit d63e3ab), 8/0.13 main switches (54.9, 46.8 and 60.6 ps,
+   commit 030ff1d), and 2/2 sink cascodes with 20-unit masters (51.7,
+   58.9 and 57.9 ps with the PFD before note 3.9, commit c9810c8). The
+   next attempt is transmission-gate main switches.
+
+4.27 Larger mirror units slowed the mirror lines
+   Mirror units at four times the area (16/16 PMOS, 8/32 NMOS) were tried
+   on a development branch to take the sub pump's imbalance under 0.4 %.
+   Read by hand, the gate lines of 31 units a side then settle with a
+   time constant of 1.44 to 1.88 us, to 1 % in 8.4 to 9.8 us against 3.1 us
+   with the present units, which delays the first lock, and ff at -40 C
+   still misses 0.4 % (design review finding 79). The units stay at 8/8
+   and 4/16, and the branch was not merged.
 
 5. Loop benches
 ===============
@@ -794,6 +870,19 @@ block, in the order the blocks were built.
    narrow mode. The cause is open, and the balance loop is where the next
    attempt goes.
 
+5.24 Correction judged about zero error
+   The cycles bench judged the sign of each run's first-cycle charge about
+   zero error, while the loop's lock point sits several ps away. At ss,
+   with a standing error of -20.5 ps, the run started 20 ps late began at
+   the lock point and its first charge took a random sign, so ok = 0 on a
+   correct pump. The bench now judges the two runs together: the
+   difference of their first-cycle charges must reduce the difference of
+   their errors and be at least half of I_eff times it, their mean (the
+   static charge) and the mean drift over ten cycles must stay within
+   I_eff times 50 ps, and the zero-charge point between them is printed as
+   the transistor lock point, which must lie within 50 ps
+   (python/spora/correction.py).
+
 6. Control logic
 ================
 
@@ -882,6 +971,18 @@ block, in the order the blocks were built.
    Its reset check and the controller testbench's reset and disable checks
    now expect the preset off.
 
+6.14 Band force during the search flagged a false calibration failure
+   A write of band_force while the band search ran let the search go on
+   against a forced band, and the search ended in cal_fail (logic bench
+   case search_force_band, failures on all four parameter files). The
+   controller now leaves the search for PRESET with the window closed when
+   band_force is written.
+
+6.15 Loss of lock lost in the cycle of a status write
+   When lock fell in the same cycle as a write that cleared lol_sticky,
+   the clear won and the loss was not reported. Setting now wins over
+   clearing (commit 5d4b9a1).
+
 7. Measurement code
 ===================
 
@@ -889,6 +990,18 @@ block, in the order the blocks were built.
    Fitting the ramp of the time error first and the sinusoid after it let
    the sinusoid leak into the ramp, reading up to 1.5 dB low over two
    reference periods. Offset, ramp and sinusoid are now fitted together.
+
+7.2 Bench measurements wrong at their edge cases
+   The known-answer decks, with each circuit replaced by sources, found
+   six faults in the measurements written in the benches' control code.
+   The PWD bench read a wide threshold beyond its bracket as 337.5 ps, the
+   bias bench judged start-up on a stopped ring and on a bias that never
+   settled, the filter bench read its preset settling from one step, the
+   power-down bench averaged a record too short for its window, and the
+   oscillator bench printed a noise gain with no lock point and a
+   kvco_ratio of -0 for bands that fall with vctrl. Each bench now
+   withholds its figure in those cases. Reruns at tt gave every printed
+   figure unchanged.
 
 8. Planted faults
 =================
@@ -970,6 +1083,48 @@ block, in the order the blocks were built.
    of the window. The runs now take six lead cycles, and the fit's bound is
    1 %. The model's band curve stays a quadratic, so its frequency can be up
    to about 0.55 % off the ring's near the top of the window.
+
+9.11 Small-signal line bent within 20 ps at the slow corner
+   With a residual bound on the line through 0 and +-20 ps, the pump's
+   charge at ss bent within 20 ps and the bench refused the fit, which
+   voided every model row at that corner. The fit no longer refuses a
+   residual. The project rows transfer_linear and transfer_linear_loop
+   judge it, so a bend or a dead zone near lock fails one row and leaves
+   the others their figures (commit 1d36f9b).
+
+9.12 Corners' parameter files under the former pump names
+   The logic bench reads a parameter file for each corner, written by the
+   model bench. After the model took the transfer run's gains and tables,
+   the files still held the DC pump currents, and ``make logic`` stopped on
+   the first of them. They were written again from the model bench on the
+   extracted pump at tt and ss (commit 865bce7). At ff the model bench
+   stops on the extracted pump (note 9.14), so that corner's file comes
+   from the same bench on the pump's schematic.
+
+9.13 Planted 50 ps offsets settled off their value
+   With the new parameter files the logic bench's cases that hold a static
+   offset of +-50 ps in narrow mode settled at -47.2 ps at tt and at 64.3
+   and -57.5 ps at ss, against 2 ps allowed (9 failed checks). The model
+   balanced the steady imbalance current against the small-signal line
+   alone, while beyond 20 ps the pump's charge follows its excess table.
+   The imbalance now cancels the charge of the whole transfer curve at the
+   mode's offset, and the bench gives 0 failures in 200 cases. Offsets
+   within 20 ps, where the table adds nothing, are unchanged.
+
+9.14 Extracted pump's transfer gain twice its DC current
+   On the extracted pump the model bench gives a narrow small-signal gain
+   of 23.2 uA at ss, 2.02 times the DC net current, and the loop gain
+   reaches 2.06 at tt and 3.51 at ss against 1.5 (signoff sim of commit
+   865bce7). The schematic gives 0.72 to 1.00 at ss. At ff the wide
+   transfer run places the lock point at 37.4 ps, more than 20 ps outside
+   its small-signal points (-27.2 to 13.1 ps), and the bench stops, so no
+   model row has a figure at ff. The drivers' wiring sets the switches'
+   turn-off time (note 10.12). A likely cause, not yet separated by a run,
+   is that a short pulse leaves the slow gate lines short of their full
+   swing, so the charge rises faster than the pulse width near lock. The transfer runs also
+   leave 8 to 11 points unsettled at every corner on the schematic and on
+   the extracted pump, with vctrl drifting about 2.5 mV over the run at ss
+   (rows transfer_settled and transfer_settled_loop).
 
 10. Charge pump layout
 ======================
@@ -1071,3 +1226,38 @@ block, in the order the blocks were built.
    met on the schematic, and the change waits for a pump whose offset at the
    lock point leaves that bench a margin.
 
+10.10 Wells too close after the tighter group gaps
+   Folding the layout to 223.3 by 381.1 um with group gaps of 1.2 um left
+   the n-wells of neighbouring PMOS groups 0.62 um apart, and DRC reported
+   ten NW.b errors. The gap is 1.3 um, the wells sit 0.7 um apart, and DRC
+   is clean (commit b6339a8).
+
+10.11 Layout picture over its size limit
+   The folded block is taller than wide, and a picture 1000 pixels wide
+   came to 299 kB, over the 200 kB that the plot script allows, so ``make
+   layout-plot`` failed. The script gives the 1000 pixels to the longer
+   side (122 kB, commit b6339a8).
+
+10.12 Drawn pump offset from the up and down turn-off chains
+   The drawn pump gives a nearly constant offset of -30 to -47 ps over the
+   window (47.4, 40.9 and 45.4 ps worst at tt, ss and ff, nominal devices,
+   signoff sim of commit 414ea5d), where its schematic stays within about
+   6 ps. Hand decks of the pump bench at tt mid-window on the reduced
+   netlist placed it in the switch drivers' wiring. With the extracted
+   capacitance of every driver net removed the offset is -3.4 ps, against
+   -2.9 ps on the schematic, while removing that of pma, nma, psa and nsa
+   alone moves it by 21 ps. Ammeters in series with the four vctrl switches
+   showed the main up switch passing 0.52 fC more than the main down switch
+   in an in-phase cycle, while the sub pumps cancel within 0.015 fC. The
+   wiring lengthens the up switch's on-time by about 128 ps and the down
+   switch's by about 78 ps, mostly at turn-off, through the slow-rising
+   upb inverter, gd1 and the series PMOS on gv1 against dnb and hd1. The up
+   latch is flipped and bottom-aligned in a row 15.55 um tall, so its
+   stubs climb 7 to 13 um further than those of the down latch in an
+   8.55 um row (gv1 to gd1 coupling 7.5 fF against 3.8 fF). Moving MNWC,
+   MWN0C and MCR out of that row cut the up latch's loads by about 7 fF but
+   left the offset at -47.5 ps, because the two chains still differ in load
+   and coupling. The row pump_offset_drawn is met, at tt by 2.6 ps. The
+   fix is the two latches placed as mirror images in rows of equal height,
+   or pre-drivers strong enough that the wiring no longer sets the turn-off
+   time. Neither is in this layout.

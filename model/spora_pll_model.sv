@@ -300,10 +300,13 @@ module spora_pll_model (
                           band_freq(k, v_top) <= band_freq(k - 1, v_top)))
                 $fatal(1, "model: band %0d not above band %0d", k, k - 1);
 
-            // Balance the charge of a cycle at each mode's offset: the steady
-            // current flows while its side of the PFD is idle.
-            imbalance_narrow[k] = -t_offset * g_narrow[k] / (period - t_reset - t_offset / 2.0);
-            imbalance_wide[k]   = -t_offset_wide * g_wide[k] / (period - t_reset - t_offset_wide / 2.0);
+            // Balance the charge of a cycle at each mode's offset, excess
+            // included: the steady current flows while its side of the PFD
+            // is idle.
+            imbalance_narrow[k] = -(t_offset + excess_at(1'b0, t_offset)) * g_narrow[k]
+                                  / (period - t_reset - t_offset / 2.0);
+            imbalance_wide[k]   = -(t_offset_wide + excess_at(1'b1, t_offset_wide)) * g_wide[k]
+                                  / (period - t_reset - t_offset_wide / 2.0);
         end
     endtask
 
