@@ -943,48 +943,71 @@ corners of its RC ramps, and the PWD's thresholds move with it.
 =====================
 
 The charge pump (spora_cp) is the one block that is drawn. A Magic script
-(``layout/spora_cp.tcl``, run by ``make layout``) places the devices from a
-table in rows, draws each with the kit's own generator procedures, and wires
-them by a fixed scheme. Every terminal reaches a Metal3 track of its net in
-the channel next to its row through a Metal2 stub, and a net with tracks in
-more than one channel is joined by a Metal4 trunk at the median of its
-stubs. Matched groups (the pump mirrors with their masters, the sub-pump
-halves and the switch pairs) are split into chunks in a common-centroid
-order with dummies. Each device has its own guard ring, a p+ ring tied to
-vss surrounds the block, and the ports are labelled on Metal3 in the top
-cell. The 80 um and 40 um MIM capacitors of the schematic are arrays of
-20 um units, and every long rppd is drawn as straight segments in series. A
-KLayout step (``layout/extblock.py``) adds the EXTBlock layer over the rppd
-bodies, which Magic leaves out of its GDS.
+(``layout/spora_cp.tcl``, run by ``make layout``) reads every device's type,
+size and nets from the schematic's netlist and holds only the placement and
+the wiring scheme. The mirror devices of one polarity (main and sub sources
+with their master, main and sub sinks with theirs, and each wide leg with
+its master) form one array each, spread over strips in common centroid with
+two units to a drain column and a dummy at each strip end. Every array has
+one guard ring and, for PMOS, one n-well. The main and sub switch quads sit
+side by side at the output, the NMOS halves in one row and the PMOS halves
+in the next with the final drivers between them, so vctrl runs about 17 um
+in each channel there. Sensitive trunks (vctrl, dump, mirror gates and
+cascode lines) are kept 2 um from switching trunks. The two dump-follower
+capacitors are placed over the source array, and the resistor row holds
+only the divider and the filter resistors, with their segments interleaved.
+A p+ ring tied to vss surrounds the block, and the ports are labelled on
+Metal3 in the top cell. A KLayout step (``layout/extblock.py``) adds the
+EXTBlock layer over the rppd bodies, which Magic leaves out of its GDS.
 
 The layout is signed off in ``signoff/spora_cp.toml`` (kind analog): zero
-DRC errors in the kit's deck, an LVS match of 223 devices and 12 ports
-against the schematic without its estimated wire loads, and the pump bench
-on the extracted pump at the three corners for the row pump_offset_drawn.
-The planted fault that removes the via between the sub pump and vctrl fails
-LVS (``signoff run signoff/spora_cp.toml --only drc,lvs,pex`` and ``--only
-faults`` on commit 0048159). The figure below shows the layout.
+DRC errors in the kit's deck, an LVS match against the schematic, and the
+pump bench on the extracted pump at the three corners for the row
+pump_offset_drawn. The planted fault that leaves out the sub pump's vias to
+vctrl fails LVS. The figure below shows the layout.
 
 .. figure:: img/pump_layout.png
 
-   Layout of spora_cp (``make layout-plot`` from the GDS of commit
-   7312528).
+   Layout of spora_cp (``make layout-plot`` from the GDS of commit b6339a8).
 
-The block measures 426.9 by 635.1 um (0.271 mm2), about five times the
-0.056 mm2 of its device cells, and its extraction holds 8.55 pF of wiring
-capacitance. Signoff's extraction has one device for each finger (769
-devices and 2,727 coupling capacitors) and made one nominal pump run take
-193 CPU-seconds against 27 on the schematic. The benches therefore
-simulate a reduced netlist (``make simnet``), in which parallel fingers are
-merged into one kit device with m equal to their number and couplings under
-0.1 fF are moved to ground on both nets. It runs in 45 CPU-seconds and
-gives the same figures within 1.2 ps (failure note 10.7).
+The table below gives the block's figures from ``signoff run
+signoff/spora_cp.toml --only drc,lvs,pex`` on commit 414ea5d.
 
-The table below compares the pump bench (nominal devices, scale code 0) on
-the schematic without wire loads and on the extracted pump. The extracted
-figures come from the reduced netlist (``signoff sim`` of commits 84bcc9f
-at tt and dccdba6 at ss and ff), and the schematic's from commits 43c996d
-and 69e6723.
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - outline
+     - 223.3 by 381.1 um
+   * - area (spora_cp.area_um2)
+     - 85,138 um2
+   * - MOS and rppd device cells, summed bounding boxes
+     - 25,892 um2
+   * - MIM cells, over the arrays
+     - 11,495 um2
+   * - area over device and MIM cells
+     - 2.28
+   * - wiring capacitance (spora_cp.wiring_fF)
+     - 7,413 fF
+
+The block is 2.28 times its device cells, against the aim of 2. The rest is
+mostly the driver and switch rows and their channels, about 110 um of height
+for about 5,000 um2 of devices, which the placement rules do not compact
+further.
+
+Since the loop benches take the drawn pump, ``signoff/spora.toml`` lists
+spora_cp with its layout, and every bench that holds the pump simulates the
+reduced extraction (``make simnet``): parallel fingers merged into one kit
+device and couplings under 0.1 fF moved to ground on both nets, which ran
+within 1.2 ps of signoff's full extraction on an earlier layout (failure
+note 10.7).
+
+The table below gives the pump bench on the extracted pump (nominal
+devices, scale code 0, ``signoff sim signoff/spora_cp.toml pump`` of commit
+414ea5d). The schematic's nominal offset stays within about 6 ps over the
+window.
 
 .. list-table::
    :header-rows: 1
@@ -994,40 +1017,33 @@ and 69e6723.
      - tt
      - ss
      - ff
-   * - static offset, schematic (ps)
-     - 43.5
-     - 53.0
-     - 29.3
-   * - static offset, extracted (ps)
-     - 67.8
-     - 48.6
-     - 52.4
-   * - offset at the low, middle and high vctrl points, extracted (ps)
-     - 67.8, 42.5, -18.9
-     - 21.1, -12.0, -48.6
-     - 52.4, 42.7, -14.6
-   * - net current, schematic and extracted (uA)
-     - 9.20, 9.32
-     - 9.64, 10.47
-     - 10.19, 9.49
+   * - offset at the low, middle and high vctrl points (ps)
+     - -31.7, -47.4, -31.2
+     - -33.2, -40.9, -23.6
+     - -29.2, -45.4, -21.5
+   * - pump_offset_drawn, worst (ps)
+     - 47.4
+     - 40.9
+     - 45.4
+   * - sub_ratio
+     - 1.0053
+     - 1.0088
+     - 1.0067
+   * - net current at the middle point (uA)
+     - 8.12
+     - 8.73
+     - 8.73
 
-The extraction moves the offset mostly through the wiring of the switch gate
-lines (gmv, gmd, hmv, hmd, nv and nd2), which carry 20 to 30 fF each, the
-up lines more than the down lines. Without that wiring a hand run at tt
-gives 33.4 ps, but ss then gives 60.4 ps, so the lines must be shortened and
-balanced and the drivers sized against them together (design review,
-finding 42). pump_offset_drawn therefore stays open after three recorded
-layout attempts. Final down-path inverters of 8/0.13 brought it to 45.0,
-39.7 and 33.8 ps, but the same drivers made the cycles bench fail at tt on
-the pump's schematic, so they are not in the design (failure note 10.9).
-
-With the drawn pump in the loop benches, the loop bench at tt does not lock
-(slope 0.084 ps a cycle against 0.05, static offset 27.5 ps) and the cycles
-bench gives ok = 0 (standing error -9.4 ps), while the spur is -81.1 dBc and
-the power 13.10 mW (``signoff sim`` of commit 76c2f11). The loop benches in
-``signoff/spora.toml`` therefore still simulate the pump's schematic with
-its estimated wire loads, and the spur row stays open until the drawn pump
-holds the loop.
+The extraction moves the offset by about -45 ps at every point, through the
+wiring of the switch drivers (failure note 10.12). With every driver net's
+extracted capacitance removed, a hand deck at tt gives -3.4 ps. The up
+latch's turn-off chain carries more wiring and coupling than the down
+latch's, so the main up switch stays on about 50 ps longer. The same wiring
+raises the pump's small-signal gain near lock to about twice its DC current
+at ss and moves the wide lock point to 37 ps at ff, where the model bench
+then stops (failure note 9.14). The two latches placed as mirror images in
+rows of equal height, or pre-drivers strong enough that the wiring no
+longer sets the turn-off time, are the next step.
 
 10. Verification
 ================
@@ -1035,8 +1051,9 @@ holds the loop.
 Sign-off is the machine's ``signoff`` command, run by CI at the typical,
 slow and fast corners on ``signoff/spora.toml`` (kind models) and on
 ``signoff/spora_cp.toml`` (kind analog, the drawn pump). In the first, every
-leaf cell is simulated from its schematic netlist, the pump too (section 9).
-The benches are listed below. Their CPU minutes at each corner are in the design review.
+leaf cell is simulated from its schematic netlist except the pump, which is
+simulated from its reduced extraction (section 9). The benches are listed
+below. Their CPU minutes at each corner are in the design review.
 
 .. list-table::
    :header-rows: 1
