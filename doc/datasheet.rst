@@ -186,22 +186,25 @@ commit 4f42b13 unless the row names another run.
      - three in the chain, N = 8 to 12 exact at 300 MHz and at 1.05 times
        the corner's top frequency at every corner
    * - spora_pfd
-     - tri-state PFD, custom edge latches, reset delay from two matched RC
-       ramps
-     - reset delay 179.2 ps (pfd bench, commit ccd1ac9)
+     - tri-state PFD with matched up and dn paths: an input inverter pair
+       on each input, timed devices 0.18 um long, nor output stages on one
+       kill inverter, reset delay from two matched RC ramps
+     - reset delay 174.4 ps, pulse-width sigma 3.25 ps over 20 samples
+       (4.10 ps at ss, row pulse_match; pfd bench, commit 45868ca)
    * - spora_pwd
      - pulse-width detector: pulses stretched, delayed by matched ramps and
        compared by arbiters
      - quiet at 93.8 ps and wide at 287.5 to 312.5 ps beyond the reset
        delay (pwd bench, commit ccd1ac9)
    * - spora_cp
-     - main and sub pumps with steering latches (make-before-break), wide
-       leg, dump amplifiers, sub-pump balance loop, scale codes, currents
-       from 0.4 vdd across an rppd of the filter's width
-     - net current 9.0 to 9.4 uA at scale code 0 (pump bench, commit
-       06a6cf6); static offset worst of 20 samples 94.8 ps at typical (pump
-       bench, commit 7602a3b); 15.6 uA main and 2.2 uA sub at code 2 (model
-       bench)
+     - main pump of 27 mirror units (PMOS 8/8, NMOS 4/16) and sub pump of
+       2 units a side on the same masters, steering latches
+       (make-before-break) behind identical final drivers, upb and dnb made
+       inside, wide leg with cascode lines of its own, dump followers,
+       scale codes, currents from 0.4 vdd across an rppd of the filter's
+       width; drawn (section 9)
+     - I_S / I_M 1.0053 of its design ratio 2/27, mode-switch kick 11.0 fC
+       (drawn pump, commit 414ea5d); static offset in section 7
    * - spora_lpf
      - R, C1, C2, wide bypass, preset levels
      - R 9.99 kOhm narrow and 2.51 kOhm wide, C1 60.0 pF, C2
