@@ -1257,7 +1257,21 @@ block, in the order the blocks were built.
    8.55 um row (gv1 to gd1 coupling 7.5 fF against 3.8 fF). Moving MNWC,
    MWN0C and MCR out of that row cut the up latch's loads by about 7 fF but
    left the offset at -47.5 ps, because the two chains still differ in load
-   and coupling. The row pump_offset_drawn is met, at tt by 2.6 ps. The
-   fix is the two latches placed as mirror images in rows of equal height,
-   or pre-drivers strong enough that the wiring no longer sets the turn-off
-   time. Neither is in this layout.
+   and coupling. The row pump_offset_drawn was met, at tt by 2.6 ps. The
+   drive was made stronger (note 10.13). The two latches placed as mirror
+   images in rows of equal height would remove the rest.
+
+10.13 Switch drive timed by its own wiring
+   With the drive of note 10.12 the model bench at ss on the extracted pump
+   gave a narrow small-signal gain of 2.02 times the DC net current,
+   loop_gain_high 3.51 and margin_wide 16.3 deg (note 9.14). The latch
+   devices, the pre-drivers and the complement inverters were doubled in
+   width on both sides, and the final inverters kept. The complement
+   inverters keep their 0.26 um length, so upb and dnb still rise slowly
+   and stretch the latch pulse. On the extraction the pump bench's offset
+   fell to 19.6, 26.6 and 23.2 ps at tt, ss and ff (commit 161e8d6), and at
+   ss the model bench gave a gain of 1.47 times DC, loop_gain_high 2.31,
+   margin_wide 36.3 deg and transfer_linear 8.93 %, while the jitter
+   estimate rose from 22.2 to 26.9 ps. margin_wide and loop_gain_high stay
+   unmet. About 20 ps of offset still comes from the wiring. The cycles
+   bench at tt stays met (lock point -16.7 ps).
