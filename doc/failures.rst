@@ -1121,7 +1121,8 @@ block, in the order the blocks were built.
    model row has a figure at ff. The drivers' wiring sets the switches'
    turn-off time (note 10.12). A likely cause, not yet separated by a run,
    is that a short pulse leaves the slow gate lines short of their full
-   swing, so the charge rises faster than the pulse width near lock. The transfer runs also
+   swing, so the charge rises faster than the pulse width near lock. The
+   stronger drive of note 10.13 brings the gain to 1.47 times DC at ss. The transfer runs also
    leave 8 to 11 points unsettled at every corner on the schematic and on
    the extracted pump, with vctrl drifting about 2.5 mV over the run at ss
    (rows transfer_settled and transfer_settled_loop).
