@@ -595,6 +595,29 @@ The reviewer found the reduced simulation netlist adequate: with every
 resistance shorted, its RC control netlist gave 67.29 ps against 67.33 ps on
 the reduced netlist at tt.
 
+The pump was drawn again for the circuit without its balance loop (commits
+3f8093c to 414ea5d, with the drive of commit 161e8d6). Read against the
+findings above, from the layout script, signoff's extraction and the pump
+bench at three corners, it stands as follows. Finding 45 is mostly closed:
+each cascode sits in the row next to its switches, and pma, nma, psa and
+nsa carry 31, 27, 12 and 17 fF in all, with no shared diffusion with the
+switches. Finding 46 is closed in the layout, where the largest coupling
+from a switching net to a sensitive one is 1.5 fF (t1b to vcpw), and the
+wide mode is simulated only by the mode_kick deck. Finding 47 is closed for
+the masters, which sit inside their common-centroid arrays; no mismatch run
+of the drawn pump was made. Finding 48 is closed by the script's rule of
+2 um between sensitive and switching trunks. Finding 50 is closed: one
+shared-diffusion array with dummies, one ring and one n-well for each
+matched group, and interleaved divider resistors. Finding 53 is closed at
+nominal devices, where every point settles. Finding 44 is open in part: the
+switch quads sit side by side and vctrl runs 17 um in each channel there,
+but its trunk still runs about 200 um to the isolation resistor and the
+port, and the extraction is capacitance only. Finding 49 is open: the block
+is 2.26 times its device and MIM cells against 2. Finding 51 is open in
+part: the vss tracks tie to the ring at both ends of every channel, with no
+separate driver rails and no n-well ring. Finding 52 was not checked on
+this layout. The open parts stand in pending item cp_layout_rework.
+
 1.4 Review of the blocks after the corners
 ------------------------------------------
 
