@@ -1051,10 +1051,11 @@ and because a bench that stops with an error is no catch.
 
 The table gives the CPU minutes (user and system) of each bench at each
 corner, with its budget, from ``signoff sim`` runs of one bench at one corner
-on this machine, one ngspice thread a run. The model bench counts its own
-runs. Each figure names the commit that it was measured on. A bench whose
-circuits changed after its run is marked with the commit of that run, and a
-corner without a figure on the present design is marked as such.
+on this machine, one ngspice thread a run, measured with ``/usr/bin/time``.
+The model bench counts its own runs. Each figure names the commit that it
+was measured on, and a corner without a figure is marked as such. Runs made
+while the machine carried more ngspice processes than cores read up to
+about 1.5 times high.
 
 .. list-table::
    :header-rows: 1
@@ -1083,32 +1084,46 @@ corner without a figure on the present design is marked as such.
      - 8.17
      - 6.05
      - 8.50
-     - 20 samples with the per-sample trim, commit abe4ed8 at tt; ss and ff
-       on commit 6517843, whose routed sampler load is not in the head
+     - 20 samples with the per-sample trim and the routed sampler load,
+       commit abe4ed8 at tt and 6517843 at ss and ff; the runs of commit
+       12cc931 were not timed
    * - pump
      - 5
-     - 8.9
-     - 8.6
-     - 9.5
-     - 20 samples, commit 7602a3b
+     - about 25
+     - about 25
+     - about 25
+     - 20 samples on the extracted pump, estimated from its nominal runs;
+       not measured
    * - pump (spora_cp)
      - 1
-     - 0.75
-     - 0.67
-     - 0.77
-     - nominal devices on the extracted pump, commits 84bcc9f and dccdba6
-   * - pfd, pwd and lpf
+     - 1.2
+     - 1.2
+     - 1.2
+     - nominal devices on the extracted pump, commit 161e8d6
+   * - mode_kick
+     - 1
+     - 2.06
+     -
+     -
+     - extracted pump, commit 414ea5d; ss and ff not timed
+   * - pfd
      - 1.5
-     - 1.10
-     - 1.18
-     - 1.14
+     - 2.3
+     - 2.3
+     - 2.3
+     - 20 samples, the largest of the three corners, commit 45868ca
+   * - pwd and lpf
+     - 1.5
+     - 0.6
+     - 0.6
+     - 0.6
      - commit ccd1ac9
    * - divider
      - 2
      - 2.85
      - 2.52
      - 3.06
-     - commit 2b1c2b4
+     - commit 2b1c2b4, before the feedback buffer of failure note 2.5
    * - ctrl_cosim
      - 1
      - 0.52
@@ -1117,34 +1132,36 @@ corner without a figure on the present design is marked as such.
      - commit 204fc3f
    * - model
      - 5
-     - 3.53
-     - 3.43
-     - 3.98
-     - commit a58b235
+     - 33.7
+     - 30.7
+     - 26.8
+     - extracted pump with its transfer runs, commit 865bce7 at tt and ff
+       (ff stopped at the wide transfer fit) and 161e8d6 at ss
    * - loop
      - 25
-     - 27.9
-     - 27.2
-     - 29.0
-     - commit 7602a3b, 200 settling cycles, step runs at 0.05 ns and trtol 1
+     - 79.7
+     -
+     -
+     - extracted pump, commit 865bce7, run beside nine other ngspice
+       processes on 8 cores; ss and ff not completed
    * - cycles
      - 30
-     - 14.3
-     - 12.2
-     - 18.8
-     - commit a58b235
+     - 18.5
+     - 16.6
+     - 20.3
+     - extracted pump, commit 161e8d6 at tt and 865bce7 at ss and ff
    * - logic
      - 1
-     - 0.13
+     - 1.4
      -
      -
-     - no corner
+     - four parameter files, no corner, commit 6e3f3d1
    * - powerdown
      - 1.5
      - 1.38
      - 1.33
      - 1.47
-     - commit b7541b4
+     - commit b7541b4, before the extracted pump
    * - flow
      - 5
      - 3.46
@@ -1152,9 +1169,8 @@ corner without a figure on the present design is marked as such.
      -
      - its own slow and fast corners
 
-The loop, pump, ring and divider benches are over their budgets, and CI in
-all takes about 235 CPU-minutes against the aim of 200, so the pending row
-ci_time stays open. The loop bench's settling run co-simulates the
-controller through d_cosim, which doubles its time points, and needs a step
-limit of 0.2 ns (a run at 0.3 ns stopped with a too small time step at
-267 ns on the deck of commit 9784bba).
+The extracted pump slows every bench that holds it, and its transfer runs
+take the model and loop benches far over their budgets. CI in all now takes
+about 450 CPU-minutes against the aim of 200 (pending item ci_time). The
+loop bench's settling run co-simulates the controller through d_cosim,
+which doubles its time points, and needs a step limit of 0.2 ns.
