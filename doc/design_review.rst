@@ -1108,16 +1108,17 @@ about 1.5 times high.
      - extracted pump, commit 414ea5d; ss and ff not timed
    * - pfd
      - 1.5
-     - 2.3
-     - 2.3
-     - 2.3
-     - 20 samples, the largest of the three corners, commit 45868ca
+     - 1.8 to 2.3
+     - 1.8 to 2.3
+     - 1.8 to 2.3
+     - 20 samples, commit 45868ca, the range of the three corners
    * - pwd and lpf
      - 1.5
-     - 0.6
-     - 0.6
-     - 0.6
-     - commit ccd1ac9
+     - 0.57
+     -
+     -
+     - commit 7ac7fd8 and 8e5f2c9 at tt (0.51 and 0.06); ss and ff not
+       timed since
    * - divider
      - 2
      - 2.85
