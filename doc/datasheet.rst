@@ -971,10 +971,13 @@ vctrl fails LVS. The figure below shows the layout.
 
 .. figure:: img/pump_layout.png
 
-   Layout of spora_cp (``make layout-plot`` from the GDS of commit b6339a8).
+   Layout of spora_cp (``make layout-plot`` from the GDS of commit 1b075be,
+   whose layout c4e53b5 shares).
 
-The table below gives the block's figures from ``signoff run
-signoff/spora_cp.toml --only drc,lvs,pex`` on commit 414ea5d.
+The table below gives the block's figures from the layout script's report
+(``make layout``) and ``signoff run signoff/spora_cp.toml --only
+drc,lvs,pex``. The outline, area and cell areas are those of commit 161e8d6,
+and the wiring capacitance that of commit 414ea5d, before the drive change.
 
 .. list-table::
    :header-rows: 1
@@ -983,19 +986,19 @@ signoff/spora_cp.toml --only drc,lvs,pex`` on commit 414ea5d.
    * - Figure
      - Value
    * - outline
-     - 223.3 by 381.1 um
-   * - area (spora_cp.area_um2)
-     - 85,138 um2
+     - 223.3 by 379.0 um
+   * - area
+     - 84,633 um2
    * - MOS and rppd device cells, summed bounding boxes
-     - 25,892 um2
+     - 26,010 um2
    * - MIM cells, over the arrays
      - 11,495 um2
    * - area over device and MIM cells
-     - 2.28
+     - 2.26
    * - wiring capacitance (spora_cp.wiring_fF)
      - 7,413 fF
 
-The block is 2.28 times its device cells, against the aim of 2. The rest is
+The block is 2.26 times its device cells, against the aim of 2. The rest is
 mostly the driver and switch rows and their channels, about 110 um of height
 for about 5,000 um2 of devices, which the placement rules do not compact
 further.
@@ -1008,9 +1011,10 @@ within 1.2 ps of signoff's full extraction on an earlier layout (failure
 note 10.7).
 
 The table below gives the pump bench on the extracted pump (nominal
-devices, scale code 0, ``signoff sim signoff/spora_cp.toml pump`` of commit
-414ea5d). The schematic's nominal offset stays within about 6 ps over the
-window.
+devices, scale code 0, ``signoff sim signoff/spora_cp.toml pump``) with the
+drive of commit 414ea5d and with the doubled drive of commit 161e8d6 that
+the design now has (failure notes 10.12 and 10.13). The schematic's nominal
+offset stays within about 6 ps over the window.
 
 .. list-table::
    :header-rows: 1
@@ -1020,33 +1024,39 @@ window.
      - tt
      - ss
      - ff
-   * - offset at the low, middle and high vctrl points (ps)
+   * - offset at the low, middle and high vctrl points, commit 414ea5d (ps)
      - -31.7, -47.4, -31.2
      - -33.2, -40.9, -23.6
      - -29.2, -45.4, -21.5
-   * - pump_offset_drawn, worst (ps)
-     - 47.4
-     - 40.9
-     - 45.4
+   * - offset at the low, middle and high vctrl points, commit 161e8d6 (ps)
+     - -18.0, -19.6, -17.3
+     - -26.6, -23.3, -13.7
+     - -20.8, -23.2, -9.0
+   * - pump_offset_drawn, worst, commit 161e8d6 (ps)
+     - 19.6
+     - 26.6
+     - 23.2
    * - sub_ratio
      - 1.0053
      - 1.0088
      - 1.0067
-   * - net current at the middle point (uA)
-     - 8.12
-     - 8.73
-     - 8.73
+   * - net current, commit 161e8d6 (uA)
+     - 8.35
+     - 8.11
+     - 9.27
 
-The extraction moves the offset by about -45 ps at every point, through the
-wiring of the switch drivers (failure note 10.12). With every driver net's
-extracted capacitance removed, a hand deck at tt gives -3.4 ps. The up
-latch's turn-off chain carries more wiring and coupling than the down
-latch's, so the main up switch stays on about 50 ps longer. The same wiring
-raises the pump's small-signal gain near lock to about twice its DC current
-at ss and moves the wide lock point to 37 ps at ff, where the model bench
-then stops (failure note 9.14). The two latches placed as mirror images in
-rows of equal height, or pre-drivers strong enough that the wiring no
-longer sets the turn-off time, are the next step.
+With the first drive the extraction moved the offset by about -45 ps at
+every point, through the wiring of the switch drivers (failure note 10.12).
+With every driver net's extracted capacitance removed, a hand deck at tt
+gave -3.4 ps. The up latch's turn-off chain carries more wiring and
+coupling than the down latch's, so the main up switch stayed on about
+50 ps longer. The doubled drive halves the offset, and about 20 ps of it
+still comes from the wiring. The same wiring raises the pump's charge near
+lock above its DC current, 1.47 times in narrow mode and 2.53 times in wide
+mode at ss, which takes margin_wide and loop_gain_high out of their limits,
+and at ff it moves the wide lock point to about 39 ps, where the model bench
+stops (failure note 9.14). The two latches placed as mirror images in rows
+of equal height are the next step.
 
 10. Verification
 ================

@@ -1127,6 +1127,18 @@ block, in the order the blocks were built.
    the extracted pump, with vctrl drifting about 2.5 mV over the run at ss
    (rows transfer_settled and transfer_settled_loop).
 
+9.15 Operating point of the extracted pump found only by source stepping
+   On the pump with the stronger drive (commit 161e8d6) the model bench's
+   narrow transfer run and the loop bench's wide step run at tt reached
+   their operating point only by source stepping, after a singular matrix
+   at an internal node of one segment of an extracted rppd (x753 and x342
+   of the reduced netlist). The benches' run code treats a singular matrix
+   as a failed run, so neither bench gave a figure at tt (CI run of commit
+   c4e53b5), while both ran at tt on the layout before the drive change
+   (commit 865bce7). It is not mended yet. Initial conditions on the
+   resistor chains, so that the operating point converges directly, are
+   the first candidate.
+
 10. Charge pump layout
 ======================
 
