@@ -640,238 +640,294 @@ reasons.
      - 374.4
      - 349.5
      - met
-     - CI of 1f9831e
+     - CI of c4e53b5
    * - range_high: band 3 top (MHz)
      - at least 600
-     - 771.2
-     - 702.2
+     - 771.4
+     - 702.1
      - 859.3
      - met
-     - CI of 1f9831e
+     - CI of c4e53b5
    * - band_overlap (%)
      - at least 5
-     - 28.0
+     - 28.05
      - 13.51
-     - 41.2
+     - 41.30
      - met
-     - CI of 1f9831e
+     - CI of c4e53b5
    * - range_low_search, project (MHz)
      - at most 387
      - 355.6
      - 374.4
      - 349.5
      - met
-     - CI of 1f9831e
+     - CI of c4e53b5
    * - range_high_search, project (MHz)
      - at least 638
-     - 771.2
-     - 702.2
+     - 771.4
+     - 702.1
      - 859.3
      - met
-     - CI of 1f9831e
+     - CI of c4e53b5
    * - band_overlap_search, project (%)
      - at least 9.5
-     - 28.0
+     - 28.05
      - 13.51
-     - 41.2
+     - 41.30
      - met
-     - CI of 1f9831e
+     - CI of c4e53b5
    * - kvco_ratio, project
      - at most 2
-     - 1.31
-     - 1.44
-     - 1.28
+     - 1.306
+     - 1.438
+     - 1.283
      - met
-     - CI of 1f9831e
+     - CI of c4e53b5
    * - vco_settled, vco_record, project
      - at most 0
      - 0, 0
      - 0, 0
      - 0, 0
      - met
-     - CI of 1f9831e
+     - CI of c4e53b5
    * - startup (us)
      - at most 1
      - 0.107
      - 0.202
      - 0.074
      - met
-     - b7541b4
+     - CI of c4e53b5
    * - phase_spacing, worst of 20 samples (ps)
      - at most 10
-     - 42.6
-     - 46.1
-     - 41.6
+     - 42.53
+     - 46.01
+     - 41.65
      - unmet
-     - CI of bace33b
-   * - reset_delay, project (ps)
-     - 150 to 200
-     - 179.2
-     - 180.6
-     - 165.8
-     - met
-     - CI of 4f42b13
-   * - quiet_threshold, project (ps)
-     - 70 to 130
-     - 93.8
-     - 93.8
-     - 93.8
-     - met
-     - CI of 4f42b13
-   * - wide_threshold, project (ps)
-     - 240 to 360
-     - 287.5 to 312.5
-     - 312.5
-     - 262.5 to 287.5
-     - met
-     - CI of 4f42b13
-   * - pump_offset_drawn: extracted pump, nominal (ps)
-     - at most 50
-     - 67.8
-     - 48.6
-     - 52.4
-     - unmet at tt, ff
-     - CI of 1f9831e
-   * - pump_offset, worst of 20 samples (ps)
-     - at most 50
-     - 94.8 (8 samples above 50)
-     - no figure (2 samples unsettled)
-     - no figure (1 sample unsettled)
-     - unmet
-     - 7602a3b
+     - CI of c4e53b5
    * - divider_count, project
      - at most 0
      - 0
      - 0
      - 0
      - met
-     - 2b1c2b4
+     - CI of c4e53b5
    * - divider_ratio, project
      - at most 0.001
-     - 0.00024
-     - 0.00026
-     - 0.00015
+     - 0.00022
+     - 0.00020
+     - 0.00013
      - met
-     - 2b1c2b4
+     - CI of c4e53b5
+   * - reset_delay, project (ps)
+     - 150 to 200
+     - 174.4
+     - 196.2
+     - 154.9
+     - met
+     - CI of c4e53b5
+   * - pulse_match, stretch, sigma of 20 samples (ps)
+     - none
+     -
+     - 4.10
+     -
+     - reported
+     - CI of c4e53b5
+   * - quiet_threshold, project (ps)
+     - 70 to 130
+     - 93.75
+     - 93.75
+     - 93.75
+     - met
+     - CI of c4e53b5
+   * - wide_threshold, project (ps)
+     - 240 to 360
+     - 287.5
+     - 312.5
+     - 262.5
+     - met
+     - CI of c4e53b5
    * - powerdown_current, project (uA)
      - at most 40
-     - 18.8
-     - 28.6
-     - 20.7
+     - 22.17
+     - 31.67
+     - 24.28
      - met
-     - b7541b4
+     - CI of c4e53b5
+   * - pump_offset, worst of 20 samples (ps)
+     - at most 50
+     - 44.2
+     - 57.2 (19 of 20 samples)
+     - 51.5
+     - unmet at ss, ff
+     - CI of c4e53b5
+   * - pump_offset_drawn, nominal devices (ps)
+     - at most 50
+     - 19.6
+     - 26.6
+     - 23.2
+     - met
+     - 161e8d6
+   * - sub_ratio, project
+     - 0.85 to 1.15
+     - 1.005
+     - 1.009
+     - 1.007
+     - met
+     - CI of c4e53b5
+   * - mode_kick, project (fC)
+     - at most 20
+     - 8.64
+     - 8.41
+     - 9.75
+     - met
+     - CI of c4e53b5
    * - relock (us)
      - at most 3
-     - 0.337
+     - no figure
      - 0.475
-     - 0.238
-     - met
-     - tt 7602a3b, ss and ff a58b235
+     - no figure
+     - open
+     - CI of c4e53b5
    * - cold_lock (us)
      - at most 12
-     - 6.59
-     - 6.83
-     - 6.59
-     - met
-     - tt 7602a3b, ss and ff a58b235
+     - no figure
+     - 6.85
+     - no figure
+     - open
+     - CI of c4e53b5
    * - margin_narrow (deg)
      - at least 45
-     - 66.1
-     - 65.6
-     - 65.5
-     - met
-     - tt 7602a3b, ss and ff a58b235
+     - no figure
+     - 67.3
+     - no figure
+     - open
+     - CI of c4e53b5
    * - margin_wide (deg)
      - at least 45
-     - 52.9
-     - 57.3
-     - 47.0
-     - met
-     - tt 7602a3b, ss and ff a58b235
+     - no figure
+     - 36.3
+     - no figure
+     - unmet at ss
+     - CI of c4e53b5
    * - jitter, estimate (ps)
      - at most 12
-     - 29.2
-     - 35.5
-     - 22.6
+     - no figure
+     - 26.9
+     - no figure
      - unmet
-     - CI of 1f9831e
+     - CI of c4e53b5
+   * - pump_dc_error, project (%)
+     - at most 3
+     - no figure
+     - 0.194
+     - no figure
+     - open
+     - CI of c4e53b5
+   * - loop_gain_low, loop_gain_high, project
+     - 0.75 to 1.5
+     - no figure
+     - 0.935 to 2.31
+     - no figure
+     - unmet at ss
+     - CI of c4e53b5
+   * - transfer_linear, project (%)
+     - at most 10
+     - no figure
+     - 8.93
+     - no figure
+     - open
+     - CI of c4e53b5
+   * - transfer_settled, project (points)
+     - at most 0
+     - no figure
+     - 8
+     - no figure
+     - unmet at ss
+     - CI of c4e53b5
    * - lock_typical, lock_corners: settling run locked
      - at least 1
+     - no figure
      - 1
-     - 0 (still settling)
      - 1
-     - lock_typical met, lock_corners unmet at ss
-     - 7602a3b
-   * - static_offset in the settling run (ps)
-     - none (stretch)
-     - 16.0
-     - -12.4 (not locked)
-     - 9.6
+     - open at tt
+     - CI of c4e53b5
+   * - static_offset in the settling run, stretch (ps)
+     - none
+     - no figure
+     - -21.7
+     - -25.5
      - reported
-     - 7602a3b
+     - CI of c4e53b5
    * - model_narrow (%)
      - at most 20
-     - 13.8
-     - 22.6
-     - 15.5
+     - no figure
+     - 28.97
+     - no figure
      - unmet at ss
-     - 7602a3b
+     - CI of c4e53b5
    * - model_wide (%)
      - at most 20
-     - 8.7
-     - 21.2
-     - 21.7
-     - unmet at ss, ff
-     - 7602a3b
-   * - cycles_typical, cycles_corners: count and sign
+     - no figure
+     - 4.39
+     - no figure
+     - open
+     - CI of c4e53b5
+   * - transfer_linear_loop, transfer_settled_loop, project
+     - at most 10 %, 0
+     - no figure
+     - 8.65 %, 8
+     - no figure
+     - unmet at ss
+     - CI of c4e53b5
+   * - cycles_typical, cycles_corners
      - at least 1
      - 1
-     - 0
      - 1
-     - unmet at ss
-     - CI of bace33b
+     - 0
+     - unmet at ff
+     - CI of c4e53b5
    * - power in narrow-mode lock at 600 MHz (mW)
      - at most 14
-     - 12.85
+     - 13.20
      -
      -
      - met
-     - 7602a3b
+     - CI of c4e53b5
    * - spur (dBc)
      - at most -33
-     - -67.9 (schematic)
-     - -75.2 (schematic)
-     - -65.7 (schematic)
-     - not signed: schematic pump, printed as spur_schematic_dbc
-     - CI of bace33b
+     - -64.98
+     - -67.06
+     - -61.09
+     - met
+     - CI of c4e53b5
    * - logic_bench: failures
      - at most 0
      - 0
      -
      -
      - met
-     - 7ebf1b0
+     - CI of c4e53b5
    * - logic_reset: unknown outputs
      - at most 0
      - 0
      -
      -
      - met
-     - 7ebf1b0
+     - CI of c4e53b5
    * - flow_routed: violations
      - at most 0
      - 0
      -
      -
      - met
-     - CI of bace33b
+     - CI of c4e53b5
    * - flow_setup, flow_hold: worst slack (ns)
      - at least 0
-     - setup 3.221, hold 0.0955
+     - setup 3.054, hold 0.102
      -
      -
      - met
-     - CI of bace33b
+     - CI of c4e53b5
 
 8. Crossing corners
 ===================
