@@ -385,6 +385,14 @@ with the generic estimate. In a hand run at typical with a kit buffer
 (sg13g2_buf_8) driving one route, the near samplers crossed vdd/2 8.9 ps
 after the route's input and the far ones 10.4 ps after it.
 
+Every bench that drives the phases uses this load. With it the worst
+spacing error of 20 samples is 42.53, 46.01 and 41.65 ps at tt, ss and ff,
+the same as with the earlier generic load within 0.1 ps, and the power in
+narrow-mode lock at tt is 13.20 mW (CI run of commit c4e53b5). The cycles
+bench corrects at every corner with this load, and the start test that it
+missed at tt with the earlier feedback buffer is described in failure
+note 2.5.
+
 4. Loop parameters
 ==================
 
