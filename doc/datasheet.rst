@@ -388,10 +388,9 @@ after the route's input and the far ones 10.4 ps after it.
 Every bench that drives the phases uses this load. With it the worst
 spacing error of 20 samples is 42.53, 46.01 and 41.65 ps at tt, ss and ff,
 the same as with the earlier generic load within 0.1 ps, and the power in
-narrow-mode lock at tt is 13.20 mW (CI run of commit c4e53b5). The cycles
-bench corrects at every corner with this load, and the start test that it
-missed at tt with the earlier feedback buffer is described in failure
-note 2.5.
+narrow-mode lock at tt is 13.20 mW (CI run of commit c4e53b5). With this
+load the cycles bench gives ok = 1 at tt and ss and misses only its start
+test at ff (failure note 2.5).
 
 4. Loop parameters
 ==================
