@@ -773,7 +773,7 @@ reasons.
      - 26.6
      - 23.2
      - met
-     - 161e8d6
+     - CI of c4e53b5
    * - sub_ratio, project
      - 0.85 to 1.15
      - 1.005
@@ -1038,9 +1038,8 @@ vctrl fails LVS. The figure below shows the layout.
    whose layout c4e53b5 shares).
 
 The table below gives the block's figures from the layout script's report
-(``make layout``) and ``signoff run signoff/spora_cp.toml --only
-drc,lvs,pex``. The outline, area and cell areas are those of commit 161e8d6,
-and the wiring capacitance that of commit 414ea5d, before the drive change.
+(``make layout``) and from signoff's extraction in the CI run of commit
+c4e53b5.
 
 .. list-table::
    :header-rows: 1
@@ -1050,8 +1049,8 @@ and the wiring capacitance that of commit 414ea5d, before the drive change.
      - Value
    * - outline
      - 223.3 by 379.0 um
-   * - area
-     - 84,633 um2
+   * - area (spora_cp.area_um2)
+     - 84,669 um2
    * - MOS and rppd device cells, summed bounding boxes
      - 26,010 um2
    * - MIM cells, over the arrays
@@ -1059,7 +1058,7 @@ and the wiring capacitance that of commit 414ea5d, before the drive change.
    * - area over device and MIM cells
      - 2.26
    * - wiring capacitance (spora_cp.wiring_fF)
-     - 7,413 fF
+     - 7,449 fF
 
 The block is 2.26 times its device cells, against the aim of 2. The rest is
 mostly the driver and switch rows and their channels, about 110 um of height

@@ -45,7 +45,7 @@ figure; the reasons are in `signoff/pending` and in the notes below the table.
 | wide_threshold, project (ps) | 240 to 360 | 287.5 | 312.5 | 262.5 | met | CI of c4e53b5 |
 | powerdown_current, project (uA) | at most 40 | 22.17 | 31.67 | 24.28 | met | CI of c4e53b5 |
 | pump_offset, worst of 20 samples (ps) | at most 50 | 44.2 | 57.2 (19 of 20 samples) | 51.5 | unmet at ss, ff | CI of c4e53b5 |
-| pump_offset_drawn, nominal devices (ps) | at most 50 | 19.6 | 26.6 | 23.2 | met | 161e8d6 |
+| pump_offset_drawn, nominal devices (ps) | at most 50 | 19.6 | 26.6 | 23.2 | met | CI of c4e53b5 |
 | sub_ratio, project | 0.85 to 1.15 | 1.005 | 1.009 | 1.007 | met | CI of c4e53b5 |
 | mode_kick, project (fC) | at most 20 | 8.64 | 8.41 | 9.75 | met | CI of c4e53b5 |
 | relock (us) | at most 3 | no figure | 0.475 | no figure | open | CI of c4e53b5 |
@@ -71,9 +71,11 @@ figure; the reasons are in `signoff/pending` and in the notes below the table.
 | flow_setup, flow_hold: worst slack (ns) | at least 0 | setup 3.054, hold 0.102 | | | met | CI of c4e53b5 |
 
 Each figure names its run in the last column. "CI of c4e53b5" is the run of `.ci/run` on a clean clone of commit
-c4e53b5 on 2026-12-22 with an empty HOME: CI_SUMMARY The commits after it change only the documents and the pending
-list. A bare commit names `signoff sim signoff/spora_cp.toml pump --corner C` of that commit, the drawn pump's own
-configuration, whose pump circuit and layout c4e53b5 shares.
+c4e53b5 on 2026-12-22 with an empty HOME. It took 96 min 39 s on 8 cores and 572 CPU-minutes. Both configurations
+ended in SIGNOFF FAIL, because `signoff/pending` still held the earlier design's rows. Every failure of that run is
+now on the list: 19 rows and the bypass fault of `signoff/spora.toml`, and nothing of `signoff/spora_cp.toml`,
+where DRC, LVS, the extraction, the pump row and the layout fault passed. The commits after it change only the
+documents and the pending list.
 
 Open rows, with their reasons and attempts, stand in `signoff/pending`. The charge pump is drawn and in the loop.
 Its drivers' wiring still stretches the up switch's on-time, which leaves about 20 ps of static offset and a charge
