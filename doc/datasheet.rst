@@ -72,7 +72,8 @@ table below lists what changed and why.
    * - Pump currents
      - main 60 uA narrow, 400 uA wide, sub 30 uA
      - net 20 uA narrow and about 16.6 times that in wide mode at N = 10,
-       scaled with N, with a sub pump of 4/29 of the main. A smaller sub pump
+       scaled with N, with a sub pump of 2/27 of the main built from the
+       main pump's own mirror units. A smaller sub pump
        keeps most of the main pump's gain and keeps its imbalance, which sets
        the static offset, in nanoamperes.
    * - Bandwidth switch
@@ -203,8 +204,9 @@ commit 4f42b13 unless the row names another run.
        inside, wide leg with cascode lines of its own, dump followers,
        scale codes, currents from 0.4 vdd across an rppd of the filter's
        width; drawn (section 9)
-     - I_S / I_M 1.0053 of its design ratio 2/27, mode-switch kick 11.0 fC
-       (drawn pump, commit 414ea5d); static offset in section 7
+     - I_S / I_M 1.005 of its design ratio 2/27, mode-switch kick 8.64 fC
+       (extracted pump, CI run of commit c4e53b5); static offset in
+       section 7
    * - spora_lpf
      - R, C1, C2, wide bypass, preset levels
      - R 9.99 kOhm narrow and 2.51 kOhm wide, C1 60.0 pF, C2
