@@ -825,8 +825,8 @@ jitter estimate, which are rebuilt after the pump, so their rows stay in
      - medium
      - The benches drive the routed sampler load of datasheet section
        3.1. The power split by block comes with the ring rebuild.
-     - Row power at three corners with the routed load. The split by
-       block is not covered yet.
+     - Row power at tt with the routed load. The split by block is not
+       covered yet.
    * - 72
      - With the main sink dead the two runs' charges still differed by
        0.18 fC against 0.20 fC, while the static charge of +1.87 fC a cycle
@@ -918,7 +918,7 @@ bench's at the bottom, middle and top of the control window.
      - high
      - The units stay at 8/8 and 4/16. The sub pump's imbalance sigma is
        then 0.53, 0.65 and 0.84 % at ss, tt and ff by hand from the kit's
-       A_VT and A_beta, against the 0.4 % aim (pending row
+       A_VT and A_beta, against the 0.4 % aim (pending item
        sub_imbalance).
      - Not covered by a run. The development branch was not merged.
    * - 80
