@@ -614,8 +614,10 @@ block, in the order the blocks were built.
    its n feed went to 20 units in the same change, which halves the
    master path's share of the sub source's mismatch.
 
-4.26 Pump offset above 50 ps in one sample at tt (unmet)
-   The pump without its balance loop gives RESULT_PUMP. The spread at the
+4.26 Pump offset above 50 ps at ss and ff (unmet)
+   On the extracted pump with the drive of note 10.13 the worst of 20
+   samples is 44.2 ps at tt, 57.2 ps at ss (19 samples with a figure) and
+   51.5 ps at ff (CI run of commit c4e53b5). The spread at the
    window's ends comes from the main switches' threshold mismatch (design
    review finding 78), and the sub pump's imbalance sigma, 0.53 to 0.84 %
    by hand from the kit's A_VT and A_beta, stays above the 0.4 % aim.
