@@ -1005,7 +1005,12 @@ found no oscillator gain at the lock point, so the bench gave no figure. At
 ff and -40 C with wcs passives one band 0 point did not settle, which gives
 the low bottom figure. With bcs passives at ss the band 0 bottom is 419 MHz,
 above the 400 MHz row. The PFD's reset delay follows the rppd and cap_cmim
-corners of its RC ramps, and the PWD's thresholds move with it.
+corners of its RC ramps, and the PWD's thresholds move with it. The table's
+PFD figures are those of the PFD before its matched paths. The matched PFD
+gives 210.5, 159.3, 165.0 and 183.8 ps at the four crossing corners in the
+table's order (pfd bench, nominal devices, commit 45868ca), so only ss at
+-40 C misses, by a spread that no recentring of the 150 to 200 ps window
+can hold (failure note 3.12). The PWD was not rerun with the new PFD.
 
 9. Charge-pump layout
 =====================
