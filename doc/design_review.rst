@@ -1171,7 +1171,8 @@ about 1.5 times high.
      - its own slow and fast corners
 
 The extracted pump slows every bench that holds it, and its transfer runs
-take the model and loop benches far over their budgets. CI in all now takes
-about 450 CPU-minutes against the aim of 200 (pending item ci_time). The
+take the model and loop benches far over their budgets. CI in all took 572
+CPU-minutes in the CI run of commit c4e53b5 against the aim of 200 (pending
+item ci_time). The
 loop bench's settling run co-simulates the controller through d_cosim,
 which doubles its time points, and needs a step limit of 0.2 ns.
