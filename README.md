@@ -124,5 +124,5 @@ alone.
 | benches/ | ngspice decks and the bench scripts |
 | python/spora/ | measurement code used by the bench scripts, the model runner and the jitter budget |
 | tests/ | unit tests, their inputs in tests/cases/, planted faults in tests/faults/, the logic testbenches in tests/rtl/ |
-| signoff/ | sign-off configurations of the PLL and the drawn pump, the locked limits, the pending list, the typical-corner and crossing configurations |
+| signoff/ | sign-off configurations of the PLL and the drawn pump, the locked limits, the pending list, the model bench's rows that two configurations share, the typical-corner and crossing configurations |
 | doc/ | datasheet, design review, failure notes, plot scripts in doc/plots/ and their PNGs in doc/img/ |
