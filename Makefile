@@ -11,7 +11,10 @@ TYPICAL    := tt_1p20V_27C
 QUICK      := signoff/typical/spora_typical.toml
 CROSSING   := signoff/crossings/spora_crossings.toml
 CROSSINGS  := ss_1p14V_m40C ff_1p14V_125C ss_1p14V_125C_bcs ff_1p26V_m40C_wcs
-SHORT      := bias vco pfd pwd lpf pump divider
+SAME       := ss_1p14V_m40C_wcs ff_1p14V_125C_bcs ss_1p14V_125C_bcs ff_1p26V_m40C_wcs ss_1p14V_125C_wcs ff_1p26V_m40C_bcs
+OSCILLATOR := $(TYPICAL) ss_1p14V_125C ff_1p26V_m40C tt_1p20V_125C ff_1p26V_125C \
+              $(filter-out $(SAME),$(foreach p,tt ss ff,$(foreach v,1p14V 1p26V,$(foreach t,m40C 125C,$(p)_$(v)_$(t)_bcs $(p)_$(v)_$(t)_wcs))))
+SHORT      := bias vco pfd pwd lpf pump divider search
 
 CELLS      := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS   := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
@@ -127,11 +130,20 @@ signoff: all
 loop-typical: all
 	signoff sim $(QUICK) model cycles --corner $(TYPICAL) -j 4 --out build/signoff/typical
 
-# Each block's shortest bench at the crossing corners, nominal devices, outside CI
+# Each block's shortest bench at the crossing corners, and the oscillator's
+# two at every other crossing of process, supply, temperature and passives
+# and at the locked corners, nominal devices, outside CI. SAME names the
+# crossings that CROSSINGS and the locked corners already are.
 crossings: all
 	status=0; \
 	for corner in $(CROSSINGS); do \
 	    for bench in $(SHORT); do \
+	        signoff sim $(CROSSING) $$bench --corner $$corner --samples 0 \
+	            --out build/signoff/crossings/$$corner-$$bench || status=1; \
+	    done; \
+	done; \
+	for corner in $(OSCILLATOR); do \
+	    for bench in vco search; do \
 	        signoff sim $(CROSSING) $$bench --corner $$corner --samples 0 \
 	            --out build/signoff/crossings/$$corner-$$bench || status=1; \
 	    done; \
