@@ -28,21 +28,25 @@ Vdd     vdd 0 {vdd}
 * for 10 ns and a ramp settles within 2 ns of its end. A band change is a
 * step and gets 8 ns. Each point then has room for three periods at the slow
 * corner. A first reading after 5 ns gives the period, and the two periods
-* that end just before the next point are measured. The dummy divider
-* cells switch every other cycle, and their kick makes alternate periods differ by
-* up to 2 % at the slow corner, so the frequency is taken over both periods
-* and a point whose two periods differ by more than 3 % counts as unsettled.
-* The points that follow a falling ramp get 2 to 4 ns more, because at the
-* slow corner vbn, which carries the tails' gates, settles for about 7 ns
-* after the ramp at the bottom of band 0.
+* that end just before the next point are measured. Those are placed again
+* from the periods read there, since a ring that is still slowing would run
+* them past the point. The dummy divider cells switch every other cycle, and
+* their kick makes alternate periods differ by up to 2 % at the slow corner,
+* so the frequency is taken over both periods and a point whose two periods
+* differ by more than 3 % counts as unsettled. The points that follow a
+* falling ramp get 2 to 4 ns more, because at the slow corner vbn, which
+* carries the tails' gates, settles for about 7 ns after the ramp at the
+* bottom of band 0. When hot, the ring's swing collapses on that ramp and
+* grows back for about 25 ns at the bottom of band 0 and 10 ns at the middle
+* of band 1, which those points wait out.
 
 .param span = {(vdd - 0.7) / 2}
 .param t0  = 2n
 .param t1  = {t0 + 16n}
 .param t2  = {t1 + 14.5n}
-.param t3  = {t2 + 19n}
-.param t4  = {t3 + 15.2n}
-.param t5  = {t4 + 11.2n}
+.param t3  = {t2 + 30n}
+.param t4  = {t3 + 17.5n}
+.param t5  = {t4 + 16n}
 .param t6  = {t5 + 10.5n}
 .param t7  = {t6 + 13.2n}
 .param t8  = {t7 + 10.8n}
@@ -148,9 +152,9 @@ let starts = vector(13)
 let starts[0]  = 2e-9
 let starts[1]  = starts[0] + 16e-9
 let starts[2]  = starts[1] + 14.5e-9
-let starts[3]  = starts[2] + 19e-9
-let starts[4]  = starts[3] + 15.2e-9
-let starts[5]  = starts[4] + 11.2e-9
+let starts[3]  = starts[2] + 30e-9
+let starts[4]  = starts[3] + 17.5e-9
+let starts[5]  = starts[4] + 16e-9
 let starts[6]  = starts[5] + 10.5e-9
 let starts[7]  = starts[6] + 13.2e-9
 let starts[8]  = starts[7] + 10.8e-9
@@ -182,6 +186,12 @@ foreach band 0 1 2 3
     if late > from
       let from = late
       meas tran edge_a when v(ph0)=$&half rise=1 td=$&from
+      meas tran edge_c when v(ph0)=$&half rise=3 td=$&from
+      let late = starts[order + 1] - 1.6 * (edge_c - edge_a)
+      if late < from
+        let from = late
+        meas tran edge_a when v(ph0)=$&half rise=1 td=$&from
+      end
     end
     meas tran edge_b when v(ph0)=$&half rise=2 td=$&from
     meas tran edge_c when v(ph0)=$&half rise=3 td=$&from
@@ -195,6 +205,7 @@ foreach band 0 1 2 3
     end
     if edge_c > starts[order + 1]
       let overrun_points = overrun_points + 1
+      echo "overrun_b{$band}_r{$rank}"
     end
   end
 end

@@ -23,17 +23,17 @@ C {lab_pin.sym} -100 10 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -100 70 0 0 {name=l2 lab=sb0}
 T {rppd 0.5/29: 15 kOhm unit, 0.15 V at 10 uA} -60 85 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 40 0 0 {name=MB0 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 180 70 2 0 {name=l3 lab=ibias}
-C {lab_pin.sym} 140 40 0 0 {name=l4 lab=ibias}
+C {lab_pin.sym} 180 70 2 0 {name=l3 lab=vd0}
+C {lab_pin.sym} 140 40 0 0 {name=l4 lab=ga}
 C {lab_pin.sym} 180 10 2 0 {name=l5 lab=sb0}
 C {lab_pin.sym} 180 40 2 0 {name=l6 lab=vdd}
-T {W/L 4/0.5: unit diode for the 10 uA from spora_bias} 200 85 0 0 0.18 0.18 {}
+T {W/L 4/0.5: unit, the amplifier sets its current to 0.2 vdd over RR} 200 85 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 40 0 0 {name=MFI l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 10 2 0 {name=l7 lab=fi}
 C {lab_pin.sym} 400 40 0 0 {name=l8 lab=pdb}
-C {lab_pin.sym} 440 70 2 0 {name=l9 lab=ibias}
+C {lab_pin.sym} 440 70 2 0 {name=l9 lab=ga}
 C {lab_pin.sym} 440 40 2 0 {name=l10 lab=vss}
-T {W/L 2/0.13: NMOS, since ibias sits near 0.5 V; opens in power-down so that CF keeps its charge} 460 85 0 0 0.18 0.18 {}
+T {W/L 2/0.13: NMOS, since ga sits near 0.5 V; opens in power-down so that CF keeps its charge} 460 85 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 680 40 0 0 {name=RF w=0.5e-6 l=620e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 10 0 0 {name=l11 lab=fi}
 C {lab_pin.sym} 680 70 0 0 {name=l12 lab=pf}
@@ -123,12 +123,12 @@ C {lab_pin.sym} 1180 480 0 0 {name=l62 lab=pd}
 C {lab_pin.sym} 1220 450 2 0 {name=l63 lab=sd}
 C {lab_pin.sym} 1220 480 2 0 {name=l64 lab=vdd}
 T {W/L 1/0.13: sense leg off in power-down} 1240 525 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 680 0 0 {name=MSN l=2u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 680 0 0 {name=MSN l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 650 2 0 {name=l65 lab=sn}
 C {lab_pin.sym} -120 680 0 0 {name=l66 lab=nref}
 C {lab_pin.sym} -80 710 2 0 {name=l261 lab=vss}
 C {lab_pin.sym} -80 680 2 0 {name=l262 lab=vss}
-T {W/L 1.8/2: 0.9 of the reference, sn rises once the sense leg carries more, so the kick never overshoots} -60 725 0 0 0.18 0.18 {}
+T {W/L 1.2/2: 0.6 of the beta multiplier's current, which runs 0.7 to 1.4 times the leg reference over the corners, so the kick stops at 40 to 85 % of the final leg current} -60 725 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 680 0 0 {name=MDP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 710 2 0 {name=l67 lab=det}
 C {lab_pin.sym} 140 680 0 0 {name=l68 lab=sn}
@@ -168,48 +168,48 @@ T {W/L 0.3/0.13: static logic, minimum size} 1500 725 0 0 0.18 0.18 {}
 T {------------------------------------------------------------------------------
  Band legs, switched at their drains
 ------------------------------------------------------------------------------} -420 800 0 0 0.25 0.25 {font=monospace}
-C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RL0 w=12e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 920 0 0 {name=RL0 w=12.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 890 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} -100 950 0 0 {name=l84 lab=sl0}
-T {24 units in parallel} -60 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 920 0 0 {name=ML0 l=0.5u w=96u ng=48 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {25 units in parallel} -60 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 920 0 0 {name=ML0 l=0.5u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 950 2 0 {name=l85 lab=d0}
 C {lab_pin.sym} 140 920 0 0 {name=l86 lab=pf}
 C {lab_pin.sym} 180 890 2 0 {name=l87 lab=sl0}
 C {lab_pin.sym} 180 920 2 0 {name=l88 lab=vdd}
-T {24 units: base leg, 240 uA, sets the bottom of band 0} 200 965 0 0 0.18 0.18 {}
+T {25 units: base leg, 250 uA, sets the bottom of band 0 below 387 MHz at ff, 1.26 V and 125 C} 200 965 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 920 0 0 {name=MW0 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 950 2 0 {name=l89 lab=vbn}
 C {lab_pin.sym} 400 920 0 0 {name=l90 lab=pd}
 C {lab_pin.sym} 440 890 2 0 {name=l91 lab=d0}
 C {lab_pin.sym} 440 920 2 0 {name=l92 lab=vdd}
 T {W/L 20/0.13: drain switch, scaled with the legs} 460 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 680 920 0 0 {name=RL1 w=7e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 920 0 0 {name=RL1 w=9.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 890 0 0 {name=l93 lab=vdd}
 C {lab_pin.sym} 680 950 0 0 {name=l94 lab=sl1}
-T {14 units in parallel} 720 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 940 920 0 0 {name=ML1 l=0.5u w=56u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {19 units in parallel} 720 965 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 920 0 0 {name=ML1 l=0.5u w=76u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 960 950 2 0 {name=l95 lab=d1}
 C {lab_pin.sym} 920 920 0 0 {name=l96 lab=pf}
 C {lab_pin.sym} 960 890 2 0 {name=l97 lab=sl1}
 C {lab_pin.sym} 960 920 2 0 {name=l98 lab=vdd}
-T {14 units: band[0] step} 980 965 0 0 0.18 0.18 {}
+T {19 units: band[0] step, also the step from band 2 to band 3} 980 965 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 920 0 0 {name=MW1 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 950 2 0 {name=l99 lab=vbn}
 C {lab_pin.sym} 1180 920 0 0 {name=l100 lab=g0b}
 C {lab_pin.sym} 1220 890 2 0 {name=l101 lab=d1}
 C {lab_pin.sym} 1220 920 2 0 {name=l102 lab=vdd}
 T {W/L 20/0.13: drain switch} 1240 965 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} -100 1120 0 0 {name=RL2 w=13e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 1120 0 0 {name=RL2 w=20.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 1090 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} -100 1150 0 0 {name=l104 lab=sl2}
-T {26 units in parallel} -60 1165 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 1120 0 0 {name=ML2 l=0.5u w=104u ng=52 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {41 units in parallel} -60 1165 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1120 0 0 {name=ML2 l=0.5u w=164u ng=82 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 1150 2 0 {name=l105 lab=d2}
 C {lab_pin.sym} 140 1120 0 0 {name=l106 lab=pf}
 C {lab_pin.sym} 180 1090 2 0 {name=l107 lab=sl2}
 C {lab_pin.sym} 180 1120 2 0 {name=l108 lab=vdd}
-T {26 units: band[1] step, short of twice ML1 for the band 1 to 2 overlap at the slow corner} 200 1165 0 0 0.18 0.18 {}
+T {41 units: band[1] step, so the overlaps of bands 1 to 2 and 2 to 3 are equal and band 3 reaches 638 MHz at ss, 1.14 V and 125 C} 200 1165 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 1120 0 0 {name=MW2 l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 1150 2 0 {name=l109 lab=vbn}
 C {lab_pin.sym} 400 1120 0 0 {name=l110 lab=g1b}
@@ -356,10 +356,10 @@ C {lab_pin.sym} 1180 2200 0 0 {name=l196 lab=nref}
 C {lab_pin.sym} 1220 2230 2 0 {name=l197 lab=vss}
 C {lab_pin.sym} 1220 2200 2 0 {name=l198 lab=vss}
 T {W/L 2/2: 10 uA reference diode} 1240 2245 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} -100 2400 0 0 {name=RRB w=0.5e-6 l=135.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -100 2400 0 0 {name=RRB w=0.5e-6 l=113.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -100 2370 0 0 {name=l199 lab=vref}
 C {lab_pin.sym} -100 2430 0 0 {name=l201 lab=vss}
-T {rppd 0.5/135.5: 70 kOhm, with RREF a divider, so the swing is 0.42 vdd at every corner} -60 2445 0 0 0.18 0.18 {}
+T {rppd 0.5/113.4: 59 kOhm, with RREF a divider, so the swing is 0.46 vdd at every corner, which keeps the ring switching at the bottom of band 0 when hot} -60 2445 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 160 2400 0 0 {name=RREF w=0.5e-6 l=96.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 160 2370 0 0 {name=l203 lab=sref}
 C {lab_pin.sym} 160 2430 0 0 {name=l204 lab=vref}
@@ -388,12 +388,12 @@ C {lab_pin.sym} 1180 2400 0 0 {name=l218 lab=vdd}
 C {lab_pin.sym} 1220 2430 2 0 {name=l219 lab=rtail}
 C {lab_pin.sym} 1220 2400 2 0 {name=l220 lab=vss}
 T {W/L 60/0.13: two latch devices, fully on} 1240 2445 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 2600 0 0 {name=MRP l=0.26u w=90u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 2600 0 0 {name=MRP l=0.26u w=72u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 2630 2 0 {name=l221 lab=rep}
 C {lab_pin.sym} -120 2600 0 0 {name=l222 lab=vbp}
 C {lab_pin.sym} -80 2570 2 0 {name=l223 lab=vdd}
 C {lab_pin.sym} -80 2600 2 0 {name=l224 lab=vdd}
-T {W/L 90/0.26: two stage loads at the ring's length, so vbp tracks the loads; its flicker noise is vbp's, and only area at 2.25 um fingers lowers it} -60 2645 0 0 0.18 0.18 {}
+T {W/L 72/0.26: two stage loads at the ring's length, so vbp tracks the loads; its flicker noise is vbp's, and only area at 2.25 um fingers lowers it} -60 2645 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 2600 0 0 {name=MO1 l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 2570 2 0 {name=l225 lab=oa}
 C {lab_pin.sym} 140 2600 0 0 {name=l226 lab=rep}
@@ -446,3 +446,117 @@ C {lab_pin.sym} 920 2800 0 0 {name=l264 lab=pd}
 C {lab_pin.sym} 960 2770 2 0 {name=l265 lab=vdd}
 C {lab_pin.sym} 960 2800 2 0 {name=l266 lab=vdd}
 T {W/L 10/0.13: opens the swing divider in power-down, so vref falls and MO2 cannot carry the mirror's current into MD3. RREF is 0.4 um shorter for its 200 Ohm} 980 2845 0 0 0.18 0.18 {}
+T {------------------------------------------------------------------------------
+ Leg reference: 0.2 vdd over an rppd
+------------------------------------------------------------------------------} -420 2920 0 0 0.25 0.25 {font=monospace}
+C {sg13g2_pr/rppd.sym} -100 3040 0 0 {name=RR w=0.5e-6 l=46.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 3010 0 0 {name=l267 lab=vx}
+C {lab_pin.sym} -100 3070 0 0 {name=l268 lab=vss}
+T {rppd 0.5/46.2: equal to RD3, so MB0 carries the divider's own vdd / 120 kOhm} -60 3085 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 160 3040 0 0 {name=RBI w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 160 3010 0 0 {name=l269 lab=vdd}
+C {lab_pin.sym} 160 3070 0 0 {name=l270 lab=sbi}
+T {rppd 0.5/29: one unit} 200 3085 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3040 0 0 {name=MBI l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3070 2 0 {name=l271 lab=ibias}
+C {lab_pin.sym} 400 3040 0 0 {name=l272 lab=ibias}
+C {lab_pin.sym} 440 3010 2 0 {name=l273 lab=sbi}
+C {lab_pin.sym} 440 3040 2 0 {name=l274 lab=vdd}
+T {W/L 4/0.5: unit diode for the 10 uA from spora_bias} 460 3085 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 680 3040 0 0 {name=RAT w=0.5e-6 l=29e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 680 3010 0 0 {name=l275 lab=vdd}
+C {lab_pin.sym} 680 3070 0 0 {name=l276 lab=sat}
+T {rppd 0.5/29: one unit} 720 3085 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 3040 0 0 {name=MAT l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 3070 2 0 {name=l277 lab=ta}
+C {lab_pin.sym} 920 3040 0 0 {name=l278 lab=ibias}
+C {lab_pin.sym} 960 3010 2 0 {name=l279 lab=sat}
+C {lab_pin.sym} 960 3040 2 0 {name=l280 lab=vdd}
+T {W/L 4/0.5: 10 uA tail from the beta multiplier} 980 3085 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3040 0 0 {name=MA1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 3070 2 0 {name=l281 lab=ga}
+C {lab_pin.sym} 1180 3040 0 0 {name=l282 lab=vra}
+C {lab_pin.sym} 1220 3010 2 0 {name=l283 lab=ta}
+C {lab_pin.sym} 1220 3040 2 0 {name=l284 lab=vdd}
+T {W/L 16/1: near weak inversion, so the tail keeps 0.2 V at ss, 1.14 V and -40 C} 1240 3085 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 3040 0 0 {name=MA2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1480 3070 2 0 {name=l285 lab=ad}
+C {lab_pin.sym} 1440 3040 0 0 {name=l286 lab=vx}
+C {lab_pin.sym} 1480 3010 2 0 {name=l287 lab=ta}
+C {lab_pin.sym} 1480 3040 2 0 {name=l288 lab=vdd}
+T {W/L 16/1: matches MA1} 1500 3085 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 3240 0 0 {name=MA3 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 3210 2 0 {name=l289 lab=ad}
+C {lab_pin.sym} -120 3240 0 0 {name=l290 lab=ad}
+C {lab_pin.sym} -80 3270 2 0 {name=l291 lab=vss}
+C {lab_pin.sym} -80 3240 2 0 {name=l292 lab=vss}
+T {W/L 2/4: mirror load} -60 3285 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 3240 0 0 {name=MA4 l=4u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 3210 2 0 {name=l293 lab=ga}
+C {lab_pin.sym} 140 3240 0 0 {name=l294 lab=ad}
+C {lab_pin.sym} 180 3270 2 0 {name=l295 lab=vss}
+C {lab_pin.sym} 180 3240 2 0 {name=l296 lab=vss}
+T {W/L 2/4: mirror load} 200 3285 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3240 0 0 {name=MCGA l=10u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3270 2 0 {name=l297 lab=vdd}
+C {lab_pin.sym} 400 3240 0 0 {name=l298 lab=ga}
+C {lab_pin.sym} 440 3210 2 0 {name=l299 lab=vdd}
+C {lab_pin.sym} 440 3240 2 0 {name=l300 lab=vdd}
+T {W/L 20/10: gate capacitor to vdd, the amplifier's dominant pole} 460 3285 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 3240 0 0 {name=MSB l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 3210 2 0 {name=l301 lab=vd0}
+C {lab_pin.sym} 660 3240 0 0 {name=l302 lab=pdb}
+C {lab_pin.sym} 700 3270 2 0 {name=l303 lab=vx}
+C {lab_pin.sym} 700 3240 2 0 {name=l304 lab=vss}
+T {W/L 2/0.13: opens MB0 in power-down. ga is left to float there, because a pull-up on it drives current back through the idle amplifier} 720 3285 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 940 3240 0 0 {name=MRB l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 960 3270 2 0 {name=l305 lab=vdd_d}
+C {lab_pin.sym} 920 3240 0 0 {name=l306 lab=pd}
+C {lab_pin.sym} 960 3210 2 0 {name=l307 lab=vdd}
+C {lab_pin.sym} 960 3240 2 0 {name=l308 lab=vdd}
+T {W/L 4/0.13: opens the divider in power-down} 980 3285 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1200 3240 0 0 {name=RD1 w=0.5e-6 l=164e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3210 0 0 {name=l309 lab=vdd_d}
+C {lab_pin.sym} 1200 3270 0 0 {name=l310 lab=vbt}
+T {rppd 0.5/164: with RD2 and RD3 120 kOhm, vbt at 0.29 vdd} 1240 3285 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1460 3240 0 0 {name=RD2 w=0.5e-6 l=20.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1460 3210 0 0 {name=l311 lab=vbt}
+C {lab_pin.sym} 1460 3270 0 0 {name=l312 lab=vra}
+T {rppd 0.5/20.8: vra at 0.2 vdd} 1500 3285 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} -100 3440 0 0 {name=RD3 w=0.5e-6 l=46.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 3410 0 0 {name=l313 lab=vra}
+C {lab_pin.sym} -100 3470 0 0 {name=l314 lab=vss}
+T {rppd 0.5/46.2: 24 kOhm} -60 3485 0 0 0.18 0.18 {}
+T {------------------------------------------------------------------------------
+ vctrl leg's replica at the window bottom
+------------------------------------------------------------------------------} -420 3560 0 0 0.25 0.25 {font=monospace}
+C {sg13g2_pr/rppd.sym} -100 3680 0 0 {name=RVB w=0.5e-6 l=1200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -100 3650 0 0 {name=l315 lab=vbt}
+C {lab_pin.sym} -100 3710 0 0 {name=l316 lab=vbf}
+T {rppd 0.5/1200: 620 kOhm, with CVB a corner near 50 kHz, so the divider's noise stays off the tails} -60 3725 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cmim.sym} 160 3680 0 0 {name=CVB model=cap_cmim w=57.5e-6 l=57.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 160 3650 0 0 {name=l317 lab=vbf}
+C {lab_pin.sym} 160 3710 0 0 {name=l318 lab=vss}
+T {57.5 x 57.5 um, 5 pF} 200 3725 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 3680 0 0 {name=MSV l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 3650 2 0 {name=l319 lab=vbf}
+C {lab_pin.sym} 400 3680 0 0 {name=l320 lab=su}
+C {lab_pin.sym} 440 3710 2 0 {name=l321 lab=vbt}
+C {lab_pin.sym} 440 3680 2 0 {name=l322 lab=vss}
+T {W/L 2/0.13: shorts RVB until the start-up timer ends} 460 3725 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 3680 0 0 {name=MVR l=0.26u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 3650 2 0 {name=l323 lab=vbn}
+C {lab_pin.sym} 660 3680 0 0 {name=l324 lab=vbf}
+C {lab_pin.sym} 700 3710 2 0 {name=l325 lab=svr}
+C {lab_pin.sym} 700 3680 2 0 {name=l326 lab=vss}
+T {W/L 50/0.26: copy of MV with its gate at 0.29 vdd, takes back from vbn what MV carries at the window bottom, whose share moves with the threshold} 720 3725 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 3680 0 0 {name=MVRS l=0.13u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 3650 2 0 {name=l327 lab=svr}
+C {lab_pin.sym} 920 3680 0 0 {name=l328 lab=pdb}
+C {lab_pin.sym} 960 3710 2 0 {name=l329 lab=rvr}
+C {lab_pin.sym} 960 3680 2 0 {name=l330 lab=vss}
+T {W/L 20/0.13: matches MVS} 980 3725 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1200 3680 0 0 {name=RVR w=10e-6 l=14.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 3650 0 0 {name=l331 lab=rvr}
+C {lab_pin.sym} 1200 3710 0 0 {name=l332 lab=vss}
+T {rppd 10/14.5: matches RV} 1240 3725 0 0 0.18 0.18 {}

@@ -45,15 +45,15 @@ C {lab_pin.sym} -120 -160 0 0 {name=l18 lab=outn}
 C {lab_pin.sym} -80 -130 2 0 {name=l19 lab=tail}
 C {lab_pin.sym} -80 -160 2 0 {name=l20 lab=vss}
 T {W/L 30/0.13: as M3} -60 -115 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=MP1 l=0.26u w=45u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 -160 0 0 {name=MP1 l=0.26u w=36u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 -130 2 0 {name=l21 lab=outn}
 C {lab_pin.sym} 140 -160 0 0 {name=l22 lab=vbp}
 C {lab_pin.sym} 180 -190 2 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 180 -160 2 0 {name=l24 lab=vdd}
-T {W/L 45/0.26: load, 4 x MRP} 200 -115 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -160 0 0 {name=MP2 l=0.26u w=45u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {W/L 36/0.26: load, half of MRP. A load set by the replica to one current conducts more the wider it is, and at 45 um the ring lost the gain to swing at the bottom of band 0 when hot} 200 -115 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 -160 0 0 {name=MP2 l=0.26u w=36u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -130 2 0 {name=l25 lab=outp}
 C {lab_pin.sym} 400 -160 0 0 {name=l26 lab=vbp}
 C {lab_pin.sym} 440 -190 2 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 440 -160 2 0 {name=l28 lab=vdd}
-T {W/L 45/0.26: as MP1} 460 -115 0 0 0.18 0.18 {}
+T {W/L 36/0.26: as MP1} 460 -115 0 0 0.18 0.18 {}
