@@ -69,12 +69,15 @@ etail   tail_drain 0 xring.xs0.tail 0 1
 * ring tail, since the filtered legs settle after the reference does. The
 * ring counts once its differential swing at stage 0 reaches 80 % of the
 * final peak. The record is void if the start-up window, the bias or the
-* ring is still starting 80 ns before the end, if the ring's swing over the
-* last 30 ns does not reach below minus half its peak, or if the tail
-* current of the last 30 ns differs by more than 1 % from that of the 30 ns
-* ending 60 ns earlier, which a filter still drifting after the window would
-* show. The 60 ps step limit keeps 40 steps a cycle at the band 0 bottom,
-* which is enough to see the swing.
+* ring is still starting 80 ns before the end, or if the ring's swing over
+* the last 30 ns does not reach below minus half its peak. It is void too
+* while the tail current still drifts: the change between the 30 ns ending
+* 200 ns before the end and the last 30 ns, carried over tau_legs, must
+* stay within 1 % of the final current. tau_legs is the longer of the two
+* filters behind the tails, RVB with CVB (about 620 kOhm and 5 pF; RF with
+* CF is 320 kOhm and 5 pF), so a record that ends while the tails still
+* settle through their filters gives no figure. The 60 ps step limit keeps
+* 40 steps a cycle at the band 0 bottom, which is enough to see the swing.
 
 .tran 20p {tend} 0 60p
 
@@ -84,14 +87,16 @@ run
 let settled = 1
 let t_end   = time[length(time) - 1]
 let t_final = t_end - 30e-9
-let t_early = t_end - 90e-9
-let t_early_end = t_end - 60e-9
+let t_early = t_end - 230e-9
+let t_early_end = t_end - 200e-9
+let tau_legs = 3.1e-6
+let carried = tau_legs / 200e-9
 let supply  = 0.999 * v(vdd)[length(time) - 1]
 meas tran t_ramp when v(vdd)=$&supply rise=1
 
 meas tran bias_final_a avg i(vtail) from=$&t_final to=$&t_end
 meas tran bias_early_a avg i(vtail) from=$&t_early to=$&t_early_end
-if abs(bias_final_a - bias_early_a) > 0.01 * abs(bias_final_a)
+if carried * abs(bias_final_a - bias_early_a) > 0.01 * abs(bias_final_a)
   let settled = 0
 end
 let offset = abs(i(vtail) - bias_final_a) gt 0.05 * abs(bias_final_a)

@@ -494,13 +494,20 @@ class BiasStartup(BenchCase):
         self.assertNear(run, "tail_ua", 100, 0.01)
         self.assertNear(run, "window_us", (160 - 99.9) / 1e3, 1e-4)
 
+    # The drift window ends 200 ns before the record does, so a tail that
+    # steps after 220 ns needs a longer record.
     def test_bias_last(self):
-        self.startup(self.clean(self.simulate(tail_at="250n")), 250, 202.009)
+        self.startup(self.clean(self.simulate(tail_at="250n", tend="500n")), 250, 202.009)
         self.startup(self.clean(self.simulate(ring_at="301.5n")), 195, 302.009)
 
     def test_later_of_tail_and_reference(self):
         self.startup(self.clean(self.simulate(tail_at="195n", ref_at="230n")), 230, 202.009)
-        self.startup(self.clean(self.simulate(tail_at="230n", ref_at="195n")), 230, 202.009)
+        self.startup(self.clean(self.simulate(tail_at="230n", ref_at="195n", tend="500n")), 230, 202.009)
+
+    def test_settling_tail_gives_its_time(self):
+        # 12 % low at 195 ns, tau 5 ns: within 5 % after 5 ns x ln(2.4), and
+        # settled long before the drift window
+        self.startup(self.clean(self.simulate(settle=0.12, tau="5n")), 195 + 5 * math.log(2.4), 202.009)
 
     def assertVoid(self, run):
         self.assertEqual(run.value("settled"), 0)
@@ -508,6 +515,12 @@ class BiasStartup(BenchCase):
 
     def test_drifting_tail_fails(self):
         self.assertVoid(self.simulate(creep=0.02))
+
+    def test_tail_settling_through_the_filter_fails(self):
+        # 12 % low with the reference filter's 1.6 us: 10 % low at the end,
+        # drifting 0.16 % over the 200 ns that the bench compares
+        self.assertVoid(self.simulate(settle=0.12, tau="1.6u"))
+        self.assertVoid(self.simulate(settle=0.03, tau="3.1u"))
 
     def test_rippling_bias_fails(self):
         self.assertVoid(self.simulate(ripple=0.1))

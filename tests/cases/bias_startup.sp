@@ -4,8 +4,9 @@ Bias bench measurements on sources of known start-up
 * ==============================================================================
 * The tail and reference currents jump to their final values at tail_at and
 * ref_at, and the start-up window closes at window_at. The tail current can
-* creep up by a share over the last 90 ns, or carry a 50 MHz ripple of a
-* share from tail_at on. The ring's stage 0 swings as a 500 MHz square whose
+* creep up by a share over the last 90 ns, carry a 50 MHz ripple of a
+* share from tail_at on, or start a share (settle) below its final value
+* and approach it with the time constant tau, as the filtered legs do. The ring's stage 0 swings as a 500 MHz square whose
 * amplitude steps from zero to amplitude at ring_at. A dead ring holds a
 * difference of 5 mV instead, fixed (dead = 1) or following the supply
 * (dead = 2).
@@ -22,6 +23,8 @@ Bias bench measurements on sources of known start-up
 .param amplitude = 0.2
 .param creep     = 0
 .param ripple    = 0
+.param settle    = 0
+.param tau       = 1u
 .param dead      = 0
 .param jump      = 1p
 
@@ -34,6 +37,7 @@ Vdd     vdd     0       PWL(0 0  {ramp} {vdd})
 Itail   0       tail    PWL(0 0  {tail_at} 0  {tail_at + jump} {tail})
 Icreep  0       tail    PWL(0 0  {tend - 90n} 0  {tend} {tail * creep})
 Iripple 0       tail    SIN(0 {tail * ripple} 50meg {tail_at})
+Bsettle 0       tail    I = -{tail * settle} * exp(-(time - {tail_at}) / {tau}) * u(time - {tail_at})
 vtail   tail    0       0
 Iref    0       ref     PWL(0 0  {ref_at} 0  {ref_at + jump} {reference})
 vprobe  ref     0       0
