@@ -20,20 +20,24 @@ Vdd     vdd 0 {vdd}
 * ------------------------------------------------------------------------------
 *  Controls
 * ------------------------------------------------------------------------------
-* Band 2 holds 600 MHz inside the control window at every corner. A short
-* first run at the vctrl that gives 600 MHz on the corner's nominal devices
-* (the supply names the corner) measures the sample's frequency, and the
-* second run starts from vctrl moved by that error over the band 2 slope.
-* A step inside one run settled too slowly at ss, where the bias still moved
-* the period by 1 % three nanoseconds later.
+* The ring runs 600 MHz in the band that the band search takes for N = 12
+* at the corner (the supply names the corner): band 1 at tt, band 3 at ss
+* and band 0 at ff, each inside the control window. A short first run at
+* the vctrl that gives 600 MHz on the corner's nominal devices (cycles bench
+* of commit 3175f75) measures the sample's frequency, and the second run
+* starts from vctrl moved by that error over the band's slope there. A step
+* inside one run settled too slowly at ss, where the bias still moved the
+* period by 1 % three nanoseconds later.
 
-.param vset  = {vdd < 1.17 ? 0.64 : (vdd > 1.23 ? 0.545 : 0.60)}
+.param vset  = {vdd < 1.17 ? 0.609 : (vdd > 1.23 ? 0.731 : 0.687)}
+.param vb1   = {vdd < 1.17 ? vdd : 0}
+.param vb0   = {vdd > 1.23 ? 0 : vdd}
 Vctrl   vctrl 0 {vset}
 
-Vband1  band1_src 0 {vdd}
+Vband1  band1_src 0 {vb1}
 Rband1  band1_src band1_in 1k
 xband1  band1 band1_in vdd 0 sg13g2_buf_2
-Vband0  band0_src 0 0
+Vband0  band0_src 0 {vb0}
 Rband0  band0_src band0_in 1k
 xband0  band0 band0_in vdd 0 sg13g2_buf_2
 
@@ -112,13 +116,14 @@ end
 let freq_start_mhz = 1 / (second - first) / 1e6
 echo "freq_start_mhz = $&freq_start_mhz"
 
-* band 2 slope near 600 MHz on nominal devices, by corner
-let slope = 490e6
+* the band's slope near 600 MHz on nominal devices, by corner (vco bench
+* of commit 3175f75)
+let slope = 450e6
 if v(vdd)[0] < 1.17
-  let slope = 340e6
+  let slope = 280e6
 end
 if v(vdd)[0] > 1.23
-  let slope = 630e6
+  let slope = 570e6
 end
 let vtrim = v(vctrl)[0] + (target - 1 / (second - first)) / slope
 echo "vctrl_trim = $&vtrim"

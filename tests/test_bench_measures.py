@@ -195,10 +195,10 @@ class RingSpacing(BenchCase):
         for start in ("0.3n", "1n"):
             run = self.clean(self.simulate(start=start))
             self.assertNear(run, "freq_start_mhz", 594, 0.01)
-            self.assertNear(run, "vctrl_trim", 0.6 + 6e6 / 490e6, 1e-5)
+            self.assertNear(run, "vctrl_trim", 0.6 + 6e6 / 450e6, 1e-5)
 
     def test_trim_slope_by_corner(self):
-        for vdd, slope in ((1.14, 340e6), (1.26, 630e6)):
+        for vdd, slope in ((1.14, 280e6), (1.26, 570e6)):
             run = self.clean(self.simulate(vdd=vdd))
             self.assertNear(run, "vctrl_trim", 0.6 + 6e6 / slope, 1e-5)
 

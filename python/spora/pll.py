@@ -265,6 +265,12 @@ xcore ref 0 en 0 0 0 vdd {rail[scale1]} {rail[scale0]} {rail[band >> 1]} {rail[b
 {sampler_loads()}
 
 {initial_conditions("xcore.xpath", vctrl, vdd, clock="xcore.xclock")}
+
+* An internal node of the extracted pump's rppd segments can leave the
+* operating point to source stepping after a singular matrix (failure note
+* 1.31). 1 TOhm from every node, as in the pump's own decks, removes it and
+* moves vctrl's current by under 1 pA.
+.options rshunt=1e12
 .tran {step:.3e} {stop:.9e} 0 {step:.3e}
 
 .control
