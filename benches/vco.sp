@@ -27,7 +27,8 @@ Vdd     vdd 0 {vdd}
 * points in a 3 ns ramp, because a step sets the ring's amplitude ringing
 * for 10 ns and a ramp settles within 2 ns of its end. A band change is a
 * step and gets 8 ns. Each point then has room for three periods at the slow
-* corner. A first reading after 5 ns gives the period, and the two periods
+* corner, and the top of band 1 for three periods at 531.25 MHz, the band
+* search's threshold, which the lock point's band is chosen against. A first reading after 5 ns gives the period, and the two periods
 * that end just before the next point are measured. Those are placed again
 * from the periods read there, since a ring that is still slowing would run
 * them past the point. The dummy divider cells switch every other cycle, and
@@ -47,7 +48,7 @@ Vdd     vdd 0 {vdd}
 .param t3  = {t2 + 30n}
 .param t4  = {t3 + 17.5n}
 .param t5  = {t4 + 16n}
-.param t6  = {t5 + 10.5n}
+.param t6  = {t5 + 12n}
 .param t7  = {t6 + 13.2n}
 .param t8  = {t7 + 10.8n}
 .param t9  = {t8 + 13.6n}
@@ -155,7 +156,7 @@ let starts[2]  = starts[1] + 14.5e-9
 let starts[3]  = starts[2] + 30e-9
 let starts[4]  = starts[3] + 17.5e-9
 let starts[5]  = starts[4] + 16e-9
-let starts[6]  = starts[5] + 10.5e-9
+let starts[6]  = starts[5] + 12e-9
 let starts[7]  = starts[6] + 13.2e-9
 let starts[8]  = starts[7] + 10.8e-9
 let starts[9]  = starts[8] + 13.6e-9

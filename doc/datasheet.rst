@@ -33,10 +33,13 @@ controller changes mode on the falling reference edge, half a cycle away from
 the PFD pulses, so that neither the pump current nor the filter resistor
 changes while a pulse delivers charge.
 
-The ring has four bands. Each band is a constant tail current from a copy of
-the bias reference filtered near 100 kHz, and vctrl adds the same current
-range in every band through one fixed-gain leg, so K_VCO is about the same in
-every band and the band sets the centre frequency. The controller picks the
+The ring has four bands. Each band is a constant tail current, a copy of
+vdd / 120 kOhm that an amplifier on the beta multiplier's current holds across
+an rppd resistor, filtered near 100 kHz, so that the bands do not move with
+temperature. vctrl adds the same current range in every band through one
+fixed-gain leg, less that leg's own current at the bottom of the window, so
+K_VCO is about the same in every band and the band sets the centre
+frequency. The controller picks the
 band at start-up by counting feedback edges with vctrl preset to the top of
 the window, and it scales the pump current with N, so that the loop gain
 I_eff R K_VCO / N stays near its design value over N = 8 to 12. The pump
@@ -163,17 +166,22 @@ commit 4f42b13 unless the row names another run.
      - Figures at typical
    * - spora_bias
      - beta multiplier with start-up, pump and oscillator bias
-     - 10 uA to each, start-up of the bias and the filtered oscillator bias
-       0.107 us after a supply ramp (0.202 us at ss, bias bench, commit
-       020daa5)
+     - 10 uA to each, start-up of the bias reference 0.043 us after a supply
+       ramp; the filtered oscillator bias is still settling when the BIAS
+       state ends (hand run of the bias bench's deck to 5 us, commit
+       3175f75)
    * - spora_vco_bias
-     - band legs from a reference filtered near 100 kHz (320 kOhm, 5 pF),
-       switched at their drains, one fixed-gain vctrl leg, replica bias of
-       the loads with a swing of 0.42 vdd, start-up switch and timer, and a
-       switch that stops the reference divider in power-down
-     - with the ring: 355.1 to 770.5 MHz over four bands, 28.1 % overlap,
-       K_VCO 544, 484, 446 and 416 MHz/V in bands 0 to 3, and 546 MHz/V at
-       the 500 MHz lock point (vco bench, commit 020daa5)
+     - band legs of 25, 19 and 41 units, each a copy of vdd / 120 kOhm held
+       across an rppd by an amplifier whose tail comes from the beta
+       multiplier, filtered near 100 kHz (320 kOhm, 5 pF) and switched at
+       their drains; one fixed-gain vctrl leg, less its own copy at the
+       window bottom; replica bias of the loads with a swing of 0.46 vdd;
+       start-up switch and timer; switches that stop the reference and its
+       divider in power-down
+     - with the ring: 316.4 to 819.7 MHz over four bands, 17.7 % overlap,
+       K_VCO 559, 473, 405 and 367 MHz/V in bands 0 to 3, and 533 MHz/V at
+       the 500 MHz lock point; L(1 MHz) from the bias chain -104.4 dBc/Hz
+       (vco bench, crossing configuration, commit 3175f75)
    * - spora_vco_cell
      - differential latch-type stage, tail copied 1:1 from the bias
      - four in the ring, eight phases
@@ -488,9 +496,10 @@ is set by every loss of lock in TRACK and cleared by any write to the status
 address.
 
 The search sets cal_fail only from the window edges: when band 3 does not
-reach, or band 0 is too fast. ndiv below 8 runs the divider at N = 8, and ndiv
-of 13 to 15 runs it at N, which the ring does not reach, so the search ends in
-cal_fail.
+reach, or band 0 is too fast. ndiv below 8 runs the divider at N = 8. ndiv of
+13 to 15 runs the divider at N, above the specified range. The search ends in
+cal_fail where the ring does not reach N x 50 MHz, and can lock where it does
+(at the fast corner).
 
 5.2 Ports
 ---------
@@ -645,88 +654,88 @@ reasons.
      - Run
    * - range_low: band 0 bottom (MHz)
      - at most 400
-     - 355.6
-     - 374.4
-     - 349.5
+     - 316.4
+     - 291.0
+     - 332.1
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - range_high: band 3 top (MHz)
      - at least 600
-     - 771.4
-     - 702.1
-     - 859.3
+     - 819.7
+     - 673.0
+     - 960.6
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - band_overlap (%)
      - at least 5
-     - 28.05
-     - 13.51
-     - 41.30
+     - 17.70
+     - 12.90
+     - 21.31
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - range_low_search, project (MHz)
      - at most 387
-     - 355.6
-     - 374.4
-     - 349.5
+     - 316.4
+     - 291.0
+     - 332.1
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - range_high_search, project (MHz)
      - at least 638
-     - 771.4
-     - 702.1
-     - 859.3
+     - 819.7
+     - 673.0
+     - 960.6
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - band_overlap_search, project (%)
      - at least 9.5
-     - 28.05
-     - 13.51
-     - 41.30
+     - 17.70
+     - 12.90
+     - 21.31
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - kvco_ratio, project
      - at most 2
-     - 1.306
-     - 1.438
-     - 1.283
+     - 1.523
+     - 1.627
+     - 1.519
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - vco_settled, vco_record, project
      - at most 0
      - 0, 0
      - 0, 0
      - 0, 0
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - startup (us)
      - at most 1
-     - 0.107
-     - 0.202
-     - 0.074
-     - met
-     - CI of c4e53b5
+     - no figure
+     - no figure
+     - no figure
+     - unmet: the filtered oscillator bias settles to within 5 % only after the 1 us limit
+     - commit ffb63f1
    * - phase_spacing, worst of 20 samples (ps)
      - at most 10
-     - 42.53
-     - 46.01
-     - 41.65
+     - 28.73
+     - 30.36
+     - 32.96
      - unmet
-     - CI of c4e53b5
+     - commit b7589a5
    * - divider_count, project
      - at most 0
      - 0
      - 0
      - 0
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - divider_ratio, project
      - at most 0.001
-     - 0.00022
-     - 0.00020
-     - 0.00013
+     - 0.00010
+     - 0.00017
+     - 0.00006
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - reset_delay, project (ps)
      - 150 to 200
      - 174.4
@@ -757,11 +766,11 @@ reasons.
      - CI of c4e53b5
    * - powerdown_current, project (uA)
      - at most 40
-     - 22.17
-     - 31.67
-     - 24.28
+     - 22.18
+     - 31.69
+     - 24.29
      - met
-     - CI of c4e53b5
+     - commit 3175f75
    * - pump_offset, worst of 20 samples (ps)
      - at most 50
      - 44.2
@@ -890,25 +899,25 @@ reasons.
      - CI of c4e53b5
    * - cycles_typical, cycles_corners
      - at least 1
-     - 1
-     - 1
      - 0
-     - unmet at ff
-     - CI of c4e53b5
+     - 1
+     - 1
+     - unmet at tt
+     - commit b7589a5
    * - power in narrow-mode lock at 600 MHz (mW)
      - at most 14
-     - 13.20
-     -
-     -
-     - met
-     - CI of c4e53b5
+     - 13.73
+     - 13.11
+     - 15.05
+     - met at tt, the only corner with a limit
+     - commit b7589a5
    * - spur (dBc)
      - at most -33
-     - -64.98
-     - -67.06
-     - -61.09
+     - -64.26
+     - -68.47
+     - -68.20
      - met
-     - CI of c4e53b5
+     - commit b7589a5
    * - logic_bench: failures
      - at most 0
      - 0
@@ -938,15 +947,21 @@ reasons.
      - met
      - CI of c4e53b5
 
+The rows of the vco, bias, ring, divider, powerdown and cycles benches were
+run on the oscillator bias of commit 3175f75 (failure note 1.24). The rows
+whose run is CI of c4e53b5 hold the earlier oscillator and were not rerun.
+
 8. Crossing corners
 ===================
 
 Each block's shortest bench was run once, with nominal devices, at the four
 crossings of supply, temperature and passives that the corners above leave
-out (``make crossings``, commit 0ccd18c; the divider bench at commit
-0398ad5, and at ff 1.14 V 125 C again at commit 57b46cf). The table gives the figures. A figure outside a row's limit is
-marked with an asterisk, and every such case is listed in ``signoff/pending``
-(crossing_misses).
+out (``make crossings``). The bias, oscillator, search and divider benches
+are from commit 3175f75 (``signoff sim`` of each bench at each corner), the
+PFD, PWD, filter and pump benches from commit 0ccd18c, before the oscillator
+bias of failure note 1.24, which they do not hold. The table gives the
+figures. A figure outside a row's limit is marked with an asterisk, and
+every such case is listed in ``signoff/pending`` (crossing_misses).
 
 .. list-table::
    :header-rows: 1
@@ -958,20 +973,25 @@ marked with an asterisk, and every such case is listed in ``signoff/pending``
      - ss 1.14 V 125 C, bcs
      - ff 1.26 V -40 C, wcs
    * - bias start-up (us)
-     - 0.091
-     - 0.124
-     - 0.176
-     - 0.095
+     - no figure *
+     - no figure *
+     - no figure *
+     - no figure *
    * - band 0 bottom, band 3 top (MHz)
-     - 224.3, 612.4 *
-     - no figure *
-     - 419.0 *, 783.3
-     - 156.9 *, 758.6
+     - 274.5, 742.7
+     - 361.4, 795.0
+     - 321.1, 739.7
+     - 293.6, 854.7
    * - band overlap (%)
-     - 40.9
-     - no figure *
+     - 15.3
+     - 10.8
      - 11.2
-     - 46.6
+     - 23.7
+   * - search, cold start at N = 8 to 12
+     - no figure *
+     - all lock
+     - all lock
+     - no figure *
    * - PFD reset delay (ps)
      - 211.0 *
      - 156.0
@@ -993,24 +1013,187 @@ marked with an asterisk, and every such case is listed in ``signoff/pending``
      - 0.9, 17.30
      - 22.1, 8.26
    * - divider count error, ratio error
-     - 0, 0.00079
-     - 0, 0.00010
-     - 0, 0.00058
-     - 0, 0.00039
+     - 0, 0.00034
+     - 0, 0.00021
+     - 0, 0.00022
+     - 0, 0.00007
 
-At ss and -40 C band 3 reaches only 612 MHz at the top of the window, so the
-band search would not find a band for N = 12 there, and five tuning points
-ran past their windows. At ff, 1.14 V and 125 C the vco bench's noise step
-found no oscillator gain at the lock point, so the bench gave no figure. At
-ff and -40 C with wcs passives one band 0 point did not settle, which gives
-the low bottom figure. With bcs passives at ss the band 0 bottom is 419 MHz,
-above the 400 MHz row. The PFD's reset delay follows the rppd and cap_cmim
-corners of its RC ramps, and the PWD's thresholds move with it. The table's
-PFD figures are those of the PFD before its matched paths. The matched PFD
-gives 210.5, 159.3, 165.0 and 183.8 ps at the four crossing corners in the
-table's order (pfd bench, nominal devices, commit 45868ca), so only ss at
--40 C misses, by a spread that no recentring of the 150 to 200 ps window
-can hold (failure note 3.12). The PWD was not rerun with the new PFD.
+The bias bench gives no start-up figure at any corner, because the filtered
+oscillator bias settles to within 5 % only after the 1 us limit (row
+startup). At ss and -40 C the search bench gives no figure: the vctrl leg is
+in weak inversion at the bottom of the window there, band 0's curve bends
+twice, and the quadratic that the model takes misses a point by more than
+its 1 % bound (failure note 1.29); the oscillator's own rows hold there,
+with the search's reach margins (band 0 bottom at most 387 MHz, band 3 top
+at least 638 MHz, overlap at least 9.5 %). At ff 1.26 V -40 C with wcs
+passives band 0 is steep at the bottom of the window, and its quadratic
+falls below zero before vctrl reaches 0 V, which the model refuses, so the
+search bench gives no figure there either. The PFD's reset delay follows the
+rppd and cap_cmim corners of its RC ramps, and the PWD's thresholds move
+with it. The table's PFD figures are those of the PFD before its matched
+paths. The matched PFD gives 210.5, 159.3, 165.0 and 183.8 ps at the four
+crossing corners in the table's order (pfd bench, nominal devices, commit
+45868ca), so only ss at -40 C misses, by a spread that no recentring of the
+150 to 200 ps window can hold (failure note 3.12). The PWD was not rerun
+with the new PFD.
+
+The oscillator's two benches also ran at every other crossing of process,
+supply end, temperature end and passives, and at the locked corners (vco and
+search benches, nominal devices, commit 3175f75). Each corner is named by
+process, supply, temperature and passives; the locked corners carry
+typical passives at tt and wcs at ss and bcs at ff, whose crossings are not
+run twice. Every tuning point settled at every corner (vco_settled and
+vco_record 0). "All lock" means that the controller, on the corner's own
+tuning curves and filter, locked from a cold start at each of N = 8 to 12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 16 14 12 12
+
+   * - Corner
+     - band 0 bottom (MHz)
+     - band 3 top (MHz)
+     - overlap (%)
+     - kvco_ratio
+     - search
+   * - tt 1.20 V 27 C, typical
+     - 316.4
+     - 819.7
+     - 17.7
+     - 1.52
+     - all lock
+   * - ss 1.14 V 125 C, wcs
+     - 291.0
+     - 673.0
+     - 12.9
+     - 1.63
+     - all lock
+   * - ff 1.26 V -40 C, bcs
+     - 332.1
+     - 960.6
+     - 21.3
+     - 1.52
+     - all lock
+   * - tt 1.20 V 125 C, typical
+     - 325.9
+     - 762.4
+     - 14.2
+     - 1.59
+     - all lock
+   * - ff 1.26 V 125 C, typical
+     - 346.3
+     - 833.4
+     - 15.0
+     - 1.55
+     - all lock
+   * - tt 1.14 V 125 C, bcs
+     - 340.4
+     - 763.2
+     - 11.1
+     - 1.66
+     - all lock
+   * - tt 1.14 V 125 C, wcs
+     - 310.0
+     - 691.2
+     - 12.8
+     - 1.59
+     - all lock
+   * - tt 1.14 V -40 C, bcs
+     - 318.9
+     - 848.2
+     - 15.1
+     - 1.54
+     - all lock
+   * - tt 1.14 V -40 C, wcs
+     - 284.5
+     - 757.1
+     - 17.1
+     - 1.51
+     - all lock
+   * - tt 1.26 V 125 C, bcs
+     - 344.5
+     - 840.4
+     - 15.5
+     - 1.61
+     - all lock
+   * - tt 1.26 V 125 C, wcs
+     - 311.4
+     - 760.2
+     - 17.2
+     - 1.55
+     - all lock
+   * - tt 1.26 V -40 C, bcs
+     - 331.2
+     - 944.4
+     - 20.4
+     - 1.52
+     - all lock
+   * - tt 1.26 V -40 C, wcs
+     - 293.8
+     - 841.4
+     - 22.8
+     - 1.50
+     - all lock
+   * - ss 1.14 V -40 C, bcs
+     - 309.0
+     - 830.0
+     - 13.4
+     - 1.58
+     - no figure *
+   * - ss 1.26 V 125 C, bcs
+     - 330.8
+     - 821.4
+     - 15.6
+     - 1.65
+     - all lock
+   * - ss 1.26 V 125 C, wcs
+     - 298.1
+     - 743.4
+     - 17.6
+     - 1.58
+     - all lock
+   * - ss 1.26 V -40 C, bcs
+     - 333.0
+     - 939.4
+     - 18.8
+     - 1.55
+     - no figure *
+   * - ss 1.26 V -40 C, wcs
+     - 295.3
+     - 838.5
+     - 21.1
+     - 1.53
+     - no figure *
+   * - ff 1.14 V 125 C, wcs
+     - 331.0
+     - 723.2
+     - 11.9
+     - 1.52
+     - all lock
+   * - ff 1.14 V -40 C, bcs
+     - 331.2
+     - 873.2
+     - 16.1
+     - 1.52
+     - all lock
+   * - ff 1.14 V -40 C, wcs
+     - 294.8
+     - 778.0
+     - 18.1
+     - 1.49
+     - all lock
+   * - ff 1.26 V 125 C, bcs
+     - 363.6
+     - 877.1
+     - 14.4
+     - 1.58
+     - all lock
+   * - ff 1.26 V 125 C, wcs
+     - 330.5
+     - 794.7
+     - 15.5
+     - 1.54
+     - all lock
 
 9. Charge-pump layout
 =====================
@@ -1150,10 +1333,12 @@ below. Their CPU minutes at each corner are in the design review.
        .noise of the bias chain
    * - bias
      - start-up of the bias and the filtered oscillator bias from a supply
-       ramp, judged once the tail current has settled
+       ramp over 450 ns, with no figure while the tail current still drifts
+       over the filters' time constant
    * - ring
      - the ring with its bias and the eight buffers with their sampler loads
-       and divider cells at 600 MHz, 20 mismatch samples at every corner,
+       and divider cells at 600 MHz, in the band that the band search takes
+       for N = 12, 20 mismatch samples at every corner,
        each spacing judged against the sample's own period
    * - pump
      - PFD and pumps at scale code 0 with vctrl held through 10 kOhm and 2 pF,
@@ -1206,7 +1391,7 @@ each caption names.
 .. figure:: img/tuning_curves.png
 
    Tuning curves of the four bands at tt, ss and ff (vco bench, commit
-   a73c7a0).
+   3175f75).
 
 .. figure:: img/lock_transient.png
 

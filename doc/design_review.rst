@@ -328,7 +328,7 @@ the design as built.
      - The swing reference came from an unfiltered 10 uA copy, whose noise
        moves the frequency one for one.
      - high
-     - The swing now comes from a resistor divider on vdd (0.42 vdd), which
+     - The swing now comes from a resistor divider on vdd (0.46 vdd), which
        holds no transistor noise.
      - Row jitter, whose bias-chain term takes the ring's sensitivity to
        both vbn and vbp. The ring's L(1 MHz) by source that the vco bench
@@ -338,19 +338,23 @@ the design as built.
        noise allotment.
      - medium
      - None: the vco bench gives the filter's share of L(1 MHz) as
-       -117.7 dBc/Hz at typical, well under the bias chain's -109 dBc/Hz.
+       -117.9 dBc/Hz at typical, well under the bias chain's -104.4 dBc/Hz
+       (vco bench, commit 3175f75).
      - The ring's L(1 MHz) by source on the vco bench at every corner.
    * - 32
      - Power-down might leave the base leg and the tails on, and the start-up
        short might end with about 1 % of band current still to settle.
      - medium
      - A power-down switch stops the tails. The start-up short ends on a
-       current comparator inside the start-up window, and the bias bench
-       gives no figure while the tail current still drifts.
+       current comparator inside the start-up window. It does not settle
+       the legs: the filtered oscillator bias is still settling when the
+       BIAS state ends, and settles to within 5 % only after the 1 us limit
+       (row startup, unmet). The bias bench gives no figure while the tail
+       current still drifts over the filter's time constant.
      - Rows startup (bias bench) and powerdown_current (powerdown bench,
        the core's supply current with pd asserted and the reference
-       running: 18.8, 28.6 and 20.7 uA at tt, ss and ff, signoff sim of
-       commit b7541b4).
+       running: 22.18, 31.69 and 24.29 uA at tt, ss and ff, signoff sim of
+       commit 3175f75).
    * - 33
      - The band search counts 0.2 us after the preset moves, while vctrl
        still settles through the filter (29.5 mV off at 0.2 us in narrow mode
@@ -402,10 +406,11 @@ the design as built.
    * - 38
      - ndiv outside 8 to 12 was not defined.
      - low
-     - ndiv below 8 runs the divider at 8; 13 to 15 run it at N, which the
-       ring does not reach, so the search sets cal_fail. The datasheet says
-       so.
-     - Logic bench cases ratio_3_runs_at_8 and ratio_15_cal_fail.
+     - ndiv below 8 runs the divider at 8; 13 to 15 run it at N, above the
+       specified range. The search ends in cal_fail where the ring does not
+       reach N x 50 MHz, and can lock where it does (at the fast corner).
+       The datasheet says so.
+     - Logic bench cases ratio_3_runs_at_8 and ratio_15.
    * - 39
      - Found by the CI run of commit a6341d8, not by the review: no corner
        locked, and the narrow step run at typical rang with growing
@@ -949,6 +954,12 @@ bench's at the bottom, middle and top of the control window.
      - low
      - None. reset_delay is met at the three sign-off corners.
      - Row reset_delay, and pending item crossing_misses.
+   * - 83
+     - Band tails copied the beta multiplier's current, 41 % higher at
+       125 C, so hot dies ended N = 8 in cal_fail.
+     - high
+     - Tails copy vdd / 120 kOhm across an rppd.
+     - make crossings: vco and search benches.
 
 The reviewer found sound: the sub pump's imbalance estimate with units of
 one size, the phase margins (64 to 67 deg narrow, 50 to 56 deg wide), the
@@ -1069,24 +1080,32 @@ about 1.5 times high.
      - Runs
    * - vco
      - 3
-     - 1.65
-     - 1.67
-     - 1.84
-     - commit abe4ed8, before the rshunt option of failure note 1.22
+     - 2.16
+     - 1.85
+     - 2.32
+     - commit 3175f75, beside up to 13 other ngspice processes
+   * - search
+     - none
+     - 1.83
+     - 1.71
+     - 2.14
+     - crossing configuration only, not in CI; commit 3175f75, beside up
+       to 13 other ngspice processes
    * - bias
      - 1.5
-     - 0.55
-     - 0.67
-     - 0.86
-     - commit b7541b4
+     - 0.81
+     - 0.85
+     - 1.21
+     - commit ffb63f1, beside up to 13 other ngspice
+       processes
    * - ring
      - 7
-     - 8.17
-     - 6.05
-     - 8.50
-     - 20 samples with the per-sample trim and the routed sampler load,
-       commit abe4ed8 at tt and 6517843 at ss and ff; the runs of commit
-       12cc931 were not timed
+     - 10.09
+     - 8.41
+     - 11.39
+     - 20 samples with the per-sample trim and the routed sampler
+       load in the band of the search, commit b7589a5, three corners at
+       once
    * - pump
      - 5
      - about 25
@@ -1121,10 +1140,11 @@ about 1.5 times high.
        timed since
    * - divider
      - 2
-     - 2.85
-     - 2.52
-     - 3.06
-     - commit 2b1c2b4, before the feedback buffer of failure note 2.5
+     - 3.52
+     - 3.17
+     - 3.86
+     - commit 3175f75, beside up to 13 other ngspice
+       processes
    * - ctrl_cosim
      - 1
      - 0.52
@@ -1159,10 +1179,11 @@ about 1.5 times high.
      - four parameter files, no corner, commit 6e3f3d1
    * - powerdown
      - 1.5
-     - 1.38
-     - 1.33
-     - 1.47
-     - commit b7541b4, before the extracted pump
+     - 3.05
+     - 2.31
+     - 2.09
+     - commit 3175f75, beside up to 13 other ngspice
+       processes
    * - flow
      - 5
      - 3.46

@@ -259,6 +259,105 @@ block, in the order the blocks were built.
    generic load stays in the benches until the pump's offset leaves the
    bench a margin (pending items phase_distribution and cp_in_loop).
 
+1.24 Oscillator too fast on hot dies
+   At tt 1.2 V 125 C band 0 began at 460.2 MHz, and at ff 1.26 V 125 C at
+   523.3 and 567.9 MHz with typical and bcs passives, against 400 MHz; the
+   search bench, the controller's cold start on those corners' own tuning
+   curves, ended in cal_fail for 2, 3 and 3 of N = 8 to 12 (signoff sim of
+   commit 94efc2e at the crossing corners). Every band's tail was a copy of
+   the beta multiplier's output, which rises by about 41 % from 27 to
+   125 C, and the vctrl leg's current at the window bottom moved with its
+   threshold. The locked corners pair ss with 125 C and ff with -40 C, where
+   the two cancel, so no run had seen it. The legs now copy vdd / 120 kOhm,
+   which an amplifier holds across an rppd as the pump's reference does,
+   and a copy of the vctrl leg with its gate at the window bottom takes that
+   leg's offset back from vbn. Band 0 now begins at 284.5 to 346.3 MHz at
+   the oscillator's crossing corners (section 8 of the datasheet).
+
+1.25 Ring without gain at the band 0 bottom when hot
+   With the legs on the new reference, the first sizing left the ring at
+   the bottom of band 0 with too little swing to switch at ff 125 C, and
+   the phase buffers then stuck at ff 1.14 V 125 C (hand runs of the vco
+   bench's deck, not kept). Loads set by the replica to one current conduct
+   more the wider they are, so at 45 um the stage's gain fell below one at
+   the lowest tail current. The loads are now 36/0.26 and the replica's
+   swing 0.46 vdd, with the replica load MRP at 72/0.26.
+
+1.26 Power-down current through the amplifier's pull-up
+   A pull-up on the amplifier's output, meant to open MB0 in power-down,
+   drew 83 uA at tt through the idle amplifier (power-down bench, one run
+   during the mend). The pull-up is gone; an NMOS switch in MB0's drain
+   (MSB) opens it instead, and the power-down current is 22.18 uA at tt.
+
+1.27 Operating point lost with a start-up sense taken from the amplifier
+   Comparing the start-up sense against a current derived from the
+   amplifier's output lost the operating point of the vco bench. The
+   comparator keeps the beta multiplier's current as its reference, at 0.6
+   of it (MSN 1.2/2), because that current runs 0.7 to 1.4 times the leg
+   reference over the corners and the kick must end at every corner. The
+   kick therefore ends at 40 to 85 % of the final leg current, and the rest
+   settles through the 100 kHz filter (note 1.30).
+
+1.28 Cycles bench's shrink test at typical after the mend (unmet)
+   After the mend the cycles bench at tt gave ok = 0: the two runs'
+   difference went from 39.78 to 16.51 ps in ten cycles against 13.26 ps
+   (signoff sim of commit b7589a5). The ring's response to a 10 mV step of
+   vctrl is the same as before within 3 % (505 against 492 MHz/V, settled
+   in 5 ns; hand runs of both rings). The earlier design passed with 40.06
+   to 12.93 ps (signoff sim of commit 14ec470) after a vctrl search that
+   landed 47.8 ppm slow, which the search's 50 ppm bound allows and which
+   drifts both runs by about 1 ps a cycle; the new ring's search landed
+   9.6 ppm from 600 MHz. A copy of the bench on commit 3175f75 with vctrl
+   61 uV lower, so that the new ring too runs about 48 ppm slow, gave 39.69
+   to 13.54 ps. The shrink test reads the search's landing as much as the
+   loop, and the late run sits near the pump's lock point of -18 ps, where
+   its charge is near zero. The row stays unmet at tt (signoff/pending,
+   cycles_typical).
+
+1.29 Band 0 curve at ss -40 C beyond a quadratic (crossing, no figure)
+   At ss -40 C the vctrl leg is in weak inversion at the bottom of the
+   window, so band 0's curve bends twice and the quadratic that the model
+   takes misses a point by 1.47 to 1.56 % against its 1 % bound; the search
+   bench then gives no figure at those crossings (signoff sim of commit
+   3175f75). The vco bench's own rows hold there. A wider vctrl leg
+   (100/0.26 with RV 18 um) met the bound at 1.14 V but gave a singular
+   matrix at 1.26 V, and was not taken.
+
+1.30 Start-up figure from an unsettled record
+   The bias bench gave start-up figures of 0.107, 0.202 and 0.074 us at
+   tt, ss and ff from a record of 450 ns, taking the mean over its last
+   30 ns as the final tail current, while the legs settle through the
+   100 kHz filter for microseconds, and its drift test (1 % over 60 ns) could
+   not see a settling that slow. The same deck run to 5 us at tt on the
+   mended bias puts the ring's tail 16.3 % below its final value 0.107 us
+   after the ramp, 8.9 % below 1 us after it, and within 5 % only 1.98 us
+   after it, while the beta multiplier is within 5 % after 0.043 us (hand
+   run of the bias bench's deck to 5 us, commit 3175f75, read from its
+   waveform). The bench now carries the
+   change between two windows 200 ns apart over the longer filter's 3.1 us
+   and gives no figure while that exceeds 1 %, and the startup row is
+   unmet (signoff/pending).
+
+1.31 Cycles bench without an operating point at typical
+   On commit 3175f75 the cycles bench at tt stopped in its start run: the
+   operating point at the searched vctrl of 0.7105 V was found only by
+   source stepping, after a singular matrix at an internal node of an
+   extracted rppd segment of the pump, which the benches' run code treats
+   as a failed run (signoff sim of commit 3175f75; the fault of note 9.15,
+   met here for the first time by this bench). A copy of the same run with
+   vctrl 61 uV lower had converged. The PLL core's deck now sets 1 TOhm
+   from every node to ground, as the pump's own decks do, and dynamic gmin
+   stepping then converges at once (hand run of the failed start deck).
+
+1.32 Top of band 1 read across the next point
+   The known-answer case of the oscillator bench, moved to the longer
+   points of commit 3175f75, read a band 1 top of 530 MHz as 533.7 MHz with
+   one point overrun, and chose band 1 for the lock point where band 2 was
+   right. The point had 10.5 ns, so after the 5 ns wait three periods at
+   531.25 MHz, the band search's threshold, could run into the next point,
+   depending on the phase at its start. The point now has 12 ns (make
+   test).
+
 2. Divider
 ==========
 

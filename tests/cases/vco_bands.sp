@@ -14,10 +14,10 @@ Oscillator bench measurements on a source of known frequency
 .param t0  = 2n
 .param t1  = {t0 + 16n}
 .param t2  = {t1 + 14.5n}
-.param t3  = {t2 + 19n}
-.param t4  = {t3 + 15.2n}
-.param t5  = {t4 + 11.2n}
-.param t6  = {t5 + 10.5n}
+.param t3  = {t2 + 30n}
+.param t4  = {t3 + 17.5n}
+.param t5  = {t4 + 16n}
+.param t6  = {t5 + 12n}
 .param t7  = {t6 + 13.2n}
 .param t8  = {t7 + 10.8n}
 .param t9  = {t8 + 13.6n}

@@ -27,23 +27,23 @@ figure; the reasons are in `signoff/pending` and in the notes below the table.
 
 | Row | Limit | tt | ss | ff | Status | Run |
 |---|---|---|---|---|---|---|
-| range_low: band 0 bottom (MHz) | at most 400 | 355.6 | 374.4 | 349.5 | met | CI of c4e53b5 |
-| range_high: band 3 top (MHz) | at least 600 | 771.4 | 702.1 | 859.3 | met | CI of c4e53b5 |
-| band_overlap (%) | at least 5 | 28.05 | 13.51 | 41.30 | met | CI of c4e53b5 |
-| range_low_search, project (MHz) | at most 387 | 355.6 | 374.4 | 349.5 | met | CI of c4e53b5 |
-| range_high_search, project (MHz) | at least 638 | 771.4 | 702.1 | 859.3 | met | CI of c4e53b5 |
-| band_overlap_search, project (%) | at least 9.5 | 28.05 | 13.51 | 41.30 | met | CI of c4e53b5 |
-| kvco_ratio, project | at most 2 | 1.306 | 1.438 | 1.283 | met | CI of c4e53b5 |
-| vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | CI of c4e53b5 |
-| startup (us) | at most 1 | 0.107 | 0.202 | 0.074 | met | CI of c4e53b5 |
-| phase_spacing, worst of 20 samples (ps) | at most 10 | 42.53 | 46.01 | 41.65 | unmet | CI of c4e53b5 |
-| divider_count, project | at most 0 | 0 | 0 | 0 | met | CI of c4e53b5 |
-| divider_ratio, project | at most 0.001 | 0.00022 | 0.00020 | 0.00013 | met | CI of c4e53b5 |
+| range_low: band 0 bottom (MHz) | at most 400 | 316.4 | 291.0 | 332.1 | met | commit 3175f75 |
+| range_high: band 3 top (MHz) | at least 600 | 819.7 | 673.0 | 960.6 | met | commit 3175f75 |
+| band_overlap (%) | at least 5 | 17.70 | 12.90 | 21.31 | met | commit 3175f75 |
+| range_low_search, project (MHz) | at most 387 | 316.4 | 291.0 | 332.1 | met | commit 3175f75 |
+| range_high_search, project (MHz) | at least 638 | 819.7 | 673.0 | 960.6 | met | commit 3175f75 |
+| band_overlap_search, project (%) | at least 9.5 | 17.70 | 12.90 | 21.31 | met | commit 3175f75 |
+| kvco_ratio, project | at most 2 | 1.523 | 1.627 | 1.519 | met | commit 3175f75 |
+| vco_settled, vco_record, project | at most 0 | 0, 0 | 0, 0 | 0, 0 | met | commit 3175f75 |
+| startup (us) | at most 1 | no figure | no figure | no figure | unmet: the filtered oscillator bias settles to within 5 % only after the 1 us limit | commit ffb63f1 |
+| phase_spacing, worst of 20 samples (ps) | at most 10 | 28.73 | 30.36 | 32.96 | unmet | commit b7589a5 |
+| divider_count, project | at most 0 | 0 | 0 | 0 | met | commit 3175f75 |
+| divider_ratio, project | at most 0.001 | 0.00010 | 0.00017 | 0.00006 | met | commit 3175f75 |
 | reset_delay, project (ps) | 150 to 200 | 174.4 | 196.2 | 154.9 | met | CI of c4e53b5 |
 | pulse_match, stretch, sigma of 20 samples (ps) | none | | 4.10 | | reported | CI of c4e53b5 |
 | quiet_threshold, project (ps) | 70 to 130 | 93.75 | 93.75 | 93.75 | met | CI of c4e53b5 |
 | wide_threshold, project (ps) | 240 to 360 | 287.5 | 312.5 | 262.5 | met | CI of c4e53b5 |
-| powerdown_current, project (uA) | at most 40 | 22.17 | 31.67 | 24.28 | met | CI of c4e53b5 |
+| powerdown_current, project (uA) | at most 40 | 22.18 | 31.69 | 24.29 | met | commit 3175f75 |
 | pump_offset, worst of 20 samples (ps) | at most 50 | 44.2 | 57.2 (19 of 20 samples) | 51.5 | unmet at ss, ff | CI of c4e53b5 |
 | pump_offset_drawn, nominal devices (ps) | at most 50 | 19.6 | 26.6 | 23.2 | met | CI of c4e53b5 |
 | sub_ratio, project | 0.85 to 1.15 | 1.005 | 1.009 | 1.007 | met | CI of c4e53b5 |
@@ -62,9 +62,9 @@ figure; the reasons are in `signoff/pending` and in the notes below the table.
 | model_narrow (%) | at most 20 | no figure | 28.97 | no figure | unmet at ss | CI of c4e53b5 |
 | model_wide (%) | at most 20 | no figure | 4.39 | no figure | open | CI of c4e53b5 |
 | transfer_linear_loop, transfer_settled_loop, project | at most 10 %, 0 | no figure | 8.65 %, 8 | no figure | unmet at ss | CI of c4e53b5 |
-| cycles_typical, cycles_corners | at least 1 | 1 | 1 | 0 | unmet at ff | CI of c4e53b5 |
-| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 13.20 | | | met | CI of c4e53b5 |
-| spur (dBc) | at most -33 | -64.98 | -67.06 | -61.09 | met | CI of c4e53b5 |
+| cycles_typical, cycles_corners | at least 1 | 0 | 1 | 1 | unmet at tt | commit b7589a5 |
+| power in narrow-mode lock at 600 MHz (mW) | at most 14 | 13.73 | 13.11 | 15.05 | met at tt, the only corner with a limit | commit b7589a5 |
+| spur (dBc) | at most -33 | -64.26 | -68.47 | -68.20 | met | commit b7589a5 |
 | logic_bench: failures | at most 0 | 0 | | | met | CI of c4e53b5 |
 | logic_reset: unknown outputs | at most 0 | 0 | | | met | CI of c4e53b5 |
 | flow_routed: violations | at most 0 | 0 | | | met | CI of c4e53b5 |
@@ -74,8 +74,10 @@ Each figure names its run in the last column. "CI of c4e53b5" is the run of `.ci
 c4e53b5 on 2026-12-22 with an empty HOME. It took 96 min 39 s on 8 cores and 572 CPU-minutes. Both configurations
 ended in SIGNOFF FAIL, because `signoff/pending` still held the earlier design's rows. Every failure of that run is
 now on the list: 19 rows and the bypass fault of `signoff/spora.toml`, and nothing of `signoff/spora_cp.toml`,
-where DRC, LVS, the extraction, the pump row and the layout fault passed. The commits after it change only the
-documents and the pending list.
+where DRC, LVS, the extraction, the pump row and the layout fault passed. Since then the oscillator bias was
+rebuilt so that the bands hold on hot dies (commit 3175f75, failure note 1.24). The rows of the vco, bias, ring,
+divider, powerdown and cycles benches come from `signoff sim` runs of one bench at one corner on the commit that
+the row names; the other rows, from CI of c4e53b5, hold the earlier oscillator and were not rerun.
 
 Open rows, with their reasons and attempts, stand in `signoff/pending`. The charge pump is drawn and in the loop.
 Its drivers' wiring still stretches the up switch's on-time, which leaves about 20 ps of static offset and a charge
@@ -83,10 +85,12 @@ near lock of 1.5 to 2.5 times the pump's DC current. That extra gain takes margi
 their limits at ss and makes model_narrow miss. At tt the model and loop benches stop because an operating point of
 the extracted pump needs source stepping, and at ff the model bench stops because the wide transfer's lock point
 lies outside its small-signal points (datasheet sections 7 and 9, failure notes 9.14, 9.15, 10.12 and 10.13). The
-loop locks at ss and ff, and the cycles bench corrects at every corner but misses its start test at ff. The phase
-spacing misses by over four times, from the threshold and length spread of the ring's 0.13 um devices and from a
-phase buffer that decides late, and the jitter estimate is shared by the bias chain and the ring's own devices;
-both wait for the rebuilt ring.
+loop locks at ss and ff on the earlier oscillator. The cycles bench passes at ss and ff and misses its shrink test
+at tt, where its vctrl search lands within 10 ppm of 600 MHz and the late run sits at the pump's lock point (failure
+note 1.28). The filtered oscillator bias settles to within 5 % only after the 1 us start-up limit (row startup).
+The phase spacing misses by about three times, from the threshold and length spread of the ring's 0.13 um devices
+and from a phase buffer that decides late, and the jitter estimate is shared by the bias chain and the ring's own
+devices; both wait for the rebuilt ring.
 
 ## Set-up and use
 
