@@ -801,67 +801,67 @@ reasons.
      - CI of c4e53b5
    * - relock (us)
      - at most 3
-     - no figure
+     - 0.337
      - 0.475
      - no figure
-     - open
-     - CI of c4e53b5
+     - open at ff
+     - commit b7589a5
    * - cold_lock (us)
      - at most 12
+     - 6.29
+     - 6.29
      - no figure
-     - 6.85
-     - no figure
-     - open
-     - CI of c4e53b5
+     - open at ff
+     - commit b7589a5
    * - margin_narrow (deg)
      - at least 45
+     - 66.6
+     - 67.2
      - no figure
-     - 67.3
-     - no figure
-     - open
-     - CI of c4e53b5
+     - open at ff
+     - commit b7589a5
    * - margin_wide (deg)
      - at least 45
+     - 31.2
+     - 35.7
      - no figure
-     - 36.3
-     - no figure
-     - unmet at ss
-     - CI of c4e53b5
+     - unmet at tt, ss
+     - commit b7589a5
    * - jitter, estimate (ps)
      - at most 12
-     - no figure
-     - 26.9
+     - 21.6
+     - 23.3
      - no figure
      - unmet
-     - CI of c4e53b5
+     - commit b7589a5
    * - pump_dc_error, project (%)
      - at most 3
+     - 0.096
+     - 0.188
      - no figure
-     - 0.194
-     - no figure
-     - open
-     - CI of c4e53b5
+     - open at ff
+     - commit b7589a5
    * - loop_gain_low, loop_gain_high, project
      - 0.75 to 1.5
+     - 1.086 to 2.70
+     - 0.886 to 2.35
      - no figure
-     - 0.935 to 2.31
-     - no figure
-     - unmet at ss
-     - CI of c4e53b5
+     - unmet at tt, ss
+     - commit b7589a5
    * - transfer_linear, project (%)
      - at most 10
+     - 10.22
+     - 9.49
      - no figure
-     - 8.93
-     - no figure
-     - open
-     - CI of c4e53b5
+     - unmet at tt
+     - commit b7589a5
    * - transfer_settled, project (points)
      - at most 0
-     - no figure
+     - 9
      - 8
      - no figure
-     - unmet at ss
-     - CI of c4e53b5
+     - unmet at tt, ss
+     - commit b7589a5
    * - lock_typical, lock_corners: settling run locked
      - at least 1
      - no figure
@@ -947,9 +947,10 @@ reasons.
      - met
      - CI of c4e53b5
 
-The rows of the vco, bias, ring, divider, powerdown and cycles benches were
-run on the oscillator bias of commit 3175f75 (failure note 1.24). The rows
-whose run is CI of c4e53b5 hold the earlier oscillator and were not rerun.
+The rows of the vco, bias, ring, divider, powerdown, cycles and model
+benches were run on the oscillator bias of commit 3175f75 (failure note
+1.24). The rows whose run is CI of c4e53b5 hold the earlier oscillator and
+were not rerun.
 
 8. Crossing corners
 ===================
@@ -1018,9 +1019,9 @@ every such case is listed in ``signoff/pending`` (crossing_misses).
      - 0, 0.00022
      - 0, 0.00007
 
-The bias bench gives no start-up figure at any corner, because the filtered
-oscillator bias settles to within 5 % only after the 1 us limit (row
-startup). At ss and -40 C the search bench gives no figure: the vctrl leg is
+The bias bench gives no start-up figure at any corner, because its record
+ends while the filtered oscillator bias still settles; at tt it reaches 5 %
+only 1.98 us after the ramp, after the 1 us limit (row startup). At ss and -40 C the search bench gives no figure: the vctrl leg is
 in weak inversion at the bottom of the window there, band 0's curve bends
 twice, and the quadratic that the model takes misses a point by more than
 its 1 % bound (failure note 1.29); the oscillator's own rows hold there,

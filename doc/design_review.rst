@@ -1153,11 +1153,12 @@ about 1.5 times high.
      - commit 204fc3f
    * - model
      - 5
-     - 33.7
-     - 30.7
-     - 26.8
-     - extracted pump with its transfer runs, commit 865bce7 at tt and ff
-       (ff stopped at the wide transfer fit) and 161e8d6 at ss
+     - 27.1
+     - 29.7
+     - 26.4
+     - extracted pump with its transfer runs, commit b7589a5, as the
+       bench counts its own runs at tt and ss; at ff, where it stopped at the
+       wide transfer fit, /usr/bin/time
    * - loop
      - 25
      - 79.7
@@ -1167,10 +1168,10 @@ about 1.5 times high.
        processes on 8 cores; ss and ff not completed
    * - cycles
      - 30
-     - 18.5
-     - 16.6
-     - 20.3
-     - extracted pump, commit 161e8d6 at tt and 865bce7 at ss and ff
+     - 17.9
+     - 17.1
+     - 20.7
+     - extracted pump, commit b7589a5, three corners at once
    * - logic
      - 1
      - 1.4

@@ -1238,7 +1238,11 @@ block, in the order the blocks were built.
    c4e53b5), while both ran at tt on the layout before the drive change
    (commit 865bce7). It is not mended yet. Initial conditions on the
    resistor chains, so that the operating point converges directly, are
-   the first candidate.
+   the first candidate, and the 1 TOhm shunt that the pump's own decks and
+   now the cycles bench take (note 1.31) the second. On the rebuilt
+   oscillator bias the model bench at tt no longer meets it and gives its
+   figures (signoff sim of commit b7589a5), which shows how much the fault
+   depends on where vctrl starts.
 
 10. Charge pump layout
 ======================

@@ -48,15 +48,15 @@ figure; the reasons are in `signoff/pending` and in the notes below the table.
 | pump_offset_drawn, nominal devices (ps) | at most 50 | 19.6 | 26.6 | 23.2 | met | CI of c4e53b5 |
 | sub_ratio, project | 0.85 to 1.15 | 1.005 | 1.009 | 1.007 | met | CI of c4e53b5 |
 | mode_kick, project (fC) | at most 20 | 8.64 | 8.41 | 9.75 | met | CI of c4e53b5 |
-| relock (us) | at most 3 | no figure | 0.475 | no figure | open | CI of c4e53b5 |
-| cold_lock (us) | at most 12 | no figure | 6.85 | no figure | open | CI of c4e53b5 |
-| margin_narrow (deg) | at least 45 | no figure | 67.3 | no figure | open | CI of c4e53b5 |
-| margin_wide (deg) | at least 45 | no figure | 36.3 | no figure | unmet at ss | CI of c4e53b5 |
-| jitter, estimate (ps) | at most 12 | no figure | 26.9 | no figure | unmet | CI of c4e53b5 |
-| pump_dc_error, project (%) | at most 3 | no figure | 0.194 | no figure | open | CI of c4e53b5 |
-| loop_gain_low, loop_gain_high, project | 0.75 to 1.5 | no figure | 0.935 to 2.31 | no figure | unmet at ss | CI of c4e53b5 |
-| transfer_linear, project (%) | at most 10 | no figure | 8.93 | no figure | open | CI of c4e53b5 |
-| transfer_settled, project (points) | at most 0 | no figure | 8 | no figure | unmet at ss | CI of c4e53b5 |
+| relock (us) | at most 3 | 0.337 | 0.475 | no figure | open at ff | commit b7589a5 |
+| cold_lock (us) | at most 12 | 6.29 | 6.29 | no figure | open at ff | commit b7589a5 |
+| margin_narrow (deg) | at least 45 | 66.6 | 67.2 | no figure | open at ff | commit b7589a5 |
+| margin_wide (deg) | at least 45 | 31.2 | 35.7 | no figure | unmet at tt, ss | commit b7589a5 |
+| jitter, estimate (ps) | at most 12 | 21.6 | 23.3 | no figure | unmet | commit b7589a5 |
+| pump_dc_error, project (%) | at most 3 | 0.096 | 0.188 | no figure | open at ff | commit b7589a5 |
+| loop_gain_low, loop_gain_high, project | 0.75 to 1.5 | 1.086 to 2.70 | 0.886 to 2.35 | no figure | unmet at tt, ss | commit b7589a5 |
+| transfer_linear, project (%) | at most 10 | 10.22 | 9.49 | no figure | unmet at tt | commit b7589a5 |
+| transfer_settled, project (points) | at most 0 | 9 | 8 | no figure | unmet at tt, ss | commit b7589a5 |
 | lock_typical, lock_corners: settling run locked | at least 1 | no figure | 1 | 1 | open at tt | CI of c4e53b5 |
 | static_offset in the settling run, stretch (ps) | none | no figure | -21.7 | -25.5 | reported | CI of c4e53b5 |
 | model_narrow (%) | at most 20 | no figure | 28.97 | no figure | unmet at ss | CI of c4e53b5 |
@@ -76,8 +76,8 @@ ended in SIGNOFF FAIL, because `signoff/pending` still held the earlier design's
 now on the list: 19 rows and the bypass fault of `signoff/spora.toml`, and nothing of `signoff/spora_cp.toml`,
 where DRC, LVS, the extraction, the pump row and the layout fault passed. Since then the oscillator bias was
 rebuilt so that the bands hold on hot dies (commit 3175f75, failure note 1.24). The rows of the vco, bias, ring,
-divider, powerdown and cycles benches come from `signoff sim` runs of one bench at one corner on the commit that
-the row names; the other rows, from CI of c4e53b5, hold the earlier oscillator and were not rerun.
+divider, powerdown, cycles and model benches come from `signoff sim` runs of one bench at one corner on the commit
+that the row names; the other rows, from CI of c4e53b5, hold the earlier oscillator and were not rerun.
 
 Open rows, with their reasons and attempts, stand in `signoff/pending`. The charge pump is drawn and in the loop.
 Its drivers' wiring still stretches the up switch's on-time, which leaves about 20 ps of static offset and a charge
