@@ -864,39 +864,39 @@ reasons.
      - commit b7589a5
    * - lock_typical, lock_corners: settling run locked
      - at least 1
-     - no figure
      - 1
      - 1
-     - open at tt
-     - CI of c4e53b5
+     - 1
+     - met
+     - commit b7589a5
    * - static_offset in the settling run, stretch (ps)
      - none
-     - no figure
-     - -21.7
-     - -25.5
+     - -8.6
+     - -22.1
+     - -24.9
      - reported
-     - CI of c4e53b5
+     - commit b7589a5
    * - model_narrow (%)
      - at most 20
+     - 21.39
+     - 29.09
      - no figure
-     - 28.97
-     - no figure
-     - unmet at ss
-     - CI of c4e53b5
+     - unmet at tt, ss
+     - commit b7589a5
    * - model_wide (%)
      - at most 20
+     - 8.54
+     - 4.23
      - no figure
-     - 4.39
-     - no figure
-     - open
-     - CI of c4e53b5
+     - open at ff
+     - commit b7589a5
    * - transfer_linear_loop, transfer_settled_loop, project
      - at most 10 %, 0
+     - 9.91 %, 9
+     - 9.55 %, 8
      - no figure
-     - 8.65 %, 8
-     - no figure
-     - unmet at ss
-     - CI of c4e53b5
+     - unmet at tt, ss
+     - commit b7589a5
    * - cycles_typical, cycles_corners
      - at least 1
      - 0
@@ -947,8 +947,8 @@ reasons.
      - met
      - CI of c4e53b5
 
-The rows of the vco, bias, ring, divider, powerdown, cycles and model
-benches were run on the oscillator bias of commit 3175f75 (failure note
+The rows of the vco, bias, ring, divider, powerdown, cycles, model and
+loop benches were run on the oscillator bias of commit 3175f75 (failure note
 1.24). The rows whose run is CI of c4e53b5 hold the earlier oscillator and
 were not rerun.
 

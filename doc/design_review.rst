@@ -1161,11 +1161,11 @@ about 1.5 times high.
        wide transfer fit, /usr/bin/time
    * - loop
      - 25
-     - 79.7
-     -
-     -
-     - extracted pump, commit 865bce7, run beside nine other ngspice
-       processes on 8 cores; ss and ff not completed
+     - 96.4
+     - 77.8
+     - 70.4
+     - extracted pump, commit b7589a5, /usr/bin/time; tt as the bench
+       counts its own runs 96.1, beside up to 12 other ngspice processes
    * - cycles
      - 30
      - 17.9

@@ -1240,9 +1240,10 @@ block, in the order the blocks were built.
    resistor chains, so that the operating point converges directly, are
    the first candidate, and the 1 TOhm shunt that the pump's own decks and
    now the cycles bench take (note 1.31) the second. On the rebuilt
-   oscillator bias the model bench at tt no longer meets it and gives its
-   figures (signoff sim of commit b7589a5), which shows how much the fault
-   depends on where vctrl starts.
+   oscillator bias the model and loop benches at tt no longer meet it: the
+   model bench gives its figures and the loop locks at tt with a static
+   offset of -8.6 ps (signoff sim of commit b7589a5), which shows how much
+   the fault depends on where vctrl starts.
 
 10. Charge pump layout
 ======================

@@ -57,11 +57,11 @@ figure; the reasons are in `signoff/pending` and in the notes below the table.
 | loop_gain_low, loop_gain_high, project | 0.75 to 1.5 | 1.086 to 2.70 | 0.886 to 2.35 | no figure | unmet at tt, ss | commit b7589a5 |
 | transfer_linear, project (%) | at most 10 | 10.22 | 9.49 | no figure | unmet at tt | commit b7589a5 |
 | transfer_settled, project (points) | at most 0 | 9 | 8 | no figure | unmet at tt, ss | commit b7589a5 |
-| lock_typical, lock_corners: settling run locked | at least 1 | no figure | 1 | 1 | open at tt | CI of c4e53b5 |
-| static_offset in the settling run, stretch (ps) | none | no figure | -21.7 | -25.5 | reported | CI of c4e53b5 |
-| model_narrow (%) | at most 20 | no figure | 28.97 | no figure | unmet at ss | CI of c4e53b5 |
-| model_wide (%) | at most 20 | no figure | 4.39 | no figure | open | CI of c4e53b5 |
-| transfer_linear_loop, transfer_settled_loop, project | at most 10 %, 0 | no figure | 8.65 %, 8 | no figure | unmet at ss | CI of c4e53b5 |
+| lock_typical, lock_corners: settling run locked | at least 1 | 1 | 1 | 1 | met | commit b7589a5 |
+| static_offset in the settling run, stretch (ps) | none | -8.6 | -22.1 | -24.9 | reported | commit b7589a5 |
+| model_narrow (%) | at most 20 | 21.39 | 29.09 | no figure | unmet at tt, ss | commit b7589a5 |
+| model_wide (%) | at most 20 | 8.54 | 4.23 | no figure | open at ff | commit b7589a5 |
+| transfer_linear_loop, transfer_settled_loop, project | at most 10 %, 0 | 9.91 %, 9 | 9.55 %, 8 | no figure | unmet at tt, ss | commit b7589a5 |
 | cycles_typical, cycles_corners | at least 1 | 0 | 1 | 1 | unmet at tt | commit b7589a5 |
 | power in narrow-mode lock at 600 MHz (mW) | at most 14 | 13.73 | 13.11 | 15.05 | met at tt, the only corner with a limit | commit b7589a5 |
 | spur (dBc) | at most -33 | -64.26 | -68.47 | -68.20 | met | commit b7589a5 |
@@ -76,16 +76,15 @@ ended in SIGNOFF FAIL, because `signoff/pending` still held the earlier design's
 now on the list: 19 rows and the bypass fault of `signoff/spora.toml`, and nothing of `signoff/spora_cp.toml`,
 where DRC, LVS, the extraction, the pump row and the layout fault passed. Since then the oscillator bias was
 rebuilt so that the bands hold on hot dies (commit 3175f75, failure note 1.24). The rows of the vco, bias, ring,
-divider, powerdown, cycles and model benches come from `signoff sim` runs of one bench at one corner on the commit
+divider, powerdown, cycles, model and loop benches come from `signoff sim` runs of one bench at one corner on the commit
 that the row names; the other rows, from CI of c4e53b5, hold the earlier oscillator and were not rerun.
 
 Open rows, with their reasons and attempts, stand in `signoff/pending`. The charge pump is drawn and in the loop.
 Its drivers' wiring still stretches the up switch's on-time, which leaves about 20 ps of static offset and a charge
 near lock of 1.5 to 2.5 times the pump's DC current. That extra gain takes margin_wide and loop_gain_high out of
-their limits at ss and makes model_narrow miss. At tt the model and loop benches stop because an operating point of
-the extracted pump needs source stepping, and at ff the model bench stops because the wide transfer's lock point
-lies outside its small-signal points (datasheet sections 7 and 9, failure notes 9.14, 9.15, 10.12 and 10.13). The
-loop locks at ss and ff on the earlier oscillator. The cycles bench passes at ss and ff and misses its shrink test
+their limits at tt and ss and makes model_narrow miss. At ff the model bench stops because the wide transfer's lock
+point lies outside its small-signal points, and the loop bench makes no model comparison there (datasheet sections
+7 and 9, failure notes 9.14, 10.12 and 10.13). The loop locks at tt, ss and ff. The cycles bench passes at ss and ff and misses its shrink test
 at tt, where its vctrl search lands within 10 ppm of 600 MHz and the late run sits at the pump's lock point (failure
 note 1.28). The filtered oscillator bias settles to within 5 % only after the 1 us start-up limit (row startup).
 The phase spacing misses by about three times, from the threshold and length spread of the ring's 0.13 um devices
