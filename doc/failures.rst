@@ -271,8 +271,9 @@ block, in the order the blocks were built.
    the two cancel, so no run had seen it. The legs now copy vdd / 120 kOhm,
    which an amplifier holds across an rppd as the pump's reference does,
    and a copy of the vctrl leg with its gate at the window bottom takes that
-   leg's offset back from vbn. Band 0 now begins at 284.5 to 346.3 MHz at
-   the oscillator's crossing corners (section 8 of the datasheet).
+   leg's offset back from vbn. Band 0 now begins at 274.5 to 363.6 MHz at
+   the 27 corners of the datasheet's section 8 (signoff sim of commit
+   3175f75).
 
 1.25 Ring without gain at the band 0 bottom when hot
    With the legs on the new reference, the first sizing left the ring at
@@ -333,10 +334,9 @@ block, in the order the blocks were built.
    after the ramp, 8.9 % below 1 us after it, and within 5 % only 1.98 us
    after it, while the beta multiplier is within 5 % after 0.043 us (hand
    run of the bias bench's deck to 5 us, commit 3175f75, read from its
-   waveform). The bench now carries the
-   change between two windows 200 ns apart over the longer filter's 3.1 us
-   and gives no figure while that exceeds 1 %, and the startup row is
-   unmet (signoff/pending).
+   waveform). The bench now carries the change between two windows 200 ns
+   apart over the longer filter's 3.1 us and gives no figure while that
+   exceeds 1 %, and the startup row is unmet (signoff/pending).
 
 1.31 Cycles bench without an operating point at typical
    On commit 3175f75 the cycles bench at tt stopped in its start run: the
