@@ -101,10 +101,10 @@ Only `SIGNOFF PASS`, the last line of a signoff run, means signed off. `.ci/setu
 that are missing (make, Python 3 with NumPy and Matplotlib, patch) and checks the rest. On a fresh machine these
 two commands, from the project root, do all the set-up. The first runs the whole loop at the typical corner, in
 the real-number model fitted to the transistor blocks and for ten reference cycles on transistors, and prints
-signoff's table of those two benches' rows against their limits. The two benches took 33.7 and 18.5 CPU-minutes
-at tt (commits 865bce7 and 161e8d6). It exits non-zero while any of those rows is missed or has no figure, as the
-model bench's rows at tt now have (`signoff/pending`). The second builds everything from source and passes the
-tests:
+signoff's table of those two benches' rows against their limits. The two benches took 27.1 and 17.9 CPU-minutes
+at tt (commit b7589a5). It exits non-zero while any of those rows is missed or has no figure, as margin_wide,
+jitter, loop_gain_high, transfer_linear, transfer_settled and cycles_typical at tt now are (`signoff/pending`). The
+second builds everything from source and passes the tests:
 
     .ci/setup && make loop-typical
     .ci/setup && make test
