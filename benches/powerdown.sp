@@ -26,6 +26,10 @@ SPORA supply current in power-down
 .param vdd=1.2
 
 .options num_threads=1
+* KLU: up to twice as fast as ngspice's default solver on the extracted pump.
+* Its operating point needs 1 TOhm from every node, about 1 pA a node
+* at most (failure note 11.1).
+.options klu rshunt=1e12
 
 * ------------------------------------------------------------------------------
 *  Supplies and reference

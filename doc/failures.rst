@@ -1394,3 +1394,31 @@ block, in the order the blocks were built.
    estimate rose from 22.2 to 26.9 ps. margin_wide and loop_gain_high stay
    unmet. About 20 ps of offset still comes from the wiring. The cycles
    bench at tt stays met (lock point -16.7 ps).
+
+
+11. Run time
+============
+
+11.1 CI past its time limit
+   The CI run of commit d5c7405 on this machine took 116 min 17 s of the 120
+   allowed, and the landing run of commit d795e9c, which differs from it
+   only in documents, did not finish within 7200 s. The loop bench's
+   settling run on the extracted pump took 79 minutes of wall time at tt
+   (67,747 time points at about 70 ms each on ngspice's default sparse
+   solver), and the faults group then reran the model bench at three
+   corners. Every transient deck that holds the extracted pump now runs on
+   KLU. A copy of the settling run cut to 0.2 us at tt took 106 s of CPU on
+   KLU against 204 s, with vctrl within 6 uV and the divider's edges within
+   1e-19 s of the default solver's run. KLU refused an .ic on the filter
+   nodes rb1 and rb2, which join rppd segments only; they are no longer
+   set, since the operating point puts them at the voltage of r1 and vc1.
+   On KLU every such deck also met the singular matrix of note 1.31 at an
+   internal node of an extracted rppd segment, so each now sets 1 TOhm from
+   every node, as the PLL core's deck already did. With the shunt the pump
+   bench's nominal offsets at tt moved from -18.01, -19.56 and -17.25 ps to
+   -19.22, -19.54 and -17.71 ps, and the default solver with the same shunt
+   gives the same figures to 0.001 ps, so the change is the shunt's, on the
+   node that it defines. The mode kick and the power-down current at tt
+   moved by 0.001 fC and 0.006 uA. The ring bench, on schematic cells,
+   gained only 1.2 times and stays on the default solver, and no deck with
+   .noise uses KLU, which breaks it.

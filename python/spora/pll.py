@@ -19,8 +19,10 @@ PHASES          = 8
 RING_STEPS      = 60
 REACH           = 34 / 32
 
-# Inner filter nodes that hold charge between vctrl and C1 (spora_lpf names)
-FILTER_NODES    = ("r1", "rb1", "rb2", "vc1")
+# Inner filter nodes that hold charge between vctrl and C1 (spora_lpf names).
+# rb1 and rb2 join rppd segments only; the operating point puts them at the
+# same voltage as r1 and vc1, and KLU refuses an .ic on them (no matrix entry).
+FILTER_NODES    = ("r1", "vc1")
 
 # Start state, as fractions of vdd. The ring stage outputs hold one step of a
 # travelling edge at full swing (the step between stages 2 and 3), so every
@@ -271,6 +273,9 @@ xcore ref 0 en 0 0 0 vdd {rail[scale1]} {rail[scale0]} {rail[band >> 1]} {rail[b
 * 1.31). 1 TOhm from every node, as in the pump's own decks, removes it and
 * moves vctrl's current by under 1 pA.
 .options rshunt=1e12
+* KLU: up to twice as fast as ngspice's default solver on the extracted pump,
+* with the same waveforms (failure note 11.1).
+.options klu
 .tran {step:.3e} {stop:.9e} 0 {step:.3e}
 
 .control
