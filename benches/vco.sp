@@ -55,6 +55,9 @@ Vdd     vdd 0 {vdd}
 .param t10 = {t9 + 13.7n}
 .param t11 = {t10 + 10.2n}
 .param t12 = {t11 + 10.7n}
+* the schedule as vectors for the control block
+.csparam t0 = {t0} t1 = {t1} t2 = {t2} t3 = {t3} t4 = {t4} t5 = {t5} t6 = {t6}
+.csparam t7 = {t7} t8 = {t8} t9 = {t9} t10 = {t10} t11 = {t11} t12 = {t12}
 
 * ------------------------------------------------------------------------------
 *  Controls
@@ -148,21 +151,11 @@ let freq = vector(12)
 let unsettled_points = 0
 let overrun_points = 0
 
-* point boundaries, as in the schedule above
+* point boundaries, from the schedule's .csparam vectors
 let starts = vector(13)
-let starts[0]  = 2e-9
-let starts[1]  = starts[0] + 16e-9
-let starts[2]  = starts[1] + 14.5e-9
-let starts[3]  = starts[2] + 30e-9
-let starts[4]  = starts[3] + 17.5e-9
-let starts[5]  = starts[4] + 16e-9
-let starts[6]  = starts[5] + 12e-9
-let starts[7]  = starts[6] + 13.2e-9
-let starts[8]  = starts[7] + 10.8e-9
-let starts[9]  = starts[8] + 13.6e-9
-let starts[10] = starts[9] + 13.7e-9
-let starts[11] = starts[10] + 10.2e-9
-let starts[12] = starts[11] + 10.7e-9
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12
+  let starts[$k] = t$k
+end
 
 * two periods of ph0 after 5 ns (8 ns at a band change, 10 ns at the start)
 foreach band 0 1 2 3

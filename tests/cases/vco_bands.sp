@@ -24,6 +24,8 @@ Oscillator bench measurements on a source of known frequency
 .param t10 = {t9 + 13.7n}
 .param t11 = {t10 + 10.2n}
 .param t12 = {t11 + 10.7n}
+.csparam t0 = {t0} t1 = {t1} t2 = {t2} t3 = {t3} t4 = {t4} t5 = {t5} t6 = {t6}
+.csparam t7 = {t7} t8 = {t8} t9 = {t9} t10 = {t10} t11 = {t11} t12 = {t12}
 .param stop = {t12 + 1.5n}
 
 * frequencies (MHz) of each band at the bottom, middle and top of the window
