@@ -210,8 +210,9 @@ rphase phase 0 1e15
 {pll.initial_conditions("xpath", vdd / 2 if vctrl is None else vctrl, vdd)}
 .option trtol=1
 * KLU, as in every transient deck of the extracted pump, with 1 TOhm from
-* every node for the operating point (failure note 11.1)
-.options klu rshunt=1e12
+* every node and gmin stepping from the start for the operating point
+* (failure note 11.1)
+.options klu rshunt=1e12 noopiter
 .tran 20p {cycles * PERIOD_S:.9e} 0 {STEP_LIMIT_S[mode or 'settle']:.3e}
 
 .control

@@ -27,9 +27,9 @@ SPORA supply current in power-down
 
 .options num_threads=1
 * KLU: up to twice as fast as ngspice's default solver on the extracted pump.
-* Its operating point needs 1 TOhm from every node, about 1 pA a node
-* at most (failure note 11.1).
-.options klu rshunt=1e12
+* Its operating point needs 1 TOhm from every node (about 1 pA a node at
+* most) and gmin stepping from the start (failure note 11.1).
+.options klu rshunt=1e12 noopiter
 
 * ------------------------------------------------------------------------------
 *  Supplies and reference

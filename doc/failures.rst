@@ -1414,7 +1414,16 @@ block, in the order the blocks were built.
    set, since the operating point puts them at the voltage of r1 and vc1.
    On KLU every such deck also met the singular matrix of note 1.31 at an
    internal node of an extracted rppd segment, so each now sets 1 TOhm from
-   every node, as the PLL core's deck already did. With the shunt the pump
+   every node, as the PLL core's deck already did. At ff the loop bench's
+   narrow step run still met one, at a PSP noise node that the shunt does
+   not reach, in the first Newton step of its operating point, so these
+   decks now go to gmin stepping at once (noopiter), which reaches the same
+   operating point without the warning (hand runs of that deck). At that
+   point KLU leaves the PWD's pulse latches, which hold either state while
+   up and dn are low, set where the default solver leaves them clear; the
+   first falling reference edge clears them, 15 ns into the run and before
+   the controller leaves reset at 30 ns, and the step runs hold the
+   controls. With the shunt the pump
    bench's nominal offsets at tt moved from -18.01, -19.56 and -17.25 ps to
    -19.22, -19.54 and -17.71 ps, and the default solver with the same shunt
    gives the same figures to 0.001 ps, so the change is the shunt's, on the

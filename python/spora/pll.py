@@ -274,8 +274,8 @@ xcore ref 0 en 0 0 0 vdd {rail[scale1]} {rail[scale0]} {rail[band >> 1]} {rail[b
 * moves vctrl's current by under 1 pA.
 .options rshunt=1e12
 * KLU: up to twice as fast as ngspice's default solver on the extracted pump,
-* with the same waveforms (failure note 11.1).
-.options klu
+* with gmin stepping from the start of the operating point (failure note 11.1).
+.options klu noopiter
 .tran {step:.3e} {stop:.9e} 0 {step:.3e}
 
 .control
