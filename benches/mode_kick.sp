@@ -18,10 +18,6 @@ SPORA mode switch kick, charge reaching the filter when wide falls at lock
 .param vdd=1.2
 
 .options num_threads=1 trtol=1
-* KLU: up to twice as fast as ngspice's default solver on the extracted pump.
-* Its operating point needs 1 TOhm from every node (about 1 pA a node at
-* most) and gmin stepping from the start (failure note 11.1).
-.options klu rshunt=1e12 noopiter
 
 .param period = 20n
 .param edge   = 60p
@@ -69,9 +65,8 @@ xpath   ref fb pd en wide preset level1 level0 scale1 scale0 up dn quiet wpulse 
 xvin    vctrl     0     cparasitic c=50f
 xvbias  ib_vco ib_vco vdd vdd  sg13_lv_pmos w=8u l=2u ng=2
 
-* rb1 and rb2 of the filter follow r1 and vc1 at the operating point.
-.ic v(vctrl)={middle} v(xpath.xlpf.r1)={middle} v(xpath.xlpf.vc1)={middle}
-+ v(xpath.xpfd.q_up)=0 v(xpath.xpfd.q_dn)=0
+.ic v(vctrl)={middle} v(xpath.xlpf.r1)={middle} v(xpath.xlpf.rb1)={middle} v(xpath.xlpf.rb2)={middle}
++ v(xpath.xlpf.vc1)={middle} v(xpath.xpfd.q_up)=0 v(xpath.xpfd.q_dn)=0
 
 * A copy of the filter in narrow mode, held at mid-window, gives C1 and C2
 * from its admittance: C2 at 1 GHz, where C1 is a short, and C1 + C2 at 10 kHz.

@@ -17,10 +17,6 @@ SPORA charge pump static offset over the control window, narrow mode
 * Edges are resolved by trtol rather than by the step limit. The default
 * trtol leaves errors near 0.1 fC a cycle, about 8 ps of offset.
 .options num_threads=1 trtol=1
-* KLU: up to twice as fast as ngspice's default solver on the extracted pump.
-* Its operating point needs 1 TOhm from every node (about 1 pA a node at
-* most) and gmin stepping from the start (failure note 11.1).
-.options klu rshunt=1e12 noopiter
 
 .param period = 20n
 .param edge   = 60p
