@@ -470,10 +470,6 @@ xvcobias vctrl band1 band0 pd ib_vco vbp vbn vdd 0 spora_vco_bias
 
 {pll.initial_conditions("xpath", vctrl, vdd)}
 .option trtol={tolerance}
-* KLU, as in every transient deck of the extracted pump, with 1 TOhm from
-* every node and gmin stepping from the start for the operating point
-* (failure note 11.1)
-.options klu rshunt=1e12 noopiter
 .tran 10p {stop:.6e} 0 {step:.3e}
 
 {control(f"transfer_{mode}", TRANSFER_TRACED, "run")}"""
