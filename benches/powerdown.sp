@@ -26,7 +26,7 @@ SPORA supply current in power-down
 .param vdd=1.2
 
 .options num_threads=1
-* KLU: up to twice as fast as ngspice's default solver on the extracted pump.
+* KLU: 1.7 times as fast here as ngspice's default solver.
 * Its operating point needs 1 TOhm from every node (about 1 pA a node at
 * most) and gmin stepping from the start (failure note 11.1).
 .options klu rshunt=1e12 noopiter

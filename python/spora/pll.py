@@ -273,8 +273,8 @@ xcore ref 0 en 0 0 0 vdd {rail[scale1]} {rail[scale0]} {rail[band >> 1]} {rail[b
 * 1.31). 1 TOhm from every node, as in the pump's own decks, removes it and
 * moves vctrl's current by under 1 pA.
 .options rshunt=1e12
-* KLU: up to twice as fast as ngspice's default solver on the extracted pump,
-* with gmin stepping from the start of the operating point (failure note 11.1).
+* KLU, with gmin stepping from the start of the operating point (failure
+* note 11.1).
 .options klu noopiter
 .tran {step:.3e} {stop:.9e} 0 {step:.3e}
 
