@@ -1168,10 +1168,11 @@ about 1.5 times high.
        counts its own runs 96.1, beside up to 12 other ngspice processes
    * - cycles
      - 30
-     - 17.9
      - 17.1
-     - 20.7
-     - extracted pump, commit b7589a5, three corners at once
+     - 17.2
+     - 19.2
+     - extracted pump, the core on KLU, commit 6fb9131 at tt and d64b5e3
+       at ss and ff, beside up to 9 other ngspice processes
    * - logic
      - 1
      - 1.4
@@ -1180,11 +1181,11 @@ about 1.5 times high.
      - four parameter files, no corner, commit 6e3f3d1
    * - powerdown
      - 1.5
-     - 3.05
-     - 2.31
-     - 2.09
-     - commit 3175f75, beside up to 13 other ngspice
-       processes
+     - 2.11
+     - 1.79
+     - 1.66
+     - on KLU, commit 6fb9131 at tt and d64b5e3 at ss and ff, beside up to
+       9 other ngspice processes
    * - flow
      - 5
      - 3.46
