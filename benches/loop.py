@@ -207,7 +207,7 @@ rphase phase 0 1e15
 {behavioural_divider(vdd, f"{phase:.9e} + v(phase)", wave_delay)}
 
 .ic v(phase)=0 v(release)=0
-{pll.initial_conditions("xpath", vdd / 2 if vctrl is None else vctrl, vdd)}
+{pll.initial_conditions("xpath", vdd / 2 if vctrl is None else vctrl, vdd, klu=True)}
 .option trtol=1
 * KLU, about twice as fast here as ngspice's default solver, with 1 TOhm from
 * every node and gmin stepping from the start for the operating point

@@ -152,6 +152,14 @@ class Decks(unittest.TestCase):
         self.assertIn("v(xclock.xdum7.mod_b)=1.2000", card)
         self.assertNotIn("xclock", pll.initial_conditions("xpath", 0.6, VDD))
 
+    def test_start_state_on_klu(self):
+        self.assertIn("v(xpath.xlpf.rb1)=0.600000", pll.initial_conditions("xpath", 0.6, VDD))
+        card = pll.initial_conditions("xpath", 0.6, VDD, klu=True)
+        self.assertNotIn("rb1", card)
+        self.assertNotIn("rb2", card)
+        self.assertIn("v(xpath.xlpf.r1)=0.600000", card)
+        self.assertIn("v(xpath.xlpf.vc1)=0.600000", card)
+
 
 if __name__ == "__main__":
     unittest.main()

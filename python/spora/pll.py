@@ -20,9 +20,12 @@ RING_STEPS      = 60
 REACH           = 34 / 32
 
 # Inner filter nodes that hold charge between vctrl and C1 (spora_lpf names).
-# rb1 and rb2 join rppd segments only; the operating point puts them at the
-# same voltage as r1 and vc1, and KLU refuses an .ic on them (no matrix entry).
-FILTER_NODES    = ("r1", "vc1")
+# rb1 and rb2 join rppd segments only. KLU refuses an .ic on them (no matrix
+# entry), so decks on KLU leave them to the operating point, which puts them
+# at the voltage of r1 and vc1; on the default solver an operating point
+# without them can meet a singular matrix (failure note 11.1).
+FILTER_NODES    = ("r1", "rb1", "rb2", "vc1")
+RPPD_JOINTS     = ("rb1", "rb2")
 
 # Start state, as fractions of vdd. The ring stage outputs hold one step of a
 # travelling edge at full swing (the step between stages 2 and 3), so every
@@ -98,9 +101,11 @@ def sampler_loads():
     return "\n".join(f"xload{k} ph{k} vrx 0 spora_sampler_load" for k in range(PHASES))
 
 
-def pump_start(path, vctrl, vdd):
-    """Filter of a pump path charged to vctrl and its PFD idle, as .ic node settings."""
-    nodes = [f"v({node})={vctrl:.6f}" for node in ("vctrl", *(f"{path}.xlpf.{inner}" for inner in FILTER_NODES))]
+def pump_start(path, vctrl, vdd, klu=False):
+    """Filter of a pump path charged to vctrl and its PFD idle, as .ic node settings; on KLU
+    without the rppd joints."""
+    inners = [inner for inner in FILTER_NODES if not (klu and inner in RPPD_JOINTS)]
+    nodes = [f"v({node})={vctrl:.6f}" for node in ("vctrl", *(f"{path}.xlpf.{inner}" for inner in inners))]
     return nodes + [f"v({path}.xpfd.{node})={share * vdd:.4f}" for node, share in PFD_START]
 
 
@@ -117,9 +122,9 @@ def ic_card(nodes):
     return ".ic " + "\n+ ".join(" ".join(nodes[index:index + 4]) for index in range(0, len(nodes), 4))
 
 
-def initial_conditions(path, vctrl, vdd, clock=None):
+def initial_conditions(path, vctrl, vdd, clock=None, klu=False):
     """Filter of the pump path charged to vctrl and its PFD idle, and the ring and divider of clock in their start state."""
-    return ic_card(pump_start(path, vctrl, vdd) + (clock_start(clock, vdd) if clock else []))
+    return ic_card(pump_start(path, vctrl, vdd, klu) + (clock_start(clock, vdd) if clock else []))
 
 
 def rising(table, name, vdd, minimum=1):
@@ -266,7 +271,7 @@ xcore ref 0 en 0 0 0 vdd {rail[scale1]} {rail[scale0]} {rail[band >> 1]} {rail[b
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb up dn quiet wpulse vctrl vdd 0 spora_core
 {sampler_loads()}
 
-{initial_conditions("xcore.xpath", vctrl, vdd, clock="xcore.xclock")}
+{initial_conditions("xcore.xpath", vctrl, vdd, clock="xcore.xclock", klu=True)}
 
 * An internal node of the extracted pump's rppd segments can leave the
 * operating point to source stepping after a singular matrix (failure note
