@@ -1413,35 +1413,37 @@ block, in the order the blocks were built.
    refused an .ic on the filter nodes rb1 and rb2, which join rppd segments
    only, so decks on KLU leave them to the operating point, which puts them
    at the voltage of r1 and vc1. Decks on the default solver still set them:
-   in the CI run of commit 8bab3c0, which left them out everywhere, the loop
-   bench's wide transfer run at tt on the default solver met a singular
-   matrix and the loop bench made no model comparison at tt. On KLU each of
-   these decks met the singular matrix of note 1.31 at an internal node of an
-   extracted rppd segment, which the benches' run code treats as a failed
-   run, so each now sets 1 TOhm from every node, as the PLL core's deck
-   already did. At ff the loop bench's narrow step run still met one, at a
-   PSP noise node that the shunt does not reach, in the first Newton step of
-   its operating point, so these decks go to gmin stepping at once
-   (noopiter), which reaches the same operating point without the warning
-   (hand runs of that deck). At that point KLU leaves the PWD's pulse
-   latches, which hold either state while up and dn are low, set where the
-   default solver leaves them clear; the first falling reference edge clears
-   them, 15 ns into the run and before the controller leaves reset at 30 ns,
-   and the step runs hold the controls. The pump bench on KLU with the shunt
-   gave no figure for mismatch samples 1 (in-phase cycles 165 ps apart) and 4
-   (a late feedback edge giving -24.1 uA) at ss and a figure for sample 11,
-   the reverse of the default solver, so the operating point of a few samples
-   depends on the solver's path (row pump_offset). The pump transfer runs of
-   the model and loop benches gained 1.3 times on KLU, but at ff the model
-   bench's wide transfer run met a singular matrix at a PSP noise node inside
-   gmin stepping, noopiter or not (signoff sim of commit d64b5e3). The
-   transfer runs and the pump and mode-kick benches, which gained 1.45 and
-   1.3 times, stay on the default solver, as does the ring bench (1.2 times),
-   and no deck with .noise uses KLU, which breaks it. The power-down current
-   on KLU moved by under 0.01 uA at tt, ss and ff, and the loop, model and
-   cycles benches' figures at tt and ss by under 0.2 ps and 0.05 % (signoff
-   sim of commits 6fb9131 and d64b5e3). At ff the cycles bench's vctrl search
-   read the ring 4 ppm apart and stopped at -37 ppm, inside its 50 ppm, where
-   the default solver went on to 4.6 ppm; ok stays 1, and the spur reads
-   -60.06 dBc against -68.20 and the standing error 4.5 ps against -0.1 ps
-   (signoff sim of commit d64b5e3).
+   in the CI run of commit 8bab3c0 (stopped in its faults group, once this
+   was seen), which left them out everywhere, the loop bench's wide transfer
+   run at tt on the default solver met a singular matrix and the loop bench
+   made no model comparison at tt. On KLU each of these decks met the
+   singular matrix of note 1.31 at an internal node of an extracted rppd
+   segment, which the benches' run code treats as a failed run, so each now
+   sets 1 TOhm from every node, as the PLL core's deck already did. At ff the
+   loop bench's narrow step run still met one, at a PSP noise node that the
+   shunt does not reach, in the first Newton step of its operating point, so
+   these decks go to gmin stepping at once (noopiter), which reaches the same
+   operating point without the warning (hand runs of that deck). At that
+   point KLU leaves the PWD's pulse latches, which hold either state while up
+   and dn are low, set where the default solver leaves them clear; the first
+   falling reference edge clears them, 15 ns into the run and before the
+   controller leaves reset at 30 ns, and the step runs hold the controls. The
+   pump bench on KLU with the shunt gave no figure for mismatch samples 1
+   (in-phase cycles 165 ps apart) and 4 (a late feedback edge giving -24.1
+   uA) at ss and a figure for sample 11, the reverse of the default solver,
+   so the operating point of a few samples depends on the solver's path (row
+   pump_offset). The pump transfer runs of the model and loop benches gained
+   1.3 times on KLU, but at ff the model bench's wide transfer run, with the
+   shunt and noopiter, met a singular matrix at a PSP noise node inside gmin
+   stepping (signoff sim of commit d64b5e3). The transfer runs and the pump
+   and mode-kick benches, which gained 1.45 and 1.3 times, stay on the
+   default solver, as does the ring bench (1.2 times), and no deck with
+   .noise uses KLU, which breaks it. On KLU the power-down current moved by
+   under 0.01 uA at tt, ss and ff, the settling run's static offset by 0.18,
+   0.04 and 0.77 ps, and the cycles bench's figures at tt and ss not at all
+   (signoff sim of commits 6fb9131 and d64b5e3, and the spec group of the CI
+   run of commit 8bab3c0). At ff the cycles bench's vctrl search read the
+   ring 4 ppm apart and stopped at -37 ppm, inside its 50 ppm, where the
+   default solver went on to 4.6 ppm; ok stays 1, and the spur reads -60.06
+   dBc against -68.20 and the standing error 4.5 ps against -0.1 ps (signoff
+   sim of commit d64b5e3).
