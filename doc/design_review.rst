@@ -1153,19 +1153,21 @@ about 1.5 times high.
      - commit 204fc3f
    * - model
      - 5
-     - 27.1
-     - 29.7
-     - 26.4
-     - extracted pump with its transfer runs, commit b7589a5, as the
-       bench counts its own runs at tt and ss; at ff, where it stopped at the
-       wide transfer fit, /usr/bin/time
+     - 32.2
+     - 35.4
+     -
+     - extracted pump with its transfer runs, CI run of commit 05e3795 as
+       the bench counts its own runs, with about twice as many ngspice
+       processes as cores; at ff it stops at the wide transfer fit before
+       its count
    * - loop
      - 25
-     - 96.4
-     - 77.8
-     - 70.4
-     - extracted pump, commit b7589a5, /usr/bin/time; tt as the bench
-       counts its own runs 96.1, beside up to 12 other ngspice processes
+     - 68.6
+     - 70.0
+     - 68.8
+     - extracted pump, settling and step runs on KLU, CI run of commit
+       05e3795 as the bench counts its own runs, with about twice as many
+       ngspice processes as cores
    * - cycles
      - 30
      - 17.1
@@ -1194,8 +1196,8 @@ about 1.5 times high.
      - its own slow and fast corners
 
 The extracted pump slows every bench that holds it, and its transfer runs
-take the model and loop benches far over their budgets. CI in all took 572
-CPU-minutes in the CI run of commit c4e53b5 against the aim of 200 (pending
-item ci_time). The
+take the model and loop benches far over their budgets. CI in all took 627
+CPU-minutes and 101 min 32 s on 8 cores in the CI run of commit 05e3795
+against the aim of 200 (pending item ci_time). The
 loop bench's settling run co-simulates the controller through d_cosim,
 which doubles its time points, and needs a step limit of 0.2 ns.

@@ -78,6 +78,10 @@ where DRC, LVS, the extraction, the pump row and the layout fault passed. Since 
 rebuilt so that the bands hold on hot dies (commit 3175f75, failure note 1.24). The rows of the vco, bias, ring,
 divider, powerdown, cycles, model and loop benches come from `signoff sim` runs of one bench at one corner on the commit
 that the row names; the other rows, from CI of c4e53b5, hold the earlier oscillator and were not rerun.
+The latest CI run, of `.ci/run` on a clean clone of commit 05e3795 on 2026-12-24 with an empty HOME, took 101 min 32 s on
+8 cores and 627 CPU-minutes (pending item ci_time), after the loop bench's settling and step runs, the core's deck
+and the power-down bench moved to KLU (failure note 11.1); `signoff/spora.toml` ended in SIGNOFF OPEN (27 of 46 spec items, 3 of 4 faults, every failure on
+`signoff/pending`) and `signoff/spora_cp.toml` in SIGNOFF PASS.
 
 Open rows, with their reasons and attempts, stand in `signoff/pending`. The charge pump is drawn and in the loop.
 Its drivers' wiring still stretches the up switch's on-time, which leaves about 20 ps of static offset and a charge
@@ -101,8 +105,8 @@ Only `SIGNOFF PASS`, the last line of a signoff run, means signed off. `.ci/setu
 that are missing (make, Python 3 with NumPy and Matplotlib, patch) and checks the rest. On a fresh machine these
 two commands, from the project root, do all the set-up. The first runs the whole loop at the typical corner, in
 the real-number model fitted to the transistor blocks and for ten reference cycles on transistors, and prints
-signoff's table of those two benches' rows against their limits. The two benches took 27.1 and 17.9 CPU-minutes
-at tt (commit b7589a5). It exits non-zero while any of those rows is missed or has no figure, as margin_wide,
+signoff's table of those two benches' rows against their limits. The two benches took 27.1 CPU-minutes at tt
+(commit b7589a5) and 17.1 (commit 6fb9131, the core's deck on KLU). It exits non-zero while any of those rows is missed or has no figure, as margin_wide,
 jitter, loop_gain_high, transfer_linear, transfer_settled and cycles_typical at tt now are (`signoff/pending`). The
 second builds everything from source and passes the tests:
 
